@@ -1,0 +1,60 @@
+// The run plan of one (cell, corner) and its worker: one circuit, every point a foreground run
+// after `alter`, results through the cache.
+#pragma once
+
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+#include "characterize/cell.h"
+#include "liberty/header.h"
+#include "spice/netlist.h"
+
+namespace uvix::characterize {
+
+struct Options {
+  std::string deck_template;  // text of decks/cell.sp
+  std::string model_lib;      // the kit's combined sky130.lib.spice
+  std::string netlist_path;   // build/extracted/CELL.spice
+  std::string run_dir;        // this worker's own folder
+  std::string cache_dir;      // build/cache
+  std::vector<double> slews;  // table index_1, seconds
+  int load_count = 10;        // table index_2 points, from load_min to the sized maximum
+  double load_min = 0.5e-15;  // farad
+  double sizing_loads[2] = {10e-15, 50e-15};  // first guesses for the load where the slowest edge meets max_transition
+  double t0 = 10e-12;         // the input ramp's start
+  int max_doublings = 6;      // of the stop time, before a point that never settles fails
+  double settle_volts = 1e-4;     // each node within this share of VDD of its DC after-state
+  double settle_charge = 0.01e-15;  // and each supply's remaining tail charge under this (coulomb)
+  double leakage_gmin = 1e-15;  // leakage operating points: the solver's shunt stays below the cell's own leakage
+  std::string options_line = ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-13";
+  int max_failures = 20;      // failed points printed before the worker stops
+  std::vector<std::string> only_points;  // for tests: run just these "event:slew_index:load_index"
+};
+
+// A point that failed: no default, no neighbour's value.
+struct PointFailure {
+  std::string cell, point, reason;
+};
+
+class CharacterizeError : public std::runtime_error {
+ public:
+  CharacterizeError(std::vector<PointFailure> f);
+  std::vector<PointFailure> failures;
+};
+
+// Runs the plan and returns the measurement record (SI units). Throws CharacterizeError listing the
+// failed points, or spice::FatalExit when ngspice asked to exit.
+nlohmann::json characterize(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
+                            const Options& opt);
+
+// One event at one point, for benches and tests: the record that characterize() stores for it.
+nlohmann::json measure_point(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
+                             const Options& opt, const std::string& input, bool input_rise,
+                             const std::map<std::string, bool>& side, double slew, double load);
+
+// The circuit text that characterize() sends, for the batch second simulation.
+std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
+                         const Options& opt);
+
+}  // namespace uvix::characterize

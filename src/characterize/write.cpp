@@ -1,0 +1,203 @@
+#include "characterize/write.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+
+namespace uvix::characterize {
+
+using liberty::Node;
+using liberty::Value;
+using nlohmann::json;
+
+namespace {
+
+// Six significant figures: more than ngspice's accuracy here, fewer than the noise in the last digits.
+double fig(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.6g", x);
+  return std::stod(b);
+}
+
+Value v6(double x) { return Value::num(fig(x)); }
+
+std::vector<double> scaled(const json& xs, double scale) {
+  std::vector<double> v;
+  for (const auto& x : xs) v.push_back(fig(x.get<double>() / scale));
+  return v;
+}
+
+// One table from the points of the events that share a timing or power group: the worst (greatest)
+// over side states, which is what the group without `when` must hold.
+Node table(const std::string& name, const std::string& tmpl, const std::vector<const json*>& events,
+           const std::string& field, double scale, const json& m) {
+  const auto& slews = m.at("slews");
+  const auto& loads = m.at("loads");
+  std::vector<std::vector<double>> rows(slews.size(), std::vector<double>(loads.size(), 0.0));
+  for (size_t i = 0; i < slews.size(); ++i)
+    for (size_t j = 0; j < loads.size(); ++j) {
+      bool first = true;
+      for (const json* e : events) {
+        const json& p = e->at("points").at(i).at(j);
+        if (p.is_null()) throw std::runtime_error("event " + e->at("id").get<std::string>() + " has no point at " +
+                                                  std::to_string(i) + "," + std::to_string(j));
+        double x = p.at(field).get<double>() / scale;
+        rows[i][j] = first ? x : std::max(rows[i][j], x);
+        first = false;
+      }
+      rows[i][j] = fig(rows[i][j]);
+    }
+  Node g = Node::group(name, {Value::string(tmpl)});
+  g.add(liberty::index_attr("index_1", scaled(slews, 1.0)));
+  g.add(liberty::index_attr("index_2", scaled(loads, 1.0)));
+  g.add(liberty::table_attr("values", rows));
+  return g;
+}
+
+}  // namespace
+
+std::string library_name(const liberty::HeaderFacts& h) { return "uvix_sky130_fd_sc_hd__" + h.corner; }
+std::string delay_template(size_t s, size_t l) { return "del_" + std::to_string(s) + "x" + std::to_string(l); }
+std::string power_template(size_t s, size_t l) { return "pwr_" + std::to_string(s) + "x" + std::to_string(l); }
+
+Node header_group(const liberty::HeaderFacts& h, size_t ns, size_t nl) {
+  Node lib = Node::group("library", {Value::string(library_name(h))});
+  lib.add(Node::complex("technology", {Value::string("cmos")}));
+  lib.add(Node::simple("delay_model", Value::string("table_lookup")));
+  lib.add(Node::simple("time_unit", Value::string(h.time_unit)));
+  lib.add(Node::simple("voltage_unit", Value::string(h.voltage_unit)));
+  lib.add(Node::simple("current_unit", Value::string(h.current_unit)));
+  lib.add(Node::simple("leakage_power_unit", Value::string(h.leakage_power_unit)));
+  lib.add(Node::simple("pulling_resistance_unit", Value::string(h.pulling_resistance_unit)));
+  lib.add(Node::complex("capacitive_load_unit", {Value::num(h.cap_unit_value), Value::string(h.cap_unit_name)}));
+  lib.add(Node::simple("nom_process", Value::num(h.nom_process)));
+  lib.add(Node::simple("nom_temperature", Value::num(h.nom_temperature)));
+  lib.add(Node::simple("nom_voltage", Value::num(h.nom_voltage)));
+  for (const auto& o : h.operating_conditions) {
+    Node& g = lib.add(Node::group("operating_conditions", {Value::string(o.name)}));
+    g.add(Node::simple("voltage", Value::num(o.voltage)));
+    g.add(Node::simple("process", Value::num(o.process)));
+    g.add(Node::simple("temperature", Value::num(o.temperature)));
+    if (!o.tree_type.empty()) g.add(Node::simple("tree_type", Value::string(o.tree_type)));
+  }
+  lib.add(Node::simple("default_operating_conditions", Value::string(h.default_operating_conditions)));
+  for (const auto& [n, v] : h.voltage_map) lib.add(Node::complex("voltage_map", {Value::string(n), Value::num(v)}));
+  const auto& t = h.thresholds;
+  lib.add(Node::simple("input_threshold_pct_rise", Value::num(t.input_rise)));
+  lib.add(Node::simple("input_threshold_pct_fall", Value::num(t.input_fall)));
+  lib.add(Node::simple("output_threshold_pct_rise", Value::num(t.output_rise)));
+  lib.add(Node::simple("output_threshold_pct_fall", Value::num(t.output_fall)));
+  lib.add(Node::simple("slew_lower_threshold_pct_rise", Value::num(t.lower_rise)));
+  lib.add(Node::simple("slew_upper_threshold_pct_rise", Value::num(t.upper_rise)));
+  lib.add(Node::simple("slew_lower_threshold_pct_fall", Value::num(t.lower_fall)));
+  lib.add(Node::simple("slew_upper_threshold_pct_fall", Value::num(t.upper_fall)));
+  lib.add(Node::simple("slew_derate_from_library", Value::num(t.derate)));
+  lib.add(Node::simple("default_max_transition", Value::num(h.default_max_transition)));
+  std::vector<double> is, il;
+  for (size_t i = 1; i <= ns; ++i) is.push_back(double(i));
+  for (size_t i = 1; i <= nl; ++i) il.push_back(double(i));
+  Node& d = lib.add(Node::group("lu_table_template", {Value::string(delay_template(ns, nl))}));
+  d.add(Node::simple("variable_1", Value::bare("input_net_transition")));
+  d.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
+  d.add(liberty::index_attr("index_1", is));
+  d.add(liberty::index_attr("index_2", il));
+  Node& p = lib.add(Node::group("power_lut_template", {Value::string(power_template(ns, nl))}));
+  p.add(Node::simple("variable_1", Value::bare("input_transition_time")));
+  p.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
+  p.add(liberty::index_attr("index_1", is));
+  p.add(liberty::index_attr("index_2", il));
+  return lib;
+}
+
+Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m, double area) {
+  size_t ns = m.at("slews").size(), nl = m.at("loads").size();
+  // Index values in the library's units.
+  json mm = m;
+  for (auto& s : mm["slews"]) s = s.get<double>() / h.time_scale;
+  for (auto& l : mm["loads"]) l = l.get<double>() / h.cap_scale;
+  Node lib = header_group(h, ns, nl);
+  Node& c = lib.add(Node::group("cell", {Value::string(cell.name)}));
+  c.add(Node::simple("area", v6(area)));
+  if (!cell.footprint.empty()) c.add(Node::simple("cell_footprint", Value::string(cell.footprint)));
+  double sum = 0;
+  int n = 0;
+  for (const auto& l : m.at("leakage")) {
+    sum += l.at("power").get<double>();
+    ++n;
+  }
+  if (!n) throw std::runtime_error("cell " + cell.name + " has no leakage state measured");
+  c.add(Node::simple("cell_leakage_power", v6(sum / n / h.leakage_scale)));
+  for (const auto& l : m.at("leakage")) {
+    Node& g = c.add(Node::group("leakage_power", {}));
+    g.add(Node::simple("value", v6(l.at("power").get<double>() / h.leakage_scale)));
+    g.add(Node::simple("when", Value::string(l.at("when"))));
+  }
+  for (const auto& pg : cell.pg_pins) {
+    Node& g = c.add(Node::group("pg_pin", {Value::string(pg.name)}));
+    g.add(Node::simple("pg_type", Value::bare(pg.pg_type)));
+    if (!pg.physical_connection.empty())
+      g.add(Node::simple("physical_connection", Value::bare(pg.physical_connection)));
+    if (!pg.related_bias_pin.empty()) g.add(Node::simple("related_bias_pin", Value::string(pg.related_bias_pin)));
+    g.add(Node::simple("voltage_name", Value::string(pg.voltage_name)));
+  }
+  const double delay_scale = h.time_scale, energy_scale = h.energy_scale();
+  for (const auto& pin : cell.pins) {
+    Node& p = c.add(Node::group("pin", {Value::string(pin.name)}));
+    p.add(Node::simple("direction", Value::bare(pin.direction)));
+    if (pin.direction == "input") {
+      const auto& cap = m.at("pin_capacitance").at(pin.name);
+      double r = cap.at("rise").get<double>() / h.cap_scale, f = cap.at("fall").get<double>() / h.cap_scale;
+      p.add(Node::simple("capacitance", v6((r + f) / 2)));
+      p.add(Node::simple("rise_capacitance", v6(r)));
+      p.add(Node::simple("fall_capacitance", v6(f)));
+      p.add(Node::simple("max_transition", v6(m.at("slews").back().get<double>() / h.time_scale)));
+      if (pin.clock) p.add(Node::simple("clock", Value::bare("true")));
+    } else {
+      p.add(Node::simple("function", Value::string(pin.function)));
+      p.add(Node::simple("max_capacitance", v6(m.at("max_capacitance").at(pin.name).get<double>() / h.cap_scale)));
+      p.add(Node::simple("max_transition", v6(m.at("max_transition").at(pin.name).get<double>() / h.time_scale)));
+      if (!pin.power_down_function.empty())
+        p.add(Node::simple("power_down_function", Value::string(pin.power_down_function)));
+    }
+    if (!pin.related_power_pin.empty()) p.add(Node::simple("related_power_pin", Value::string(pin.related_power_pin)));
+    if (!pin.related_ground_pin.empty())
+      p.add(Node::simple("related_ground_pin", Value::string(pin.related_ground_pin)));
+    if (pin.direction != "output") continue;
+    for (const auto& arc : cell.arcs) {
+      if (arc.output != pin.name) continue;
+      // Events of this arc by output edge.
+      std::vector<const json*> rise, fall;
+      for (const auto& e : mm.at("events"))
+        if (e.at("output") == pin.name && e.at("input") == arc.related_pin)
+          (e.at("output_rise").get<bool>() ? rise : fall).push_back(&e);
+      if (rise.empty() || fall.empty())
+        throw std::runtime_error("arc " + arc.related_pin + " to " + pin.name + " lacks an output edge");
+      Node& ip = p.add(Node::group("internal_power", {}));
+      ip.add(Node::simple("related_pin", Value::string(arc.related_pin)));
+      if (!pin.related_power_pin.empty()) ip.add(Node::simple("related_pg_pin", Value::string(pin.related_power_pin)));
+      std::string pt = power_template(ns, nl), dt = delay_template(ns, nl);
+      ip.add(table("rise_power", pt, rise, "energy", energy_scale, mm));
+      ip.add(table("fall_power", pt, fall, "energy", energy_scale, mm));
+      Node& t = p.add(Node::group("timing", {}));
+      t.add(Node::simple("related_pin", Value::string(arc.related_pin)));
+      t.add(Node::simple("timing_sense", Value::bare(arc.timing_sense)));
+      t.add(Node::simple("timing_type", Value::bare(arc.timing_type)));
+      t.add(table("cell_rise", dt, rise, "delay", delay_scale, mm));
+      t.add(table("rise_transition", dt, rise, "transition", delay_scale, mm));
+      t.add(table("cell_fall", dt, fall, "delay", delay_scale, mm));
+      t.add(table("fall_transition", dt, fall, "transition", delay_scale, mm));
+    }
+  }
+  return lib;
+}
+
+double read_area(const std::string& path) {
+  std::ifstream f(path);
+  double w = 0, h = 0;
+  if (!(f >> w >> h) || w <= 0 || h <= 0) throw std::runtime_error("cannot read width and height from " + path);
+  return w * h;
+}
+
+}  // namespace uvix::characterize

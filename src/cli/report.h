@@ -1,0 +1,17 @@
+// Short committed reports: a table, its histogram, the command and the commit that made them.
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace uvix::cli {
+
+// Crowbar share of internal energy over the grid, per edge, from measurement records.
+// Returns the exit status.
+int report_xc(const std::string& csv, const std::string& md, const std::vector<std::string>& measures,
+              const std::string& command, const std::string& commit);
+
+// A text histogram: bucket edges, counts and bars.
+std::string histogram(const std::vector<double>& xs, double lo, double hi, int buckets, const std::string& unit);
+
+}  // namespace uvix::cli

@@ -1,0 +1,37 @@
+// Delay and slew at the header's thresholds, and the input ramp that a table slew stands for.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "measure/trace.h"
+
+namespace uvix::measure {
+
+// Percent of the swing, and the derate, exactly as the library header states them.
+struct Thresholds {
+  double input_rise = 50, input_fall = 50;    // input_threshold_pct_rise/fall
+  double output_rise = 50, output_fall = 50;  // output_threshold_pct_rise/fall
+  double lower_rise = 20, upper_rise = 80;    // slew_lower/upper_threshold_pct_rise
+  double lower_fall = 20, upper_fall = 80;    // slew_lower/upper_threshold_pct_fall
+  double derate = 1.0;                        // slew_derate_from_library
+};
+
+// Full 0-100% time of a straight ramp whose lower-to-upper threshold time is slew * derate.
+double ramp_time(const Thresholds& th, double slew, bool rise);
+
+// The four crossings of one arc event, in this order: input at its delay threshold, output at its
+// delay threshold, output at the lower and at the upper slew threshold.
+std::vector<Level> arc_levels(const Thresholds& th, double vdd, const std::string& in_vec, bool in_rise,
+                              const std::string& out_vec, bool out_rise);
+
+struct EdgeTiming {
+  double delay = 0;  // output threshold crossing less input threshold crossing
+  double slew = 0;   // lower-to-upper threshold time of the output, divided by the derate
+  int output_crossings = 0;  // of the delay threshold, either way: more than one is a glitch
+};
+
+// Throws std::runtime_error when a crossing is missing or the slew is not positive.
+EdgeTiming edge_timing(const Trace& tr, const Thresholds& th, bool out_rise, size_t first_level = 0);
+
+}  // namespace uvix::measure

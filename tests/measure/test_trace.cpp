@@ -1,0 +1,99 @@
+// The probe on synthetic waveforms whose crossings and integrals are known by hand.
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "measure/trace.h"
+
+using namespace uvix::measure;
+
+namespace {
+// Feeds rows of (time, a, b) to a probe, as ngspice's SendData would.
+Trace run(ProbeSpec spec, const std::vector<std::vector<double>>& rows, std::vector<std::string> names = {"time", "a", "b"}) {
+  Probe p(spec);
+  p.begin(names);
+  for (const auto& r : rows) p.point(r);
+  return p.finish();
+}
+}  // namespace
+
+TEST(Probe, CrossingsOfARampAtTheThresholds) {
+  // a ramps 0 -> 1.8 V from 1 ns to 2 ns: 50% at 1.5 ns, 20% at 1.2 ns, 80% at 1.8 ns.
+  ProbeSpec s;
+  s.levels = {{"a", 0.9, true}, {"a", 0.36, true}, {"a", 1.44, true}, {"a", 0.9, false}};
+  Trace t = run(s, {{0, 0, 0}, {1e-9, 0, 0}, {2e-9, 1.8, 0}, {3e-9, 1.8, 0}});
+  EXPECT_NEAR(t.cross[0], 1.5e-9, 1e-21);
+  EXPECT_NEAR(t.cross[1], 1.2e-9, 1e-21);
+  EXPECT_NEAR(t.cross[2], 1.8e-9, 1e-21);
+  EXPECT_TRUE(std::isnan(t.cross[3]));  // never falls through 0.9 V
+  EXPECT_EQ(t.cross_count[0], 1);
+}
+
+TEST(Probe, LastCrossingAndGlitchCount) {
+  // b passes 0.9 V up, down and up again: the last rising crossing counts, three crossings in all.
+  ProbeSpec s;
+  s.levels = {{"b", 0.9, true}};
+  Trace t = run(s, {{0, 0, 0}, {1, 0, 1.8}, {2, 0, 0}, {3, 0, 1.8}});
+  EXPECT_DOUBLE_EQ(t.cross[0], 2.5);
+  EXPECT_EQ(t.cross_count[0], 3);
+}
+
+TEST(Probe, TrapezoidIntegralFromAWindowStartInsideASegment) {
+  // a = 2 A on [0,1] then falls to 0 at t=2; window from t0 = 0.5: 2*0.5 + (2+0)/2*1 = 2.
+  ProbeSpec s;
+  s.t0 = 0.5;
+  s.integrate = {"a"};
+  s.watch = {"a"};
+  Trace t = run(s, {{0, 2, 0}, {1, 2, 0}, {2, 0, 0}});
+  EXPECT_DOUBLE_EQ(t.integral.at("a"), 2.0);
+  EXPECT_DOUBLE_EQ(t.start.at("a"), 2.0);  // interpolated at t0
+  EXPECT_DOUBLE_EQ(t.end.at("a"), 0.0);
+}
+
+TEST(Probe, LeastAndGreatestInBothOrders) {
+  ProbeSpec s;
+  s.watch = {"a"};
+  Trace up = run(s, {{0, 1, 0}, {1, 3, 0}, {2, 2, 0}});
+  Trace down = run(s, {{0, 2, 0}, {1, 3, 0}, {2, 1, 0}});
+  EXPECT_EQ(up.least.at("a"), 1);
+  EXPECT_EQ(up.greatest.at("a"), 3);
+  EXPECT_EQ(down.least.at("a"), 1);
+  EXPECT_EQ(down.greatest.at("a"), 3);
+}
+
+TEST(Probe, AMissingVectorFails) {
+  ProbeSpec s;
+  s.integrate = {"c"};
+  Probe p(s);
+  p.begin({"time", "a"});
+  p.point({0, 1});
+  p.point({1, 1});
+  EXPECT_THROW(p.finish(), std::runtime_error);
+}
+
+TEST(Probe, NoDataFails) {
+  ProbeSpec s;
+  Probe p(s);
+  EXPECT_THROW(p.finish(), std::runtime_error);
+  p.begin({"time"});
+  p.point({0});
+  EXPECT_THROW(p.finish(), std::runtime_error);  // one point is not a window
+}
+
+TEST(Probe, ChannelCurrentTakesItsSignFromTheTerminals) {
+  // [id] is a magnitude: 1 A while the drain (a) sits above the source (b), then the terminals swap.
+  ProbeSpec s;
+  s.channels = {{"i", "a", "b", 0, 0}, {"i", "a", "", 0, 0.5}};
+  Probe p(s);
+  p.begin({"time", "i", "a", "b"});
+  p.point({0, 1, 1, 0});
+  p.point({1, 1, 1, 0});
+  p.point({2, 1, 0, 1});
+  p.point({3, 1, 0, 1});
+  Trace t = p.finish();
+  // +1 on [0,1], trapezoid through the swap on [1,2] gives 0, -1 on [2,3].
+  EXPECT_DOUBLE_EQ(t.integral.at("i"), 0.0);
+  EXPECT_DOUBLE_EQ(channel_current(2.0, 1.0, 0.0), 2.0);
+  EXPECT_DOUBLE_EQ(channel_current(2.0, 0.0, 1.0), -2.0);
+  EXPECT_DOUBLE_EQ(channel_current(2.0, 1.0, 1.0), 0.0);
+}
