@@ -234,6 +234,7 @@ json trace_json(const measure::Trace& t) {
   j["end"] = t.end;
   j["least"] = t.least;
   j["greatest"] = t.greatest;
+  j["at_check"] = t.at_check;
   return j;
 }
 
@@ -249,6 +250,7 @@ measure::Trace trace_from(const json& j) {
   t.end = j.at("end").get<std::map<std::string, double>>();
   t.least = j.at("least").get<std::map<std::string, double>>();
   t.greatest = j.at("greatest").get<std::map<std::string, double>>();
+  t.at_check = j.at("at_check").get<std::map<std::string, double>>();
   return t;
 }
 
@@ -273,7 +275,7 @@ struct Event {
 class Worker {
  public:
   Worker(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt)
-      : cell_(cell), h_(h), net_(net), opt_(opt), f_(make_fixture(cell, h, net)), cache_(opt.cache_dir) {
+      : cell_(cell), h_(h), th_(h.thresholds), net_(net), opt_(opt), f_(make_fixture(cell, h, net)), cache_(opt.cache_dir) {
     circuit_ = circuit(cell, h, net, opt, f_);
     identity_ = "models " + models_identity(opt.model_lib, h.process) + "\nngspice " +
                 spice::sha256_file(ngspice_library()) + "\nmeasure " + UVIX_MEASURE_VERSION + "\nsettle " +
@@ -345,7 +347,7 @@ class Worker {
 
   // One event at one point; the record holds the trace and its stop time.
   json point(const Event& e, double slew, double load, double settle_guess) {
-    double T = measure::ramp_time(h_.thresholds, slew, e.in_rise);
+    double T = measure::ramp_time(th_, slew, e.in_rise);
     double tstop = opt_.t0 + T + settle_guess;
     auto ch0 = changes(e, slew, load, tstop);
     std::string key = key_of(ch0);
@@ -357,10 +359,10 @@ class Worker {
     ensure();
     for (int attempt = 0; attempt <= opt_.max_doublings; ++attempt) {
       auto ch = attempt == 0 ? ch0 : changes(e, slew, load, tstop);
-      measure::Trace tr = simulate(ch, e, load);
+      measure::Trace tr = simulate(ch, e, tstop);
       std::string why = unsettled(tr, after, e);
       if (why.empty()) {
-        json rec = {{"trace", trace_json(tr)}, {"tstop", tstop}, {"doublings", attempt}};
+        json rec = {{"trace", trace_json(tr)}, {"tstop", tstop}, {"doublings", attempt}, {"tran", ch.back()}};
         cache_.put(key, rec);
         return rec;
       }
@@ -380,8 +382,9 @@ class Worker {
     p["slew"] = slew;
     p["load"] = load;
     p["tstop"] = rec.at("tstop");
+    p["tran"] = rec.at("tran");  // the analysis that the figures come from
     p["doublings"] = rec.at("doublings");
-    measure::EdgeTiming et = measure::edge_timing(tr, h_.thresholds, e.out_rise);
+    measure::EdgeTiming et = measure::edge_timing(tr, th_, e.out_rise);
     p["delay"] = et.delay;
     p["transition"] = et.slew;
     p["output_crossings"] = et.output_crossings;
@@ -459,6 +462,15 @@ class Worker {
     p["channel_residual"] = sep.channel_residual;
     p["source_residual"] = sep.source_residual;
     p["glitch_nodes"] = xc.glitch_nodes;
+    // Inner nodes left away from their DC state: charge stranded between off transistors.
+    json stranded = json::array();
+    for (const auto& [n, v] : f_.node_vec)
+      if (std::fabs(tr.end.at(v) - after.at(v)) > opt_.settle_volts * vdd) stranded.push_back(n);
+    p["stranded_nodes"] = stranded;
+    double drift = 0;  // greatest move of an inner node over the window's last tenth
+    for (const auto& [n, v] : f_.node_vec)
+      if (tr.at_check.count(v)) drift = std::max(drift, std::fabs(tr.end.at(v) - tr.at_check.at(v)));
+    p["inner_drift"] = drift;
     return p;
   }
 
@@ -486,7 +498,7 @@ class Worker {
 
   std::vector<std::string> changes(const Event& e, double slew, double load, double tstop) const {
     std::vector<std::string> ch;
-    double T = measure::ramp_time(h_.thresholds, slew, e.in_rise);
+    double T = measure::ramp_time(th_, slew, e.in_rise);
     for (const auto& p : f_.inputs) {
       if (p == e.input) {
         std::string v0 = num(e.in_rise ? 0.0 : f_.vdd), v1 = num(e.in_rise ? f_.vdd : 0.0);
@@ -504,15 +516,16 @@ class Worker {
     return ch;
   }
 
-  measure::Trace simulate(const std::vector<std::string>& ch, const Event& e, double) {
+  measure::Trace simulate(const std::vector<std::string>& ch, const Event& e, double tstop) {
     measure::ProbeSpec spec;
     spec.t0 = opt_.t0;
-    spec.levels = measure::arc_levels(h_.thresholds, f_.vdd, f_.node_vec.at(e.input), e.in_rise,
+    spec.levels = measure::arc_levels(th_, f_.vdd, f_.node_vec.at(e.input), e.in_rise,
                                       f_.node_vec.at(e.output), e.out_rise);
     for (const auto& s : f_.source_vecs()) spec.integrate.push_back(s);
     for (const auto& d : f_.devices) spec.channels.push_back(f_.channel(d));
     spec.filing = f_.filing();
     spec.watch = f_.watched();
+    spec.t_check = opt_.t0 + 0.9 * (tstop - opt_.t0);
     measure::Probe probe(spec);
     session_->set_observer(&probe);
     try {
@@ -534,11 +547,19 @@ class Worker {
     return tr;
   }
 
-  // Empty when every node sits at its DC after-state and every supply's tail charge is small.
+  // Empty when every pin sits at its DC after-state and every supply's tail charge is small. Inner
+  // nodes are not gated: one between off series transistors keeps its charge far longer than any
+  // window, and one passed a high level by an nfet creeps for microseconds; whatever charge they
+  // still move flows through a supply, whose tail is checked. Their state is recorded instead.
   std::string unsettled(const measure::Trace& tr, const std::map<std::string, double>& after, const Event& e) const {
-    for (const auto& [n, v] : f_.node_vec) {
-      double d = tr.end.at(v) - after.at(v);
-      if (std::fabs(d) > opt_.settle_volts * f_.vdd) return "node " + n + " is " + num(d) + " V from its DC state";
+    const double tol = opt_.settle_volts * f_.vdd;
+    for (const auto& p : f_.inputs) {
+      double d = tr.end.at(f_.node_vec.at(p)) - after.at(f_.node_vec.at(p));
+      if (std::fabs(d) > tol) return "pin " + p + " is " + num(d) + " V from its DC state";
+    }
+    for (const auto& p : f_.outputs) {
+      double d = tr.end.at(f_.node_vec.at(p)) - after.at(f_.node_vec.at(p));
+      if (std::fabs(d) > tol) return "pin " + p + " is " + num(d) + " V from its DC state";
     }
     double tau = (tr.t_end - opt_.t0) / 10;
     if (!std::isnan(tr.cross[2]) && !std::isnan(tr.cross[3])) tau = std::fabs(tr.cross[3] - tr.cross[2]);
@@ -551,6 +572,7 @@ class Worker {
 
   const Cell& cell_;
   const liberty::HeaderFacts& h_;
+  measure::Thresholds th_;  // the header's delay and slew thresholds, as every point measures them
   const spice::Netlist& net_;
   const Options& opt_;
   Fixture f_;
@@ -579,17 +601,24 @@ std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& h, const 
   return circuit(cell, h, net, opt, make_fixture(cell, h, net));
 }
 
-json measure_point(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt,
-                   const std::string& input, bool input_rise, const std::map<std::string, bool>& side, double slew,
-                   double load) {
+std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net,
+                                 const Options& opt, const std::vector<PointRequest>& points) {
   Worker w(cell, h, net, opt);
-  Event e = w.event(input, input_rise, side);
-  json rec = w.point(e, slew, load, 1e-9);
-  json p = w.evaluate(e, rec, slew, load);
-  p["event"] = e.id;
-  p["output_rise"] = e.out_rise;
-  p["runs"] = w.runs();
-  return p;
+  std::vector<json> out;
+  for (const auto& r : points) {
+    Event e = w.event(r.input, r.input_rise, r.side);
+    json p;
+    try {
+      p = w.evaluate(e, w.point(e, r.slew, r.load, 1e-9), r.slew, r.load);
+    } catch (const PointError& err) {
+      throw CharacterizeError({{cell.name, e.id + "@slew=" + num(r.slew) + ",load=" + num(r.load), err.what()}});
+    }
+    p["event"] = e.id;
+    p["output_rise"] = e.out_rise;
+    out.push_back(p);
+  }
+  if (!out.empty()) out.back()["runs"] = w.runs();
+  return out;
 }
 
 json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt) {

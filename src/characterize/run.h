@@ -48,10 +48,17 @@ class CharacterizeError : public std::runtime_error {
 nlohmann::json characterize(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
                             const Options& opt);
 
-// One event at one point, for benches and tests: the record that characterize() stores for it.
-nlohmann::json measure_point(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
-                             const Options& opt, const std::string& input, bool input_rise,
-                             const std::map<std::string, bool>& side, double slew, double load);
+// Events at single points, for benches and tests, in one session: the figures that
+// characterize() stores for each.
+struct PointRequest {
+  std::string input;
+  bool input_rise = true;
+  std::map<std::string, bool> side;
+  double slew = 0, load = 0;  // seconds, farad
+};
+std::vector<nlohmann::json> measure_points(const Cell& cell, const liberty::HeaderFacts& header,
+                                           const spice::Netlist& net, const Options& opt,
+                                           const std::vector<PointRequest>& points);
 
 // The circuit text that characterize() sends, for the batch second simulation.
 std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,

@@ -209,9 +209,10 @@ int cmd_point(const Args& a) {
   }
   std::string edge = a.need("edge");
   if (edge != "rise" && edge != "fall") throw UsageError("--edge is rise or fall");
-  json p = characterize::measure_point(in.cell, in.h, in.net, o, a.need("input"), edge == "rise", side,
-                                       std::stod(a.need("slew")) * 1e-9, std::stod(a.need("load")) * 1e-12);
-  std::cout << p.dump(1) << "\n";
+  characterize::PointRequest r{a.need("input"), edge == "rise", side, std::stod(a.need("slew")) * 1e-9,
+                               std::stod(a.need("load")) * 1e-12};
+  auto p = characterize::measure_points(in.cell, in.h, in.net, o, {r});
+  std::cout << p.at(0).dump(1) << "\n";
   return 0;
 }
 
@@ -324,6 +325,7 @@ int main(int argc, char** argv) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 2;
   } catch (const characterize::CharacterizeError& e) {
+    for (const auto& f : e.failures) std::cerr << "uvix: " << f.cell << " point " << f.point << ": " << f.reason << "\n";
     std::cerr << "uvix " << cmd << ": " << e.what() << "; the cell is not written at this corner\n";
     return 1;
   } catch (const spice::FatalExit& e) {

@@ -128,6 +128,13 @@ void Probe::point(const std::vector<double>& v) {
       tr_.greatest[spec_.watch[k]] = y;
     }
   }
+  if (spec_.t_check >= 0 && have_prev_ && prev_[t_index_] < spec_.t_check && t >= spec_.t_check) {
+    double f = (t > prev_[t_index_]) ? (spec_.t_check - prev_[t_index_]) / (t - prev_[t_index_]) : 1.0;
+    for (size_t k = 0; k < watch_index_.size(); ++k) {
+      int i = watch_index_[k];
+      tr_.at_check[spec_.watch[k]] = prev_[i] + f * (v[i] - prev_[i]);
+    }
+  }
   for (size_t k = 0; k < watch_index_.size(); ++k) {
     const std::string& n = spec_.watch[k];
     double y = v[watch_index_[k]];

@@ -39,6 +39,7 @@ struct ProbeSpec {
   // "xc:instant", "xc:sum_abs" and "xc:abs:NODE".
   Filing filing;
   std::vector<std::string> watch;       // vectors whose start, end, least and greatest values are kept
+  double t_check = -1;                  // when set, the watched values at this time too (for stationarity)
 };
 
 struct Trace {
@@ -48,6 +49,7 @@ struct Trace {
   std::vector<int> cross_count;          // one per Level: crossings either way (a glitch shows as more than 1)
   std::map<std::string, double> integral;
   std::map<std::string, double> start, end, least, greatest;
+  std::map<std::string, double> at_check;  // watched values at t_check, empty when it was not reached
 };
 
 // The running sums of one analysis. Throws std::runtime_error from finish() when a vector of the
