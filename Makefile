@@ -68,7 +68,7 @@ $(MERGED): $(LIBDIR)/header.lib $(CELLS:%=$(LIBDIR)/%.lib) $(UVIX)
 report: $(CELLS:%=build/measure/$(CORNER)/%.json)
 	$(UVIX) report-xc --csv build/reports/xc-inverters.csv --md reports/xc-inverters.md \
 	  --command "make report" --commit $(COMMIT) $^
-	gnuplot -e "csv='build/reports/xc-inverters.csv'; png='build/reports/xc-inverters.png'" reports/histogram.gp
+	gnuplot -e "hist='build/reports/xc-inverters.csv.hist'; png='build/reports/xc-inverters.png'" reports/histogram.gp
 
 unit: all
 	cd build/cmake && ctest --output-on-failure -j 2

@@ -1,6 +1,7 @@
 * uvix cell deck: {cell} at {corner}; every fixture of the cell in one circuit, each point set by alter
-* Placeholders: model_lib process temp netlist ports sources loads options saves (filled by uvix characterize).
-.lib "{model_lib}" {process}
+* Placeholders: models temp netlist ports sources loads options saves (filled by uvix characterize).
+* The combined sky130.lib.spice section of the corner, in its own lines, as signoff's decks have it:
+{models}
 .temp {temp}
 .include "{netlist}"
 xdut {ports} {cell}

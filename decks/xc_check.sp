@@ -1,7 +1,8 @@
 * uvix second simulation: {cell} at {corner}, one event in plain batch ngspice
 * The supply and channel charges come from .meas integrals, apart from libngspice and UVIX's probe.
-* Placeholders: model_lib process temp netlist ports sources load options tstep tstop tmax t0 saves lets.
-.lib "{model_lib}" {process}
+* Placeholders: models temp netlist ports sources load options tstep tstop tmax t0 saves lets.
+* The combined sky130.lib.spice section of the corner, in its own lines:
+{models}
 .temp {temp}
 .include "{netlist}"
 xdut {ports} {cell}

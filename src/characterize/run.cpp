@@ -14,6 +14,7 @@
 #include "measure/trace.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
+#include "spice/models.h"
 #include "spice/ngspice.h"
 #include "uvix_version.h"
 
@@ -176,10 +177,11 @@ std::string circuit(const Cell& cell, const liberty::HeaderFacts& h, const spice
   for (const auto& s : f.supplies) saves += " i(" + s.inst + ")";
   for (const auto& p : f.inputs) saves += " i(" + Fixture::pin_source(p) + ")";
   for (const auto& d : f.devices) saves += " " + d.vec;
+  std::string models;
+  for (const auto& l : spice::corner_section(opt.model_lib, h.process)) models += l + "\n";
   return spice::fill(opt.deck_template, {{"cell", net.subckt},
                                          {"corner", h.corner},
-                                         {"model_lib", opt.model_lib},
-                                         {"process", h.process},
+                                         {"models", models},
                                          {"temp", num(f.temp)},
                                          {"netlist", opt.netlist_path},
                                          {"ports", ports},
@@ -188,29 +190,6 @@ std::string circuit(const Cell& cell, const liberty::HeaderFacts& h, const spice
                                          {"options", opt.options_line},
                                          {"saves", saves}},
                      "decks/cell.sp");
-}
-
-// The corner's section of the combined model library and every file it includes, hashed.
-std::string models_identity(const std::string& lib, const std::string& process) {
-  std::string text = spice::read_text(lib);
-  std::string dir = std::filesystem::path(lib).parent_path().string();
-  std::istringstream in(text);
-  std::string l, all = text;
-  bool inside = false;
-  int includes = 0;
-  while (std::getline(in, l)) {
-    std::istringstream ws(l);
-    std::string a, b;
-    ws >> a >> b;
-    if (lower(a) == ".lib" && b == process) inside = true;
-    else if (lower(a) == ".endl") inside = false;
-    else if (inside && lower(a) == ".include") {
-      all += spice::read_text(dir + "/" + b);
-      ++includes;
-    }
-  }
-  if (!includes) throw std::runtime_error(lib + " has no section " + process + " that includes model files");
-  return spice::sha256_hex(all);
 }
 
 std::string ngspice_library() {
@@ -277,7 +256,7 @@ class Worker {
   Worker(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt)
       : cell_(cell), h_(h), th_(h.thresholds), net_(net), opt_(opt), f_(make_fixture(cell, h, net)), cache_(opt.cache_dir) {
     circuit_ = circuit(cell, h, net, opt, f_);
-    identity_ = "models " + models_identity(opt.model_lib, h.process) + "\nngspice " +
+    identity_ = "models " + spice::models_identity(opt.model_lib, h.process) + "\nngspice " +
                 spice::sha256_file(ngspice_library()) + "\nmeasure " + UVIX_MEASURE_VERSION + "\nsettle " +
                 num(opt.settle_volts) + " " + num(opt.settle_charge) + " " + std::to_string(opt.max_doublings) + "\n";
   }

@@ -57,6 +57,8 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   m << "| cell | edge | points | crowbar energy fJ (least / median / greatest) | share of cycle (least / median / greatest) |\n"
     << "|---|---|---|---|---|\n";
   std::map<std::string, std::vector<double>> shares;
+  std::map<std::string, int> none;
+  const double kNoCrowbar = 1e-18;
   for (const auto& path : measures) {
     std::ifstream f(path);
     if (!f) throw std::runtime_error("cannot read " + path);
@@ -90,7 +92,9 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
           c << line;
           ex.push_back(exc * 1e15);
           sh.push_back(share);
-          shares[edge].push_back(share);
+          // Under 0.001 fC the crowbar is leakage-level residue: counted apart, not as a share.
+          if (std::fabs(p.at("q_xc").get<double>()) < kNoCrowbar) ++none[edge];
+          else shares[edge].push_back(share);
         }
       auto stats = [](std::vector<double> v) {
         std::sort(v.begin(), v.end());
@@ -103,9 +107,24 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
     }
   }
   for (const auto& [edge, v] : shares) {
-    m << "\nShare of the cycle's internal energy, output " << edge << ", every point of every cell:\n\n```\n"
-      << histogram(v, 0.0, 1.0, 10, "") << "```\n";
+    m << "\nShare of the cycle's internal energy, output " << edge << ", every point of both cells: "
+      << none[edge] << " points carry no crowbar beyond leakage (Q_xc under 0.001 fC); the other " << v.size()
+      << ":\n\n```\n"
+      << histogram(v, 0.0, 0.3, 12, "") << "```\n";
   }
+  // The histogram's own counts, for the picture, so that text and picture agree.
+  std::ostringstream hc;
+  hc << "bucket_from,bucket_to,rise,fall\n";
+  for (int i = 0; i < 12; ++i) {
+    double a = 0.025 * i, z = 0.025 * (i + 1);
+    auto count = [&](const std::string& edge) {
+      int n = 0;
+      for (double x : shares[edge]) n += (x >= a && (x < z || (i == 11 && x <= z)));
+      return n;
+    };
+    hc << a << "," << z << "," << count("rise") << "," << count("fall") << "\n";
+  }
+  std::ofstream(csv + ".hist") << hc.str();
   std::filesystem::path cp(csv), mp(md);
   if (cp.has_parent_path()) std::filesystem::create_directories(cp.parent_path());
   if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());

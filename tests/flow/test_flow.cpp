@@ -19,6 +19,7 @@
 #include "liberty/header.h"
 #include "measure/edges.h"
 #include "spice/deck.h"
+#include "spice/models.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
 
@@ -123,11 +124,12 @@ Batch second_simulation(const Flow& f, bool in_rise, double slew, double load, c
                      "\nlet i_pull_up_forward = (i_pull_up + abs(i_pull_up)) / 2" +
                      "\nlet i_both = (i_pull_up + i_pull_down - abs(i_pull_up - i_pull_down)) / 2" +
                      "\nlet i_overlap = (i_both + abs(i_both)) / 2";
+  std::string models;
+  for (const auto& l : spice::corner_section(f.opt.model_lib, f.h.process)) models += l + "\n";
   std::string deck = spice::fill(spice::read_text(kRoot + "/decks/xc_check.sp"),
                                  {{"cell", f.net.subckt},
                                   {"corner", kCorner},
-                                  {"model_lib", f.opt.model_lib},
-                                  {"process", f.h.process},
+                                  {"models", models},
                                   {"temp", "25"},
                                   {"netlist", f.opt.netlist_path},
                                   {"ports", "a vgnd vnb vpb vpwr y"},
