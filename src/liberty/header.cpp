@@ -18,6 +18,7 @@ std::string text_of(const Node& lib, const std::string& name) {
   if (!n || n->args.empty()) throw SemanticError("the library header has no " + name);
   return n->args[0].text;
 }
+void set_scales(HeaderFacts& h);
 }  // namespace
 
 double unit_scale(const std::string& text, const std::string& base) {
@@ -38,6 +39,18 @@ double unit_scale(const std::string& text, const std::string& base) {
   if (it == p.end()) throw SemanticError("unit prefix of " + text + " unknown");
   return mult * it->second;
 }
+
+namespace {
+// SI scale of each unit as written.
+void set_scales(HeaderFacts& h) {
+  h.time_scale = unit_scale(h.time_unit, "s");
+  h.voltage_scale = unit_scale(h.voltage_unit, "v");
+  h.current_scale = unit_scale(h.current_unit, "a");
+  h.leakage_scale = unit_scale(h.leakage_power_unit, "w");
+  h.resistance_scale = unit_scale(h.pulling_resistance_unit, "ohm");
+  h.cap_scale = h.cap_unit_value * unit_scale(h.cap_unit_name, "f");
+}
+}  // namespace
 
 double HeaderFacts::voltage_of(const std::string& name) const {
   for (const auto& [n, v] : voltage_map)
@@ -72,12 +85,7 @@ HeaderFacts read_header(const Node& lib, const std::string& corner) {
     throw SemanticError("the library header has no capacitive_load_unit(value, unit)");
   h.cap_unit_value = cap->args[0].number;
   h.cap_unit_name = cap->args[1].text;
-  h.time_scale = unit_scale(h.time_unit, "s");
-  h.voltage_scale = unit_scale(h.voltage_unit, "v");
-  h.current_scale = unit_scale(h.current_unit, "a");
-  h.leakage_scale = unit_scale(h.leakage_power_unit, "w");
-  h.resistance_scale = unit_scale(h.pulling_resistance_unit, "ohm");
-  h.cap_scale = h.cap_unit_value * unit_scale(h.cap_unit_name, "f");
+  set_scales(h);
   h.nom_voltage = number_of(lib, "nom_voltage");
   h.nom_temperature = number_of(lib, "nom_temperature");
   h.nom_process = number_of(lib, "nom_process");
@@ -156,12 +164,7 @@ HeaderFacts header_from_json(const nlohmann::json& j) {
   h.pulling_resistance_unit = u.at("pulling_resistance_unit");
   h.cap_unit_value = u.at("capacitive_load_unit").at(0);
   h.cap_unit_name = u.at("capacitive_load_unit").at(1);
-  h.time_scale = unit_scale(h.time_unit, "s");
-  h.voltage_scale = unit_scale(h.voltage_unit, "v");
-  h.current_scale = unit_scale(h.current_unit, "a");
-  h.leakage_scale = unit_scale(h.leakage_power_unit, "w");
-  h.resistance_scale = unit_scale(h.pulling_resistance_unit, "ohm");
-  h.cap_scale = h.cap_unit_value * unit_scale(h.cap_unit_name, "f");
+  set_scales(h);
   h.nom_voltage = j.at("nom_voltage");
   h.nom_temperature = j.at("nom_temperature");
   h.nom_process = j.at("nom_process");

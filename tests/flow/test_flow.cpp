@@ -231,13 +231,16 @@ TEST(HeaderFacts, OtherSlewThresholdsMoveTheSlewTables) {
   EXPECT_EQ(lib.attr_number("slew_upper_threshold_pct_fall"), 90);
 }
 
-// One worker's resident memory stays under the bound, and a rerun on a warm cache runs nothing.
+// One worker's resident memory stays under the bound and does not grow with its points, and a
+// rerun on a warm cache runs nothing. Measured on inv_1 (make test at commit 567c848): 28.1 MB after
+// 93 runs, 28.5 MB after 309; with `destroy all` dropped, 29.9 MB and 38.4 MB, about 40 kB a kept plot.
 TEST(Worker, MemoryBoundAndWarmCache) {
-  const long kBoundKb = 400 * 1024;  // 400 MB a worker: 2 cores x 24 GB leaves room for every worker of make -j
+  const long kBoundKb = 200 * 1024;  // a worker; make -j runs one a core
+  const long kGrowthKb = 4 * 1024;   // from 93 to 309 runs
   std::string dir = kRoot + "/build/test/worker";
   fs::remove_all(dir);
   fs::create_directories(dir);
-  auto run = [&](const std::string& out) {
+  auto run = [&](const std::string& name, const std::string& slews, const std::string& loads) {
     std::vector<std::string> args = {UVIX_TOOL,
                                      "characterize",
                                      "--header",
@@ -251,21 +254,21 @@ TEST(Worker, MemoryBoundAndWarmCache) {
                                      "--models",
                                      pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice",
                                      "--run-dir",
-                                     dir + "/run",
+                                     dir + "/run-" + name,
                                      "--cache",
-                                     dir + "/cache",
+                                     dir + "/cache-" + name,
                                      "--slews",
-                                     "0.01,0.1,1.5",
+                                     slews,
                                      "--loads",
-                                     "3",
+                                     loads,
                                      "-o",
-                                     out};
+                                     dir + "/" + name + ".json"};
     pid_t pid = fork();
     if (pid == 0) {
       std::vector<char*> argv;
       for (auto& a : args) argv.push_back(a.data());
       argv.push_back(nullptr);
-      freopen((dir + "/log.txt").c_str(), "a", stdout);
+      if (!freopen((dir + "/log.txt").c_str(), "a", stdout)) _exit(126);
       execv(argv[0], argv.data());
       _exit(127);
     }
@@ -275,12 +278,15 @@ TEST(Worker, MemoryBoundAndWarmCache) {
     EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << "uvix characterize failed, see " << dir;
     return ru.ru_maxrss;  // kilobytes
   };
-  long cold = run(dir + "/cold.json");
-  EXPECT_LT(cold, kBoundKb) << "a worker used " << cold << " kB";
-  json c = read_json(dir + "/cold.json");
-  EXPECT_GT(c.at("runs").get<int>(), 0);
-  run(dir + "/warm.json");
-  json w = read_json(dir + "/warm.json");
+  const std::string wide = "0.01,0.01577,0.02487,0.03922,0.06185,0.09753,0.1538,0.2425,0.3825,0.6032,0.9512,1.5";
+  long few = run("few", "0.01,0.04,0.1,0.3,0.7,1.5", "6");
+  long many = run("many", wide, "12");
+  json m = read_json(dir + "/many.json");
+  EXPECT_GT(m.at("runs").get<int>(), read_json(dir + "/few.json").at("runs").get<int>() + 200);
+  EXPECT_LT(many, kBoundKb) << "a worker used " << many << " kB";
+  EXPECT_LT(many - few, kGrowthKb) << "a worker grew from " << few << " kB to " << many << " kB with its points";
+  run("many", wide, "12");  // again, on its warm cache
+  json w = read_json(dir + "/many.json");
   EXPECT_EQ(w.at("runs").get<int>(), 0) << "a warm cache ran ngspice";
-  EXPECT_EQ(w.at("events"), c.at("events"));
+  EXPECT_EQ(w.at("events"), m.at("events"));
 }
