@@ -99,10 +99,9 @@ void Probe::point(const std::vector<double>& v) {
         ch_sums_[k] += 0.5 * ((y1 + fa * (y2 - y1)) + y2) * (t - a);
       }
       if (separating()) {
-        std::vector<double> cur;
-        separation_row(v, cur);
-        for (size_t k = 0; k < cur.size(); ++k)
-          sep_sums_[k] += 0.5 * ((sep_prev_[k] + fa * (cur[k] - sep_prev_[k])) + cur[k]) * (t - a);
+        separation_row(v, sep_cur_);
+        for (size_t k = 0; k < sep_cur_.size(); ++k)
+          sep_sums_[k] += 0.5 * ((sep_prev_[k] + fa * (sep_cur_[k] - sep_prev_[k])) + sep_cur_[k]) * (t - a);
       }
     }
     for (size_t k = 0; k < lvl_index_.size(); ++k) {
@@ -144,7 +143,10 @@ void Probe::point(const std::vector<double>& v) {
   }
   tr_.t_end = t;
   ++tr_.points;
-  if (separating()) separation_row(v, sep_prev_);
+  if (separating()) {
+    if (sep_cur_.empty()) separation_row(v, sep_prev_);
+    else sep_prev_.swap(sep_cur_);  // this row's separation, computed above
+  }
   prev_ = v;
   have_prev_ = true;
 }

@@ -74,7 +74,7 @@ class Probe : public spice::Observer {
   Trace tr_;
   std::vector<double> sums_, ch_sums_;
   // Instant separation of the previous row and its running integrals: instant, sum_abs, then |i| per node.
-  std::vector<double> sep_prev_, sep_sums_, ds_, nodes_;
+  std::vector<double> sep_prev_, sep_cur_, sep_sums_, ds_, nodes_;
   bool separating() const { return !spec_.filing.drain.empty(); }
   void separation_row(const std::vector<double>& v, std::vector<double>& out);
 };

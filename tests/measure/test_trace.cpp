@@ -3,6 +3,7 @@
 
 #include <cmath>
 
+#include "measure/charge.h"
 #include "measure/trace.h"
 
 using namespace uvix::measure;
@@ -96,4 +97,35 @@ TEST(Probe, ChannelCurrentTakesItsSignFromTheTerminals) {
   EXPECT_DOUBLE_EQ(channel_current(2.0, 1.0, 0.0), 2.0);
   EXPECT_DOUBLE_EQ(channel_current(2.0, 0.0, 1.0), -2.0);
   EXPECT_DOUBLE_EQ(channel_current(2.0, 1.0, 1.0), 0.0);
+}
+
+TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
+  // A pull-up pfet (VPWR to Y) and a pull-down nfet (Y to VGND), Y at 0.9 V: the crossing current
+  // at each instant is the smaller of the two. id: pull-up 0, 1, 0 A; pull-down 0, 1, 2 A.
+  ProbeSpec s;
+  s.channels = {{"ip", "y", "", 0, 1.8}, {"in", "y", "", 0, 0.0}};
+  s.filing.drain = {0, 0};
+  s.filing.source = {Filing::kSupply, Filing::kGround};
+  s.filing.names = {"Y"};
+  auto rows = std::vector<std::vector<double>>{{0, 0, 0, 0.9}, {1, 1, 1, 0.9}, {2, 0, 2, 0.9}};
+  Trace t = run(s, rows, {"time", "ip", "in", "y"});
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 1.0);  // min(p, n) = 0, 1, 0
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:sum_abs"), 1.0);  // |p - n| = 0, 0, 2
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);
+  EXPECT_DOUBLE_EQ(t.integral.at("ip"), -1.0);  // drain-to-source: Y to VPWR is against the flow
+  // From a window start inside the first segment: min is 0.5 at t0 = 0.5, so 0.375 + 0.5.
+  s.t0 = 0.5;
+  Trace w = run(s, rows, {"time", "ip", "in", "y"});
+  EXPECT_DOUBLE_EQ(w.integral.at("xc:instant"), 0.875);
+}
+
+TEST(Probe, AReversedPullUpIsNoCrowbar) {
+  // Y above VPWR (a Miller bump): the pfet carries charge from Y into VPWR, which is no crossing current.
+  ProbeSpec s;
+  s.channels = {{"ip", "y", "", 0, 1.8}, {"in", "y", "", 0, 0.0}};
+  s.filing.drain = {0, 0};
+  s.filing.source = {Filing::kSupply, Filing::kGround};
+  s.filing.names = {"Y"};
+  Trace t = run(s, {{0, 1, 1, 1.9}, {1, 1, 1, 1.9}}, {"time", "ip", "in", "y"});
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 0.0);
 }
