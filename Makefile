@@ -24,7 +24,8 @@ COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo none)$(shell g
 
 .PHONY: all tool test unit signoff report clean
 .DELETE_ON_ERROR:
-.SECONDARY:
+# Records and extractions are kept, and one that is missing is made again.
+.NOTINTERMEDIATE:
 
 all: $(MERGED)
 
