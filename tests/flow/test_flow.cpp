@@ -232,8 +232,9 @@ TEST(HeaderFacts, OtherSlewThresholdsMoveTheSlewTables) {
 }
 
 // One worker's resident memory stays under the bound and does not grow with its points, and a
-// rerun on a warm cache runs nothing. Measured on inv_1 (make test at commit 567c848): 28.1 MB after
-// 93 runs, 28.5 MB after 309; with `destroy all` dropped, 29.9 MB and 38.4 MB, about 40 kB a kept plot.
+// rerun on a warm cache runs nothing. Measured on inv_1 by `uvix characterize` under /usr/bin/time at
+// commit 567c848: 28.1 MB after 93 runs, 28.5 MB after 309; the same tree without `destroy all`,
+// 29.9 MB and 38.4 MB, about 40 kB a kept plot.
 TEST(Worker, MemoryBoundAndWarmCache) {
   const long kBoundKb = 200 * 1024;  // a worker; make -j runs one a core
   const long kGrowthKb = 4 * 1024;   // from 93 to 309 runs
