@@ -99,14 +99,22 @@ TEST(Probe, ChannelCurrentTakesItsSignFromTheTerminals) {
   EXPECT_DOUBLE_EQ(channel_current(2.0, 1.0, 1.0), 0.0);
 }
 
-TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
-  // A pull-up pfet (VPWR to Y) and a pull-down nfet (Y to VGND), Y at 0.9 V: the crossing current
-  // at each instant is the smaller of the two. id: pull-up 0, 1, 0 A; pull-down 0, 1, 2 A.
+namespace {
+// An inverter's two channels: a pull-up pfet from VPWR (1.8 V) to Y and a pull-down nfet from Y to VGND.
+ProbeSpec inverter_channels() {
   ProbeSpec s;
   s.channels = {{"ip", "y", "", 0, 1.8}, {"in", "y", "", 0, 0.0}};
   s.filing.drain = {0, 0};
   s.filing.source = {Filing::kSupply, Filing::kGround};
   s.filing.names = {"Y"};
+  return s;
+}
+}  // namespace
+
+TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
+  // Y at 0.9 V: the crossing current at each instant is the smaller of the two.
+  // id: pull-up 0, 1, 0 A; pull-down 0, 1, 2 A.
+  ProbeSpec s = inverter_channels();
   auto rows = std::vector<std::vector<double>>{{0, 0, 0, 0.9}, {1, 1, 1, 0.9}, {2, 0, 2, 0.9}};
   Trace t = run(s, rows, {"time", "ip", "in", "y"});
   EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 1.0);  // min(p, n) = 0, 1, 0
@@ -121,11 +129,7 @@ TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
 
 TEST(Probe, AReversedPullUpIsNoCrowbar) {
   // Y above VPWR (a Miller bump): the pfet carries charge from Y into VPWR, which is no crossing current.
-  ProbeSpec s;
-  s.channels = {{"ip", "y", "", 0, 1.8}, {"in", "y", "", 0, 0.0}};
-  s.filing.drain = {0, 0};
-  s.filing.source = {Filing::kSupply, Filing::kGround};
-  s.filing.names = {"Y"};
+  ProbeSpec s = inverter_channels();
   Trace t = run(s, {{0, 1, 1, 1.9}, {1, 1, 1, 1.9}}, {"time", "ip", "in", "y"});
   EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 0.0);
 }
