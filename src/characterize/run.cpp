@@ -27,10 +27,7 @@ CharacterizeError::CharacterizeError(std::vector<PointFailure> f)
 
 namespace {
 
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
+using spice::lower;
 
 std::string num(double v) {
   char b[40];
@@ -164,7 +161,7 @@ Fixture make_fixture(const Cell& cell, const liberty::HeaderFacts& h, const spic
 }
 
 std::string circuit(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt,
-                    const Fixture& f) {
+                    const Fixture& f, const std::vector<std::string>& section) {
   std::string ports;
   for (const auto& p : net.ports) ports += (ports.empty() ? "" : " ") + lower(p);
   std::string sources;
@@ -178,7 +175,7 @@ std::string circuit(const Cell& cell, const liberty::HeaderFacts& h, const spice
   for (const auto& p : f.inputs) saves += " i(" + Fixture::pin_source(p) + ")";
   for (const auto& d : f.devices) saves += " " + d.vec;
   std::string models;
-  for (const auto& l : spice::corner_section(opt.model_lib, h.process)) models += l + "\n";
+  for (const auto& l : section) models += l + "\n";
   return spice::fill(opt.deck_template, {{"cell", net.subckt},
                                          {"corner", h.corner},
                                          {"models", models},
@@ -255,8 +252,10 @@ class Worker {
  public:
   Worker(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt)
       : cell_(cell), h_(h), th_(h.thresholds), net_(net), opt_(opt), f_(make_fixture(cell, h, net)), cache_(opt.cache_dir) {
-    circuit_ = circuit(cell, h, net, opt, f_);
-    identity_ = "models " + spice::models_identity(opt.model_lib, h.process) + "\nngspice " +
+    // The corner's model section is read once a worker: for the circuit and for its identity.
+    const auto section = spice::corner_section(opt.model_lib, h.process);
+    circuit_ = circuit(cell, h, net, opt, f_, section);
+    identity_ = "models " + spice::models_identity(section) + "\nngspice " +
                 spice::sha256_file(ngspice_library()) + "\nmeasure " + UVIX_MEASURE_VERSION + "\nsettle " +
                 num(opt.settle_volts) + " " + num(opt.settle_charge) + " " + std::to_string(opt.max_doublings) + "\n";
   }
@@ -532,14 +531,11 @@ class Worker {
   // still move flows through a supply, whose tail is checked. Their state is recorded instead.
   std::string unsettled(const measure::Trace& tr, const std::map<std::string, double>& after, const Event& e) const {
     const double tol = opt_.settle_volts * f_.vdd;
-    for (const auto& p : f_.inputs) {
-      double d = tr.end.at(f_.node_vec.at(p)) - after.at(f_.node_vec.at(p));
-      if (std::fabs(d) > tol) return "pin " + p + " is " + num(d) + " V from its DC state";
-    }
-    for (const auto& p : f_.outputs) {
-      double d = tr.end.at(f_.node_vec.at(p)) - after.at(f_.node_vec.at(p));
-      if (std::fabs(d) > tol) return "pin " + p + " is " + num(d) + " V from its DC state";
-    }
+    for (const auto* pins : {&f_.inputs, &f_.outputs})
+      for (const auto& p : *pins) {
+        double d = tr.end.at(f_.node_vec.at(p)) - after.at(f_.node_vec.at(p));
+        if (std::fabs(d) > tol) return "pin " + p + " is " + num(d) + " V from its DC state";
+      }
     double tau = (tr.t_end - opt_.t0) / 10;
     if (!std::isnan(tr.cross[2]) && !std::isnan(tr.cross[3])) tau = std::fabs(tr.cross[3] - tr.cross[2]);
     for (const auto& s : f_.supplies) {
@@ -577,7 +573,7 @@ std::vector<double> geometric(double a, double b, int n) {
 
 std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net,
                          const Options& opt) {
-  return circuit(cell, h, net, opt, make_fixture(cell, h, net));
+  return circuit(cell, h, net, opt, make_fixture(cell, h, net), spice::corner_section(opt.model_lib, h.process));
 }
 
 std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net,

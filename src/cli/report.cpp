@@ -14,7 +14,7 @@ namespace uvix::cli {
 
 using nlohmann::json;
 
-std::string histogram(const std::vector<double>& xs, double lo, double hi, int buckets, const std::string& unit) {
+std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets) {
   if (buckets < 1 || !(hi > lo)) throw std::runtime_error("histogram needs buckets and a range");
   std::vector<int> n(buckets + 2, 0);  // below, buckets, above
   for (double x : xs) {
@@ -22,6 +22,11 @@ std::string histogram(const std::vector<double>& xs, double lo, double hi, int b
     else if (x >= hi) ++n[buckets + 1];
     else ++n[1 + std::min(buckets - 1, int((x - lo) / (hi - lo) * buckets))];
   }
+  return n;
+}
+
+std::string histogram(const std::vector<double>& xs, double lo, double hi, int buckets, const std::string& unit) {
+  std::vector<int> n = bucket_counts(xs, lo, hi, buckets);
   std::ostringstream o;
   char b[96];
   auto bar = [](int k) { return std::string(std::min(k, 60), '#'); };
@@ -59,6 +64,8 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   std::map<std::string, std::vector<double>> shares;
   std::map<std::string, int> none;
   const double kNoCrowbar = 1e-18;
+  const double kLo = 0.0, kHi = 0.3;  // the share's histogram: 12 buckets of 2.5%
+  const int kBuckets = 12;
   for (const auto& path : measures) {
     std::ifstream f(path);
     if (!f) throw std::runtime_error("cannot read " + path);
@@ -110,20 +117,16 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
     m << "\nShare of the cycle's internal energy, output " << edge << ", every point of both cells: "
       << none[edge] << " points carry no crowbar beyond leakage (Q_xc under 0.001 fC); the other " << v.size()
       << ":\n\n```\n"
-      << histogram(v, 0.0, 0.3, 12, "") << "```\n";
+      << histogram(v, kLo, kHi, kBuckets, "") << "```\n";
   }
   // The histogram's own counts, for the picture, so that text and picture agree.
   std::ostringstream hc;
   hc << "bucket_from,bucket_to,rise,fall\n";
-  for (int i = 0; i < 12; ++i) {
-    double a = 0.025 * i, z = 0.025 * (i + 1);
-    auto count = [&](const std::string& edge) {
-      int n = 0;
-      for (double x : shares[edge]) n += (x >= a && (x < z || (i == 11 && x <= z)));
-      return n;
-    };
-    hc << a << "," << z << "," << count("rise") << "," << count("fall") << "\n";
-  }
+  std::vector<int> rise = bucket_counts(shares["rise"], kLo, kHi, kBuckets);
+  std::vector<int> fall = bucket_counts(shares["fall"], kLo, kHi, kBuckets);
+  for (int i = 0; i < kBuckets; ++i)
+    hc << kLo + (kHi - kLo) * i / kBuckets << "," << kLo + (kHi - kLo) * (i + 1) / kBuckets << "," << rise[i + 1]
+       << "," << fall[i + 1] << "\n";
   std::ofstream(csv + ".hist") << hc.str();
   std::filesystem::path cp(csv), mp(md);
   if (cp.has_parent_path()) std::filesystem::create_directories(cp.parent_path());

@@ -11,7 +11,10 @@ namespace uvix::cli {
 int report_xc(const std::string& csv, const std::string& md, const std::vector<std::string>& measures,
               const std::string& command, const std::string& commit);
 
-// A text histogram: bucket edges, counts and bars.
+// Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
+std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);
+
+// A text histogram of those counts: bucket edges, counts and bars.
 std::string histogram(const std::vector<double>& xs, double lo, double hi, int buckets, const std::string& unit);
 
 }  // namespace uvix::cli

@@ -18,7 +18,15 @@ std::string text_of(const Node& lib, const std::string& name) {
   if (!n || n->args.empty()) throw SemanticError("the library header has no " + name);
   return n->args[0].text;
 }
-void set_scales(HeaderFacts& h);
+// SI scale of each unit as written.
+void set_scales(HeaderFacts& h) {
+  h.time_scale = unit_scale(h.time_unit, "s");
+  h.voltage_scale = unit_scale(h.voltage_unit, "v");
+  h.current_scale = unit_scale(h.current_unit, "a");
+  h.leakage_scale = unit_scale(h.leakage_power_unit, "w");
+  h.resistance_scale = unit_scale(h.pulling_resistance_unit, "ohm");
+  h.cap_scale = h.cap_unit_value * unit_scale(h.cap_unit_name, "f");
+}
 }  // namespace
 
 double unit_scale(const std::string& text, const std::string& base) {
@@ -39,18 +47,6 @@ double unit_scale(const std::string& text, const std::string& base) {
   if (it == p.end()) throw SemanticError("unit prefix of " + text + " unknown");
   return mult * it->second;
 }
-
-namespace {
-// SI scale of each unit as written.
-void set_scales(HeaderFacts& h) {
-  h.time_scale = unit_scale(h.time_unit, "s");
-  h.voltage_scale = unit_scale(h.voltage_unit, "v");
-  h.current_scale = unit_scale(h.current_unit, "a");
-  h.leakage_scale = unit_scale(h.leakage_power_unit, "w");
-  h.resistance_scale = unit_scale(h.pulling_resistance_unit, "ohm");
-  h.cap_scale = h.cap_unit_value * unit_scale(h.cap_unit_name, "f");
-}
-}  // namespace
 
 double HeaderFacts::voltage_of(const std::string& name) const {
   for (const auto& [n, v] : voltage_map)

@@ -1,5 +1,6 @@
 #include "spice/deck.h"
 
+#include <cctype>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -42,6 +43,11 @@ std::string fill(const std::string& t, const std::map<std::string, std::string>&
   for (const auto& [k, v] : values)
     if (!used.count(k)) throw std::runtime_error(what + ": the template has no {" + k + "}");
   return out;
+}
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
 }
 
 std::vector<std::string> lines(const std::string& text) {

@@ -12,5 +12,6 @@ std::string read_text(const std::string& path);
 std::string fill(const std::string& tmpl, const std::map<std::string, std::string>& values,
                  const std::string& what = "deck");
 std::vector<std::string> lines(const std::string& text);
+std::string lower(std::string s);  // SPICE names are case-blind; ngspice reports them in lower case
 
 }  // namespace uvix::spice

@@ -11,10 +11,6 @@
 namespace uvix::spice {
 
 namespace {
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 std::string unquote(std::string s) {
   if (s.size() >= 2 && (s.front() == '"' || s.front() == '\'') && s.back() == s.front()) s = s.substr(1, s.size() - 2);
   return s;
@@ -30,9 +26,9 @@ std::vector<std::string> corner_section(const std::string& lib, const std::strin
   int includes = 0;
   while (std::getline(in, l)) {
     std::istringstream ws(l);
-    std::string a, b;
-    ws >> a >> b;
-    if (!inside && lower(a) == ".lib" && b == process && ws.peek() == EOF) {
+    std::string a, b, c;
+    ws >> a >> b >> c;
+    if (!inside && lower(a) == ".lib" && b == process && (c.empty() || c[0] == '*' || c[0] == '$')) {
       inside = found = true;
       continue;
     }
@@ -52,9 +48,9 @@ std::vector<std::string> corner_section(const std::string& lib, const std::strin
   return out;
 }
 
-std::string models_identity(const std::string& lib, const std::string& process) {
+std::string models_identity(const std::vector<std::string>& section) {
   std::string all;
-  for (const auto& l : corner_section(lib, process)) {
+  for (const auto& l : section) {
     all += l + "\n";
     if (l.rfind(".include \"", 0) == 0) all += read_text(l.substr(10, l.size() - 11));
   }

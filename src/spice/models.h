@@ -11,7 +11,7 @@ namespace uvix::spice {
 // 0.1 s for the lines themselves. Throws std::runtime_error when the section is missing or empty.
 std::vector<std::string> corner_section(const std::string& lib, const std::string& process);
 
-// SHA-256 of the section's text and of every file it includes: the models' identity in cache keys.
-std::string models_identity(const std::string& lib, const std::string& process);
+// SHA-256 of the section's lines and of every file they include: the models' identity in cache keys.
+std::string models_identity(const std::vector<std::string>& section);
 
 }  // namespace uvix::spice

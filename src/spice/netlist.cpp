@@ -1,5 +1,7 @@
 #include "spice/netlist.h"
 
+#include "spice/deck.h"
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -8,13 +10,6 @@
 #include <stdexcept>
 
 namespace uvix::spice {
-
-namespace {
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-}  // namespace
 
 double spice_number(const std::string& s) {
   size_t pos = 0;

@@ -32,3 +32,9 @@ TEST(Histogram, NoRangeFails) {
   EXPECT_THROW(histogram({1.0}, 1.0, 1.0, 3, ""), std::runtime_error);
   EXPECT_THROW(histogram({1.0}, 0.0, 1.0, 0, ""), std::runtime_error);
 }
+
+TEST(Histogram, CountsBehindTextAndPictureAreOne) {
+  auto n = uvix::cli::bucket_counts({0.0, 0.1, 0.3, -0.1, 0.2999}, 0.0, 0.3, 3);
+  ASSERT_EQ(n.size(), 5u);
+  EXPECT_EQ(n, (std::vector<int>{1, 1, 1, 1, 1}));  // below, three buckets, at or above
+}

@@ -186,7 +186,9 @@ TEST(SecondSimulation, InverterTableCornersAgreeWithBatchNgspice) {
     EXPECT_TRUE(ok_e) << "second simulation disagrees on internal energy at " << at << ": uvix " << e
                       << " J, batch " << b.energy << " J";
     misses += !ok_xc + !ok_e;
-    if (!none) EXPECT_GT(q_xc, 0.0) << "negative crowbar at " << at;
+    if (!none) {
+      EXPECT_GT(q_xc, 0.0) << "negative crowbar at " << at;
+    }
     if (in_rise && !(none && std::fabs(b.pull_up_forward) < zero)) {
       // Output falling: whatever the pull-up passes forward goes on through the pull-down.
       EXPECT_NEAR(q_xc, b.pull_up_forward, 0.02 * b.pull_up_forward)
