@@ -7,7 +7,8 @@ CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+KIT_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_LIB := $(KIT_DIR)/sky130_fd_sc_hd__$(CORNER).lib
 MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -71,6 +72,62 @@ report: $(CELLS:%=build/measure/$(CORNER)/%.json)
 	  --command "make report" --commit $(COMMIT) $^
 	gnuplot -e "hist='build/reports/xc-inverters.csv.hist'; png='build/reports/xc-inverters.png'" reports/histogram.gp
 
+# ---- Liberty fuzzing (reports/liberty-fuzz.md)
+# A clang build of the reader in build/fuzz, seeds cut from the kit, a fixed seed and input count,
+# then every corpus file through the gcc-built tool. The run is bounded by -runs; -timeout only
+# flags a hang. Without -jobs libFuzzer runs in one process. -reload=0 because rereading the corpus
+# folder once a second makes the corpus depend on the machine's speed.
+FUZZ_RUNS  ?= 30000
+CLANG_VERSION ?= 19
+FUZZ_DIR   := build/fuzz
+FUZZ_KIT   := $(KIT_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+FUZZ_CCSN  := $(KIT_DIR)/sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib
+FUZZ_CELLS := inv_1 dfxtp_1 dlxtp_1 dlclkp_1 sdfxtp_1 ebufn_1 lpflow_inputiso0p_1 lpflow_lsbuf_lh_isowell_tap_1
+
+.PHONY: fuzz
+fuzz: $(UVIX)
+	@if [ -f $(FUZZ_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(FUZZ_DIR)/CMakeCache.txt; then \
+	  rm -rf $(FUZZ_DIR); fi
+	@cmake -S . -B $(FUZZ_DIR) -DUVIX_FUZZ=ON -DCMAKE_C_COMPILER=clang-$(CLANG_VERSION) -DCMAKE_CXX_COMPILER=clang++-$(CLANG_VERSION) >/dev/null
+	@cmake --build $(FUZZ_DIR) -j $(shell nproc) >$(FUZZ_DIR)/build.log 2>&1 || { tail -40 $(FUZZ_DIR)/build.log; exit 1; }
+
+	@rm -rf $(FUZZ_DIR)/seeds $(FUZZ_DIR)/corpus
+	@mkdir -p $(FUZZ_DIR)/seeds $(FUZZ_DIR)/corpus
+	$(UVIX) subset $(FUZZ_KIT) --header-only -o $(FUZZ_DIR)/seeds/header.lib
+	@for c in $(FUZZ_CELLS); do \
+	  echo "$(UVIX) subset $(FUZZ_KIT) --cells sky130_fd_sc_hd__$$c --cells-only -o $(FUZZ_DIR)/seeds/$$c.lib"; \
+	  $(UVIX) subset $(FUZZ_KIT) --cells sky130_fd_sc_hd__$$c --cells-only -o $(FUZZ_DIR)/seeds/$$c.lib || exit 1; done
+	$(UVIX) subset $(FUZZ_CCSN) --cells sky130_fd_sc_hd__inv_1 --cells-only -o $(FUZZ_DIR)/seeds/ccsnoise_inv_1.lib
+	cp tests/cases/liberty/constructs.lib $(FUZZ_DIR)/seeds/
+
+	$(FUZZ_DIR)/tests/fuzz/liberty_fuzz -seed=1 -runs=$(FUZZ_RUNS) -reload=0 -timeout=10 -artifact_prefix=$(FUZZ_DIR)/ \
+	  $(FUZZ_DIR)/corpus $(FUZZ_DIR)/seeds >$(FUZZ_DIR)/fuzz.log 2>&1 || { grep -v '^"' $(FUZZ_DIR)/fuzz.log | tail -40; exit 1; }
+	@runs=$$(sed -n 's/^Done \([0-9]*\) runs in .*/\1/p' $(FUZZ_DIR)/fuzz.log); \
+	  [ "$$runs" = "$(FUZZ_RUNS)" ] || { echo "fuzz: $(FUZZ_DIR)/fuzz.log does not say $(FUZZ_RUNS) runs done"; exit 1; }; \
+	  echo "fuzz: $$runs inputs run from $$(ls $(FUZZ_DIR)/seeds | wc -l) seeds"
+	tests/fuzz/check_exit.sh $(UVIX) $(FUZZ_DIR)/corpus
+
+# ---- Liberty round trip of every shipped corner file (reports/liberty-roundtrip.md)
+# Read, write, read again and compare. The two ccsnoise files come first, so that make -j 2 runs them
+# side by side; each process frees its trees before the next file.
+KIT_CORNERS := ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 \
+               ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 \
+               ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80
+ROUNDTRIP   := $(patsubst %,build/roundtrip/%.txt,ff_n40C_1v95_ccsnoise ss_n40C_1v60_ccsnoise $(KIT_CORNERS))
+
+.PHONY: roundtrip roundtrip-files
+build/roundtrip/%.txt: $(KIT_DIR)/sky130_fd_sc_hd__%.lib $(UVIX)
+	@mkdir -p build/roundtrip/$*
+	$(UVIX) roundtrip --dir build/roundtrip/$* $< >$@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+roundtrip-files: $(ROUNDTRIP)
+
+roundtrip: $(UVIX)
+	@$(MAKE) --no-print-directory -j 2 roundtrip-files
+	@cat $(ROUNDTRIP)
+	@echo "roundtrip: $(words $(ROUNDTRIP)) files, $$(cat $(ROUNDTRIP) | grep -c " differences=0 ") with no difference"
+
 unit: all
 	cd build/cmake && ctest --output-on-failure -j 2
 
@@ -80,7 +137,7 @@ signoff: all
 	signoff run signoff/uvix.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "make: signoff did not pass"; exit 1; }
 
-test: unit signoff
+test: unit roundtrip fuzz signoff
 
 clean:
 	rm -rf build

@@ -18,8 +18,10 @@ bool parse_number(std::string_view t, double& value) {
   const char* b = t.data();
   const char* e = b + t.size();
   if (*b == '+') ++b;
-  // from_chars would also take "inf" and "nan", which are names in Liberty.
-  if (b == e || !(std::isdigit(static_cast<unsigned char>(*b)) || *b == '-' || *b == '.')) return false;
+  // from_chars would also take "inf", "nan" and "-nan", which are names in Liberty. A NaN taken
+  // for a number never equals itself, so a file would differ from its own copy.
+  const char* first = (b != e && *b == '-') ? b + 1 : b;
+  if (first == e || !(std::isdigit(static_cast<unsigned char>(*first)) || *first == '.')) return false;
   double v = 0.0;
   auto r = std::from_chars(b, e, v);
   if (r.ec != std::errc() || r.ptr != e) return false;

@@ -63,12 +63,22 @@ std::string attr_key(const Node& g, const std::vector<std::string>& cand, size_t
   return k.empty() ? g.name : g.name + "[" + k + "]";
 }
 
+// A statement's key: its kind and name (with names or key attributes where needed), and its
+// occurrence among equal keys, or -1. The occurrence is kept apart from the text, because a
+// Liberty name may itself end in "#0".
+struct Key {
+  std::string base;
+  int occurrence = -1;
+
+  bool operator<(const Key& o) const { return occurrence != o.occurrence ? occurrence < o.occurrence : base < o.base; }
+  std::string path() const { return base.substr(1) + (occurrence < 0 ? "" : "#" + std::to_string(occurrence)); }
+};
+
 // Keys for both child lists at once, so the same statement gets the same key on either side.
 // A key is prefixed with the node kind so an attribute never matches a group.
-void make_keys(const std::vector<Node>& a, const std::vector<Node>& b, std::vector<std::string>& ka,
-               std::vector<std::string>& kb) {
+void make_keys(const std::vector<Node>& a, const std::vector<Node>& b, std::vector<Key>& ka, std::vector<Key>& kb) {
   const std::vector<Node>* sides[2] = {&a, &b};
-  std::vector<std::string>* keys[2] = {&ka, &kb};
+  std::vector<Key>* keys[2] = {&ka, &kb};
 
   // How often each kind+name occurs on each side.
   std::unordered_map<std::string, std::pair<int, int>> count;
@@ -134,22 +144,19 @@ void make_keys(const std::vector<Node>& a, const std::vector<Node>& b, std::vect
       } else {
         k = n.name + names_text(n);
       }
-      keys[s]->push_back(std::string(1, static_cast<char>('0' + static_cast<int>(n.kind))) + k);
+      keys[s]->push_back({std::string(1, static_cast<char>('0' + static_cast<int>(n.kind))) + k});
     }
   }
 
   // Still ambiguous: number the occurrences.
   std::unordered_map<std::string, std::pair<int, int>> dup;
   for (int s = 0; s < 2; ++s)
-    for (const auto& k : *keys[s]) (s == 0 ? dup[k].first : dup[k].second)++;
+    for (const auto& k : *keys[s]) (s == 0 ? dup[k.base].first : dup[k.base].second)++;
   for (int s = 0; s < 2; ++s) {
     std::unordered_map<std::string, int> seen;
     for (auto& k : *keys[s]) {
-      const auto& d = dup[k];
-      if (std::max(d.first, d.second) > 1) {
-        int i = seen[k]++;
-        k += "#" + std::to_string(i);
-      }
+      const auto& d = dup[k.base];
+      if (std::max(d.first, d.second) > 1) k.occurrence = seen[k.base]++;
     }
   }
 }
@@ -207,16 +214,15 @@ void compare_complex(Ctx& cx, const std::string& path, const Node& a, const Node
 void compare_group(Ctx& cx, const std::string& path, const Node& a, const Node& b);
 
 void compare_children(Ctx& cx, const std::string& prefix, const Node& a, const Node& b) {
-  std::vector<std::string> ka, kb;
+  std::vector<Key> ka, kb;
   make_keys(a.children, b.children, ka, kb);
-  std::unordered_map<std::string, size_t> in_b;
-  in_b.reserve(kb.size());
+  std::map<Key, size_t> in_b;
   for (size_t i = 0; i < kb.size(); ++i) in_b.emplace(kb[i], i);
   std::vector<bool> used(kb.size(), false);
 
   for (size_t i = 0; i < ka.size(); ++i) {
     const Node& na = a.children[i];
-    std::string path = join_path(prefix, ka[i].substr(1));
+    std::string path = join_path(prefix, ka[i].path());
     auto it = in_b.find(ka[i]);
     if (it == in_b.end()) {
       cx.diff(path, "missing in b");
@@ -240,7 +246,7 @@ void compare_children(Ctx& cx, const std::string& prefix, const Node& a, const N
     }
   }
   for (size_t i = 0; i < kb.size(); ++i)
-    if (!used[i]) cx.diff(join_path(prefix, kb[i].substr(1)), "missing in a");
+    if (!used[i]) cx.diff(join_path(prefix, kb[i].path()), "missing in a");
 }
 
 void compare_group(Ctx& cx, const std::string& path, const Node& a, const Node& b) {

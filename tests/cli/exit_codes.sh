@@ -2,14 +2,7 @@
 # The tool's exit status: 2 with file:line:col for input it cannot read, 1 for a difference, 0 for none.
 set -u
 uvix="$1"; fx="$2/liberty"
-fail=0
-expect() {  # status, text the error must hold, command...
-  local want="$1" text="$2"; shift 2
-  out="$("$@" 2>&1)"; got=$?
-  if [ "$got" != "$want" ] || ! grep -qF -- "$text" <<<"$out"; then
-    echo "exit_codes: '$*' gave $got (want $want) and said: $out"; fail=1
-  fi
-}
+source "$(dirname "$0")/expect.sh"
 expect 2 "garbled_brace.lib:7:1" "$uvix" compare "$fx/garbled_brace.lib" "$fx/constructs.lib"
 expect 2 "truncated.lib:" "$uvix" compare "$fx/constructs.lib" "$fx/truncated.lib"
 expect 2 "empty.lib:1:1" "$uvix" merge -o /dev/null "$fx/empty.lib" "$fx/constructs.lib"

@@ -46,15 +46,15 @@ void check(const Document& a, const Document& b, bool swapped) {
 }  // namespace
 
 TEST(LibertyCompare, EachKindAToB) {
-  check(parse_file(fixture("cmp_a.lib")), parse_file(fixture("cmp_b.lib")), false);
+  check(parse_file(test_case("cmp_a.lib")), parse_file(test_case("cmp_b.lib")), false);
 }
 
 TEST(LibertyCompare, EachKindBToA) {
-  check(parse_file(fixture("cmp_b.lib")), parse_file(fixture("cmp_a.lib")), true);
+  check(parse_file(test_case("cmp_b.lib")), parse_file(test_case("cmp_a.lib")), true);
 }
 
 TEST(LibertyCompare, SameFileNoDifference) {
-  Document a = parse_file(fixture("cmp_a.lib"));
+  Document a = parse_file(test_case("cmp_a.lib"));
   CompareCounts c;
   EXPECT_TRUE(compare(a, a, &c).empty());
   EXPECT_EQ(c.groups, 10);

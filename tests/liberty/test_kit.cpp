@@ -2,11 +2,14 @@
 #include <gtest/gtest.h>
 
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 
 #include "liberty/ast.h"
+#include "liberty/ops.h"
 #include "test_util.h"
 
 using namespace uvix::liberty;
@@ -107,20 +110,31 @@ TEST(LibertyKit, TypicalCornerRoundTrip) {
   EXPECT_TRUE(compare(d, back, nullptr, 0.02).size() == 1u);
 }
 
-TEST(LibertyKit, CcsNoiseCornerParses) {
-  std::string path = kit_lib("ff_n40C_1v95_ccsnoise");
-  ASSERT_TRUE(exists(path)) << "missing kit file " << path;
-  auto t0 = std::chrono::steady_clock::now();
-  Document d = parse_file(path);
-  std::printf("parse %s: %.3f s\n", path.c_str(), seconds_since(t0));
-  const Node& lib = d.library();
-  const Node* inv = lib.find_group("cell", "sky130_fd_sc_hd__inv_1");
-  ASSERT_NE(inv, nullptr);
-  const Node* y = inv->find_group("pin", "Y");
-  ASSERT_NE(y, nullptr);
-  EXPECT_NE(y->find("timing"), nullptr);
-  // Written and read back, nothing changes.
-  Document back = parse_string(write(d), "written");
-  auto diffs = compare(d, back);
-  EXPECT_TRUE(diffs.empty()) << diffs.size() << " differences, first: " << diffs.front().path;
+// Every number of a plain and a ccsnoise file has a unit that scale can tell, and energy follows
+// the capacitance unit. The 18-file round trip itself is `make roundtrip`.
+TEST(LibertyKit, EveryNumberHasAKnownUnit) {
+  for (const char* corner : {"tt_025C_1v80", "ss_n40C_1v60_ccsnoise"}) {
+    std::string path = kit_lib(corner);
+    ASSERT_TRUE(exists(path)) << "missing kit file " << path;
+    Document d = parse_file(path);
+    auto rise00 = [](const Document& doc) {
+      const Node* y = doc.library().find_group("cell", "sky130_fd_sc_hd__inv_1")->find_group("pin", "Y");
+      return table_rows(*y->find("internal_power")->find("rise_power")->find("values"))[0][0];
+    };
+    double before = rise00(d);
+    std::map<std::string, long> counts;
+    for (auto [unit, to] : {std::pair{"capacitive_load_unit", "1ff"}, {"time_unit", "1ps"},
+                            {"leakage_power_unit", "1pW"}, {"current_unit", "1uA"}})
+      for (const auto& c : scale_unit(d, unit, to)) counts[c.what] = c.numbers;
+    EXPECT_NEAR(rise00(d), before * 1000, 1e-12 * std::fabs(before * 1000)) << corner;
+    EXPECT_GT(counts["values of rise_power"], 50000) << corner;
+    EXPECT_GT(counts["values of cell_rise"], 50000) << corner;
+    EXPECT_GT(counts["index of total_output_net_capacitance"], 50000) << corner;
+    EXPECT_GT(counts["value"], 6000) << corner;
+    if (std::string(corner).find("ccsnoise") != std::string::npos) {
+      EXPECT_GT(counts["values of dc_current"], 1000000) << corner;
+      EXPECT_GT(counts["index of time"], 100000) << corner;
+      EXPECT_GT(counts["miller_cap_rise"], 1000) << corner;
+    }
+  }
 }

@@ -1,4 +1,4 @@
-// Reading the hand-written fixtures: every construct, and the ways a file can be bad.
+// Reading the hand-written test cases: every construct, and the ways a file can be bad.
 #include <gtest/gtest.h>
 
 #include <cstdio>
@@ -14,10 +14,10 @@ namespace {
 // Expects parse_file to throw at exactly line:col.
 void expect_error_at(const std::string& name, int line, int col) {
   try {
-    parse_file(fixture(name));
+    parse_file(test_case(name));
     FAIL() << name << " parsed without error";
   } catch (const ParseError& e) {
-    EXPECT_EQ(e.loc.file, fixture(name));
+    EXPECT_EQ(e.loc.file, test_case(name));
     EXPECT_EQ(e.loc.line, line) << e.what_line();
     EXPECT_EQ(e.loc.column, col) << e.what_line();
   }
@@ -36,7 +36,7 @@ void expect_string_error_at(const std::string& text, int line, int col) {
 }  // namespace
 
 TEST(LibertyParse, Constructs) {
-  Document d = parse_file(fixture("constructs.lib"));
+  Document d = parse_file(test_case("constructs.lib"));
   const Node& lib = d.library();
   EXPECT_EQ(lib.group_name(), "nokit_constructs_tt");
   EXPECT_EQ(lib.loc.line, 2);
@@ -107,8 +107,34 @@ TEST(LibertyParse, Constructs) {
   EXPECT_EQ(table_rows(*ip->find("rise_power")->find("values"))[1][0], -0.0020153);
 }
 
+TEST(LibertyParse, SequentialAndNoiseConstructs) {
+  Document d = parse_file(test_case("constructs.lib"));
+  const Node& lib = d.library();
+  EXPECT_EQ(lib.find_group("lu_table_template", "ccsn_pnlh")->attr_text("variable_4"), "time");
+  EXPECT_EQ(lib.find_group("input_voltage", "GENERAL")->attr_number("vih"), 1.05);
+  const Node* cell = lib.find_group("cell", "nokit_dfrtp_1");
+  ASSERT_NE(cell, nullptr);
+  const Node* ff = cell->find("ff");
+  ASSERT_NE(ff, nullptr);
+  ASSERT_EQ(ff->args.size(), 2u);
+  EXPECT_EQ(ff->args[1].text, "IQ_N");
+  const Node* st = cell->find("statetable");
+  ASSERT_EQ(st->args.size(), 2u);
+  EXPECT_EQ(st->args[0].text, "CLK GATE");
+  EXPECT_EQ(st->attr_text("table"), "L L : - : L,L H : - : H,H - : - : N");
+  const Node* stage = cell->find_group("pin", "CLK")->find("ccsn_first_stage");
+  ASSERT_NE(stage, nullptr);
+  auto dc = table_rows(*stage->find("dc_current")->find("values"));
+  ASSERT_EQ(dc.size(), 3u);
+  EXPECT_EQ(dc[0][0], 1.25);
+  EXPECT_EQ(stage->find("output_voltage_fall")->groups("vector").size(), 2u);
+  const Node* pn = stage->find("propagated_noise_high")->find("vector");
+  EXPECT_EQ(table_list(*pn->find("index_4")), (std::vector<double>{0.45, 0.55, 0.71}));
+  EXPECT_EQ(cell->find("test_cell")->find_group("pin", "D")->attr_text("signal_type"), "test_scan_in");
+}
+
 TEST(LibertyParse, ConstructsRoundTrip) {
-  Document a = parse_file(fixture("constructs.lib"));
+  Document a = parse_file(test_case("constructs.lib"));
   std::string text = write(a);
   Document b = parse_string(text, "written");
   CompareCounts c;
@@ -128,7 +154,7 @@ TEST(LibertyParse, TruncatedInString) { expect_error_at("truncated_string.lib", 
 TEST(LibertyParse, EmptyFile) { expect_error_at("empty.lib", 1, 1); }
 
 TEST(LibertyParse, MissingFile) {
-  EXPECT_THROW(parse_file(fixture("no_such_file.lib")), ParseError);
+  EXPECT_THROW(parse_file(test_case("no_such_file.lib")), ParseError);
 }
 
 TEST(LibertyParse, MoreBadText) {
@@ -173,7 +199,7 @@ TEST(LibertyParse, WriterLayout) {
 }
 
 TEST(LibertyParse, WriteFileByRename) {
-  Document d = parse_file(fixture("constructs.lib"));
+  Document d = parse_file(test_case("constructs.lib"));
   std::string path = ::testing::TempDir() + "uvix_liberty_write_file.lib";
   write_file(d, path);
   Document back = parse_file(path);

@@ -5,7 +5,7 @@
 
 #include "liberty/ast.h"
 
-inline std::string fixture(const std::string& name) { return std::string(UVIX_FIXTURES) + "/liberty/" + name; }
+inline std::string test_case(const std::string& name) { return std::string(UVIX_CASES) + "/liberty/" + name; }
 
 // The difference at path, or nullptr.
 inline const uvix::liberty::Difference* find_diff(const std::vector<uvix::liberty::Difference>& ds,

@@ -8,14 +8,14 @@
 using namespace uvix::spice;
 
 namespace {
-const std::string kLib = std::string(UVIX_FIXTURES) + "/models/nokit.lib.spice";
+const std::string kLib = std::string(UVIX_CASES) + "/models/nokit.lib.spice";
 }
 
 TEST(ModelSection, LinesWithAbsoluteIncludesAndATrailingComment) {
   auto s = corner_section(kLib, "tt");
   ASSERT_EQ(s.size(), 2u);
   EXPECT_EQ(s[0], ".param corner_factor=1");
-  EXPECT_EQ(s[1], ".include \"" + std::string(UVIX_FIXTURES) + "/models/nokit_tt.spice\"");
+  EXPECT_EQ(s[1], ".include \"" + std::string(UVIX_CASES) + "/models/nokit_tt.spice\"");
   EXPECT_EQ(models_identity(s), models_identity(corner_section(kLib, "tt")));
 }
 

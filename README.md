@@ -8,10 +8,11 @@ extracted netlists: no table is copied from a shipped library.
 ## Set-up
 
     make          # the library at the typical corner: build/lib/tt_025C_1v80/uvix_sky130_fd_sc_hd__tt_025C_1v80.lib
-    make test     # builds, runs the unit tests, the flow and `signoff run signoff/uvix.toml`
+    make test     # builds, runs the unit tests, the flow, the Liberty round trip and fuzz run, and `signoff run signoff/uvix.toml`
 
 `.ci/run` installs what these need from Debian's packages (flex, bison, CMake, g++, Eigen 3,
-GoogleTest, nlohmann-json, OpenSSL's libcrypto, gnuplot) and runs `make test` with an empty HOME.
+GoogleTest, nlohmann-json, OpenSSL's libcrypto, gnuplot, clang-19 with libFuzzer) and runs `make test`
+with an empty HOME.
 
 ## Tools the project needs
 
@@ -35,6 +36,27 @@ Each arrow is a make rule, each box a file:
     merged library     --signoff run signoff/uvix.toml
 
 `make report` writes reports/xc-inverters.md (with its CSV and picture in build/reports).
+
+## Liberty
+
+UVIX reads and writes Liberty itself. A file read and written again compares equal group by
+group, attribute by attribute and table entry by table entry. `make roundtrip` proves this on
+every shipped sky130_fd_sc_hd corner file (16 plain, 2 ccsnoise) and fails on any difference.
+The same tree serves these operations, each printing what it changed:
+
+| command | does |
+|---|---|
+| `uvix compare A.lib B.lib` | semantic compare; each difference with its path, exit 1 when any |
+| `uvix roundtrip FILE.lib...` | read, write, read again and compare, with counts and times a file |
+| `uvix edit IN -o OUT --set PATH=VALUE --delete PATH` | PATH as compare prints it, down to one table entry: `cell(X)/pin(Y)/timing[related_pin=A]/cell_rise/values[3][4]` |
+| `uvix subset IN -o OUT --cells NAME,PATTERN` | the named cells; `--header-only`, `--cells-only` |
+| `uvix merge -o OUT HEADER CELL...` | a header plus per-cell files; a duplicate cell is an error |
+| `uvix scale IN -o OUT --factor F --tables T --attributes A` | a factor on named tables and attributes |
+| `uvix scale IN -o OUT --unit capacitive_load_unit=1ff` | a unit change (time, capacitance, leakage power, current) that rescales every number in that unit; internal energy follows the capacitance unit, and a number whose unit cannot be told is an error |
+
+`make fuzz` runs the reader under libFuzzer (clang-19, ASan and UBSan) on the kit's header and single
+cells, with a fixed seed and count; reports/liberty-fuzz.md holds its last run and
+reports/liberty-roundtrip.md the round trip's times and memory beside OpenSTA's and Yosys's reads.
 `uvix --help` lists every subcommand. Input that cannot be read stops with file:line:col and exit
 status 2; a failed point prints the cell, the point and the reason, and the cell is not written.
 
@@ -42,7 +64,7 @@ status 2; a failed point prints the cell, the point and the reason, and the cell
 
 | folder | holds |
 |---|---|
-| src/liberty | flex lexer, bison grammar, ordered syntax tree, writer, semantic compare, header facts |
+| src/liberty | flex lexer, bison grammar, ordered syntax tree, writer, semantic compare, edit/subset/merge/scale, header facts |
 | src/spice | libngspice session (dlopen), deck templates, extracted-netlist reader, the result cache |
 | src/measure | crossings, delay and slew, window integrals, cross-current separation and its balance |
 | src/characterize | arcs and side states from `function`, the run plan and its worker, the Liberty writer |
@@ -51,6 +73,7 @@ status 2; a failed point prints the cell, the point and the reason, and the cell
 | extract | Magic Tcl for extraction |
 | lib | the written library: one committed file a cell and corner, and the header |
 | signoff | uvix.toml, the locked uvix.limits.toml, pending |
-| tests | GoogleTest cases, fixtures, faults/*.patch (deliberate test bugs) |
+| sta | Tcl for OpenSTA |
+| tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target |
 | reports | short reports, each naming the command and commit that made it |
 | docs | the review table: each finding of the design review and the test or run that shows it handled |

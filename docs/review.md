@@ -20,8 +20,8 @@ handled, or "not built yet" and the pending row that holds it. Tests are GoogleT
 | B1 every corner in CI overruns 2 cores | handled by scope | CI writes and signs off tt_025C_1v80 only so far; pending rows plan:corners:*. |
 | B2 three circuits a cell | handled | One circuit a (cell, corner) with every fixture; each point is `alter` and a foreground `tran`, leakage is `op` in the same circuit. See F4 for the load itself. |
 | B3 waveforms held in memory | handled | The probe keeps running sums and window-edge values; `destroy all` after each point. Test: `Worker.MemoryBoundAndWarmCache` bounds a worker at 400 MB. |
-| B4 fuzzing whole kit files | not built yet | pending row plan:liberty:fuzz. |
-| B5 round-trip memory | not built yet | pending row plan:liberty:roundtrip; tests/liberty reads and round-trips the tt file and reads one ccsnoise file. |
+| B4 fuzzing whole kit files | handled | The fuzz target reads single cell groups and the header cut from the kit (inv_1 is 9 KB), a fixed seed and a fixed count of inputs, under ASan and UBSan: `make fuzz`, reports/liberty-fuzz.md. The 18 whole files are read once, without sanitizers, by `make roundtrip`. |
+| B5 round-trip memory | handled | `uvix roundtrip` holds the two trees of one file and frees them before the next; `make roundtrip` runs one process a file under `make -j 2`, the two ccsnoise files side by side. Peak memory a process and the wall time are in reports/liberty-roundtrip.md. |
 | F1 ngspice's [id] is a magnitude | handled | BSIM4's `[id]` in ngspice 45 is never negative: the channel current runs from the higher terminal to the lower, whichever terminal the netlist calls the drain. clkinv_8's pfets named drain VPWR first showed it (the window's crowbar came out as zero). The probe integrates `id * sign(Vd - Vs)`. Tests: `Ngspice.IdIsAMagnitudeWhoseSignComesFromTheTerminals` against the drain source's own current, `Probe.ChannelCurrentTakesItsSignFromTheTerminals`, `Separation.SourceNamedDrainGivesTheSameCharge`. |
 | F2 the pull-up returns Miller charge to VPWR | handled | At fast input slews the output bumps above VDD and the still-on pfets carry charge from Y back into VPWR; the plan's formula over the whole window then goes negative (clkinv_8, A rising at 0.1 ns into 10 fF: -6.29 fC over the window, 0.0074 fC resolved in time; `uvix point --input A --edge rise --slew 0.1 --load 0.01` at commit 6982ffd). The separation is applied at each time point, clamped at zero, and integrated, plus the charge inner nodes take and give back (which the plan counts as cross current); with no reversal both forms agree. The batch deck computes the inverter's crowbar another way (the overlap of pull-up and pull-down current) and agrees within 2%: `SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`. The plan's window form is kept beside it in each record (`q_xc_window`). |
 | F3 inner nodes that never reach their DC state | handled | a21oi_2 with A1 = A2 = 0: the node between the off series nfets floats; with A1 = 1 it is passed a high level by an nfet and creeps for microseconds. Neither reaches its DC state in any window. Only pins are held to their DC state; inner nodes are recorded (`stranded_nodes`, `inner_drift`); whatever charge they still move goes through a supply, whose tail is checked. Run: `uvix point` on a21oi_2 B1 in its three side states (Design review: cases from the second review of the plan, case 2). |
