@@ -75,8 +75,10 @@ report: $(CELLS:%=build/measure/$(CORNER)/%.json)
 # ---- Liberty fuzzing (reports/liberty-fuzz.md)
 # A clang build of the reader in build/fuzz, seeds cut from the kit, a fixed seed and input count,
 # then every corpus file through the gcc-built tool. The run is bounded by -runs; -timeout only
-# flags a hang. Without -jobs libFuzzer runs in one process. -reload=0 because rereading the corpus
-# folder once a second makes the corpus depend on the machine's speed.
+# flags a hang. Without -jobs libFuzzer runs in one process. One seed gave two corpora until the
+# run had -reload=0 (rereading the corpus folder once a second follows the machine's speed), no
+# randomised addresses (setarch -R; they reach libFuzzer's compare tracing) and the same command
+# line wherever the checkout lies (relative paths from build/fuzz).
 FUZZ_RUNS  ?= 30000
 CLANG_VERSION ?= 19
 FUZZ_DIR   := build/fuzz
@@ -100,8 +102,8 @@ fuzz: $(UVIX)
 	$(UVIX) subset $(FUZZ_CCSN) --cells sky130_fd_sc_hd__inv_1 --cells-only -o $(FUZZ_DIR)/seeds/ccsnoise_inv_1.lib
 	cp tests/cases/liberty/constructs.lib $(FUZZ_DIR)/seeds/
 
-	$(FUZZ_DIR)/tests/fuzz/liberty_fuzz -seed=1 -runs=$(FUZZ_RUNS) -reload=0 -timeout=10 -artifact_prefix=$(FUZZ_DIR)/ \
-	  $(FUZZ_DIR)/corpus $(FUZZ_DIR)/seeds >$(FUZZ_DIR)/fuzz.log 2>&1 || { grep -v '^"' $(FUZZ_DIR)/fuzz.log | tail -40; exit 1; }
+	cd $(FUZZ_DIR) && env -i PATH=/usr/bin:/bin setarch -R tests/fuzz/liberty_fuzz -seed=1 -runs=$(FUZZ_RUNS) -reload=0 \
+	  -timeout=10 -artifact_prefix=./ corpus seeds >fuzz.log 2>&1 || { grep -v '^"' fuzz.log | tail -40; exit 1; }
 	@runs=$$(sed -n 's/^Done \([0-9]*\) runs in .*/\1/p' $(FUZZ_DIR)/fuzz.log); \
 	  [ "$$runs" = "$(FUZZ_RUNS)" ] || { echo "fuzz: $(FUZZ_DIR)/fuzz.log does not say $(FUZZ_RUNS) runs done"; exit 1; }; \
 	  echo "fuzz: $$runs inputs run from $$(ls $(FUZZ_DIR)/seeds | wc -l) seeds"
