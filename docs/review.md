@@ -1,8 +1,8 @@
 # Review table
 
-One row for each finding of the design review of the plan (UVIX design review, sections O1 to B5),
-and for each fault that simulation found in the plan since (F1 to F4): the test or run that shows it
-handled, or "not built yet" and the pending row that holds it. Tests are GoogleTest cases that
+One row for each finding of the UVIX design review (sections O1 to B5), and for each fault that
+simulation has found in the design since (F1 to F4): the test or run that shows it handled, or
+"not built yet" and the pending row that holds it. Tests are GoogleTest cases that
 `make test` runs through ctest; "signoff" means `signoff run signoff/uvix.toml`.
 
 | finding | status | shown by |
