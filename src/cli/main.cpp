@@ -290,7 +290,7 @@ int cmd_merge(const Args& a) {
   std::vector<std::string> log;
   liberty::Document out = liberty::merge(header, ptrs, &log);
   for (const auto& l : log) std::cout << "uvix merge: " << l << "\n";
-  write_library(a.need("o"), out, "uvix merge from the files of lib/");
+  write_library(a.need("o"), out, "uvix merge from " + a.pos[0] + " and " + std::to_string(files.size()) + " cell files");
   return 0;
 }
 
