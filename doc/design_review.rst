@@ -1,9 +1,9 @@
-Design review: cases from the second review of the plan
-=========================================================
+Design review: cases from the second review of the architecture
+=================================================================
 
-Cases that a second reading of the plan and the specification raised, each run at its shortest
-simulation on this project's own extracted netlists at tt_025C_1v80, and entered here where it
-held for the plan. The parts they bear on are not built yet; each case's rule stands in its row of
+Cases that a second reading of UVIX architecture and the specification raised, each run at its
+shortest simulation on this project's own extracted netlists at tt_025C_1v80, and entered here
+where it held for the design. The parts they bear on are not built yet; each case's rule stands in its row of
 the pending list, and the part is built to that rule.
 
 Case 1: the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells

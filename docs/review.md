@@ -23,6 +23,6 @@ simulation has found in the design since (F1 to F4): the test or run that shows 
 | B4 fuzzing whole kit files | handled | The fuzz target reads single cell groups and the header cut from the kit (inv_1 is 9 KB), a fixed seed and a fixed count of inputs, under ASan and UBSan: `make fuzz`, reports/liberty-fuzz.md. The 18 whole files are read once, without sanitizers, by `make roundtrip`. |
 | B5 round-trip memory | handled | `uvix roundtrip` holds the two trees of one file and frees them before the next; `make roundtrip` runs one process a file under `make -j 2`, the two ccsnoise files side by side. Peak memory a process and the wall time are in reports/liberty-roundtrip.md. |
 | F1 ngspice's [id] is a magnitude | handled | BSIM4's `[id]` in ngspice 45 is never negative: the channel current runs from the higher terminal to the lower, whichever terminal the netlist calls the drain. clkinv_8's pfets named drain VPWR first showed it (the window's crowbar came out as zero). The probe integrates `id * sign(Vd - Vs)`. Tests: `Ngspice.IdIsAMagnitudeWhoseSignComesFromTheTerminals` against the drain source's own current, `Probe.ChannelCurrentTakesItsSignFromTheTerminals`, `Separation.SourceNamedDrainGivesTheSameCharge`. |
-| F2 the pull-up returns Miller charge to VPWR | handled | At fast input slews the output bumps above VDD and the still-on pfets carry charge from Y back into VPWR; the plan's formula over the whole window then goes negative (clkinv_8, A rising at 0.1 ns into 10 fF: -6.29 fC over the window, 0.0074 fC resolved in time; `uvix point --input A --edge rise --slew 0.1 --load 0.01` at commit 6982ffd). The separation is applied at each time point, clamped at zero, and integrated, plus the charge inner nodes take and give back (which the plan counts as cross current); with no reversal both forms agree. The batch deck computes the inverter's crowbar another way (the overlap of pull-up and pull-down current) and agrees within 2%: `SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`. The plan's window form is kept beside it in each record (`q_xc_window`). |
-| F3 inner nodes that never reach their DC state | handled | a21oi_2 with A1 = A2 = 0: the node between the off series nfets floats; with A1 = 1 it is passed a high level by an nfet and creeps for microseconds. Neither reaches its DC state in any window. Only pins are held to their DC state; inner nodes are recorded (`stranded_nodes`, `inner_drift`); whatever charge they still move goes through a supply, whose tail is checked. Run: `uvix point` on a21oi_2 B1 in its three side states (Design review: cases from the second review of the plan, case 2). |
-| F4 the 6 s model load is ngspice's `.lib` | handled | The plan's 6 s a model load is ngspice 45 reading `.lib sky130.lib.spice tt`; the same section written out as its `.param` and `.include` lines, as signoff's own decks have it, loads in about 0.1 s and gives bit-identical tables (inv_1's 288 table points compared, before and after). The second simulation's deck for one point takes 0.17 to 0.29 s with the lines and 3.7 to 4.2 s with `.lib` (three runs each of `ngspice -b`, commit 6982ffd). decks/cell.sp and decks/xc_check.sp take the section's lines; inv_1's whole table from an empty cache takes 2.7 to 2.8 s (three runs of `uvix characterize`, commit 6982ffd). |
+| F2 the pull-up returns Miller charge to VPWR | handled | At fast input slews the output bumps above VDD and the still-on pfets carry charge from Y back into VPWR; the window formula of UVIX architecture (section Measurement) then goes negative (clkinv_8, A rising at 0.1 ns into 10 fF: -6.29 fC over the window, 0.0074 fC resolved in time; `uvix point --input A --edge rise --slew 0.1 --load 0.01` at commit 6982ffd). The separation is applied at each time point, clamped at zero, and integrated, plus the charge inner nodes take and give back (which that section counts as cross current); with no reversal both forms agree. The batch deck computes the inverter's crowbar another way (the overlap of pull-up and pull-down current) and agrees within 2%: `SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`. The window form is kept beside it in each record (`q_xc_window`). |
+| F3 inner nodes that never reach their DC state | handled | a21oi_2 with A1 = A2 = 0: the node between the off series nfets floats; with A1 = 1 it is passed a high level by an nfet and creeps for microseconds. Neither reaches its DC state in any window. Only pins are held to their DC state; inner nodes are recorded (`stranded_nodes`, `inner_drift`); whatever charge they still move goes through a supply, whose tail is checked. Run: `uvix point` on a21oi_2 B1 in its three side states (Design review: cases from the second review of the architecture, case 2). |
+| F4 the 6 s model load is ngspice's `.lib` | handled | The 6 s a model load in UVIX architecture (section Simulation) is ngspice 45 reading `.lib sky130.lib.spice tt`; the same section written out as its `.param` and `.include` lines, as signoff's own decks have it, loads in about 0.1 s and gives bit-identical tables (inv_1's 288 table points compared, before and after). The second simulation's deck for one point takes 0.17 to 0.29 s with the lines and 3.7 to 4.2 s with `.lib` (three runs each of `ngspice -b`, commit 6982ffd). decks/cell.sp and decks/xc_check.sp take the section's lines; inv_1's whole table from an empty cache takes 2.7 to 2.8 s (three runs of `uvix characterize`, commit 6982ffd). |
