@@ -1,5 +1,5 @@
-# UVIX flow, one arrow of the plan a rule. `make` writes the library at the typical corner;
-# `make test` builds, runs the unit tests, the flow and `signoff run`.
+# UVIX flow, one rule a step of UVIX architecture (section The flow). `make` writes the library at
+# the typical corner; `make test` builds, runs the unit tests, the flow and `signoff run`.
 # make -j schedules one worker a (cell, corner); each worker has its own run folder.
 
 CORNER  ?= tt_025C_1v80
@@ -20,10 +20,11 @@ LOADS ?= 12
 comma   := ,
 UVIX    := build/cmake/src/cli/uvix
 LIBDIR  := lib/$(CORNER)
+CELLDIR := build/lib/$(CORNER)/cells
 MERGED  := build/lib/$(CORNER)/uvix_sky130_fd_sc_hd__$(CORNER).lib
 COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo none)$(shell git diff --quiet HEAD 2>/dev/null || echo -dirty)
 
-.PHONY: all tool test unit signoff report clean
+.PHONY: all tool test unit signoff report lib clean
 .DELETE_ON_ERROR:
 # Records and extractions are kept, and one that is missing is made again.
 .NOTINTERMEDIATE:
@@ -56,15 +57,23 @@ build/measure/$(CORNER)/%.json: build/extracted/%.spice build/arcs/%.json build/
 	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/$* --cache build/cache --slews $(SLEWS) --loads $(LOADS) -o $@
 
-$(LIBDIR)/%.lib: build/measure/$(CORNER)/%.json build/arcs/%.json build/header/$(CORNER).json build/extracted/%.bbox $(UVIX)
+# One file a cell, written under build/; `make lib` copies them into lib/ for a commit, and signoff
+# compares the committed ones with these.
+$(CELLDIR)/%.lib: build/measure/$(CORNER)/%.json build/arcs/%.json build/header/$(CORNER).json build/extracted/%.bbox $(UVIX)
 	$(UVIX) write --header build/header/$(CORNER).json --arcs build/arcs/$*.json --measure $< \
 	  --bbox build/extracted/$*.bbox -o $@
 
-$(LIBDIR)/header.lib: build/header/$(CORNER).json $(UVIX)
+$(CELLDIR)/header.lib: build/header/$(CORNER).json $(UVIX)
 	$(UVIX) write-header --header $< --slews $(words $(subst $(comma), ,$(SLEWS))) --loads $(LOADS) -o $@
 
-$(MERGED): $(LIBDIR)/header.lib $(CELLS:%=$(LIBDIR)/%.lib) $(UVIX)
-	$(UVIX) merge -o $@ $(LIBDIR)/header.lib $(CELLS:%=$(LIBDIR)/%.lib)
+$(MERGED): $(CELLDIR)/header.lib $(CELLS:%=$(CELLDIR)/%.lib) $(UVIX)
+	$(UVIX) merge -o $@ $(CELLDIR)/header.lib $(CELLS:%=$(CELLDIR)/%.lib)
+
+# The committed files: exactly the header and the cells just built, any other file removed.
+lib: $(MERGED)
+	@mkdir -p $(LIBDIR)
+	@for f in $(LIBDIR)/*.lib; do case " header.lib $(CELLS:%=%.lib) " in *" $${f##*/} "*) ;; *) rm -fv "$$f";; esac; done
+	cp $(CELLDIR)/header.lib $(CELLS:%=$(CELLDIR)/%.lib) $(LIBDIR)/
 
 # Crowbar share over the grid: committed report, CSV and picture in build/reports.
 report: $(CELLS:%=build/measure/$(CORNER)/%.json)

@@ -1,37 +1,311 @@
-Design review: cases from the second review of the architecture
-=================================================================
+Design review
+=============
 
-Cases that a second reading of UVIX architecture and the specification raised, each run at its
-shortest simulation on this project's own extracted netlists at tt_025C_1v80, and entered here
-where it held for the design. The parts they bear on are not built yet; each case's rule stands in its row of
-the pending list, and the part is built to that rule.
+Every finding of the design review of UVIX architecture has a row in the table below, and so has
+every fault found in the design since and each case of the second review of the architecture. The
+review's three rounds give O1 to B5, S1 to R5 and P1 to P5, the faults are F1 to F5, and cases 1
+and 2 follow the table with their figures. A row gives the finding's severity and status, the fix
+or the reason there is none yet, and the test or run that shows it. A part that is not built yet
+stands as a row of signoff/pending, and it is built to the rule given here.
+
+Tests are GoogleTest cases, named Suite.Case, that ``make test`` runs through ctest. A signoff item
+is a check of ``signoff run signoff/uvix.toml``. Severity is high for a wrong number in the written
+library or a gate that cannot fail, medium for a run that stops, hangs or overruns its budget, and
+low for cost or wording with no wrong result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 36 28
+
+   * - finding
+     - severity
+     - status
+     - fix or reason
+     - shown by
+   * - O1 junction charge lost in the separation
+     - high
+     - handled
+     - Node charges come from the channel currents integrated on each node, never from terminal
+       charges. Every point checks the source balance (1% or 0.05 fC) and fails when it misses.
+     - ``Separation.*`` and ``Balance.*`` (tests/measure/test_charge.cpp), and
+       ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`` (tests/flow/test_flow.cpp)
+       against .meas integrals in batch ngspice.
+   * - O2 drive strength of the wrong network
+     - high
+     - not built yet
+     - The DS candidates are to be decided on the inverters alone, before any other cell is run.
+     - Pending row plan:model:drive-strength.
+   * - O3 no ``when`` in the kit's power groups
+     - high
+     - not built yet
+     - The inverters have one side state and no hidden power. Side states are already enumerated
+       from ``function`` (a21oi_2's B1 gives three, see F3 and case 2).
+     - Pending rows plan:arcs:when-groups, plan:arcs:hidden-power and plan:bench:one-cell-opensta.
+   * - O4 corner facts the headers do not hold
+     - high
+     - handled in part
+     - Process comes from the corner's name, temperature and voltage from the header. Scaling
+       across corners is not built yet.
+     - ``HeaderFacts.ReadFromTheHeaderProcessFromTheName`` and
+       ``HeaderFacts.ACornerWithNoProcessFails`` (tests/liberty/test_header.cpp). Pending rows
+       plan:corners:ss_n40C_1v60 and plan:corners:ff_n40C_1v95.
+   * - O5 no check reads the written tables edge by edge
+     - high
+     - not built yet
+     - The unseen-point bench is to read the merged library back and interpolate each rise_power
+       and fall_power table as OpenSTA does.
+     - Pending row plan:bench:unseen-points.
+   * - L1 a cell that misses is still merged
+     - high
+     - not built yet
+     - Today make merges exactly the files of the cells it names. The part built so far is the
+       comparison of the committed lib/ files with the ones just built, and ``make lib``, which
+       copies ``build/lib/CORNER/cells/*.lib`` into lib/CORNER/. The gate step before writing is
+       not built yet.
+     - Signoff item rebuilt (``[[rebuilt]]`` in signoff/uvix.toml). Pending row plan:bench:status.
+   * - L2 ControlledExit inside a loaded session
+     - medium
+     - handled
+     - libngspice is opened with dlopen. After ControlledExit every later command throws, and the
+       worker prints the point and exits with status 3.
+     - ``Ngspice.ControlledExitEndsTheSession`` (tests/flow/test_ngspice.cpp).
+   * - L3 the window ends before the output settles
+     - high
+     - handled
+     - The pins must settle within 1e-4 of VDD of their DC after-state, and each supply's tail
+       charge must be under 0.01 fC. Otherwise the stop time doubles, at most six times, and then
+       the point fails. F3 covers inner nodes.
+     - ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`` checks that a point was
+       doubled and still agrees with batch ngspice at the table's four corners.
+   * - L4 linear load term extrapolates below zero
+     - high
+     - not built yet
+     - Grids reaching past the fit's range are to be refused, and a negative Ceff_xc written as
+       zero and counted. The unseen-point bench is to include the table corners.
+     - Pending rows plan:model:of-record and plan:bench:unseen-points.
+   * - L5 measurement faults and the cache
+     - medium
+     - handled
+     - The cache key holds the SHA-256 of the measurement code (src/measure, src/spice,
+       src/characterize and the header facts of src/liberty) and the header's thresholds, so a
+       planted fault simulates again. The slew-threshold fault's build
+       remakes inv_1 alone, because ``make -o`` keeps clkinv_8.
+     - Signoff item faults, which catches the planted faults supply_side_sign and
+       slew_thresholds_10_90.
+   * - B1 every corner in CI overruns 2 cores
+     - medium
+     - handled in part
+     - CI writes and signs off tt_025C_1v80 only so far. The other two CI corners, the runs at the
+       other 13 corners and the release job of all 16 are not built yet.
+     - Pending rows plan:corners:ss_n40C_1v60, plan:corners:ff_n40C_1v95,
+       plan:bench:other-corners and plan:release:all-corners.
+   * - B2 three circuits a cell
+     - low
+     - handled
+     - One circuit a (cell, corner) holds every fixture. Each point is an ``alter`` and a
+       foreground ``tran``, and leakage is an ``op`` in the same circuit. F4 covers the model load
+       itself.
+     - The runs of F4 (``uvix characterize`` at commit 6982ffd).
+   * - B3 waveforms held in memory
+     - medium
+     - handled
+     - The probe keeps running sums and the window-edge values, and ``destroy all`` follows each
+       point.
+     - ``Worker.MemoryBoundAndWarmCache`` (tests/flow/test_flow.cpp) bounds a worker at 200 MB
+       and its growth from 93 to 309 runs at 4 MB. Signoff item faults, with the planted fault
+       plots_kept.
+   * - B4 fuzzing whole kit files
+     - medium
+     - handled
+     - The fuzz target reads single cell groups and the header cut from the kit (inv_1 is 9 KB),
+       with a fixed seed and count of inputs, under ASan and UBSan. The 18 whole files are read
+       once, without sanitizers.
+     - ``make fuzz`` (reports/liberty-fuzz.md) and ``make roundtrip``.
+   * - B5 round-trip memory
+     - low
+     - handled
+     - ``uvix roundtrip`` holds the two trees of one file and frees them before the next.
+       ``make roundtrip`` runs one process a file under ``make -j 2``, the two ccsnoise files side
+       by side.
+     - ``make roundtrip``. The peak memory of a process and the wall time are in
+       reports/liberty-roundtrip.md.
+   * - S1 the internal charge moves with slew and load
+     - high
+     - handled in part
+     - Every record holds q_p, q_xc and q_xc_window, from which Q_state = Q_P - Q_w and
+       Q_m = Q_xc - Q_w follow. The model that carries Q_xc and Q_m as two contributors is not
+       built yet.
+     - Pending row plan:model:of-record.
+   * - S2 the time step follows the window
+     - high
+     - handled
+     - The largest step is the slower of the input ramp and the output edge over 100, and reltol
+       is 1e-5 (Measurement method, section Step control). The table's figures now lie within
+       0.5%, 0.5 ps or 0.1 fJ of runs at a tenth of the reltol and a quarter of the step.
+     - ``StepControl.TableCornersConvergeAtTighterSettings`` (tests/flow/test_convergence.cpp),
+       and signoff item faults with the planted fault step_follows_window, the first landing's
+       step control. Figures and cost in reports/step-control.md.
+   * - S3 power groups take the greatest over side states
+     - high
+     - not built yet
+     - The writer takes the greatest over side states today, which is exact for the inverters
+       because they have one. The unseen-point bench is to run every side state against its own
+       group.
+     - Pending rows plan:arcs:when-groups and plan:bench:unseen-points.
+   * - R1 one drive strength cannot carry both contributors
+     - high
+     - not built yet
+     - Each contributor is to take its amplitude and load scale from the cell's own nominal runs,
+       with only the shape fitted on the inverters. The choice is judged in both directions by
+       relative error with no floor.
+     - Pending rows plan:model:of-record and plan:model:drive-strength.
+   * - R2 no gate on the Miller contributor of drive-1 cells
+     - high
+     - not built yet
+     - A ratio gate with no floor is to judge the Miller contributor as case 1's gate judges the
+       crowbar, with a planted fault that sets it to zero.
+     - Pending row plan:bench:miller-ratio.
+   * - R3 the crowbar ratio rests on where random points fall
+     - high
+     - not built yet
+     - The gate is to take at least three fixed off-grid points an arc edge in the peak region, and
+       it fails when the set's greatest charge is under 0.5 fC.
+     - Pending row plan:bench:crowbar-ratio.
+   * - R4 the gates file can be dropped with the lock passing
+     - high
+     - not built yet
+     - When the gates join the lock, the locked limits file is to include the gates file itself.
+       The project has no gates file yet.
+     - Pending row plan:signoff:gates-in-lock.
+   * - R5 no gate sees a wrong device in the extracted netlist
+     - high
+     - not built yet
+     - The extraction step is to check every device against the kit's own netlist of the cell,
+       exactly, after merging parallel fingers. A planted length fault is to fail there.
+     - Pending row plan:extract:device-check.
+   * - P1 clamping the whole cell is not the sum of its stages
+     - high
+     - not built yet
+     - Q_xc is to be filed and clamped stage by stage and summed, in characterisation and in the
+       benches alike. The inverters do not change.
+     - Pending row plan:measure:stages.
+   * - P2 the glitch term counts charge that never reaches VSS
+     - high
+     - not built yet
+     - The glitch charge is to count only for a node whose inflow and outflow pass through
+       opposite networks.
+     - Pending row plan:measure:stages.
+   * - P3 a nominal run records no stage input
+     - high
+     - not built yet
+     - Nominal runs are to record the charges of each stage and each stage's input crossings.
+     - Pending row plan:measure:stages.
+   * - P4 nominal runs on the table's own rows
+     - high
+     - not built yet
+     - Nominal runs are to sit on no table index and at no bench point, and the report counts the
+       numbers each cell gives the model. UVIX departs from the reference, which has one nominal
+       value an arc, because one nominal point cannot carry both contributors (R1). The
+       reference's form stands beside the model as the baseline.
+     - Pending rows plan:model:nominal-runs and plan:model:reference-form.
+   * - P5 the nominal runs' cost at every corner
+     - medium
+     - not built yet
+     - CI is to run the nominal runs at its three written corners only, and the other 13 corners'
+       runs belong to the release job.
+     - Pending row plan:model:nominal-runs.
+   * - F1 ngspice's ``[id]`` is a magnitude
+     - high
+     - handled
+     - BSIM4's ``[id]`` in ngspice 45 is never negative, because the channel current runs from the
+       higher terminal to the lower whichever terminal the netlist calls the drain. clkinv_8's
+       pfets, whose drain is named VPWR, showed it when the window's crowbar came out as zero. The
+       probe integrates ``id * sign(Vd - Vs)``.
+     - ``Ngspice.IdIsAMagnitudeWhoseSignComesFromTheTerminals`` (against the drain source's own
+       current), ``Probe.ChannelCurrentTakesItsSignFromTheTerminals`` and
+       ``Separation.SourceNamedDrainGivesTheSameCharge``.
+   * - F2 the pull-up returns Miller charge to VPWR
+     - high
+     - handled
+     - At fast input slews the output bumps above VDD and the pfets still on carry charge from Y
+       back into VPWR, so the window formula of UVIX architecture (section Measurement) goes
+       negative. On clkinv_8 with A rising at 0.1 ns into 10 fF it gives -6.29 fC, against
+       0.0074 fC resolved in time. The separation is now applied at each time point, clamped at
+       zero and integrated, and the charge that inner nodes take and give back is added, as that
+       section counts it as cross current. With no reversal both forms agree, and the window form
+       stays in each record as q_xc_window.
+     - Run ``uvix point --input A --edge rise --slew 0.1 --load 0.01`` on clkinv_8 at commit
+       6982ffd. ``Probe.AReversedPullUpIsNoCrowbar``, and
+       ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice``, whose batch deck takes the
+       crowbar as the overlap of pull-up and pull-down current and agrees within 2%.
+   * - F3 inner nodes that never reach their DC state
+     - medium
+     - handled
+     - In a21oi_2 with A1 = A2 = 0 the node between the off series nfets floats, and with A1 = 1
+       an nfet passes it a high level and it creeps for microseconds. Neither reaches its DC state
+       in any window. Only the pins are held to their DC state, and inner nodes are recorded
+       (stranded_nodes, inner_drift). Whatever charge they still move goes through a supply, whose
+       tail is checked.
+     - Run ``uvix point`` on a21oi_2's B1 in its three side states (case 2).
+   * - F4 the 6 s model load is ngspice's ``.lib``
+     - low
+     - handled
+     - The 6 s a model load of UVIX architecture (section Simulation) is ngspice 45 reading
+       ``.lib sky130.lib.spice tt``. The same section written out as its ``.param`` and
+       ``.include`` lines, as signoff's own decks have it, loads in about 0.1 s and gives
+       bit-identical tables (inv_1's 288 table points compared). decks/cell.sp and
+       decks/xc_check.sp take these lines.
+     - Three runs each of ``ngspice -b`` on the second simulation's deck for one point, at commit
+       6982ffd, take 0.17 to 0.29 s with the lines and 3.7 to 4.2 s with ``.lib``. Three runs of
+       ``uvix characterize`` at the same commit make inv_1's whole table from an empty cache in
+       2.7 to 2.8 s.
+   * - F5 an attribute with no ``;`` before ``}`` stopped the reader
+     - medium
+     - handled
+     - Such an attribute is now read, as OpenSTA and Yosys read it.
+     - ``LibertyParse.AttributeWithoutSemicolonBeforeBrace``.
+   * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
+     - high
+     - not built yet
+     - A gate with no absolute floor is to stand beside the bar of 5% or 2 fJ (see case 1 below).
+     - Pending row plan:bench:crowbar-ratio.
+   * - Case 2 one power table stands for several side states
+     - high
+     - not built yet
+     - Each sensitising side state is to have its own internal_power group with its ``when`` (see
+       case 2 below).
+     - Pending row plan:arcs:when-groups.
+
+Cases from the second review of the architecture
+------------------------------------------------
+
+A second reading of UVIX architecture and the specification raised these two cases. Each was run
+at its shortest simulation on the project's own extracted netlists at tt_025C_1v80 and held for the
+design.
 
 Case 1: the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
-------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Held. The bar for unseen points is 5% or 2 fJ, whichever is larger. inv_1's crowbar energy
-(VDD * Q_xc) over its whole 12 x 12 table is at most 2.25 fJ on a falling output and 2.17 fJ on a
-rising one; of the 288 falling-output and 288 rising-output events of both inverters, 134 and 145
-carry no crowbar beyond leakage (under 0.001 fC). A constant of half the peak, about 1.1 fJ at every slew, load and edge, therefore
-misses by no more than 1.2 fJ anywhere and passes; so would a drive strength wrong by 2 or the two
-edges' coefficients swapped, since the two edges' crowbar energies of inv_1 differ by at most
-0.11 fJ at equal slew and load. The other drive-1 cells (nor3_1, mux2i_1, xnor2_1) are likely alike. Scaled
-by V squared to 1.28 V, inv_1's peak would be about 1.1 fJ, under the floor on its own; that figure is
-an estimate by V squared, not a simulation.
+The bar for unseen points is 5% or 2 fJ, whichever is larger. Over inv_1's whole 12 x 12 table its
+crowbar energy (VDD * Q_xc) is at most 2.25 fJ on a falling output and 2.17 fJ on a rising one. Of
+the 288 falling-output and 288 rising-output events of both inverters, 134 and 145 carry no crowbar
+beyond leakage (under 0.001 fC). A constant of half the peak, about 1.1 fJ at every slew, load and
+edge, misses by no more than 1.2 fJ anywhere and passes. So would a drive strength wrong by 2, or the
+two edges' coefficients swapped, since inv_1's two edges differ by at most 0.11 fJ at equal slew and
+load. The other drive-1 cells (nor3_1, mux2i_1, xnor2_1) are likely alike. Scaled by V squared to
+1.28 V, inv_1's peak would be about 1.1 fJ, under the floor on its own, though that figure is an
+estimate and not a simulation. The figures come from ``make report`` at commit 1de4744
+(reports/xc-inverters.md).
 
-Figures: ``make report`` at commit 1de4744 (the report on the crowbar share of the inverters).
-
-Rule for the unseen-point bench, when built: beside "5% or 2 fJ", a gate with no absolute floor for
-each cell, edge and corner, on modelled against simulated crowbar charge summed over the unseen
-points where crowbar is high, tight enough to fail a factor of 2 or swapped edges. Pending row:
-plan:bench:crowbar-ratio.
+The rule for the unseen-point bench is a gate with no absolute floor beside "5% or 2 fJ". It compares
+modelled against simulated crowbar charge, summed over the unseen points where crowbar is high, for
+each cell, edge and corner, and it is tight enough to fail a factor of 2 or swapped edges.
 
 Case 2: one power table stands for several side states
-------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Held. a21oi_2's B1 has three sensitising side states, enumerated from its function
-(``!A1&!A2``, ``!A1&A2``, ``A1&!A2``). With B1 falling at 0.5 ns into 5 fF (output rising), the
-events differ:
+a21oi_2's B1 has three sensitising side states, enumerated from its function (``!A1&!A2``,
+``!A1&A2`` and ``A1&!A2``). With B1 falling at 0.5 ns into 5 fF (output rising), the events differ:
 
 =============  ==========  ==============  ==========
 side state     delay (ps)  energy (fJ)     Q_int (fC)
@@ -44,15 +318,9 @@ A1&!A2         279.9       20.89           11.04
 With A1 high, the node between the series nfets is charged through A1's nfet on every output rise,
 so that state's energy is 37% above the others. A table written from one state, their mean or their
 worst misstates the other two, and a bench that picks the same state as the writer never sees it.
+The run was ``uvix point --input B1 --edge fall --side A1=...,A2=... --slew 0.5 --load 0.005`` on
+a21oi_2 (build/extracted, build/arcs) at commit 1de4744, and it also found F3.
 
-Run: ``uvix point --input B1 --edge fall --side A1=...,A2=... --slew 0.5 --load 0.005`` on
-a21oi_2 (build/extracted, build/arcs) at commit 1de4744.
-
-Rule for the writer and the unseen-point bench, when built: one internal_power group with its
-``when`` for every sensitising side state of every arc, and the unseen points run in each state
-against its own group. Pending row: plan:arcs:when-groups.
-
-The same run found that inner nodes of stacked cells need not reach their DC state in a window: with
-A1 = A2 = 0 the node between the series nfets floats, and with A1 high it is passed a high level by
-an nfet and creeps. The settling check now holds the pins to their DC state and every supply's tail,
-and records such nodes; the project's review table has this as F3.
+The rule for the writer and the unseen-point bench is one internal_power group with its ``when``
+for every sensitising side state of every arc, and the unseen points run in each state against its
+own group.

@@ -27,10 +27,19 @@ struct Options {
   double settle_volts = 1e-4;     // each node within this share of VDD of its DC after-state
   double settle_charge = 0.01e-15;  // and each supply's remaining tail charge under this (coulomb)
   double leakage_gmin = 1e-15;  // leakage operating points: the solver's shunt stays below the cell's own leakage
-  std::string options_line = ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-13";
+  // Step control: the largest step is the slower of the input ramp and the output edge (both
+  // 0-100%) over edge_steps, never a share of the window.
+  std::string method = "gear";
+  double reltol = 1e-5;
+  double edge_steps = 100;
+  double step_slack = 1.25;  // a guessed edge this much longer than the measured one runs again
   int max_failures = 20;      // failed points printed before the worker stops
-  std::vector<std::string> only_points;  // for tests: run just these "event:slew_index:load_index"
+
+  std::string options_line() const;
 };
+
+// The settings that the convergence test holds the table's figures to: reltol a tenth, a quarter of the step.
+Options converged(Options opt);
 
 // A point that failed: no default, no neighbour's value.
 struct PointFailure {
@@ -43,7 +52,7 @@ class CharacterizeError : public std::runtime_error {
   std::vector<PointFailure> failures;
 };
 
-// Runs the plan and returns the measurement record (SI units). Throws CharacterizeError listing the
+// Runs every point of the cell and returns the measurement record (SI units). Throws CharacterizeError listing the
 // failed points, or spice::FatalExit when ngspice asked to exit.
 nlohmann::json characterize(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
                             const Options& opt);
@@ -55,6 +64,7 @@ struct PointRequest {
   bool input_rise = true;
   std::map<std::string, bool> side;
   double slew = 0, load = 0;  // seconds, farad
+  double edge_guess = 0;      // expected 0-100% output edge, seconds; 0 takes the input ramp
 };
 std::vector<nlohmann::json> measure_points(const Cell& cell, const liberty::HeaderFacts& header,
                                            const spice::Netlist& net, const Options& opt,

@@ -130,8 +130,11 @@ const char* kUsage =
     "  uvix characterize --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp\n"
     "                    --models sky130.lib.spice --run-dir DIR --cache DIR --slews NS,... --loads COUNT -o M.json\n"
     "      one worker: every table point of one cell at one corner through libngspice and the cache\n"
-    "  uvix point ... --input PIN --edge rise|fall [--side B=1,...] --slew NS --load PF\n"
+    "  uvix point ... --input PIN --edge rise|fall [--side B=1,...] --slew NS --load PF [--edge-guess NS]\n"
     "      one event at one point, printed as JSON (benches and tests)\n"
+    "  characterize and point take the step control: --method gear|trap --reltol R --edge-steps N\n"
+    "      (the largest step is the slower 0-100% edge of input and output over N), and --converged\n"
+    "      for the convergence test's settings (reltol a tenth, a quarter of the step)\n"
     "  uvix circuit --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
     "      the circuit text that characterize sends to ngspice\n"
     "  uvix write --header H.json --arcs A.json --measure M.json --bbox CELL.bbox -o CELL.lib\n"
@@ -164,6 +167,10 @@ characterize::Options char_options(const Args& a) {
   if (a.has("slews")) o.slews = number_list(a.need("slews"), 1e-9);
   if (a.has("loads")) o.load_count = std::stoi(a.need("loads"));
   if (a.has("load-min")) o.load_min = std::stod(a.need("load-min")) * 1e-12;
+  if (a.has("method")) o.method = a.need("method");
+  if (a.has("reltol")) o.reltol = std::stod(a.need("reltol"));
+  if (a.has("edge-steps")) o.edge_steps = std::stod(a.need("edge-steps"));
+  if (a.has("converged")) o = characterize::converged(o);
   return o;
 }
 
@@ -227,6 +234,7 @@ int cmd_point(const Args& a) {
   if (edge != "rise" && edge != "fall") throw UsageError("--edge is rise or fall");
   characterize::PointRequest r{a.need("input"), edge == "rise", side, std::stod(a.need("slew")) * 1e-9,
                                std::stod(a.need("load")) * 1e-12};
+  if (a.has("edge-guess")) r.edge_guess = std::stod(a.need("edge-guess")) * 1e-9;
   auto p = characterize::measure_points(in.cell, in.h, in.net, o, {r});
   std::cout << p.at(0).dump(1) << "\n";
   return 0;
@@ -421,7 +429,7 @@ int main(int argc, char** argv) {
   }
   std::string cmd = argv[1];
   try {
-    Args a = parse_args(argc, argv, 2, {"help", "header-only", "cells-only"});
+    Args a = parse_args(argc, argv, 2, {"help", "header-only", "cells-only", "converged"});
     if (a.has("help")) {
       std::cout << kUsage;
       return 0;

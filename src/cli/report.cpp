@@ -54,9 +54,9 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   m << "# Crowbar share of internal energy: inverters at tt_025C_1v80\n\n"
     << "Made by `" << command << "` at commit " << commit << ".\n\n"
     << "Each table point of each cell has a rising and a falling output event. Crowbar energy of an edge is "
-       "VDD * Q_xc, with Q_xc separated from the channel currents as the specification's Measurement section "
-       "defines it. The share of an edge is its crowbar energy over the cycle's internal energy, rise_power plus "
-       "fall_power at the same slew and load (the plan's per-edge convention: the rise event less C_L * VDD^2), "
+       "VDD * Q_xc, with Q_xc separated from the channel currents (Measurement method, section Separating the "
+       "cross current). The share of an edge is its crowbar energy over the cycle's internal energy, rise_power "
+       "plus fall_power at the same slew and load (Measurement method, section Energy of each edge), "
        "so the two edges' shares add up to the cycle's crowbar share. The CSV behind this table is "
        "build/reports/xc-inverters.csv, the picture build/reports/xc-inverters.png.\n\n";
   m << "| cell | edge | points | crowbar energy fJ (least / median / greatest) | share of cycle (least / median / greatest) |\n"

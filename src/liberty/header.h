@@ -8,9 +8,17 @@
 #include <vector>
 
 #include "liberty/ast.h"
-#include "measure/edges.h"
 
 namespace uvix::liberty {
+
+// Percent of the swing, and the derate, exactly as the library header states them.
+struct Thresholds {
+  double input_rise = 50, input_fall = 50;    // input_threshold_pct_rise/fall
+  double output_rise = 50, output_fall = 50;  // output_threshold_pct_rise/fall
+  double lower_rise = 20, upper_rise = 80;    // slew_lower/upper_threshold_pct_rise
+  double lower_fall = 20, upper_fall = 80;    // slew_lower/upper_threshold_pct_fall
+  double derate = 1.0;                        // slew_derate_from_library
+};
 
 struct OperatingConditions {
   std::string name;
@@ -22,7 +30,7 @@ struct HeaderFacts {
   std::string kit_library;  // the kit library's name, e.g. sky130_fd_sc_hd__tt_025C_1v80
   std::string corner;       // tt_025C_1v80
   std::string process;      // tt, ss or ff: from the corner's name (every header says process 1.0)
-  measure::Thresholds thresholds;
+  Thresholds thresholds;
   // Units as written (time_unit "1ns") and their SI scale (1e-9).
   std::string time_unit, voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit;
   double cap_unit_value = 1;  // capacitive_load_unit(1.0, "pf")

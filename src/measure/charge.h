@@ -1,15 +1,5 @@
-// Cross-current separation, as the specification defines it: the charge that passes through both
-// the pull-up and the pull-down network in one event. The plan's formula over the window is
-//   Q_xc = 1/2 * ( (Q_P - dq_P) + (Q_N + dq_N) - sum over nodes n of |dq_n| )
-// where Q_P - dq_P is the channel charge out of the supply side, Q_N + dq_N the channel charge into
-// the ground side and dq_n the net channel charge into node n (its whole stored-charge change).
-// It holds while no channel current reverses. A pull-up that returns Miller charge to VPWR early in a
-// falling-output event (clkinv_8 at fast slews) makes it negative, so the same formula is applied at
-// each time point to the channel currents, clamped at zero, and integrated:
-//   Q_xc = integral of max(0, 1/2 * (p(t) + n(t) - sum_n |i_n(t)|)) dt + G
-// with G = 1/2 * (integral of sum_n |i_n| dt - sum_n |dq_n|), the charge that inner nodes took and
-// gave back within the event (a glitch), which the plan counts as cross current. Where no current
-// reverses, G = 0 and the two forms agree exactly.
+// Cross-current separation: Q_w over the window, and Q_xc resolved in time and clamped at zero, as
+// Measurement method, section Separating the cross current, gives them.
 #pragma once
 
 #include <map>

@@ -4,18 +4,12 @@
 #include <string>
 #include <vector>
 
+#include "liberty/header.h"
 #include "measure/trace.h"
 
 namespace uvix::measure {
 
-// Percent of the swing, and the derate, exactly as the library header states them.
-struct Thresholds {
-  double input_rise = 50, input_fall = 50;    // input_threshold_pct_rise/fall
-  double output_rise = 50, output_fall = 50;  // output_threshold_pct_rise/fall
-  double lower_rise = 20, upper_rise = 80;    // slew_lower/upper_threshold_pct_rise
-  double lower_fall = 20, upper_fall = 80;    // slew_lower/upper_threshold_pct_fall
-  double derate = 1.0;                        // slew_derate_from_library
-};
+using liberty::Thresholds;
 
 // Full 0-100% time of a straight ramp whose lower-to-upper threshold time is slew * derate.
 double ramp_time(const Thresholds& th, double slew, bool rise);

@@ -22,49 +22,14 @@
 #include "spice/models.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "flow.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
 using namespace uvix;
+using namespace uvix::flowtest;
 
 namespace {
-
-const std::string kRoot = UVIX_ROOT;
-const std::string kCorner = "tt_025C_1v80";
-const std::string kInv = "sky130_fd_sc_hd__inv_1";
-
-std::string pdk_root() {
-  const char* p = std::getenv("PDK_ROOT");
-  return p ? p : "/opt/pdk";
-}
-
-json read_json(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw std::runtime_error("missing " + path + ": run make first");
-  return json::parse(f);
-}
-
-struct Flow {
-  liberty::HeaderFacts h;
-  characterize::Cell cell;
-  spice::Netlist net;
-  characterize::Options opt;
-  json measure;
-};
-
-Flow load(const std::string& cell, const std::string& scratch) {
-  Flow f;
-  f.h = liberty::header_from_json(read_json(kRoot + "/build/header/" + kCorner + ".json"));
-  f.cell = characterize::cell_from_json(read_json(kRoot + "/build/arcs/" + cell + ".json"));
-  f.net = spice::read_netlist(kRoot + "/build/extracted/" + cell + ".spice");
-  f.measure = read_json(kRoot + "/build/measure/" + kCorner + "/" + cell + ".json");
-  f.opt.deck_template = spice::read_text(kRoot + "/decks/cell.sp");
-  f.opt.model_lib = pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
-  f.opt.netlist_path = kRoot + "/build/extracted/" + cell + ".spice";
-  f.opt.run_dir = kRoot + "/build/test/" + scratch + "/run";
-  f.opt.cache_dir = kRoot + "/build/test/" + scratch + "/cache";
-  return f;
-}
 
 std::string num(double v) {
   char b[40];
@@ -135,7 +100,7 @@ Batch second_simulation(const Flow& f, bool in_rise, double slew, double load, c
                                   {"ports", "a vgnd vnb vpb vpwr y"},
                                   {"sources", sources},
                                   {"load", "cload_y y 0 " + num(load)},
-                                  {"options", f.opt.options_line},
+                                  {"options", f.opt.options_line()},
                                   {"tstep", tstep},
                                   {"tstop", tstop},
                                   {"tmax", tmax},

@@ -165,7 +165,74 @@ TEST(LibertyParse, MoreBadText) {
   expect_string_error_at("library (x) {\n  a(1, 2;\n}\n", 2, 9);
   expect_string_error_at("library (x) {\n  a : 1;\n}\n}\n", 4, 1);
   expect_string_error_at("library (x) {\n  \\ a : 1;\n}\n", 2, 3);
-  expect_string_error_at("library (x) {\n  cell (y) \n}\n", 3, 1);
+  expect_string_error_at("library (x) {\n  cell (y) \n  area : 1;\n}\n", 3, 3);  // group head without its body
+}
+
+TEST(LibertyParse, AttributeWithoutSemicolonBeforeBrace) {
+  Document d = parse_file(test_case("no_semicolon_before_brace.lib"));
+  const Node& lib = d.library();
+  const Node* template_group = lib.find_group("lu_table_template", "del_1_2");
+  ASSERT_NE(template_group, nullptr);
+  const Node* index = template_group->find("index_1");
+  ASSERT_NE(index, nullptr);
+  EXPECT_EQ(index->kind, Node::Kind::Complex);
+  EXPECT_EQ(table_list(*index), (std::vector<double>{0.01, 0.1}));
+
+  const Node* cell = lib.find_group("cell", "nokit_buf_1");
+  ASSERT_NE(cell, nullptr);
+  const Node* a = cell->find_group("pin", "A");
+  ASSERT_NE(a, nullptr);
+  EXPECT_EQ(a->children.size(), 2u);
+  EXPECT_DOUBLE_EQ(a->attr_number("capacitance"), 0.002);
+  EXPECT_EQ(cell->find_group("pin", "X")->attr_text("function"), "A");
+
+  const Node* timing = cell->find_group("pin", "X")->find("timing");
+  ASSERT_NE(timing, nullptr);
+  const Node* rise = timing->find("cell_rise");
+  ASSERT_NE(rise, nullptr);
+  ASSERT_EQ(rise->children.size(), 2u);
+  EXPECT_EQ(rise->children[1].kind, Node::Kind::Complex);
+  EXPECT_EQ(table_rows(*rise->find("values")), (std::vector<std::vector<double>>{{1.345, 1.345}}));
+  EXPECT_EQ(table_list(*timing->find("cell_fall")->find("values")), (std::vector<double>{1.5, 1.6}));
+  EXPECT_EQ(table_list(*timing->find("rise_transition")->find("values")), (std::vector<double>{0.25, 0.5}));
+  EXPECT_EQ(table_list(*timing->find("fall_transition")->find("values")), (std::vector<double>{0.2, 0.4}));
+
+  // Written back, every statement has its semicolon.
+  std::string text = write(d);
+  EXPECT_NE(text.find("values(\"1.345, 1.345\");\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("capacitance : 0.002;\n"), std::string::npos) << text;
+  Document back = parse_string(text, "written");
+  auto diffs = compare(d, back);
+  EXPECT_TRUE(diffs.empty()) << dump(diffs);
+  EXPECT_EQ(write(back), text);
+
+  // Empty arguments, and a group head without its body, which OpenSTA also reads as an attribute.
+  Document more = parse_string("library (x) {\n  g () { foo () }\n  cell (y) \n}\n");
+  const Node* foo = more.library().find("g")->find("foo");
+  ASSERT_NE(foo, nullptr);
+  EXPECT_EQ(foo->kind, Node::Kind::Complex);
+  EXPECT_TRUE(foo->args.empty());
+  const Node* head = more.library().find("cell");
+  ASSERT_NE(head, nullptr);
+  EXPECT_EQ(head->kind, Node::Kind::Complex);
+  EXPECT_EQ(head->loc.line, 3);
+  EXPECT_EQ(head->loc.column, 3);
+
+  // A newline already ends a simple attribute anywhere in a group.
+  Document simple = parse_string("library (x) {\n  capacitance : 0.002\n  direction : input;\n}\n");
+  EXPECT_DOUBLE_EQ(simple.library().attr_number("capacitance"), 0.002);
+  EXPECT_EQ(simple.library().attr_text("direction"), "input");
+}
+
+TEST(LibertyParse, MissingSemicolonBetweenStatements) {
+  expect_error_at("missing_semicolon.lib", 6, 9);
+  expect_string_error_at("library (x) {\n  a (1) b (2) }\n", 2, 9);
+  expect_string_error_at("library (x) {\n  a (\"1, 2\") c : 0.002;\n}\n", 2, 14);
+  expect_string_error_at("library (x) { }\ndefine (a, b, c)\n", 3, 1);  // no "}" follows at the top
+  expect_string_error_at("library (x) {\n  g () {\n    values (\"1\") }\n", 4, 1);
+  expect_string_error_at("library (x) {\n  values (\"1\" \n}\n", 3, 1);
+  expect_string_error_at("library (x) {\n  values (\"1\") , \n}\n", 2, 16);
+  expect_string_error_at("library (x) {\n  area : \n}\n", 3, 1);
 }
 
 TEST(LibertyParse, LocationsAndBareTokens) {

@@ -1,0 +1,226 @@
+Measurement method
+==================
+
+UVIX measures every number it writes from its own ngspice runs on the cell as Magic extracted it.
+One event is one input edge of one arc, in one side state, at one input slew and one output load.
+We simulate the event in a fixture, integrate the supply, source and channel currents while the
+simulation runs, and from those integrals take the delay, the output slew, the internal energy and
+the cross-current (crowbar) charge. This document describes each step as the code does it, and ends
+with one worked point of inv_1.
+
+The fixture
+-----------
+
+Each (cell, corner) has one circuit, built from decks/cell.sp and loaded once into a libngspice
+session. It holds:
+
+=====================  ====================================================================
+element                what it is
+=====================  ====================================================================
+models                 the corner's section of the kit's sky130.lib.spice, written out as
+                       its own ``.param`` and ``.include`` lines
+``xdut``               the extracted subcircuit (build/extracted/CELL.spice)
+``vsup_PIN``           one DC source a pg_pin, at the header's voltage_map value
+``vpin_PIN``           one PWL source on every input pin
+``cload_PIN``          one capacitor on every output pin, set a point at a time
+``.save``              every node voltage, every source current and each transistor's ``[id]``
+=====================  ====================================================================
+
+A point is a set of ``alter`` lines (the ramp on the switching pin, the held side inputs, the load)
+and one foreground ``tran``. Leakage and the DC states are ``op`` runs of the same circuit. After
+each run ``destroy all`` drops the plot, so that a worker's memory does not grow with its points.
+
+The probe is a SendData callback that keeps running trapezoid integrals of the saved currents and
+the values at the window's ends, and never stores a waveform.
+
+Input ramp and thresholds
+-------------------------
+
+Every threshold comes from the kit's Liberty header for the corner (UVIX architecture, section
+Header facts). The input is a straight ramp that starts at t0 = 10 ps. A table slew s stands for a
+full 0 to 100% ramp of
+
+    T = s * slew_derate_from_library / ((upper - lower) / 100)
+
+where lower and upper are the header's slew thresholds for the input's edge. With sky130's 20 and
+80% and a derate of 1, T = s / 0.6.
+
+Delay runs from the input's crossing of input_threshold_pct to the output's crossing of
+output_threshold_pct. The output slew is the time between the output's lower and upper slew
+thresholds, divided by the derate. More than one crossing of the output's delay threshold is
+recorded (``output_crossings``) as a glitch.
+
+The event window and its settling
+---------------------------------
+
+The window runs from t0 to a stop time of t0 + T plus a guess of the settling time. Along a table
+row the guess is the previous point's delay plus eight output slews, scaled by load for the first
+row; a lone point guesses 1 ns. A run is settled when every pin lies within 1e-4 of VDD of its DC
+state after the event, and each supply's current differs from its DC value by so little that,
+over one output slew, it would carry under 0.01 fC. Otherwise the stop time doubles and the point
+runs again, six times at most, and then the point fails. A failed point is printed with its cell
+and has no value.
+
+Inner nodes are recorded but not held to their DC state. A node between off series transistors
+keeps its charge far longer than any window, and one passed a high level by an nfet creeps for
+microseconds. Whatever charge such a node still moves flows through a supply, whose tail is
+checked. Each record lists these nodes (``stranded_nodes``) and the largest drift of any inner node
+over the window's last tenth (``inner_drift``).
+
+Step control
+------------
+
+ngspice integrates with the gear method at reltol 1e-5, trtol 1, chgtol 1e-16 and abstol 1e-13.
+The largest step is the slower of the two edges that move, the input ramp T and the output's full
+edge E, divided by 100. E is the output slew scaled to the full swing the same way as T. It is
+guessed before the run from the same load one slew down (or from the previous load in the first
+row), and a point with no neighbour takes E = T. When the run's own E comes out more than 1.25
+times shorter than the guess, the point runs again with the measured E. A guess that is too short
+only costs steps.
+
+The window's length never sets the step. The first landing took a fiftieth of the window at reltol
+1e-4, and at slow slews into large loads its internal energy came out up to 4.4% low. Internal
+energy there is a small remainder of the supply charge (clkinv_8 at 1.5 ns into 1.67 pF: 64 fJ
+beside 5.4 pJ of C_L * VDD^2), so the supply charge must be integrated to better than 1e-4 of
+itself, and both the step and reltol set that.
+
+The convergence test (``StepControl.TableCornersConvergeAtTighterSettings``) runs the four table
+corners of each inverter, both edges, and the next-slowest slew at the largest load again at a
+tenth of the reltol and a quarter of the step. Every delay and slew must lie within 0.5% or 0.5 ps,
+every internal energy within 0.5% or 0.1 fJ, and every Q_xc within 0.5% or 0.1 fJ / VDD, whichever
+is larger. The benches are to run their direct points at these converged settings. reports/step-control.md
+gives the figures and the cost.
+
+Static current
+--------------
+
+Every integral over the window has its static part removed: the before state's DC current up to
+the output's delay-threshold crossing, and the after state's DC current from there to the stop
+time. What remains belongs to the event. Leakage itself is written from ``op`` runs at a gmin of
+1e-15 S, below the cell's own leakage.
+
+Energy of each edge
+-------------------
+
+Q_P is the charge that VPWR and VPB deliver over the window and Q_N the charge that VGND and VNB
+take, both less their static current. The internal energy of an event is
+
+=====================  ====================================
+output edge            internal energy
+=====================  ====================================
+rising                 E = VDD * Q_P - C_L * VDD^2
+falling                E = VDD * Q_P
+=====================  ====================================
+
+so that rise plus fall is what the supplies give beyond the load's C_L * VDD^2 over a cycle. A
+rising output's event is written to rise_power and a falling one's to fall_power, by the output's
+edge and never the input's. Q_int = Q_P - Q_xc (rising: less C_L * VDD) is kept in each record.
+
+Pin capacitance is the charge that the pin's own source gives over the swing, divided by VDD, for
+the rising and the falling input apart.
+
+Separating the cross current
+----------------------------
+
+The cross-current charge Q_xc is the charge that passes through both the pull-up and the
+pull-down network in one event. Every node of the cell that is not a supply and not a driven pin
+takes part, the output with its load among them. The channel current of each transistor is
+``[id]`` with the sign of V(drain) - V(source), because BSIM4's ``[id]`` in ngspice 45 is a
+magnitude. Filed under the drain and source nodes, the channel currents give at each instant the
+current p(t) out of the supply side, n(t) into the ground side and i_k(t) into each node k. By
+Kirchhoff's law the integral of i_k is the change of all charge stored on node k, junctions
+included, so no charge model is needed.
+
+Over the whole window the separation of UVIX architecture (section Measurement) is
+
+    Q_w = 1/2 * ( (Q_P - dq_P) + (Q_N + dq_N) - sum over k of |dq_k| )
+
+where dq_k is the net channel charge into node k, and dq_P and dq_N are the charges stored on the
+supply sides. Q_w is exact only while no channel current reverses. At fast input slews the input
+edge couples charge across the gate-drain capacitance onto the output, and the network that is
+still on returns it to its own supply, so Q_w can go negative. UVIX therefore applies the same
+formula at each time point, clamps it at zero and integrates:
+
+    Q_xc = integral of max(0, 1/2 * (p + n - sum over k of |i_k|)) dt + G
+
+G is the charge that inner nodes took and gave back within the event,
+1/2 * (integral of sum |i_k| dt - sum |dq_k|). Where no current reverses G is zero and the two
+forms agree. Each record keeps Q_w as ``q_xc_window`` and G as ``q_glitch``.
+
+The difference Q_m = Q_xc - Q_w is the Miller return, the charge that the input edge couples across
+and the still-on network gives back to its supply. The rest of the event's charge,
+
+    Q_state = Q_P - Q_w   (rising output: less C_L * VDD)
+
+depends only on the two settled states, so the internal energy splits into one constant and two
+terms that move with slew and load:
+
+    E = VDD * (Q_state + Q_xc - Q_m)
+
+Filing and clamping stage by stage, for cells of more than one channel-connected stage, is not built
+yet (pending row plan:measure:stages). The inverters have one stage.
+
+Balance check
+-------------
+
+Every point checks two balances, each within 1% of the larger term or 0.05 fC, whichever is larger.
+The channel balance compares the channel charge out of the supply side less that into the ground
+side with the sum of the node charges, and it catches a channel filed under no node or a channel on
+a driven pin. The source balance compares Q_P plus the driven pins' charge with Q_N plus the load's,
+and it catches a source that was not integrated over the whole window. A point that misses either
+fails.
+
+Second simulation
+-----------------
+
+A batch ngspice deck written apart from the probe (decks/xc_check.sp) runs the same event with
+``.meas`` integrals of the supply currents and of the pull-up and pull-down channel currents. For an
+inverter the crowbar is the integral of the overlap of pull-up and pull-down current where both
+are positive. ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`` runs it at the four
+corners of inv_1's table, both edges, and UVIX's Q_xc and internal energy must agree within 2%. On a
+falling output the pull-up's forward charge is all crowbar, which checks the sign and the edge by
+hand.
+
+Worked example
+--------------
+
+inv_1 at tt_025C_1v80, A falling at a table slew of 0.6032 ns into 3.88 fF, so Y rises. The ramp
+takes T = 1.005 ns from t0 = 10 ps. The window closed at 2.015 ns without doubling, with a largest
+step of 10.05 ps. VDD = 1.8 V.
+
+===================================  ============  ==========================================
+figure                               value         from
+===================================  ============  ==========================================
+delay                                248.79 ps     A at 50% to Y at 50%
+output slew                          150.32 ps     Y from 20% to 80%
+Q_P                                  10.8205 fC    VPWR and VPB, static current removed
+Q_N                                  -0.5248 fC    VGND and VNB
+C_L * VDD                            6.984 fC      the load's charge
+channel charge out of supply side    10.6737 fC    Q_P - dq_P, dq_P = 0.1468 fC
+channel charge into ground side      -0.3000 fC    Q_N + dq_N, dq_N = 0.2248 fC
+dq_Y                                 10.9737 fC    the only node of the cell
+Q_w                                  -0.3000 fC    1/2 * (10.6737 - 0.3000 - 10.9737)
+Q_xc                                 0.1868 fC     resolved in time, G = 0
+Q_m                                  0.4868 fC     Q_xc - Q_w
+Q_state                              4.1365 fC     Q_P - Q_w - C_L * VDD
+E                                    6.906 fJ      1.8 * 10.8205 - 3.88 * 1.8^2
+E from the three terms               6.906 fJ      1.8 * (4.1365 + 0.1868 - 0.4868)
+channel residual                     0             the node balance closes exactly
+source residual                      0.00014 fC    Q_P + Q_pin - Q_N - C_L * dV_Y
+===================================  ============  ==========================================
+
+Q_w is negative here, although the output rises. As A falls, its edge couples onto Y through the
+nfet's gate-drain capacitance and pulls Y below ground, and the nfet, still on, pulls that charge
+back from VGND (0.30 fC into Y through the ground side). The crowbar resolved in time, 0.19 fC, is
+under half of that Miller return.
+
+The figures come from
+
+::
+
+    uvix point --header build/header/tt_025C_1v80.json --arcs build/arcs/sky130_fd_sc_hd__inv_1.json \
+      --netlist build/extracted/sky130_fd_sc_hd__inv_1.spice --deck decks/cell.sp \
+      --models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice \
+      --input A --edge fall --slew 0.6032 --load 0.00388
+
+at commit COMMIT, after ``make``.

@@ -1,0 +1,113 @@
+#include <cmath>
+#include <sstream>
+
+#include "characterize/worker.h"
+#include "measure/charge.h"
+#include "measure/edges.h"
+
+namespace uvix::characterize {
+
+json Worker::evaluate(const Event& e, const json& rec, double slew, double load) {
+  measure::Trace tr = trace_from(rec.at("trace"));
+  auto before = dc(e.before(), false), after = dc(e.after(), false);
+  double vdd = f_.vdd;
+  json p;
+  p["slew"] = slew;
+  p["load"] = load;
+  p["tstop"] = rec.at("tstop");
+  p["tran"] = rec.at("tran");  // the analysis that the figures come from
+  p["doublings"] = rec.at("doublings");
+  p["step_runs"] = rec.at("step_runs");
+  measure::EdgeTiming et = measure::edge_timing(tr, th_, e.out_rise);
+  p["delay"] = et.delay;
+  p["transition"] = et.slew;
+  p["output_crossings"] = et.output_crossings;
+  double t0 = opt_.t0, t_sw = tr.cross[1], t_end = tr.t_end;
+  // Static current of each vector: the before-state's until the output switches, the after-state's since.
+  auto net = [&](const std::string& v) {
+    return measure::less_static(tr.integral.at(v), before.at(v), after.at(v), t0, t_sw, t_end);
+  };
+  measure::ChargeSet cs;
+  double energy = 0;
+  for (const auto& s : f_.supplies) {
+    // ngspice's branch current runs into the source's + terminal: a supply delivers -i.
+    double q = -net(s.vec);
+    if (s.power_side) {
+      cs.q_p += q;
+      energy += s.volts * q;
+    } else {
+      cs.q_n -= q;
+      energy += s.volts * q;
+    }
+  }
+  double q_pin = 0;
+  for (const auto& in : f_.inputs) {
+    double q = -net(Fixture::pin_source(in) + "#branch");
+    cs.q_drive += q;
+    if (in == e.input) q_pin = q;
+  }
+  for (const auto& o : f_.outputs) {
+    const std::string& v = f_.node_vec.at(o);
+    double c = o == e.output ? load : 0.0;
+    if (o != e.output) throw std::runtime_error("cells with several outputs are not built");
+    cs.q_load += c * (tr.end.at(v) - tr.start.at(v));
+  }
+  std::vector<measure::ChannelCharge> chans;
+  for (const auto& d : f_.devices)
+    chans.push_back({d.drain, d.source,
+                     measure::less_static(tr.integral.at(d.vec), f_.dc_channel(d, before), f_.dc_channel(d, after), t0,
+                                          t_sw, t_end)});
+  measure::add_channels(cs, chans, f_.supply_nodes, f_.ground_nodes, f_.inputs);
+  measure::Separation sep = measure::separate(cs);
+  if (!sep.balanced) {
+    std::ostringstream m;
+    m << "charge balance fails: channels " << sep.channel_residual << " C (allowed " << sep.channel_tolerance
+      << "), sources " << sep.source_residual << " C (allowed " << sep.source_tolerance << ")";
+    throw PointError(m.str());
+  }
+  // The time-resolved separation, static crossing current removed as for every other integral.
+  std::vector<double> nb, na;
+  measure::Instant ib = f_.dc_instant(before, &nb), ia = f_.dc_instant(after, &na);
+  auto net_sep = [&](const std::string& v, double b, double a) {
+    return measure::less_static(tr.integral.at(v), b, a, t0, t_sw, t_end);
+  };
+  std::map<std::string, double> abs_int;
+  measure::Filing fl = f_.filing();
+  for (size_t k = 0; k < fl.names.size(); ++k)
+    abs_int[fl.names[k]] = net_sep("xc:abs:" + fl.names[k], std::fabs(nb[k]), std::fabs(na[k]));
+  measure::CrossCurrent xc = measure::cross_current(net_sep("xc:instant", ib.x, ia.x),
+                                                    net_sep("xc:sum_abs", ib.sum_abs, ia.sum_abs), cs.dq, abs_int);
+  double load_energy = e.out_rise ? load * vdd * vdd : 0.0;
+  p["q_p"] = cs.q_p;
+  p["q_n"] = cs.q_n;
+  p["q_drive"] = cs.q_drive;
+  p["q_pin"] = q_pin;
+  p["q_load"] = cs.q_load;
+  p["ch_p"] = cs.ch_p;
+  p["ch_n"] = cs.ch_n;
+  p["dq"] = cs.dq;
+  p["dq_p"] = sep.dq_p;
+  p["dq_n"] = sep.dq_n;
+  p["q_xc"] = xc.q_xc;
+  p["q_xc_window"] = sep.q_xc;  // Q_w
+  p["q_glitch"] = xc.glitch;
+  p["q_m"] = xc.q_xc - sep.q_xc;
+  p["q_state"] = cs.q_p - sep.q_xc - (e.out_rise ? load * vdd : 0.0);
+  p["q_int"] = cs.q_p - xc.q_xc - (e.out_rise ? load * vdd : 0.0);
+  p["energy"] = energy - load_energy;  // Measurement method, section Energy of each edge
+  p["channel_residual"] = sep.channel_residual;
+  p["source_residual"] = sep.source_residual;
+  p["glitch_nodes"] = xc.glitch_nodes;
+  // Inner nodes left away from their DC state: charge stranded between off transistors.
+  json stranded = json::array();
+  for (const auto& [n, v] : f_.node_vec)
+    if (std::fabs(tr.end.at(v) - after.at(v)) > opt_.settle_volts * vdd) stranded.push_back(n);
+  p["stranded_nodes"] = stranded;
+  double drift = 0;  // greatest move of an inner node over the window's last tenth
+  for (const auto& [n, v] : f_.node_vec)
+    if (tr.at_check.count(v)) drift = std::max(drift, std::fabs(tr.end.at(v) - tr.at_check.at(v)));
+  p["inner_drift"] = drift;
+  return p;
+}
+
+}  // namespace uvix::characterize

@@ -1,0 +1,253 @@
+#include "characterize/worker.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+
+#include "measure/edges.h"
+#include "spice/deck.h"
+#include "spice/models.h"
+#include "uvix_version.h"
+
+namespace uvix::characterize {
+
+namespace {
+
+std::string ngspice_library() {
+  for (const char* p : {"/usr/local/lib/libngspice.so.0", "/usr/lib/x86_64-linux-gnu/libngspice.so.0",
+                        "/usr/lib/libngspice.so.0"})
+    if (std::filesystem::exists(p)) return std::filesystem::canonical(p).string();
+  throw std::runtime_error("libngspice.so.0 is not installed");
+}
+
+}  // namespace
+
+json trace_json(const measure::Trace& t) {
+  json j;
+  j["points"] = t.points;
+  j["t_start"] = t.t_start;
+  j["t_end"] = t.t_end;
+  json c = json::array();
+  for (double x : t.cross) c.push_back(std::isnan(x) ? json(nullptr) : json(x));
+  j["cross"] = c;
+  j["cross_count"] = t.cross_count;
+  j["integral"] = t.integral;
+  j["start"] = t.start;
+  j["end"] = t.end;
+  j["least"] = t.least;
+  j["greatest"] = t.greatest;
+  j["at_check"] = t.at_check;
+  return j;
+}
+
+measure::Trace trace_from(const json& j) {
+  measure::Trace t;
+  t.points = j.at("points");
+  t.t_start = j.at("t_start");
+  t.t_end = j.at("t_end");
+  for (const auto& c : j.at("cross")) t.cross.push_back(c.is_null() ? std::nan("") : c.get<double>());
+  t.cross_count = j.at("cross_count").get<std::vector<int>>();
+  t.integral = j.at("integral").get<std::map<std::string, double>>();
+  t.start = j.at("start").get<std::map<std::string, double>>();
+  t.end = j.at("end").get<std::map<std::string, double>>();
+  t.least = j.at("least").get<std::map<std::string, double>>();
+  t.greatest = j.at("greatest").get<std::map<std::string, double>>();
+  t.at_check = j.at("at_check").get<std::map<std::string, double>>();
+  return t;
+}
+
+Worker::Worker(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt)
+    : cell_(cell), h_(h), th_(h.thresholds), net_(net), opt_(opt), f_(make_fixture(cell, h, net)), cache_(opt.cache_dir) {
+  // The corner's model section is read once a worker: for the circuit and for its identity.
+  const auto section = spice::corner_section(opt.model_lib, h.process);
+  circuit_ = circuit(cell, h, net, opt, f_, section);
+  identity_ = "models " + spice::models_identity(section) + "\nngspice " +
+              spice::sha256_file(ngspice_library()) + "\nmeasure " + UVIX_MEASURE_VERSION + "\nsettle " +
+              num(opt.settle_volts) + " " + num(opt.settle_charge) + " " + std::to_string(opt.max_doublings) + "\n";
+
+  // The probe's levels come from the thresholds, which no alter line holds.
+  identity_ += "thresholds";
+  for (double x : {th_.input_rise, th_.input_fall, th_.output_rise, th_.output_fall, th_.lower_rise, th_.upper_rise,
+                   th_.lower_fall, th_.upper_fall, th_.derate})
+    identity_ += " " + num(x);
+  identity_ += "\n";
+}
+
+Event Worker::event(const std::string& input, bool in_rise, const std::map<std::string, bool>& side) const {
+  Event e;
+  e.input = input;
+  e.in_rise = in_rise;
+  e.side = side;
+  e.when = cell_.when_of(side);
+  // The output that this input moves in this state.
+  for (const auto& a : cell_.arcs)
+    if (a.related_pin == input) {
+      auto lo = side, hi = side;
+      lo[input] = false;
+      hi[input] = true;
+      if (cell_.output_value(a.output, lo) != cell_.output_value(a.output, hi)) {
+        e.output = a.output;
+        e.out_rise = cell_.output_value(a.output, e.after());
+      }
+    }
+  if (e.output.empty()) throw std::runtime_error("input " + input + " moves no output in state " + e.when);
+  e.id = input + (in_rise ? ":rise" : ":fall") + (e.when.empty() ? "" : ":" + e.when);
+  return e;
+}
+
+std::map<std::string, double> Worker::dc(const std::map<std::string, bool>& state, bool leakage) {
+  std::string memo_key = cell_.when_of(state) + (leakage ? "/leakage" : "");
+  if (auto it = memo_.find(memo_key); it != memo_.end()) return it->second;
+  auto r = dc_run(state, leakage);
+  memo_[memo_key] = r;
+  return r;
+}
+
+std::map<std::string, double> Worker::dc_run(const std::map<std::string, bool>& state, bool leakage) {
+  std::vector<std::string> ch;
+  for (const auto& p : f_.inputs) {
+    std::string v = num(state.at(p) ? f_.vdd : 0.0);
+    ch.push_back("alter @" + Fixture::pin_source(p) + "[pwl] = [ 0 " + v + " 1 " + v + " ]");
+  }
+  if (leakage) ch.push_back("option gmin=" + num(opt_.leakage_gmin));
+  ch.push_back("op");
+  std::string key = key_of(ch);
+  if (auto r = cache_.get(key)) {
+    ++cached_;
+    return r->get<std::map<std::string, double>>();
+  }
+  ensure();
+  std::map<std::string, double> out;
+  try {
+    for (const auto& c : ch) session_->command(c);
+    for (const auto& w : f_.watched()) out[w] = session_->value(w);
+  } catch (const spice::SimError& e) {
+    restore(leakage);
+    throw PointError(std::string("operating point: ") + e.what());
+  }
+  restore(leakage);
+  cache_.put(key, out);
+  return out;
+}
+
+  // One event at one point; the record holds the trace, its stop time and its largest step. A
+  // point runs again with a longer window when it has not settled, and with a shorter step when its
+  // output edge came out shorter than the guess that set the step.
+json Worker::point(const Event& e, double slew, double load, double settle_guess, double edge_guess) {
+  double T = measure::ramp_time(th_, slew, e.in_rise);
+  double tstop = opt_.t0 + T + settle_guess;
+  double edge = edge_guess > 0 ? edge_guess : T;
+  auto ch0 = changes(e, slew, load, tstop, edge);
+  std::string key = key_of(ch0);
+  if (auto r = cache_.get(key)) {
+    ++cached_;
+    return *r;
+  }
+  auto after = dc(e.after(), false);
+  ensure();
+  int doublings = 0, step_runs = 0;
+  for (int attempt = 0;; ++attempt) {
+    auto ch = attempt == 0 ? ch0 : changes(e, slew, load, tstop, edge);
+    measure::Trace tr = simulate(ch, e, tstop);
+    double measured = output_edge(tr, e);
+    if (measured > 0 && std::max(T, edge) > opt_.step_slack * std::max(T, measured)) {
+      if (++step_runs > 2) throw PointError("the output edge moved with the step twice");
+      edge = measured;
+      continue;
+    }
+    std::string why = unsettled(tr, after, e);
+    if (why.empty()) {
+      json rec = {{"trace", trace_json(tr)}, {"tstop", tstop}, {"doublings", doublings},
+                  {"step_runs", step_runs},  {"tran", ch.back()}};
+      cache_.put(key, rec);
+      return rec;
+    }
+    if (doublings == opt_.max_doublings)
+      throw PointError("never settled in " + std::to_string(doublings) + " doublings of the stop time: " + why);
+    tstop = opt_.t0 + 2 * (tstop - opt_.t0);
+    ++doublings;
+  }
+}
+
+  // The 0-100% output edge of a run, from its slew thresholds; 0 when the output never crossed them.
+double Worker::output_edge(const measure::Trace& tr, const Event& e) const {
+  try {
+    measure::EdgeTiming et = measure::edge_timing(tr, th_, e.out_rise);
+    return measure::ramp_time(th_, et.slew, e.out_rise);
+  } catch (const std::runtime_error&) {
+    return 0;
+  }
+}
+
+void Worker::ensure() {
+  if (session_) return;
+  std::filesystem::create_directories(opt_.run_dir);
+  session_ = std::make_unique<spice::Session>(std::filesystem::absolute(opt_.run_dir).string());
+  session_->load_circuit(spice::lines(circuit_));
+}
+
+void Worker::restore(bool leakage) {
+  try {
+    if (leakage) session_->command("option gmin=1e-12");
+    session_->command("destroy all");
+  } catch (const spice::SimError&) {
+  }
+}
+
+std::string Worker::key_of(const std::vector<std::string>& ch) const {
+  std::string k = "uvix point\n" + circuit_ + "\n--\n";
+  for (const auto& c : ch) k += c + "\n";
+  return spice::sha256_hex(k + "--\n" + identity_);
+}
+
+std::vector<std::string> Worker::changes(const Event& e, double slew, double load, double tstop, double edge) const {
+  std::vector<std::string> ch;
+  double T = measure::ramp_time(th_, slew, e.in_rise);
+  for (const auto& p : f_.inputs) {
+    if (p == e.input) {
+      std::string v0 = num(e.in_rise ? 0.0 : f_.vdd), v1 = num(e.in_rise ? f_.vdd : 0.0);
+      ch.push_back("alter @" + Fixture::pin_source(p) + "[pwl] = [ 0 " + v0 + " " + num(opt_.t0) + " " + v0 + " " +
+                   num(opt_.t0 + T) + " " + v1 + " 1 " + v1 + " ]");
+    } else {
+      std::string v = num(e.side.at(p) ? f_.vdd : 0.0);
+      ch.push_back("alter @" + Fixture::pin_source(p) + "[pwl] = [ 0 " + v + " 1 " + v + " ]");
+    }
+  }
+  for (const auto& o : f_.outputs) ch.push_back("alter " + Fixture::load_cap(o) + " = " + num(o == e.output ? load : 0));
+  double tmax = std::max(T, edge) / opt_.edge_steps;
+  ch.push_back("tran " + num(std::min(tmax, tstop / 1000)) + " " + num(tstop) + " 0 " + num(tmax));
+  return ch;
+}
+
+measure::Trace Worker::simulate(const std::vector<std::string>& ch, const Event& e, double tstop) {
+  measure::ProbeSpec spec;
+  spec.t0 = opt_.t0;
+  spec.levels = measure::arc_levels(th_, f_.vdd, f_.node_vec.at(e.input), e.in_rise,
+                                    f_.node_vec.at(e.output), e.out_rise);
+  for (const auto& s : f_.source_vecs()) spec.integrate.push_back(s);
+  for (const auto& d : f_.devices) spec.channels.push_back(f_.channel(d));
+  spec.filing = f_.filing();
+  spec.watch = f_.watched();
+  spec.t_check = opt_.t0 + 0.9 * (tstop - opt_.t0);
+  measure::Probe probe(spec);
+  session_->set_observer(&probe);
+  try {
+    for (const auto& c : ch) session_->command(c);
+  } catch (const spice::SimError& err) {
+    session_->set_observer(nullptr);
+    restore(false);
+    throw PointError(err.what());
+  }
+  session_->set_observer(nullptr);
+  measure::Trace tr;
+  try {
+    tr = probe.finish();
+  } catch (const std::runtime_error& err) {
+    restore(false);
+    throw PointError(err.what());
+  }
+  session_->command("destroy all");
+  return tr;
+}
+
+}  // namespace uvix::characterize

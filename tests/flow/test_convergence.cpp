@@ -1,0 +1,78 @@
+// The table's figures against the same events at the converged settings (reltol a tenth, a quarter
+// of the step): the four table corners of each inverter, both edges, and the points of the design
+// review's step-control case (S2).
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+
+#include "characterize/convergence.h"
+#include "flow.h"
+#include "measure/edges.h"
+
+using namespace uvix;
+using namespace uvix::flowtest;
+
+namespace {
+
+struct Index {
+  size_t slew, load;
+};
+
+void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::string, double>& worst) {
+  Flow f = load(cell, "convergence/" + cell);
+  std::filesystem::remove_all(f.opt.cache_dir);
+  const json& m = f.measure;
+  size_t ns = m.at("slews").size(), nl = m.at("loads").size();
+  ASSERT_GE(ns, 3u);
+  std::vector<Index> at = {{0, 0}, {0, nl - 1}, {ns - 1, 0}, {ns - 1, nl - 1}, {ns - 2, nl - 1}};
+
+  std::vector<characterize::PointRequest> requests;
+  std::vector<json> table;
+  for (const auto& ix : at)
+    for (bool in_rise : {true, false}) {
+      const json* event = nullptr;
+      for (const auto& e : m.at("events"))
+        if (e.at("input") == "A" && e.at("input_rise") == in_rise) event = &e;
+      ASSERT_NE(event, nullptr) << cell << " has no event of A " << (in_rise ? "rising" : "falling");
+      const json& p = event->at("points").at(ix.slew).at(ix.load);
+      ASSERT_FALSE(p.is_null()) << cell << " has no table point at " << ix.slew << "," << ix.load;
+      double guess = measure::ramp_time(f.h.thresholds, p.at("transition"), event->at("output_rise"));
+      requests.push_back({"A", in_rise, {}, m.at("slews")[ix.slew], m.at("loads")[ix.load], guess});
+      table.push_back(p);
+    }
+
+  auto converged = characterize::measure_points(f.cell, f.h, f.net, characterize::converged(f.opt), requests);
+  ASSERT_EQ(converged.size(), requests.size());
+  double vdd = m.at("vdd");
+  for (size_t k = 0; k < requests.size(); ++k) {
+    const auto& r = requests[k];
+    char where[160];
+    std::snprintf(where, sizeof where, "%s A %s slew %.4g ns load %.4g pF", cell.c_str(), r.input_rise ? "rise" : "fall",
+                  r.slew * 1e9, r.load * 1e12);
+    tsv << where;
+    for (const auto& e : characterize::convergence_errors(table[k], converged[k], vdd)) {
+      EXPECT_LE(e.share(), 1.0) << "did not converge: " << e.figure << " at " << where << ": table " << e.table
+                                << ", converged " << e.converged << ", allowed " << e.allowed;
+      worst[e.figure] = std::max(worst[e.figure], e.share());
+      tsv << "\t" << e.figure << "\t" << e.table << "\t" << e.converged << "\t" << e.share();
+    }
+    tsv << "\n";
+  }
+}
+
+}  // namespace
+
+TEST(StepControl, TableCornersConvergeAtTighterSettings) {
+  std::filesystem::create_directories(kRoot + "/build/reports");
+  std::ofstream tsv(kRoot + "/build/reports/step-control.tsv");
+  std::map<std::string, double> worst;
+  check_cell(kInv, tsv, worst);
+  check_cell("sky130_fd_sc_hd__clkinv_8", tsv, worst);
+  ASSERT_EQ(worst.size(), 4u);
+  for (const auto& [figure, share] : worst)
+    std::printf("convergence: %s worst %.3f of its allowance\n", figure.c_str(), share);
+}

@@ -30,12 +30,16 @@ Each arrow is a make rule, each box a file:
     kit Liberty header --uvix header-->  build/header/CORNER.json   thresholds, derate, units, conditions
     kit Liberty cell   --uvix arcs---->  build/arcs/CELL.json       pins, function, arcs, side states; no numbers
     all three          --uvix characterize (libngspice, decks/cell.sp, build/cache)-->  build/measure/CORNER/CELL.json
-    measurement        --uvix write-->   lib/CORNER/CELL.lib        one file a cell, committed
-    header facts       --uvix write-header-->  lib/CORNER/header.lib
-    lib/CORNER/*.lib   --uvix merge-->   build/lib/CORNER/uvix_sky130_fd_sc_hd__CORNER.lib
+    measurement        --uvix write-->   build/lib/CORNER/cells/CELL.lib   one file a cell
+    header facts       --uvix write-header-->  build/lib/CORNER/cells/header.lib
+    cells/*.lib        --uvix merge-->   build/lib/CORNER/uvix_sky130_fd_sc_hd__CORNER.lib
     merged library     --signoff run signoff/uvix.toml
 
-`make report` writes reports/xc-inverters.md (with its CSV and picture in build/reports).
+`make lib` copies the header and the cell files just built into lib/CORNER/ for a commit, and
+removes any other file there. `signoff run` compares the committed files with the ones it finds
+built, so a stale committed file fails sign-off. `make report` writes reports/xc-inverters.md
+(with its CSV and picture in build/reports). How a point is simulated and measured is in
+doc/method.rst (Measurement method).
 
 ## Liberty
 
@@ -67,13 +71,13 @@ status 2; a failed point prints the cell, the point and the reason, and the cell
 | src/liberty | flex lexer, bison grammar, ordered syntax tree, writer, semantic compare, edit/subset/merge/scale, header facts |
 | src/spice | libngspice session (dlopen), deck templates, extracted-netlist reader, the result cache |
 | src/measure | crossings, delay and slew, window integrals, cross-current separation and its balance |
-| src/characterize | arcs and side states from `function`, the run plan and its worker, the Liberty writer |
+| src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
 | src/cli | the `uvix` tool and its reports |
 | decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp (the batch second simulation) |
 | extract | Magic Tcl for extraction |
-| lib | the written library: one committed file a cell and corner, and the header |
+| lib | the written library as committed by `make lib`: one file a cell and corner, and the header |
 | signoff | uvix.toml, the locked uvix.limits.toml, pending |
 | sta | Tcl for OpenSTA |
 | tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target |
 | reports | short reports, each naming the command and commit that made it |
-| docs | the review table: each finding of the design review and the test or run that shows it handled |
+| doc | method.rst, the measurement method with a worked point; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
