@@ -157,6 +157,8 @@ terms that move with slew and load:
 
     E = VDD * (Q_state + Q_xc - Q_m)
 
+Each record holds Q_m as ``q_m`` and Q_state as ``q_state``.
+
 Filing and clamping stage by stage, for cells of more than one channel-connected stage, is not built
 yet (pending row plan:measure:stages). The inverters have one stage.
 
@@ -223,4 +225,5 @@ The figures come from
       --models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice \
       --input A --edge fall --slew 0.6032 --load 0.00388
 
-at commit COMMIT, after ``make``.
+at commit 51017ab, after ``make``. Each figure is a field of the record that the command prints
+(``q_xc_window`` for Q_w, ``q_m``, ``q_state``, ``energy``).
