@@ -130,9 +130,6 @@ std::map<std::string, double> Worker::dc_run(const std::map<std::string, bool>& 
   return out;
 }
 
-  // One event at one point; the record holds the trace, its stop time and its largest step. A
-  // point runs again with a longer window when it has not settled, and with a shorter step when its
-  // output edge came out shorter than the guess that set the step.
 json Worker::point(const Event& e, double slew, double load, double settle_guess, double edge_guess) {
   double T = measure::ramp_time(th_, slew, e.in_rise);
   double tstop = opt_.t0 + T + settle_guess;
@@ -151,7 +148,7 @@ json Worker::point(const Event& e, double slew, double load, double settle_guess
     measure::Trace tr = simulate(ch, e, tstop);
     double measured = output_edge(tr, e);
     if (measured > 0 && std::max(T, edge) > opt_.step_slack * std::max(T, measured)) {
-      if (++step_runs > 2) throw PointError("the output edge moved with the step twice");
+      if (++step_runs > 2) throw PointError("the output edge still moved with the step after two runs");
       edge = measured;
       continue;
     }
@@ -169,7 +166,6 @@ json Worker::point(const Event& e, double slew, double load, double settle_guess
   }
 }
 
-  // The 0-100% output edge of a run, from its slew thresholds; 0 when the output never crossed them.
 double Worker::output_edge(const measure::Trace& tr, const Event& e) const {
   try {
     measure::EdgeTiming et = measure::edge_timing(tr, th_, e.out_rise);

@@ -69,6 +69,7 @@ class Worker {
 
  private:
   std::map<std::string, double> dc_run(const std::map<std::string, bool>& state, bool leakage);
+  // The run's 0-100% output edge; 0 when the output never crossed its slew thresholds.
   double output_edge(const measure::Trace& tr, const Event& e) const;
   void ensure();
   void restore(bool leakage);

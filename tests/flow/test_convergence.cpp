@@ -76,3 +76,34 @@ TEST(StepControl, TableCornersConvergeAtTighterSettings) {
   for (const auto& [figure, share] : worst)
     std::printf("convergence: %s worst %.3f of its allowance\n", figure.c_str(), share);
 }
+
+// The largest step from the edge guess: a guess within 1.25 times the slower measured edge stands,
+// one just past it runs again with the measured edge. inv_1, A rising at 0.1538 ns into 10.81 fF,
+// whose output edge is shorter than its input ramp, so the ramp sets the step after a rerun.
+TEST(StepControl, AGuessTooLongRunsAgainWithTheMeasuredEdge) {
+  Flow f = load(kInv, "step-guess");
+  std::filesystem::remove_all(f.opt.cache_dir);
+  const double slew = 0.1538e-9, load = 10.81e-15;
+  const double ramp = measure::ramp_time(f.h.thresholds, slew, true);
+  auto largest_step = [](const json& p) {
+    std::string tran = p.at("tran");
+    return std::stod(tran.substr(tran.rfind(' ') + 1));
+  };
+  auto points = characterize::measure_points(
+      f.cell, f.h, f.net, f.opt,
+      {{"A", true, {}, slew, load, 0}, {"A", true, {}, slew, load, 1.2 * ramp}, {"A", true, {}, slew, load, 1.3 * ramp},
+       {"A", true, {}, slew, load, 10 * ramp}});
+  ASSERT_EQ(points.size(), 4u);
+  double edge = measure::ramp_time(f.h.thresholds, points[0].at("transition"), false);
+  ASSERT_LT(edge, ramp) << "the point no longer has an output edge shorter than its ramp";
+
+  EXPECT_EQ(points[0].at("step_runs"), 0);
+  EXPECT_NEAR(largest_step(points[0]), ramp / 100, 1e-6 * ramp);
+  EXPECT_EQ(points[1].at("step_runs"), 0);
+  EXPECT_NEAR(largest_step(points[1]), 1.2 * ramp / 100, 1e-6 * ramp);
+  for (size_t k : {2u, 3u}) {
+    EXPECT_EQ(points[k].at("step_runs"), 1) << "guess " << k;
+    EXPECT_NEAR(largest_step(points[k]), ramp / 100, 1e-6 * ramp) << "guess " << k;
+    EXPECT_NEAR(points[k].at("energy").get<double>(), points[0].at("energy").get<double>(), 1e-21);
+  }
+}
