@@ -59,8 +59,8 @@ test writes.
 ```
 
 The planted fault tests/faults/step_follows_window.patch restores the first landing's step
-control, and signoff's faults check catches it (`signoff run signoff/uvix.toml`, faults 5 of 5 at
-commit 51017ab). On a copy of the tree with the patch applied, `make` and the test, the test failed
+control, and signoff's faults check catches it (faults 5 of 5 in `bash .ci/run` on a clean clone
+of commit f478829). On a copy of the tree with the patch applied, `make` and the test, the test failed
 at four points, inv_1 and clkinv_8 with A falling at 0.9512 and 1.5 ns into the largest load, the
 energy up to 3.1 times its allowance. Each of the fault's two parts alone stayed within the bar: the
 window-based step at reltol 1e-5 reached 0.90 of the energy allowance, and reltol 1e-4 with the new
