@@ -51,18 +51,27 @@ low for cost or wording with no wrong result.
        plan:corners:ss_n40C_1v60 and plan:corners:ff_n40C_1v95.
    * - O5 no check reads the written tables edge by edge
      - high
-     - not built yet
-     - The unseen-point bench is to read the merged library back and interpolate each rise_power
-       and fall_power table as OpenSTA does.
-     - Pending row plan:bench:unseen-points.
+     - handled
+     - The unseen-point bench reads the merged library back and interpolates each rise_power and
+       fall_power table bilinearly, as OpenSTA does, against the direct run of the same output edge
+       (Proof, section Unseen points). It reads no model attributes yet, because none are written.
+     - ``UnseenJudge.SwappedPowerTablesMissOnEnergy`` (tests/validate/test_unseen.cpp),
+       ``UnseenBench.ThroughTheCommittedStatus`` (tests/flow/unseen_cli.sh), and signoff item faults
+       with power_edges_swapped and energy_scale_1000, each caught by spec row
+       unseen_energy_misses. Pending row plan:model:attributes for the attributes.
    * - L1 a cell that misses is still merged
      - high
-     - not built yet
-     - Today make merges exactly the files of the cells it names. The part built so far is the
-       comparison of the committed lib/ files with the ones just built, and ``make lib``, which
-       copies ``build/lib/CORNER/cells/*.lib`` into lib/CORNER/. The gate step before writing is
-       not built yet.
-     - Signoff item rebuilt (``[[rebuilt]]`` in signoff/uvix.toml). Pending row plan:bench:status.
+     - handled
+     - The gate step runs the unseen-point bench on each candidate file before the merge. Only
+       written cells reach build/lib/CORNER/cells, a stale file there is removed, and merge takes
+       exactly those. ``make lib`` writes lib/status.tsv and renews from it the cells of
+       signoff/uvix.toml and the left-out rows of signoff/pending (Proof, section The gate step).
+       signoff's bench judges the cells the commit lists as written, from their candidate files
+       when the gate has since left them out, so a fault still shows in its figures.
+     - Signoff item rebuilt, which compares lib/status.tsv and lib/CORNER/*.lib with the built
+       ones; ``Status.FromStatus`` (tests/status/test_from_status.sh); the faults
+       power_edges_swapped and energy_scale_1000, whose cells the gate leaves out of the faulty
+       copy while the spec row still fails.
    * - L2 ControlledExit inside a loaded session
      - medium
      - handled
@@ -81,8 +90,9 @@ low for cost or wording with no wrong result.
      - high
      - not built yet
      - Grids reaching past the fit's range are to be refused, and a negative Ceff_xc written as
-       zero and counted. The unseen-point bench is to include the table corners.
-     - Pending rows plan:model:of-record and plan:bench:unseen-points.
+       zero and counted. The unseen-point bench includes the four table corners of every case.
+     - ``DrawPoints.CornersLastIntervalsAndDrawnPoints`` (tests/validate/test_points.cpp). Pending
+       row plan:model:of-record.
    * - L5 measurement faults and the cache
      - medium
      - handled
@@ -149,9 +159,10 @@ low for cost or wording with no wrong result.
      - high
      - not built yet
      - The writer takes the greatest over side states today, which is exact for the inverters
-       because they have one. The unseen-point bench is to run every side state against its own
-       group.
-     - Pending rows plan:arcs:when-groups and plan:bench:unseen-points.
+       because they have one. The unseen-point bench runs every side state against its own group,
+       the one whose ``when`` is the state's, else the one without ``when``, so a group that holds
+       the greatest misses in the other states.
+     - Pending row plan:arcs:when-groups.
    * - R1 one drive strength cannot carry both contributors
      - high
      - not built yet

@@ -88,8 +88,8 @@ The convergence test (``StepControl.TableCornersConvergeAtTighterSettings``) run
 corners of each inverter, both edges, and the next-slowest slew at the largest load again at a
 tenth of the reltol and a quarter of the step. Every delay and slew must lie within 0.5% or 0.5 ps,
 every internal energy within 0.5% or 0.1 fJ, and every Q_xc within 0.5% or 0.1 fJ / VDD, whichever
-is larger. The benches are to run their direct points at these converged settings. reports/step-control.md
-gives the figures and the cost.
+is larger. The unseen-point bench runs its direct points at these settings (Proof, section Direct
+runs). reports/step-control.md gives the figures and the cost.
 
 Static current
 --------------

@@ -66,7 +66,10 @@ std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h
     p["output_rise"] = e.out_rise;
     out.push_back(p);
   }
-  if (!out.empty()) out.back()["runs"] = w.runs();
+  if (!out.empty()) {
+    out.back()["runs"] = w.runs();
+    out.back()["cached"] = w.cached();
+  }
   return out;
 }
 

@@ -22,6 +22,7 @@
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "validate/unseen.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -141,7 +142,8 @@ const char* kUsage =
     "      one library file for one cell, every number from M.json\n"
     "  uvix write-header --header H.json --slews COUNT --loads COUNT -o header.lib\n"
     "  uvix merge -o OUT.lib HEADER.lib CELL.lib...\n"
-    "      header plus per-cell files; a duplicate cell or a header that differs is an error\n"
+    "      header plus per-cell files (none when the gate left every cell out); a duplicate cell or a\n"
+    "      header that differs is an error\n"
     "  uvix compare A.lib B.lib\n"
     "      semantic compare; exit 1 when any difference, 2 when a file cannot be read\n"
     "  uvix roundtrip [--dir DIR] FILE.lib...\n"
@@ -152,8 +154,15 @@ const char* kUsage =
     "  uvix scale IN.lib -o OUT.lib --factor F [--tables TYPE,...] [--attributes NAME,...]\n"
     "  uvix scale IN.lib -o OUT.lib --unit capacitive_load_unit=1ff|time_unit=1ps|leakage_power_unit=1pW|current_unit=1uA\n"
     "      a factor on named tables and attributes, or a unit change that rescales every number in that unit\n"
+    "  uvix bench unseen --lib LIB.lib --corner CORNER --arcs-dir DIR --netlist-dir DIR --deck decks/cell.sp\n"
+    "                   --models LIB --run-dir DIR --cache DIR --seed N --count N\n"
+    "                   [--cells A,B | --status lib/status.tsv --candidates DIR] [--csv OUT.csv] [--status-rows OUT]\n"
+    "      the written tables against direct ngspice runs at points off every grid and at the table\n"
+    "      corners, edge by edge; prints its figures as name = number\n"
     "  uvix report-xc --csv OUT.csv --md OUT.md M.json...\n"
     "      crowbar share of internal energy over the grid, per edge, with its histogram\n"
+    "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS UNSEEN.csv...\n"
+    "      written tables against direct ngspice per cell, edge and figure, with the share's histogram\n"
     "\n"
     "Exit status: 0 done, 1 a difference or a failed point, 2 input that cannot be read (file:line:col).\n";
 
@@ -288,7 +297,7 @@ std::string one_input(const Args& a, const char* cmd) {
 }
 
 int cmd_merge(const Args& a) {
-  if (a.pos.size() < 2) throw UsageError("merge wants a header and at least one cell file");
+  if (a.pos.empty()) throw UsageError("merge wants a header and its cell files");
   liberty::Document header = liberty::parse_file(a.pos[0]);
   std::vector<liberty::Document> files;
   files.reserve(a.pos.size() - 1);
@@ -299,6 +308,139 @@ int cmd_merge(const Args& a) {
   liberty::Document out = liberty::merge(header, ptrs, &log);
   for (const auto& l : log) std::cout << "uvix merge: " << l << "\n";
   write_library(a.need("o"), out, "uvix merge from " + a.pos[0] + " and " + std::to_string(files.size()) + " cell files");
+  return 0;
+}
+
+// ---- uvix bench unseen
+
+struct StatusRow {
+  std::string corner, cell, status;
+};
+
+// The committed status table: corner, cell, written or left-out, then the error.
+std::vector<StatusRow> read_status(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw UsageError("cannot read " + path);
+  std::vector<StatusRow> rows;
+  std::string line;
+  bool header = false;
+  for (int n = 1; std::getline(f, line); ++n) {
+    if (line.empty() || line[0] == '#') continue;
+    std::vector<std::string> v;
+    std::stringstream ss(line);
+    std::string t;
+    while (std::getline(ss, t, '\t')) v.push_back(t);
+    if (!header) {
+      if (v.size() != 6 || v[0] != "corner" || v[1] != "cell" || v[2] != "status")
+        throw UsageError(path + ":" + std::to_string(n) + ": not the status header");
+      header = true;
+      continue;
+    }
+    if (v.size() != 6 || (v[2] != "written" && v[2] != "left-out"))
+      throw UsageError(path + ":" + std::to_string(n) + ": not a status row");
+    rows.push_back({v[0], v[1], v[2]});
+  }
+  if (rows.empty()) throw UsageError(path + ": no status row");
+  return rows;
+}
+
+std::string unit_name(const std::string& unit) {
+  size_t k = unit.find_first_not_of("0123456789.");
+  return k == std::string::npos ? unit : unit.substr(k);
+}
+
+int cmd_bench(const Args& a) {
+  if (a.pos.size() != 1 || a.pos[0] != "unseen") throw UsageError("bench takes one bench: unseen");
+  std::string lib_path = a.need("lib"), corner = a.need("corner");
+  liberty::Document doc = liberty::parse_file(lib_path);
+  std::uint64_t seed = std::stoull(a.need("seed"));
+  int count = std::stoi(a.need("count"));
+  validate::Bar bar;
+
+  // Cells: those the committed status lists as written, else --cells, else every cell of the file.
+  std::vector<std::string> cells;
+  if (a.has("status")) {
+    for (const auto& r : read_status(a.need("status")))
+      if (r.corner == corner && r.status == "written") cells.push_back(r.cell);
+      else if (r.corner == corner) std::cout << "# " << r.cell << ": left out at " << corner << " by lib/status.tsv, not judged\n";
+    if (cells.empty()) throw UsageError(a.need("status") + " lists no written cell at " + corner);
+  } else if (a.has("cells")) {
+    cells = comma_list(a.need("cells"));
+  } else {
+    for (const auto* c : doc.library().groups("cell")) cells.push_back(c->group_name());
+  }
+
+  std::vector<validate::Comparison> all;
+  std::ostringstream status;
+  int runs = 0, cached = 0, points = 0;
+  for (const auto& name : cells) {
+    // A cell the commit lists as written and the gate left out is judged from its own file, so
+    // that a fault shows in the figures and not as a missing cell.
+    const liberty::Document* from = &doc;
+    liberty::Document candidate;
+    if (!doc.library().find_group("cell", name)) {
+      if (!a.has("candidates")) throw UsageError(lib_path + ": no cell " + name);
+      std::string path = a.need("candidates") + "/" + name + ".lib";
+      candidate = liberty::parse_file(path);
+      from = &candidate;
+      std::cout << "# " << name << ": not in " << lib_path << ", judged from " << path << "\n";
+    }
+    const liberty::Node& library = from->library();
+    liberty::HeaderFacts units = liberty::read_header(library, corner);
+    auto structure = characterize::cell_from_json(read_json(a.need("arcs-dir") + "/" + name + ".json"));
+    spice::Netlist net;
+    std::string netlist = a.need("netlist-dir") + "/" + name + ".spice";
+    try {
+      net = spice::read_netlist(netlist);
+    } catch (const std::runtime_error& e) {
+      throw UsageError(e.what());
+    }
+    characterize::Options o;
+    o.deck_template = spice::read_text(a.need("deck"));
+    o.model_lib = a.need("models");
+    o.netlist_path = fs::absolute(netlist).string();
+    o.run_dir = a.need("run-dir") + "/" + name;
+    o.cache_dir = a.need("cache");
+
+    auto cases = validate::plan_cell(library, *library.find_group("cell", name), structure, seed, count);
+    int cell_runs = 0, cell_cached = 0;
+    auto got = validate::run_cell(cases, structure, units, net, o, bar, &cell_runs, &cell_cached);
+    runs += cell_runs;
+    cached += cell_cached;
+    for (const auto& c : cases) points += static_cast<int>(c.points.size());
+    for (const char* edge : {"rise", "fall"}) {
+      std::vector<validate::Comparison> mine;
+      for (const auto& c : got)
+        if (c.edge == edge) mine.push_back(c);
+      if (!mine.empty()) validate::print_figures(std::cout, mine, bar, "_" + name + "_" + edge);
+    }
+
+    // The status row: the worst share over the three figures.
+    int misses = 0;
+    const validate::Comparison* w = nullptr;
+    for (const auto& c : got) {
+      misses += c.miss();
+      if (!w || c.share() > w->share()) w = &c;
+    }
+    char detail[256];
+    std::snprintf(detail, sizeof detail, "%s %.3g of its allowance at %s %s, slew %.4g %s, load %.4g %s",
+                  validate::figure_name(w->figure), w->share(), w->arc.c_str(), w->edge.c_str(), w->slew,
+                  unit_name(units.time_unit).c_str(), w->load, units.cap_unit_name.c_str());
+    char worst[32];
+    std::snprintf(worst, sizeof worst, "%.3g", w->share());
+    status << corner << "\t" << name << "\t" << (misses ? "left-out" : "written") << "\t" << worst << "\t" << misses
+           << "\t" << detail << "\n";
+    all.insert(all.end(), got.begin(), got.end());
+  }
+
+  validate::print_figures(std::cout, all, bar);
+  std::cout << "points = " << points << "\nngspice_runs = " << runs << "\nfrom_cache = " << cached << "\n";
+  if (a.has("csv")) {
+    std::ostringstream c;
+    validate::write_csv(c, all);
+    write_text(a.need("csv"), c.str());
+  }
+  if (a.has("status-rows")) write_text(a.need("status-rows"), status.str());
   return 0;
 }
 
@@ -447,8 +589,12 @@ int main(int argc, char** argv) {
     if (cmd == "edit") return cmd_edit(a);
     if (cmd == "subset") return cmd_subset(a);
     if (cmd == "scale") return cmd_scale(a);
+    if (cmd == "bench") return cmd_bench(a);
     if (cmd == "report-xc")
       return cli::report_xc(a.need("csv"), a.need("md"), a.pos, a.get("command", "uvix report-xc"), a.get("commit", "unknown"));
+    if (cmd == "report-unseen")
+      return cli::report_unseen(a.pos, a.need("md"), a.need("hist"), a.need("corners"),
+                                a.get("command", "uvix report-unseen"), a.get("commit", "unknown"));
     std::cerr << "uvix: unknown command " << cmd << "\n" << kUsage;
     return 2;
   } catch (const liberty::ParseError& e) {
@@ -463,6 +609,9 @@ int main(int argc, char** argv) {
   } catch (const liberty::SemanticError& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 2;
+  } catch (const validate::BenchError& e) {
+    std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
+    return 1;
   } catch (const characterize::CharacterizeError& e) {
     for (const auto& f : e.failures) std::cerr << "uvix: " << f.cell << " point " << f.point << ": " << f.reason << "\n";
     std::cerr << "uvix " << cmd << ": " << e.what() << "; the cell is not written at this corner\n";

@@ -1,14 +1,19 @@
 #include "cli/report.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <map>
 #include <nlohmann/json.hpp>
+#include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
+
+#include "validate/unseen.h"
 
 namespace uvix::cli {
 
@@ -133,6 +138,175 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
   std::ofstream(csv) << c.str();
   std::ofstream(md) << m.str();
+  return 0;
+}
+
+namespace {
+
+using validate::Comparison;
+using validate::Figure;
+
+const Figure kFigures[] = {Figure::Energy, Figure::Delay, Figure::Slew};
+
+const char* unit_of(Figure f) { return f == Figure::Energy ? "fJ" : "ps"; }
+double shown(Figure f, double si) { return si * (f == Figure::Energy ? 1e15 : 1e12); }
+
+std::string arc_of(const Comparison& c) { return c.when.empty() ? c.arc : c.arc + " when " + c.when; }
+
+// Greater share first. Equal shares go by the point itself, so the order of the CSV lines never
+// shows in the report.
+bool worse(const Comparison& a, const Comparison& b) {
+  double sa = a.share(), sb = b.share();
+  if (sa != sb) return sa > sb;
+  int fa = static_cast<int>(a.figure), fb = static_cast<int>(b.figure);
+  return std::tie(a.cell, a.arc, a.when, a.edge, fa, a.kind, a.slew, a.load, a.table, a.simulated) <
+         std::tie(b.cell, b.arc, b.when, b.edge, fb, b.kind, b.slew, b.load, b.table, b.simulated);
+}
+
+std::string fixed(double x, int digits) {
+  char b[64];
+  std::snprintf(b, sizeof b, "%.*f", digits, x);
+  return b;
+}
+
+std::string figures4(double x) {
+  char b[64];
+  std::snprintf(b, sizeof b, "%.4g", x);
+  return b;
+}
+
+std::string listed(const std::vector<std::string>& names) {
+  std::string s;
+  for (size_t i = 0; i < names.size(); ++i) {
+    if (i) s += i + 1 == names.size() ? " and " : ", ";
+    s += names[i];
+  }
+  return s;
+}
+
+double median(std::vector<double> v) {
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : (v[n / 2 - 1] + v[n / 2]) / 2;
+}
+
+}  // namespace
+
+int report_unseen(const std::vector<std::string>& csvs, const std::string& md, const std::string& hist,
+                  const std::string& corners, const std::string& command, const std::string& commit) {
+  if (csvs.empty()) throw std::runtime_error("report-unseen wants the bench's CSVs");
+  std::vector<Comparison> all;
+  for (const auto& path : csvs) {
+    auto got = validate::read_csv(path);
+    all.insert(all.end(), got.begin(), got.end());
+  }
+
+  // Rows by cell, output edge (rise first) and figure
+  std::map<std::tuple<std::string, int, int>, std::vector<const Comparison*>> rows;
+  for (const auto& c : all) rows[{c.cell, c.edge == "rise" ? 0 : 1, static_cast<int>(c.figure)}].push_back(&c);
+
+  const double kLo = 0.0, kHi = 1.5;  // share: 15 buckets of 0.1, the bar at 1
+  const int kBuckets = 15;
+  validate::Bar bar;
+  std::string picture = std::filesystem::path(hist).replace_extension(".png").string();
+
+  std::ostringstream m;
+  m << "# Unseen points: written tables against direct ngspice, " << corners << "\n\n"
+    << "Made by `" << command << "` at commit " << commit << ".\n\n"
+    << "Each arc, side state and output edge of a cell is run at points that lie off every index grid of "
+       "the cell's written tables, drawn log-uniform on both axes with a fixed seed. Two of them lie in the last "
+       "slew interval and two in the last load interval, and the four corners of the table are added. Each point "
+       "is one direct ngspice run at the convergence test's settings (Measurement method, section Step control), "
+       "compared with the table read back from the written library and interpolated there. A figure is allowed "
+       << bar.energy_pct << "% of the simulated value or " << bar.energy_fj << " fJ for energy, " << bar.timing_pct
+       << "% or " << bar.timing_ps << " ps for delay and slew, whichever is larger. The share is the table's "
+       "error over that allowance, so a share over 1 is a miss. These are the figures that signoff's "
+       "unseen-point rows judge.\n\n";
+
+  // Table of rows
+  m << "| cell | output edge | figure | points | misses | worst share | worst point | median share |\n"
+    << "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& [key, row] : rows) {
+    const Comparison* w = row.front();
+    int misses = 0;
+    std::vector<double> shares;
+    std::set<std::string> arcs;
+    for (const Comparison* c : row) {
+      if (worse(*c, *w)) w = c;
+      if (c->miss()) ++misses;
+      shares.push_back(c->share());
+      arcs.insert(arc_of(*c));
+    }
+    Figure f = w->figure;
+    std::string point = (arcs.size() > 1 ? arc_of(*w) + ", " : "") + w->kind + " at " + figures4(w->slew) + " ns, " +
+                        figures4(w->load) + " pF: " + fixed(shown(f, w->table), 2) + " against " +
+                        fixed(shown(f, w->simulated), 2) + " " + unit_of(f);
+    m << "| " << w->cell << " | " << w->edge << " | " << validate::figure_name(f) << " | " << row.size() << " | "
+      << misses << " | " << fixed(w->share(), 3) << " | " << point << " | " << fixed(median(shares), 3) << " |\n";
+  }
+
+  std::vector<const Comparison*> missed;
+  std::map<Figure, std::vector<double>> shares;
+  for (const auto& c : all) {
+    shares[c.figure].push_back(c.share());
+    if (c.miss()) missed.push_back(&c);
+  }
+  std::sort(missed.begin(), missed.end(), [](const Comparison* a, const Comparison* b) { return worse(*a, *b); });
+  m << "\nThe " << all.size() << " comparisons (" << shares[Figure::Energy].size() << " energy, "
+    << shares[Figure::Delay].size() << " delay, " << shares[Figure::Slew].size() << " slew) hold "
+    << (missed.empty() ? std::string("no miss")
+        : missed.size() == 1 ? std::string("one miss")
+                             : std::to_string(missed.size()) + " misses")
+    << ". The histograms give each figure's share over every cell and edge, and a point past 1 is a miss.\n";
+
+  // Histograms, a figure each
+  for (Figure f : kFigures) {
+    std::string name = validate::figure_name(f);
+    name[0] = static_cast<char>(std::toupper(name[0]));
+    m << "\n" << name << ", " << shares[f].size() << " points:\n\n```\n"
+      << histogram(shares[f], kLo, kHi, kBuckets, "") << "```\n";
+  }
+
+  if (missed.empty()) {
+    m << "\nNo point misses.\n";
+  } else {
+    if (missed.size() == 1) m << "\nOne point misses:\n\n";
+    else m << "\n" << missed.size() << " points miss, the worst first:\n\n";
+    m << "| cell | arc | output edge | figure | kind | slew ns | load pF | table | simulated | allowed | share |\n"
+      << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const Comparison* c : missed) {
+      std::string unit = std::string(" ") + unit_of(c->figure);
+      m << "| " << c->cell << " | " << arc_of(*c) << " | " << c->edge << " | " << validate::figure_name(c->figure)
+        << " | " << c->kind << " | " << figures4(c->slew) << " | " << figures4(c->load) << " | "
+        << fixed(shown(c->figure, c->table), 2) << unit << " | " << fixed(shown(c->figure, c->simulated), 2) << unit
+        << " | " << fixed(shown(c->figure, c->allowed), 2) << unit << " | " << fixed(c->share(), 3) << " |\n";
+    }
+  }
+
+  m << "\nThe CSV" << (csvs.size() > 1 ? "s" : "") << " behind this report " << (csvs.size() > 1 ? "are " : "is ")
+    << listed(csvs) << ", the picture " << picture << ".\n";
+
+  // The histogram's own counts, for the picture. The last row holds 1.5 and over.
+  std::ostringstream hc;
+  hc << "bucket_from,bucket_to,energy,delay,slew\n";
+  std::vector<int> energy = bucket_counts(shares[Figure::Energy], kLo, kHi, kBuckets);
+  std::vector<int> delay = bucket_counts(shares[Figure::Delay], kLo, kHi, kBuckets);
+  std::vector<int> slew = bucket_counts(shares[Figure::Slew], kLo, kHi, kBuckets);
+  for (int i = 0; i <= kBuckets; ++i) {
+    hc << kLo + (kHi - kLo) * i / kBuckets << ",";
+    if (i < kBuckets) hc << kLo + (kHi - kLo) * (i + 1) / kBuckets;
+    else hc << "inf";
+    hc << "," << energy[i + 1] << "," << delay[i + 1] << "," << slew[i + 1] << "\n";
+  }
+
+  std::filesystem::path hp(hist), mp(md);
+  if (hp.has_parent_path()) std::filesystem::create_directories(hp.parent_path());
+  if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
+  for (const auto& [path, text] : {std::pair{hist, hc.str()}, std::pair{md, m.str()}}) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path);
+  }
   return 0;
 }
 

@@ -11,6 +11,13 @@ namespace uvix::cli {
 int report_xc(const std::string& csv, const std::string& md, const std::vector<std::string>& measures,
               const std::string& command, const std::string& commit);
 
+// Written tables against direct ngspice at the unseen points, from the bench's CSVs (read with
+// validate::read_csv, which throws on a missing or garbled file). `hist` takes the histogram's
+// counts for the picture, which is named as `hist` with the extension .png. `corners` ends the title.
+// Returns the exit status.
+int report_unseen(const std::vector<std::string>& csvs, const std::string& md, const std::string& hist,
+                  const std::string& corners, const std::string& command, const std::string& commit);
+
 // Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
 std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);
 

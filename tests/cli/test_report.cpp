@@ -1,7 +1,15 @@
-// The text histogram of the reports: buckets, edges, the outside counts.
+// The text histogram of the reports, and the unseen-point report.
 #include <gtest/gtest.h>
 
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <tuple>
+
 #include "cli/report.h"
+#include "validate/unseen.h"
 
 using uvix::cli::histogram;
 
@@ -37,4 +45,160 @@ TEST(Histogram, CountsBehindTextAndPictureAreOne) {
   auto n = uvix::cli::bucket_counts({0.0, 0.1, 0.3, -0.1, 0.2999}, 0.0, 0.3, 3);
   ASSERT_EQ(n.size(), 5u);
   EXPECT_EQ(n, (std::vector<int>{1, 1, 1, 1, 1}));  // below, three buckets, at or above
+}
+
+namespace {
+const std::string kCases = UVIX_CASES;
+const std::string kOneMiss = kCases + "/report/unseen-one-miss.csv";
+
+std::string slurp(const std::string& path) {
+  std::ifstream f(path);
+  std::stringstream s;
+  s << f.rdbuf();
+  return s.str();
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> out;
+  std::stringstream s(text);
+  for (std::string line; std::getline(s, line);) out.push_back(line);
+  return out;
+}
+
+std::string scratch(const std::string& name) {
+  auto dir = std::filesystem::path(::testing::TempDir()) / ("uvix_report_" + name);
+  std::filesystem::remove_all(dir);
+  std::filesystem::create_directories(dir);
+  return dir.string();
+}
+
+// The report's first table, header to the blank line.
+std::string first_table(const std::string& md) {
+  auto from = md.find("| cell | output edge | figure |");
+  return from == std::string::npos ? "" : md.substr(from, md.find("\n\n", from) - from);
+}
+
+std::vector<std::string> cells_of(const std::string& row) {
+  std::vector<std::string> out;
+  std::stringstream s(row);
+  std::string cell;
+  std::getline(s, cell, '|');
+  while (std::getline(s, cell, '|')) out.push_back(cell.substr(1, cell.size() - 2));
+  return out;
+}
+
+struct Made {
+  std::string md, hist;
+};
+
+Made make(const std::string& csv, const std::string& dir) {
+  Made m{dir + "/unseen-points.md", dir + "/unseen-histogram.csv"};
+  EXPECT_EQ(uvix::cli::report_unseen({csv}, m.md, m.hist, "tt_025C_1v80", "uvix report-unseen", "abc1234"), 0);
+  return m;
+}
+}  // namespace
+
+TEST(UnseenReport, NamesTheMissAndItsShare) {
+  std::string md = slurp(make(kOneMiss, scratch("miss")).md);
+  EXPECT_NE(md.find("# Unseen points: written tables against direct ngspice, tt_025C_1v80\n"), std::string::npos);
+  EXPECT_NE(md.find("Made by `uvix report-unseen` at commit abc1234."), std::string::npos);
+  EXPECT_NE(md.find("The 15 comparisons (8 energy, 4 delay, 3 slew) hold one miss."), std::string::npos);
+  EXPECT_NE(md.find("One point misses:"), std::string::npos);
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__nand2_1 | A->Y when B | fall | energy | corner | 1.5 | 0.2 | 45.00 fJ | "
+                    "42.00 fJ | 2.10 fJ | 1.429 |"),
+            std::string::npos);
+  EXPECT_EQ(md.find("No point misses."), std::string::npos);
+}
+
+TEST(UnseenReport, WithoutAMissSaysSo) {
+  std::string dir = scratch("none");
+  std::ofstream csv(dir + "/passing.csv");
+  for (const auto& line : lines_of(slurp(kOneMiss)))
+    if (line.find(",1.42857") == std::string::npos) csv << line << "\n";
+  csv.close();
+  std::string md = slurp(make(dir + "/passing.csv", dir).md);
+  EXPECT_NE(md.find("No point misses."), std::string::npos);
+  EXPECT_NE(md.find("hold no miss."), std::string::npos);
+}
+
+TEST(UnseenReport, WorstShareIsTheGreatestInEitherOrder) {
+  std::string dir = scratch("order");
+  auto lines = lines_of(slurp(kOneMiss));
+  std::ofstream reversed(dir + "/reversed.csv");
+  reversed << lines.front() << "\n";
+  for (size_t i = lines.size() - 1; i > 0; --i) reversed << lines[i] << "\n";
+  reversed.close();
+  std::string forward = slurp(make(kOneMiss, scratch("forward")).md);
+  std::string backward = slurp(make(dir + "/reversed.csv", dir).md);
+  ASSERT_FALSE(first_table(forward).empty());
+  EXPECT_EQ(first_table(forward), first_table(backward));
+  EXPECT_EQ(forward.substr(0, forward.find("The CSV behind")), backward.substr(0, backward.find("The CSV behind")));
+
+  // Greatest share of each (cell, edge, figure) from the CSV itself
+  std::map<std::tuple<std::string, std::string, std::string>, double> greatest;
+  for (const auto& c : uvix::validate::read_csv(kOneMiss)) {
+    double& g = greatest[{c.cell, c.edge, uvix::validate::figure_name(c.figure)}];
+    g = std::max(g, c.share());
+  }
+  size_t rows = 0;
+  for (const auto& line : lines_of(first_table(forward))) {
+    if (line.rfind("| cell ", 0) == 0 || line.rfind("|---", 0) == 0) continue;
+    auto cells = cells_of(line);
+    ASSERT_EQ(cells.size(), 8u) << line;
+    ++rows;
+    char want[32];
+    std::snprintf(want, sizeof want, "%.3f", greatest.at({cells[0], cells[1], cells[2]}));
+    EXPECT_EQ(cells[5], want) << line;
+    EXPECT_LE(std::stod(cells[7]), std::stod(cells[5])) << line;
+  }
+  EXPECT_EQ(rows, greatest.size());
+  EXPECT_NE(forward.find("| sky130_fd_sc_hd__nand2_1 | fall | energy | 3 | 1 | 1.429 | A->Y when B, corner at 1.5 ns, "
+                         "0.2 pF: 45.00 against 42.00 fJ | 0.500 |"),
+            std::string::npos);
+}
+
+TEST(UnseenReport, HistogramCountsAddUpToThePoints) {
+  Made m = make(kOneMiss, scratch("hist"));
+  auto rows = lines_of(slurp(m.hist));
+  ASSERT_EQ(rows.size(), 17u);  // header, 15 buckets, 1.5 and over
+  EXPECT_EQ(rows.front(), "bucket_from,bucket_to,energy,delay,slew");
+  EXPECT_EQ(rows[15], "1.4,1.5,1,0,0");  // the miss
+  EXPECT_EQ(rows[16], "1.5,inf,0,0,0");
+  int energy = 0, delay = 0, slew = 0;
+  for (size_t i = 1; i < rows.size(); ++i) {
+    int e = 0, d = 0, s = 0;
+    ASSERT_EQ(std::sscanf(rows[i].c_str(), "%*[^,],%*[^,],%d,%d,%d", &e, &d, &s), 3) << rows[i];
+    energy += e, delay += d, slew += s;
+  }
+  EXPECT_EQ(energy, 8);
+  EXPECT_EQ(delay, 4);
+  EXPECT_EQ(slew, 3);
+
+  // The text's counts, a fenced block a figure
+  std::string md = slurp(m.md);
+  std::vector<int> sums;
+  bool inside = false;
+  for (const auto& line : lines_of(md)) {
+    if (line == "```") {
+      inside = !inside;
+      if (inside) sums.push_back(0);
+    } else if (inside) {
+      sums.back() += std::stoi(line.substr(line.find('|') + 1));
+    }
+  }
+  EXPECT_EQ(sums, (std::vector<int>{8, 4, 3}));
+}
+
+TEST(UnseenReport, MissingOrGarbledCsvThrows) {
+  std::string dir = scratch("bad");
+  using uvix::validate::BenchError;
+  EXPECT_THROW(
+      uvix::cli::report_unseen({kCases + "/report/no-such.csv"}, dir + "/a.md", dir + "/a.hist", "tt", "c", "x"),
+      BenchError);
+  EXPECT_THROW(uvix::cli::report_unseen({kOneMiss, kCases + "/report/unseen-garbled.csv"}, dir + "/b.md",
+                                        dir + "/b.hist", "tt", "c", "x"),
+               BenchError);
+  EXPECT_FALSE(std::filesystem::exists(dir + "/a.md"));
+  EXPECT_FALSE(std::filesystem::exists(dir + "/b.md"));
+  EXPECT_FALSE(std::filesystem::exists(dir + "/b.hist"));
 }

@@ -1,0 +1,132 @@
+Proof
+=====
+
+A written table is only worth what it predicts between its own index points. UVIX therefore reads
+each library back as OpenSTA will, interpolates it at points that no table was built from, and
+runs ngspice directly at those points on the same extracted netlist. The unseen-point bench does
+this for every arc, side state and output edge, and the gate step uses it to keep a cell out of the
+written library when it misses. signoff's own checks (liberty, arcs, the kit median) come on top of
+this and are described by signoff itself.
+
+Unseen points
+-------------
+
+The bench reads the library as written, never the measurement records. Each table is resolved
+through its template, so the axes are known by name (``input_net_transition`` or
+``input_transition_time`` for the slew, ``total_output_net_capacitance`` for the load) whichever
+order the template gives them, and a table's own ``index_1`` and ``index_2`` override the
+template's. Inside the table the value is bilinear between the four neighbouring entries, as
+OpenSTA computes it. A point outside either index is refused, because OpenSTA would extrapolate
+there and no written number stands behind it.
+
+A case is one arc of the kit's structure (build/arcs/CELL.json), in one side state, with one output
+edge. It takes its tables edge by edge:
+
+===========  ==================================================
+output edge  tables
+===========  ==================================================
+rise         cell_rise, rise_transition, rise_power
+fall         cell_fall, fall_transition, fall_power
+===========  ==================================================
+
+Each side state is judged against its own group: the ``timing`` and ``internal_power`` groups
+whose ``when`` is the state's, or else the group without ``when``. The inverters have one state and
+one group of each. A case whose group or table is missing fails the bench.
+
+Points
+------
+
+Every case gets its own stream of a fixed-seed generator (mt19937_64, seeded with the
+configuration's seed and a hash of the case's name), so adding a cell moves no other cell's
+points. The seed and the count are ``UNSEEN_SEED`` and ``UNSEEN_COUNT`` in the Makefile, today
+20261220 and 12.
+
+=========  ======  ==============================================================
+kind       count   where
+=========  ======  ==============================================================
+last-slew  2       slew inside the last slew interval, load anywhere
+last-load  2       load inside the last load interval, slew anywhere
+drawn      8       anywhere in the table
+corner     4       the four corners of the table
+=========  ======  ==============================================================
+
+Both axes are drawn log-uniform and rounded to four significant figures. A value within 0.1% of
+any index value of any table written for the cell is drawn again, so no point but the corners lies
+on a grid line of either axis. The corners are included because that is where a load term
+extrapolated from the middle of the table goes wrong first (design review, L4).
+
+Direct runs
+-----------
+
+Each point is one event run through the same libngspice worker, fixture and cache as
+characterisation, at the convergence test's settings: a tenth of the reltol and a quarter of the
+largest step (Measurement method, section Step control). The output edge is guessed from the
+table's own transition at the point. A run that fails stops the bench with the cell and the
+point, and no number stands in for it. The run must move the output the way the case says, or the
+bench stops.
+
+The bar and its figures
+-----------------------
+
+A table value is allowed the larger of 5% of the simulated value and 2 fJ for internal energy, or
+5% and 2 ps for delay and slew. The share of a point is its error over that allowance, so a share
+over 1 is a miss. An energy that is negative (the falling output of an inverter returns a little
+charge) is allowed 5% of its magnitude.
+
+The bench prints its figures as ``name = number``: for each of energy, delay and slew the misses,
+the worst share and the count of points, first for each cell and edge (``energy_worst_CELL_rise``)
+and then over the whole corner (``energy_misses``, ``energy_worst``, ...), followed by the bar's
+own constants (``energy_bar_pct``, ``energy_bar_fj``, ``timing_bar_pct``, ``timing_bar_ps``).
+signoff runs the bench as the ``[[bench]]`` named unseen, and the rows of signoff/uvix.gates.toml
+hold the corner's misses at 0, its worst shares at 1 or less, and each constant at its value. Those
+rows join the lock unchanged at the next review.
+
+The gate step
+-------------
+
+``make`` writes each cell's file as a candidate (build/lib/CORNER/candidates) and runs the bench on
+it before anything is merged. The candidate's status row goes to build/status/CORNER.tsv:
+
+=======  ====================================================================
+column   holds
+=======  ====================================================================
+corner   the corner
+cell     the cell
+status   ``written`` when no point misses, else ``left-out``
+worst    the greatest share over energy, delay and slew
+misses   the points outside their bar
+detail   the figure, arc, edge, slew and load of the worst point
+=======  ====================================================================
+
+Only written cells are copied to build/lib/CORNER/cells, a stale file there is removed, and merge
+takes exactly those files. ``make lib`` copies them to lib/CORNER, removes any other file there,
+copies the status table to lib/status.tsv, and runs signoff/from-status. That script writes the
+cells of signoff/uvix.toml and the rows ``uvix:liberty:CELL/CORNER/present`` of signoff/pending,
+each with its measured error, from lib/status.tsv. A left-out cell stays in the cells list, so
+signoff finds it missing from that corner's library, its liberty item fails, and the pending row
+covers exactly that item (sign-off is then OPEN, never PASS). signoff's rebuilt check compares
+lib/status.tsv with the table that the run built, and the test ``Status.ProjectFilesCurrent``
+compares the cells line and the pending rows with lib/status.tsv, so a stale file fails CI.
+
+The bench that signoff runs judges the cells that the committed lib/status.tsv lists as written.
+It reads them from the merged library, and a cell that the gate step has since left out is read
+from its candidate file instead. A fault in the writer therefore shows up as misses in the bench's
+figures for the cell it damaged, not only as a cell that has gone missing from the library. Its
+direct runs are the gate step's, from the cache.
+
+Planted faults
+--------------
+
+=====================  ====================================================  ==========================
+fault                  what it plants                                        caught by
+=====================  ====================================================  ==========================
+power_edges_swapped    the writer files output-rise energy under fall_power  spec:unseen_energy_misses
+                       and output-fall energy under rise_power
+energy_scale_1000      the writer's energy scale is 1000 times too small,    spec:unseen_energy_misses
+                       so every power entry is 1000 times too large
+=====================  ====================================================  ==========================
+
+The swap passes every check that adds the two edges: signoff's rise-plus-fall energy, a comparison
+of sums with the kit, and OpenSTA's average power (design review, O5). The unit test
+``UnseenJudge.SwappedPowerTablesMissOnEnergy`` shows the same on a small written library without
+ngspice.

@@ -1,0 +1,70 @@
+#include "validate/judge.h"
+
+#include <cmath>
+#include <ostream>
+#include <stdexcept>
+
+#include "validate/table.h"
+
+namespace uvix::validate {
+
+const char* figure_name(Figure f) {
+  switch (f) {
+    case Figure::Energy: return "energy";
+    case Figure::Delay: return "delay";
+    case Figure::Slew: return "slew";
+  }
+  return "?";
+}
+
+double allowance(Figure f, double simulated, const Bar& bar) {
+  if (f == Figure::Energy) return std::max(bar.energy_pct / 100 * std::fabs(simulated), bar.energy_fj * 1e-15);
+  return std::max(bar.timing_pct / 100 * std::fabs(simulated), bar.timing_ps * 1e-12);
+}
+
+double Comparison::share() const { return std::fabs(error()) / allowed; }
+
+Comparison compare(Figure f, double table, double simulated, const Bar& bar) {
+  if (!std::isfinite(table) || !std::isfinite(simulated))
+    throw BenchError(std::string(figure_name(f)) + ": a value is not finite");
+  Comparison c;
+  c.figure = f;
+  c.table = table;
+  c.simulated = simulated;
+  c.allowed = allowance(f, simulated, bar);
+  return c;
+}
+
+Worst worst(const std::vector<Comparison>& all, Figure f) {
+  Worst w;
+  for (size_t i = 0; i < all.size(); ++i) {
+    if (all[i].figure != f) continue;
+    ++w.points;
+    double s = all[i].share();
+    if (s > 1) ++w.misses;
+    if (w.index < 0 || s > w.share) {
+      w.share = s;
+      w.index = static_cast<int>(i);
+    }
+  }
+  if (w.points == 0) throw BenchError(std::string("no ") + figure_name(f) + " was compared");
+  return w;
+}
+
+void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix) {
+  for (Figure f : {Figure::Energy, Figure::Delay, Figure::Slew}) {
+    Worst w = worst(all, f);
+    std::string n = figure_name(f);
+    out << n << "_misses" << suffix << " = " << w.misses << "\n";
+    out << n << "_worst" << suffix << " = " << w.share << "\n";
+    out << n << "_points" << suffix << " = " << w.points << "\n";
+  }
+  if (suffix.empty()) {
+    out << "energy_bar_pct = " << bar.energy_pct << "\n";
+    out << "energy_bar_fj = " << bar.energy_fj << "\n";
+    out << "timing_bar_pct = " << bar.timing_pct << "\n";
+    out << "timing_bar_ps = " << bar.timing_ps << "\n";
+  }
+}
+
+}  // namespace uvix::validate

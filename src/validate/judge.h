@@ -1,0 +1,48 @@
+// The unseen-point bar and the figures that signoff's rows judge.
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+namespace uvix::validate {
+
+// Energy within 5% or 2 fJ, delay and slew within 5% or 2 ps, whichever is larger.
+struct Bar {
+  double energy_pct = 5, energy_fj = 2;
+  double timing_pct = 5, timing_ps = 2;
+};
+
+enum class Figure { Energy, Delay, Slew };
+const char* figure_name(Figure f);  // energy, delay, slew
+
+// One table entry against its direct run, in SI units.
+struct Comparison {
+  std::string cell, arc, when, edge;  // arc "A->Y"; edge of the output, rise or fall
+  Figure figure = Figure::Energy;
+  double slew = 0, load = 0;          // library units, as drawn
+  std::string kind;                   // of the point
+  double table = 0, simulated = 0;
+  double allowed = 0;                 // from the bar and the simulated value
+  double error() const { return table - simulated; }
+  double share() const;               // |error| over allowed; over 1 misses
+  bool miss() const { return share() > 1; }
+};
+
+double allowance(Figure f, double simulated, const Bar& bar);
+Comparison compare(Figure f, double table, double simulated, const Bar& bar);
+
+struct Worst {
+  int points = 0, misses = 0;
+  double share = 0;
+  int index = -1;  // into the comparisons; -1 when none
+};
+
+// Misses and the greatest share of one figure over the comparisons. Throws when none of that figure.
+Worst worst(const std::vector<Comparison>& all, Figure f);
+
+// energy_misses, delay_misses, slew_misses, their _worst and _points as "name = number" lines, with
+// `suffix` appended to each name; the bar's constants follow only in the total (no suffix).
+void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix = "");
+
+}  // namespace uvix::validate

@@ -1,0 +1,270 @@
+#include "validate/unseen.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <ostream>
+#include <sstream>
+
+#include "measure/edges.h"
+
+namespace uvix::validate {
+
+using liberty::Node;
+using nlohmann::json;
+
+namespace {
+
+const char* const kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                               "fall_power"};
+
+// The group of this arc and side state: the one whose `when` is the state's, else the one without.
+const Node& arc_group(const Node& pin, const std::string& type, const characterize::Arc& arc,
+                      const std::string& when, const std::string& where) {
+  const Node* plain = nullptr;
+  const Node* exact = nullptr;
+  for (const Node* g : pin.groups(type)) {
+    if (g->attr_text("related_pin") != arc.related_pin) continue;
+    if (type == "timing" && g->attr_text("timing_type", "combinational") != arc.timing_type) continue;
+    std::string w = g->attr_text("when");
+    if (w.empty()) {
+      if (plain) throw BenchError(where + ": two " + type + " groups of related_pin " + arc.related_pin + " without when");
+      plain = g;
+    } else if (!when.empty() && w == when) {
+      exact = g;
+    }
+  }
+  if (exact) return *exact;
+  if (plain) return *plain;
+  throw BenchError(where + ": no " + type + " group of related_pin " + arc.related_pin +
+                   (when.empty() ? std::string() : " for when " + when));
+}
+
+const Node& table_group(const Node& group, const std::string& name, const std::string& where) {
+  const Node* t = group.find(name);
+  if (!t || !t->is_group()) throw BenchError(where + ": no " + name + " table");
+  return *t;
+}
+
+// Every index value of every delay, slew and power table of the cell.
+void grid_of(const Node& node, const Node& library, std::vector<double>& slews, std::vector<double>& loads) {
+  for (const auto& c : node.children) {
+    if (!c.is_group()) continue;
+    bool table = false;
+    for (const char* n : kTables) table |= c.name == n;
+    if (table) {
+      Table t = read_table(c, library);
+      slews.insert(slews.end(), t.slews.begin(), t.slews.end());
+      loads.insert(loads.end(), t.loads.begin(), t.loads.end());
+    } else {
+      grid_of(c, library, slews, loads);
+    }
+  }
+}
+
+double need(const json& run, const char* field) {
+  auto it = run.find(field);
+  if (it == run.end() || !it->is_number()) throw BenchError(std::string("a run has no ") + field);
+  return it->get<double>();
+}
+
+std::string fmt(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.9g", x);
+  return b;
+}
+
+}  // namespace
+
+std::vector<Case> plan_cell(const Node& library, const Node& cell_group, const characterize::Cell& structure,
+                            std::uint64_t seed, int count) {
+  std::string cell = cell_group.group_name();
+  if (cell != structure.name) throw BenchError("the written cell " + cell + " is not " + structure.name);
+  std::vector<double> grid_slews, grid_loads;
+  grid_of(cell_group, library, grid_slews, grid_loads);
+
+  std::vector<Case> cases;
+  for (const auto& arc : structure.arcs) {
+    const Node* pin = cell_group.find_group("pin", arc.output);
+    if (!pin) throw BenchError(cell + ": no pin " + arc.output);
+    for (const auto& state : arc.states) {
+      std::string where = cell + " " + arc.related_pin + "->" + arc.output + (state.when.empty() ? "" : " when " + state.when);
+      const Node& timing = arc_group(*pin, "timing", arc, state.when, where);
+      const Node& power = arc_group(*pin, "internal_power", arc, state.when, where);
+      for (bool input_rise : {true, false}) {
+        std::map<std::string, bool> before = state.values, after = state.values;
+        before[arc.related_pin] = !input_rise;
+        after[arc.related_pin] = input_rise;
+        bool from = structure.output_value(arc.output, before), to = structure.output_value(arc.output, after);
+        if (from == to) continue;
+
+        Case c;
+        c.cell = cell;
+        c.input = arc.related_pin;
+        c.output = arc.output;
+        c.when = state.when;
+        c.side = state.values;
+        c.input_rise = input_rise;
+        c.output_rise = to;
+        std::string e = to ? "rise" : "fall";
+        c.delay = read_table(table_group(timing, "cell_" + e, where), library);
+        c.transition = read_table(table_group(timing, e + "_transition", where), library);
+        c.energy = read_table(table_group(power, e + "_power", where), library);
+
+        // Points inside every table of the case.
+        double s0 = std::max({c.delay.slews.front(), c.transition.slews.front(), c.energy.slews.front()});
+        double s1 = std::min({c.delay.slews.back(), c.transition.slews.back(), c.energy.slews.back()});
+        double l0 = std::max({c.delay.loads.front(), c.transition.loads.front(), c.energy.loads.front()});
+        double l1 = std::min({c.delay.loads.back(), c.transition.loads.back(), c.energy.loads.back()});
+        std::vector<double> slews, loads;
+        for (double s : c.delay.slews)
+          if (s >= s0 && s <= s1) slews.push_back(s);
+        for (double l : c.delay.loads)
+          if (l >= l0 && l <= l1) loads.push_back(l);
+        if (slews.size() < 2 || loads.size() < 2 || slews.front() != s0 || slews.back() != s1 ||
+            loads.front() != l0 || loads.back() != l1)
+          throw BenchError(where + ": the delay, slew and power tables of the " + e + " edge span different ranges");
+        c.points = draw_points(slews, loads, grid_slews, grid_loads, seed, where + " " + e, count);
+        cases.push_back(std::move(c));
+      }
+    }
+  }
+  if (cases.empty()) throw BenchError(cell + ": no arc to judge");
+  return cases;
+}
+
+std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& units, const std::vector<json>& runs,
+                                   const Bar& bar) {
+  if (runs.size() != c.points.size())
+    throw BenchError(c.cell + " " + c.arc() + " " + c.edge() + ": " + std::to_string(runs.size()) + " runs for " +
+                     std::to_string(c.points.size()) + " points");
+  std::vector<Comparison> out;
+  for (size_t k = 0; k < runs.size(); ++k) {
+    const Point& p = c.points[k];
+    const json& r = runs[k];
+    auto rise = r.find("output_rise");
+    if (rise == r.end() || !rise->is_boolean()) throw BenchError("a run has no output_rise");
+    if (rise->get<bool>() != c.output_rise)
+      throw BenchError(c.cell + " " + c.arc() + ": a run of the output " + (c.output_rise ? "fall" : "rise") +
+                       " was offered for the " + c.edge() + " tables");
+    auto add = [&](Figure f, const Table& t, double scale, const char* field) {
+      Comparison x = compare(f, t.at(p.slew, p.load) * scale, need(r, field), bar);
+      x.cell = c.cell;
+      x.arc = c.arc();
+      x.when = c.when;
+      x.edge = c.edge();
+      x.slew = p.slew;
+      x.load = p.load;
+      x.kind = p.kind;
+      out.push_back(x);
+    };
+    add(Figure::Energy, c.energy, units.energy_scale(), "energy");
+    add(Figure::Delay, c.delay, units.time_scale, "delay");
+    add(Figure::Slew, c.transition, units.time_scale, "transition");
+  }
+  return out;
+}
+
+std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
+                                 const liberty::HeaderFacts& units, const spice::Netlist& net,
+                                 const characterize::Options& run, const Bar& bar, int* runs, int* cached) {
+  std::vector<characterize::PointRequest> requests;
+  for (const auto& c : cases)
+    for (const auto& p : c.points) {
+      characterize::PointRequest r;
+      r.input = c.input;
+      r.input_rise = c.input_rise;
+      r.side = c.side;
+      r.slew = p.slew * units.time_scale;
+      r.load = p.load * units.cap_scale;
+      r.edge_guess = measure::ramp_time(units.thresholds, c.transition.at(p.slew, p.load) * units.time_scale,
+                                        c.output_rise);
+      requests.push_back(r);
+    }
+  std::vector<json> results;
+  try {
+    results = characterize::measure_points(structure, units, net, characterize::converged(run), requests);
+  } catch (const characterize::CharacterizeError& e) {
+    std::string why = e.failures.empty() ? e.what() : e.failures[0].point + ": " + e.failures[0].reason;
+    throw BenchError(structure.name + ": a direct run failed (" + why + ")");
+  }
+  if (runs && !results.empty()) *runs = results.back().value("runs", 0);
+  if (cached && !results.empty()) *cached = results.back().value("cached", 0);
+
+  std::vector<Comparison> out;
+  size_t k = 0;
+  for (const auto& c : cases) {
+    std::vector<json> mine(results.begin() + k, results.begin() + k + c.points.size());
+    k += c.points.size();
+    auto got = judge_case(c, units, mine, bar);
+    out.insert(out.end(), got.begin(), got.end());
+  }
+  return out;
+}
+
+// Energies in fJ, times in ps: the units of the bar.
+void write_csv(std::ostream& out, const std::vector<Comparison>& all) {
+  out << "cell,arc,when,edge,figure,kind,slew,load,table,simulated,allowed,unit,share\n";
+  for (const auto& c : all) {
+    bool energy = c.figure == Figure::Energy;
+    double scale = energy ? 1e15 : 1e12;
+    out << c.cell << "," << c.arc << "," << c.when << "," << c.edge << "," << figure_name(c.figure) << "," << c.kind
+        << "," << fmt(c.slew) << "," << fmt(c.load) << "," << fmt(c.table * scale) << "," << fmt(c.simulated * scale)
+        << "," << fmt(c.allowed * scale) << "," << (energy ? "fJ" : "ps") << "," << fmt(c.share()) << "\n";
+  }
+}
+
+std::vector<Comparison> read_csv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw BenchError("cannot read " + path);
+  std::string line;
+  if (!std::getline(f, line) || line != "cell,arc,when,edge,figure,kind,slew,load,table,simulated,allowed,unit,share")
+    throw BenchError(path + ": not an unseen-point CSV");
+  std::vector<Comparison> out;
+  int n = 1;
+  while (std::getline(f, line)) {
+    ++n;
+    std::vector<std::string> v;
+    std::stringstream ss(line);
+    std::string t;
+    while (std::getline(ss, t, ',')) v.push_back(t);
+    if (!line.empty() && line.back() == ',') v.push_back("");
+    std::string at = path + ":" + std::to_string(n);
+    if (v.size() != 13) throw BenchError(at + ": " + std::to_string(v.size()) + " fields, not 13");
+    Comparison c;
+    c.cell = v[0];
+    c.arc = v[1];
+    c.when = v[2];
+    c.edge = v[3];
+    if (v[4] == "energy") c.figure = Figure::Energy;
+    else if (v[4] == "delay") c.figure = Figure::Delay;
+    else if (v[4] == "slew") c.figure = Figure::Slew;
+    else throw BenchError(at + ": no figure " + v[4]);
+    c.kind = v[5];
+    double scale = c.figure == Figure::Energy ? 1e-15 : 1e-12;
+    if (v[11] != (c.figure == Figure::Energy ? "fJ" : "ps")) throw BenchError(at + ": unit " + v[11]);
+    try {
+      size_t used = 0;
+      auto number = [&](const std::string& s) {
+        double x = std::stod(s, &used);
+        if (used != s.size() || !std::isfinite(x)) throw std::invalid_argument(s);
+        return x;
+      };
+      c.slew = number(v[6]);
+      c.load = number(v[7]);
+      c.table = number(v[8]) * scale;
+      c.simulated = number(v[9]) * scale;
+      c.allowed = number(v[10]) * scale;
+      number(v[12]);
+    } catch (const std::exception&) {
+      throw BenchError(at + ": a field is not a number");
+    }
+    if (!(c.allowed > 0)) throw BenchError(at + ": the allowance is not positive");
+    if (c.edge != "rise" && c.edge != "fall") throw BenchError(at + ": edge " + c.edge);
+    out.push_back(c);
+  }
+  if (out.empty()) throw BenchError(path + ": no comparison");
+  return out;
+}
+
+}  // namespace uvix::validate

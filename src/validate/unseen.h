@@ -1,0 +1,55 @@
+// The unseen-point bench: a written library's tables against direct ngspice runs at points no
+// table was built from (Proof, section Unseen points).
+#pragma once
+
+#include <cstdint>
+#include <iosfwd>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+#include "characterize/cell.h"
+#include "characterize/run.h"
+#include "liberty/ast.h"
+#include "liberty/header.h"
+#include "validate/judge.h"
+#include "validate/points.h"
+#include "validate/table.h"
+
+namespace uvix::validate {
+
+// One (arc, side state, output edge) of a cell, with the written tables that hold it.
+struct Case {
+  std::string cell, input, output, when;
+  std::map<std::string, bool> side;
+  bool input_rise = true, output_rise = true;
+  Table delay, transition, energy;  // cell_rise, rise_transition, rise_power for an output rise
+  std::vector<Point> points;
+  std::string arc() const { return input + "->" + output; }
+  std::string edge() const { return output_rise ? "rise" : "fall"; }
+};
+
+// Every arc of the kit's structure, each side state against its own timing and internal_power
+// group of the written cell (the group whose `when` is the state's, else the one without `when`),
+// both output edges. A table or group that is missing throws BenchError.
+std::vector<Case> plan_cell(const liberty::Node& library, const liberty::Node& cell_group,
+                            const characterize::Cell& structure, std::uint64_t seed, int count);
+
+// The table entries of one case against its direct runs (SI units, one a point, in order).
+// A run of the other output edge throws BenchError.
+std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& units,
+                                   const std::vector<nlohmann::json>& runs, const Bar& bar);
+
+// The direct runs of every case of one cell, at the converged settings of `run`, through the
+// worker and its cache; a failed run throws.
+std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
+                                 const liberty::HeaderFacts& units, const spice::Netlist& net,
+                                 const characterize::Options& run, const Bar& bar, int* runs = nullptr,
+                                 int* cached = nullptr);
+
+// One line a comparison, with its header; read_csv takes exactly what write_csv wrote.
+void write_csv(std::ostream& out, const std::vector<Comparison>& all);
+std::vector<Comparison> read_csv(const std::string& path);
+
+}  // namespace uvix::validate

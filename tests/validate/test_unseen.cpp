@@ -1,0 +1,376 @@
+// The bench on a small written inverter: its plan, synthetic runs judged, and the comparisons kept.
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <unistd.h>
+
+#include "characterize/cell.h"
+#include "liberty/ast.h"
+#include "liberty/header.h"
+#include "validate/unseen.h"
+
+using namespace uvix;
+using nlohmann::json;
+using validate::BenchError;
+using validate::Case;
+using validate::Comparison;
+using validate::Figure;
+using validate::Table;
+
+namespace {
+
+const std::string kCases = std::string(UVIX_CASES) + "/validate/";
+const std::string kCell = "sky130_fd_sc_hd__inv_1";
+const int kCount = 8;
+
+liberty::Document read(const std::string& name) { return liberty::parse_file(kCases + name); }
+
+liberty::Node& inverter(liberty::Document& doc) {
+  liberty::Node* cell = doc.library().find_group("cell", kCell);
+  if (!cell) throw std::runtime_error("no " + kCell);
+  return *cell;
+}
+
+std::vector<Case> plan(liberty::Document& doc, std::uint64_t seed = 1) {
+  liberty::Node& cell = inverter(doc);
+  return validate::plan_cell(doc.library(), cell, characterize::read_cell(cell), seed, kCount);
+}
+
+const Case& case_of(const std::vector<Case>& cases, bool output_rise) {
+  for (const auto& c : cases)
+    if (c.output_rise == output_rise) return c;
+  throw std::runtime_error("no case");
+}
+
+// Bilinear by hand, apart from the bench's own lookup.
+double bilinear(const Table& t, double slew, double load) {
+  size_t i = 0, j = 0;
+  while (i + 2 < t.slews.size() && slew > t.slews[i + 1]) ++i;
+  while (j + 2 < t.loads.size() && load > t.loads[j + 1]) ++j;
+  double x = (slew - t.slews[i]) / (t.slews[i + 1] - t.slews[i]);
+  double y = (load - t.loads[j]) / (t.loads[j + 1] - t.loads[j]);
+  const auto& v = t.values;
+  return (1 - x) * (1 - y) * v[i][j] + (1 - x) * y * v[i][j + 1] + x * (1 - y) * v[i + 1][j] + x * y * v[i + 1][j + 1];
+}
+
+// Runs that agree with the case's own tables. With 1 ns, 1 pF and 1 V the energy unit is 1 pJ.
+std::vector<json> runs_from_tables(const Case& c) {
+  std::vector<json> runs;
+  for (const auto& p : c.points)
+    runs.push_back({{"delay", bilinear(c.delay, p.slew, p.load) * 1e-9},
+                    {"transition", bilinear(c.transition, p.slew, p.load) * 1e-9},
+                    {"energy", bilinear(c.energy, p.slew, p.load) * 1e-12},
+                    {"output_rise", c.output_rise}});
+  return runs;
+}
+
+liberty::HeaderFacts units_of(const liberty::Document& doc) { return liberty::read_header(doc.library(), "tt_025C_1v80"); }
+
+int count_figure(const std::vector<Comparison>& all, Figure f, bool misses_only) {
+  int n = 0;
+  for (const auto& c : all) n += c.figure == f && (!misses_only || c.miss());
+  return n;
+}
+
+bool near_relative(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); }
+
+void remove_child(liberty::Node& group, const std::string& name) {
+  auto& v = group.children;
+  v.erase(std::remove_if(v.begin(), v.end(), [&](const liberty::Node& n) { return n.name == name; }), v.end());
+}
+
+std::string temp_path(const std::string& name) {
+  return ::testing::TempDir() + "uvix_validate_" + std::to_string(::getpid()) + "_" + name;
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+}  // namespace
+
+TEST(UnseenStructure, InverterHasOneArcAndOneState) {
+  auto doc = read("inv_small.lib");
+  auto cell = characterize::read_cell(inverter(doc));
+  EXPECT_EQ(cell.name, kCell);
+  ASSERT_EQ(cell.arcs.size(), 1u);
+  const auto& arc = cell.arcs[0];
+  EXPECT_EQ(arc.related_pin, "A");
+  EXPECT_EQ(arc.output, "Y");
+  EXPECT_EQ(arc.timing_sense, "negative_unate");
+  ASSERT_EQ(arc.states.size(), 1u);
+  EXPECT_EQ(arc.states[0].when, "");
+  EXPECT_TRUE(arc.states[0].values.empty());
+
+  // the written header's units
+  auto units = units_of(doc);
+  EXPECT_DOUBLE_EQ(units.time_scale, 1e-9);
+  EXPECT_DOUBLE_EQ(units.energy_scale(), 1e-12);
+}
+
+TEST(UnseenPlan, InverterTwoEdgesWithTheirTables) {
+  auto doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  ASSERT_EQ(cases.size(), 2u);
+
+  const Case& rise = case_of(cases, true);
+  EXPECT_FALSE(rise.input_rise);
+  EXPECT_EQ(rise.delay.name, "cell_rise");
+  EXPECT_EQ(rise.transition.name, "rise_transition");
+  EXPECT_EQ(rise.energy.name, "rise_power");
+  EXPECT_EQ(rise.edge(), "rise");
+  EXPECT_EQ(rise.energy.values.at(2).at(0), 0.00880278);
+  EXPECT_EQ(rise.delay.values.at(2).at(3), 1.75107);
+
+  const Case& fall = case_of(cases, false);
+  EXPECT_TRUE(fall.input_rise);
+  EXPECT_EQ(fall.delay.name, "cell_fall");
+  EXPECT_EQ(fall.transition.name, "fall_transition");
+  EXPECT_EQ(fall.energy.name, "fall_power");
+  EXPECT_EQ(fall.edge(), "fall");
+  EXPECT_EQ(fall.energy.values.at(2).at(0), 0.00106085);
+  EXPECT_EQ(fall.delay.values.at(2).at(0), -0.0223903);
+
+  for (const Case& c : cases) {
+    SCOPED_TRACE(c.edge());
+    EXPECT_EQ(c.cell, kCell);
+    EXPECT_EQ(c.input, "A");
+    EXPECT_EQ(c.output, "Y");
+    EXPECT_EQ(c.arc(), "A->Y");
+    EXPECT_EQ(c.when, "");
+    EXPECT_TRUE(c.side.empty());
+    EXPECT_EQ(c.delay.slews, (std::vector<double>{0.01, 0.2425, 1.5}));
+    EXPECT_EQ(c.energy.loads, (std::vector<double>{0.0005, 0.00388, 0.03011, 0.14}));
+    ASSERT_EQ(c.points.size(), size_t(kCount + 4));
+
+    // off the cell's indices, not the template's placeholders
+    for (const auto& p : c.points) {
+      if (p.kind == "corner") continue;
+      for (double s : c.delay.slews) EXPECT_GT(std::abs(p.slew - s), 0.001 * s * (1 - 1e-9)) << p.kind;
+      for (double l : c.delay.loads) EXPECT_GT(std::abs(p.load - l), 0.001 * l * (1 - 1e-9)) << p.kind;
+    }
+  }
+}
+
+TEST(UnseenPlan, OwnStreamForEachCase) {
+  auto doc = read("inv_small.lib");
+  auto once = plan(doc), again = plan(doc), other = plan(doc, 2);
+  for (size_t k = 0; k < once.size(); ++k) {
+    ASSERT_EQ(once[k].points.size(), again[k].points.size());
+    for (size_t i = 0; i < once[k].points.size(); ++i) {
+      EXPECT_EQ(once[k].points[i].slew, again[k].points[i].slew);
+      EXPECT_EQ(once[k].points[i].load, again[k].points[i].load);
+    }
+  }
+
+  auto drawn = [](const Case& c) {
+    std::vector<std::pair<double, double>> v;
+    for (const auto& p : c.points)
+      if (p.kind != "corner") v.push_back({p.slew, p.load});
+    return v;
+  };
+  EXPECT_NE(drawn(once[0]), drawn(once[1]));
+  EXPECT_NE(drawn(once[0]), drawn(other[0]));
+}
+
+TEST(UnseenJudge, RunsEqualToTheTablesPass) {
+  auto doc = read("inv_small.lib");
+  auto units = units_of(doc);
+  for (const Case& c : plan(doc)) {
+    SCOPED_TRACE(c.edge());
+    auto runs = runs_from_tables(c);
+    auto all = validate::judge_case(c, units, runs, validate::Bar());
+    ASSERT_EQ(all.size(), 3 * c.points.size());
+    EXPECT_EQ(count_figure(all, Figure::Energy, false), int(c.points.size()));
+    EXPECT_EQ(count_figure(all, Figure::Delay, false), int(c.points.size()));
+    EXPECT_EQ(count_figure(all, Figure::Slew, false), int(c.points.size()));
+
+    for (const auto& m : all) {
+      SCOPED_TRACE(std::string(validate::figure_name(m.figure)) + " " + m.kind);
+      EXPECT_EQ(m.cell, kCell);
+      EXPECT_EQ(m.arc, "A->Y");
+      EXPECT_EQ(m.when, "");
+      EXPECT_EQ(m.edge, c.edge());
+      EXPECT_FALSE(m.miss());
+      EXPECT_LT(m.share(), 1e-6);
+
+      // the run of this comparison's point
+      auto p = std::find_if(c.points.begin(), c.points.end(),
+                            [&](const validate::Point& q) { return q.slew == m.slew && q.load == m.load; });
+      ASSERT_NE(p, c.points.end());
+      EXPECT_EQ(m.kind, p->kind);
+      const json& run = runs[p - c.points.begin()];
+      double expected = m.figure == Figure::Energy ? run["energy"].get<double>()
+                        : m.figure == Figure::Delay ? run["delay"].get<double>()
+                                                    : run["transition"].get<double>();
+      EXPECT_TRUE(near_relative(m.simulated, expected)) << m.simulated << " " << expected;
+      EXPECT_TRUE(near_relative(m.table, expected)) << m.table << " " << expected;
+    }
+  }
+}
+
+// inv_1's two power tables differ by over 7 fJ at every index point, far past the 2 fJ floor.
+TEST(UnseenJudge, SwappedPowerTablesMissOnEnergy) {
+  auto right = read("inv_small.lib"), swapped = read("inv_small_swapped.lib");
+  auto units = units_of(right);
+  auto right_cases = plan(right), swapped_cases = plan(swapped);
+  ASSERT_EQ(swapped_cases.size(), right_cases.size());
+
+  for (size_t k = 0; k < right_cases.size(); ++k) {
+    const Case& c = right_cases[k];
+    const Case& s = swapped_cases[k];
+    SCOPED_TRACE(c.edge());
+    ASSERT_EQ(s.output_rise, c.output_rise);
+    ASSERT_EQ(s.points.size(), c.points.size());
+    for (size_t i = 0; i < c.points.size(); ++i) {
+      ASSERT_EQ(s.points[i].slew, c.points[i].slew);
+      ASSERT_EQ(s.points[i].load, c.points[i].load);
+    }
+
+    auto all = validate::judge_case(s, units, runs_from_tables(c), validate::Bar());
+    EXPECT_EQ(count_figure(all, Figure::Energy, true), int(c.points.size()));
+    EXPECT_EQ(count_figure(all, Figure::Delay, true), 0);
+    EXPECT_EQ(count_figure(all, Figure::Slew, true), 0);
+  }
+}
+
+TEST(UnseenJudge, RunOfTheOtherEdgeOrWithoutEnergyThrows) {
+  auto doc = read("inv_small.lib");
+  auto units = units_of(doc);
+  const Case c = case_of(plan(doc), true);
+
+  auto other_edge = runs_from_tables(c);
+  other_edge[3]["output_rise"] = false;
+  EXPECT_THROW(validate::judge_case(c, units, other_edge, validate::Bar()), BenchError);
+
+  auto no_energy = runs_from_tables(c);
+  no_energy[3].erase("energy");
+  EXPECT_THROW(validate::judge_case(c, units, no_energy, validate::Bar()), std::exception);
+
+  // one run short
+  auto short_runs = runs_from_tables(c);
+  short_runs.pop_back();
+  EXPECT_THROW(validate::judge_case(c, units, short_runs, validate::Bar()), std::exception);
+}
+
+TEST(UnseenPlan, MissingPowerGroupOrTableThrows) {
+  auto no_group = read("inv_small.lib");
+  remove_child(*inverter(no_group).find_group("pin", "Y"), "internal_power");
+  EXPECT_THROW(plan(no_group), BenchError);
+
+  auto no_fall = read("inv_small.lib");
+  remove_child(*inverter(no_fall).find_group("pin", "Y")->find("internal_power"), "fall_power");
+  EXPECT_THROW(plan(no_fall), BenchError);
+
+  auto no_delay = read("inv_small.lib");
+  remove_child(*inverter(no_delay).find_group("pin", "Y")->find("timing"), "cell_fall");
+  EXPECT_THROW(plan(no_delay), BenchError);
+}
+
+TEST(UnseenPlan, GarbledLibraryFailsToParse) {
+  EXPECT_THROW(read("garbled.lib"), liberty::ParseError);
+}
+
+TEST(UnseenCsv, WrittenAndReadBack) {
+  auto doc = read("inv_small.lib");
+  auto units = units_of(doc);
+  std::vector<Comparison> all;
+  for (const Case& c : plan(doc)) {
+    auto some = validate::judge_case(c, units, runs_from_tables(c), validate::Bar());
+    all.insert(all.end(), some.begin(), some.end());
+  }
+  Comparison side;
+  side.cell = "sky130_fd_sc_hd__a21oi_2";
+  side.arc = "B1->Y";
+  side.when = "!A1&A2";
+  side.edge = "fall";
+  side.figure = Figure::Slew;
+  side.slew = 0.4731;
+  side.load = 0.01234;
+  side.kind = "last-load";
+  side.table = 1.23456789e-10;
+  side.simulated = 1.2e-10;
+  side.allowed = 6e-12;
+  all.push_back(side);
+  side.figure = Figure::Energy;
+  side.kind = "drawn";
+  side.table = -1.5e-15;
+  side.simulated = -3.25e-15;
+  side.allowed = 2e-15;
+  all.push_back(side);
+
+  std::string path = temp_path("round_trip.csv");
+  {
+    std::ofstream out(path);
+    validate::write_csv(out, all);
+  }
+  auto back = validate::read_csv(path);
+  std::remove(path.c_str());
+
+  ASSERT_EQ(back.size(), all.size());
+  for (size_t i = 0; i < all.size(); ++i) {
+    SCOPED_TRACE(i);
+    const auto &a = all[i], &b = back[i];
+    EXPECT_EQ(b.cell, a.cell);
+    EXPECT_EQ(b.arc, a.arc);
+    EXPECT_EQ(b.when, a.when);
+    EXPECT_EQ(b.edge, a.edge);
+    EXPECT_EQ(b.figure, a.figure);
+    EXPECT_EQ(b.kind, a.kind);
+    EXPECT_TRUE(near_relative(b.slew, a.slew)) << b.slew << " " << a.slew;
+    EXPECT_TRUE(near_relative(b.load, a.load)) << b.load << " " << a.load;
+    EXPECT_TRUE(near_relative(b.table, a.table)) << b.table << " " << a.table;
+    EXPECT_TRUE(near_relative(b.simulated, a.simulated)) << b.simulated << " " << a.simulated;
+    EXPECT_TRUE(near_relative(b.allowed, a.allowed)) << b.allowed << " " << a.allowed;
+  }
+}
+
+TEST(UnseenCsv, MissingFileOrGarbledLineThrows) {
+  EXPECT_THROW(validate::read_csv(temp_path("never_written.csv")), std::exception);
+
+  Comparison c;
+  c.cell = kCell;
+  c.arc = "A->Y";
+  c.edge = "rise";
+  c.figure = Figure::Delay;
+  c.slew = 0.1234;
+  c.load = 0.005678;
+  c.kind = "drawn";
+  c.table = 1.01e-10;
+  c.simulated = 1e-10;
+  c.allowed = 5e-12;
+  std::ostringstream out;
+  validate::write_csv(out, {c, c});
+  std::string good = out.str();
+  size_t second = good.find('\n', good.find('\n') + 1) + 1;
+  ASSERT_LT(second, good.size());
+  std::string last = good.substr(second);
+
+  // a line cut short
+  std::string cut = good.substr(0, second) + last.substr(0, last.size() / 2) + "\n";
+  // a line of text
+  std::string text = good + "not a comparison\n";
+  // numbers turned to letters
+  std::string letters = last;
+  std::replace_if(letters.begin(), letters.end(), [](char ch) { return ch >= '0' && ch <= '9'; }, 'x');
+  letters = good.substr(0, second) + letters;
+
+  for (const auto& [name, body] : std::vector<std::pair<std::string, std::string>>{
+           {"cut.csv", cut}, {"text.csv", text}, {"letters.csv", letters}}) {
+    SCOPED_TRACE(name);
+    std::string path = temp_path(name);
+    {
+      std::ofstream f(path);
+      f << body;
+    }
+    EXPECT_THROW(validate::read_csv(path), std::exception) << slurp(path);
+    std::remove(path.c_str());
+  }
+}

@@ -30,16 +30,23 @@ Each arrow is a make rule, each box a file:
     kit Liberty header --uvix header-->  build/header/CORNER.json   thresholds, derate, units, conditions
     kit Liberty cell   --uvix arcs---->  build/arcs/CELL.json       pins, function, arcs, side states; no numbers
     all three          --uvix characterize (libngspice, decks/cell.sp, build/cache)-->  build/measure/CORNER/CELL.json
-    measurement        --uvix write-->   build/lib/CORNER/cells/CELL.lib   one file a cell
+    measurement        --uvix write-->   build/lib/CORNER/candidates/CELL.lib   one file a cell
+    candidate          --uvix bench unseen (the gate step)-->  build/status/CORNER.tsv, build/lib/CORNER/cells/CELL.lib
     header facts       --uvix write-header-->  build/lib/CORNER/cells/header.lib
     cells/*.lib        --uvix merge-->   build/lib/CORNER/uvix_sky130_fd_sc_hd__CORNER.lib
     merged library     --signoff run signoff/uvix.toml
 
-`make lib` copies the header and the cell files just built into lib/CORNER/ for a commit, and
-removes any other file there. `signoff run` compares the committed files with the ones it finds
-built, so a stale committed file fails sign-off. `make report` writes reports/xc-inverters.md
-(with its CSV and picture in build/reports). How a point is simulated and measured is in
-doc/method.rst (Measurement method).
+The gate step runs each candidate file against direct ngspice at points off every grid of its
+tables. A cell with a point outside the bar (5% or 2 fJ for energy, 5% or 2 ps for delay and slew)
+is left out: only written cells reach build/lib/CORNER/cells and the merged library.
+`make lib` copies the header and the written cell files into lib/CORNER/ for a commit, removes any
+other file there, writes lib/status.tsv (each cell written or left out, with its worst error) and
+renews from it the cells of signoff/uvix.toml and the left-out rows of signoff/pending. `signoff
+run` compares the committed files with the ones it finds built, so a stale committed file fails
+sign-off, and runs the unseen-point bench again as its `[[bench]]` unseen, whose rows are in
+signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md and reports/unseen-points.md
+(with their CSVs and pictures in build/reports). How a point is simulated and measured is in
+doc/method.rst (Measurement method); how the tables are proven, in doc/proof.rst (Proof).
 
 ## Liberty
 
@@ -72,12 +79,13 @@ status 2; a failed point prints the cell, the point and the reason, and the cell
 | src/spice | libngspice session (dlopen), deck templates, extracted-netlist reader, the result cache |
 | src/measure | crossings, delay and slew, window integrals, cross-current separation and its balance |
 | src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
+| src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures |
 | src/cli | the `uvix` tool and its reports |
 | decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp (the batch second simulation) |
 | extract | Magic Tcl for extraction |
-| lib | the written library as committed by `make lib`: one file a cell and corner, and the header |
-| signoff | uvix.toml, the locked uvix.limits.toml, pending |
+| lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
+| signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the own benches' rows), pending and its check, from-status |
 | sta | Tcl for OpenSTA |
 | tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target |
 | reports | short reports, each naming the command and commit that made it |
-| doc | method.rst, the measurement method with a worked point; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
+| doc | method.rst, the measurement method with a worked point; proof.rst, the unseen-point bench and the gate step; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
