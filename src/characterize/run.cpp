@@ -58,7 +58,8 @@ std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h
     Event e = w.event(r.input, r.input_rise, r.side);
     json p;
     try {
-      p = w.evaluate(e, w.point(e, r.slew, r.load, 1e-9, r.edge_guess), r.slew, r.load);
+      double settle = r.settle_guess > 0 ? r.settle_guess : 1e-9;
+      p = w.evaluate(e, w.point(e, r.slew, r.load, settle, r.edge_guess), r.slew, r.load);
     } catch (const PointError& err) {
       throw CharacterizeError({{cell.name, e.id + "@slew=" + num(r.slew) + ",load=" + num(r.load), err.what()}});
     }

@@ -65,6 +65,7 @@ struct PointRequest {
   std::map<std::string, bool> side;
   double slew = 0, load = 0;  // seconds, farad
   double edge_guess = 0;      // expected 0-100% output edge, seconds; 0 takes the input ramp
+  double settle_guess = 0;    // stop time after the ramp, seconds; 0 takes 1 ns
 };
 std::vector<nlohmann::json> measure_points(const Cell& cell, const liberty::HeaderFacts& header,
                                            const spice::Netlist& net, const Options& opt,

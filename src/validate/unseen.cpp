@@ -177,8 +177,10 @@ std::vector<Comparison> run_cell(const std::vector<Case>& cases, const character
       r.side = c.side;
       r.slew = p.slew * units.time_scale;
       r.load = p.load * units.cap_scale;
-      r.edge_guess = measure::ramp_time(units.thresholds, c.transition.at(p.slew, p.load) * units.time_scale,
-                                        c.output_rise);
+      // Guesses from the table itself, as characterisation takes them from the neighbouring point
+      double transition = c.transition.at(p.slew, p.load) * units.time_scale;
+      r.edge_guess = measure::ramp_time(units.thresholds, transition, c.output_rise);
+      r.settle_guess = c.delay.at(p.slew, p.load) * units.time_scale + 8 * transition;
       requests.push_back(r);
     }
   std::vector<json> results;
