@@ -130,3 +130,39 @@ The swap passes every check that adds the two edges: signoff's rise-plus-fall en
 of sums with the kit, and OpenSTA's average power (design review, O5). The unit test
 ``UnseenJudge.SwappedPowerTablesMissOnEnergy`` shows the same on a small written library without
 ngspice.
+
+Results
+-------
+
+The two inverters at tt_025C_1v80, 16 points a case (12 drawn, 4 corners), by ``make report`` at
+commit 0aa6bb0 (reports/unseen-points.md holds the histograms and every point's CSV is named
+there). Each entry is the worst share of its allowance; no point misses.
+
+=========  ===========  ======  =====  =====
+cell       output edge  energy  delay  slew
+=========  ===========  ======  =====  =====
+inv_1      rise         0.012   0.209  0.205
+inv_1      fall         0.012   0.575  0.120
+clkinv_8   rise         0.092   0.356  0.328
+clkinv_8   fall         0.172   0.509  0.332
+=========  ===========  ======  =====  =====
+
+The worst delays all lie in the last slew interval, where the table's straight line between 0.9512
+and 1.5 ns falls below the curve (inv_1 falling, 1.139 ns into 2.584 fF: 58.72 ps written against
+60.46 ps). Energy is the smoothest of the three, because the 2 fJ floor covers the inverters'
+small energies and clkinv_8's large ones change slowly with slew.
+
+The bench's cost, from empty caches, one process at a time, measured with ``/usr/bin/time`` on
+``uvix characterize`` and ``uvix bench unseen`` (seed 20261220, count 12) at commit 0aa6bb0:
+
+==========  ==================  ==============  ============  ===========
+cell        characterisation    its wall time   bench runs    wall time
+==========  ==================  ==============  ============  ===========
+inv_1       312 runs            7.1 s           34            3.0 s
+clkinv_8    324 runs            43.6 s          34            14.4 s
+==========  ==================  ==============  ============  ===========
+
+A bench run costs about three times a characterisation run, because it runs at a tenth of the
+reltol and a quarter of the step. Each case's two extra runs are the DC states. The stop time is
+guessed from the table's own delay plus eight transitions; with a fixed 1 ns guess the same bench
+took 60 and 64 runs (5.1 s and 31.1 s), most of them doublings of the stop time at slow edges.
