@@ -163,6 +163,6 @@ clkinv_8    324 runs            43.6 s          34            14.4 s
 ==========  ==================  ==============  ============  ===========
 
 A bench run costs about three times a characterisation run, because it runs at a tenth of the
-reltol and a quarter of the step. Each case's two extra runs are the DC states. The stop time is
+reltol and a quarter of the step. Each cell's two extra runs are the DC states. The stop time is
 guessed from the table's own delay plus eight transitions; with a fixed 1 ns guess the same bench
 took 60 and 64 runs (5.1 s and 31.1 s), most of them doublings of the stop time at slow edges.
