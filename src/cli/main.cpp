@@ -370,6 +370,7 @@ int cmd_bench(const Args& a) {
     for (const auto* c : doc.library().groups("cell")) cells.push_back(c->group_name());
   }
 
+  const std::string deck = spice::read_text(a.need("deck"));
   std::vector<validate::Comparison> all;
   std::ostringstream status;
   int runs = 0, cached = 0, points = 0;
@@ -396,7 +397,7 @@ int cmd_bench(const Args& a) {
       throw UsageError(e.what());
     }
     characterize::Options o;
-    o.deck_template = spice::read_text(a.need("deck"));
+    o.deck_template = deck;
     o.model_lib = a.need("models");
     o.netlist_path = fs::absolute(netlist).string();
     o.run_dir = a.need("run-dir") + "/" + name;
@@ -416,12 +417,9 @@ int cmd_bench(const Args& a) {
     }
 
     // The status row: the worst share over the three figures.
-    int misses = 0;
-    const validate::Comparison* w = nullptr;
-    for (const auto& c : got) {
-      misses += c.miss();
-      if (!w || c.share() > w->share()) w = &c;
-    }
+    validate::Worst verdict = validate::worst(got);
+    int misses = verdict.misses;
+    const validate::Comparison* w = &got[verdict.index];
     char detail[256];
     std::snprintf(detail, sizeof detail, "%s %.3g of its allowance at %s %s, slew %.4g %s, load %.4g %s",
                   validate::figure_name(w->figure), w->share(), w->arc.c_str(), w->edge.c_str(), w->slew,

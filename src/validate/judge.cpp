@@ -35,10 +35,12 @@ Comparison compare(Figure f, double table, double simulated, const Bar& bar) {
   return c;
 }
 
-Worst worst(const std::vector<Comparison>& all, Figure f) {
+namespace {
+
+Worst worst_of(const std::vector<Comparison>& all, const Figure* only) {
   Worst w;
   for (size_t i = 0; i < all.size(); ++i) {
-    if (all[i].figure != f) continue;
+    if (only && all[i].figure != *only) continue;
     ++w.points;
     double s = all[i].share();
     if (s > 1) ++w.misses;
@@ -47,7 +49,20 @@ Worst worst(const std::vector<Comparison>& all, Figure f) {
       w.index = static_cast<int>(i);
     }
   }
+  return w;
+}
+
+}  // namespace
+
+Worst worst(const std::vector<Comparison>& all, Figure f) {
+  Worst w = worst_of(all, &f);
   if (w.points == 0) throw BenchError(std::string("no ") + figure_name(f) + " was compared");
+  return w;
+}
+
+Worst worst(const std::vector<Comparison>& all) {
+  Worst w = worst_of(all, nullptr);
+  if (w.points == 0) throw BenchError("nothing was compared");
   return w;
 }
 

@@ -40,6 +40,8 @@ struct Worst {
 
 // Misses and the greatest share of one figure over the comparisons. Throws when none of that figure.
 Worst worst(const std::vector<Comparison>& all, Figure f);
+// The same over every figure: the gate step's verdict on a cell. Throws when the list is empty.
+Worst worst(const std::vector<Comparison>& all);
 
 // energy_misses, delay_misses, slew_misses, their _worst and _points as "name = number" lines, with
 // `suffix` appended to each name; the bar's constants follow only in the total (no suffix).

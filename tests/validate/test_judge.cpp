@@ -124,6 +124,27 @@ TEST(UnseenWorst, MissesOnlyOverOne) {
   EXPECT_EQ(w.index, 4);
 }
 
+// The gate step's verdict: the greatest share over every figure, in either order.
+TEST(UnseenWorst, OverEveryFigureInEitherOrder) {
+  std::vector<Comparison> all = {with_share(Figure::Energy, 0.4), with_share(Figure::Delay, 1.3),
+                                 with_share(Figure::Slew, 1.1)};
+  Worst w = worst(all);
+  EXPECT_EQ(w.index, 1);
+  EXPECT_DOUBLE_EQ(w.share, 1.3);
+  EXPECT_EQ(w.points, 3);
+  EXPECT_EQ(w.misses, 2);
+
+  std::vector<Comparison> reversed(all.rbegin(), all.rend());
+  w = worst(reversed);
+  EXPECT_EQ(w.index, 1);
+  EXPECT_DOUBLE_EQ(w.share, 1.3);
+  EXPECT_EQ(w.misses, 2);
+
+  std::vector<Comparison> energy_worst = {with_share(Figure::Slew, 0.2), with_share(Figure::Energy, 0.9)};
+  EXPECT_EQ(worst(energy_worst).index, 1);
+  EXPECT_THROW(worst(std::vector<Comparison>{}), std::runtime_error);
+}
+
 TEST(UnseenWorst, NoneOfTheFigureThrows) {
   std::vector<Comparison> all = {with_share(Figure::Energy, 0.5), with_share(Figure::Delay, 0.5)};
   EXPECT_THROW(worst(all, Figure::Slew), std::runtime_error);
