@@ -184,10 +184,12 @@ low for cost or wording with no wrong result.
      - Pending row plan:bench:crowbar-ratio.
    * - R4 the gates file can be dropped with the lock passing
      - high
-     - not built yet
-     - When the gates join the lock, the locked limits file is to include the gates file itself.
-       The project has no gates file yet.
-     - Pending row plan:signoff:gates-in-lock.
+     - handled
+     - The unseen-point rows (signoff/uvix.gates.toml) joined the lock unchanged, and the locked
+       signoff/uvix.limits.toml includes that file itself, so an include dropped from
+       signoff/uvix.toml drops no gate.
+     - ``signoff lock`` (LOCK PASS, 2 locked files) and signoff's spec items unseen_* in
+       ``signoff run signoff/uvix.toml``.
    * - R5 no gate sees a wrong device in the extracted netlist
      - high
      - not built yet
