@@ -61,16 +61,33 @@ Worker::Worker(const Cell& cell, const liberty::HeaderFacts& h, const spice::Net
   // The corner's model section is read once a worker: for the circuit and for its identity.
   const auto section = spice::corner_section(opt.model_lib, h.process);
   circuit_ = circuit(cell, h, net, opt, f_, section);
-  identity_ = "models " + spice::models_identity(section) + "\nngspice " +
-              spice::sha256_file(ngspice_library()) + "\nmeasure " + UVIX_MEASURE_VERSION + "\nsettle " +
-              num(opt.settle_volts) + " " + num(opt.settle_charge) + " " + std::to_string(opt.max_doublings) + "\n";
+  // The key names the netlist by its text, never by its path, so that a copy of the tree in another
+  // folder finds the same records (design review U1).
+  Options keyed = opt;
+  keyed.netlist_path = "sha256:" + spice::sha256_file(opt.netlist_path);
+  keyed_circuit_ = circuit(cell, h, net, keyed, f_, section);
+  identity_ = run_identity(spice::models_identity(section), spice::sha256_file(ngspice_library()),
+                           UVIX_MEASURE_VERSION, opt, th_);
+}
 
+std::string run_identity(const std::string& models, const std::string& ngspice, const std::string& measure_version,
+                         const Options& opt, const liberty::Thresholds& th) {
+  std::string id = "models " + models + "\nngspice " + ngspice + "\nmeasure " + measure_version + "\nsettle " +
+                   num(opt.settle_volts) + " " + num(opt.settle_charge) + " " + std::to_string(opt.max_doublings) +
+                   "\n";
   // The probe's levels come from the thresholds, which no alter line holds.
-  identity_ += "thresholds";
-  for (double x : {th_.input_rise, th_.input_fall, th_.output_rise, th_.output_fall, th_.lower_rise, th_.upper_rise,
-                   th_.lower_fall, th_.upper_fall, th_.derate})
-    identity_ += " " + num(x);
-  identity_ += "\n";
+  id += "thresholds";
+  for (double x : {th.input_rise, th.input_fall, th.output_rise, th.output_fall, th.lower_rise, th.upper_rise,
+                   th.lower_fall, th.upper_fall, th.derate})
+    id += " " + num(x);
+  return id + "\n";
+}
+
+std::string point_key(const std::string& keyed_circuit, const std::vector<std::string>& changes,
+                      const std::string& identity) {
+  std::string k = "uvix point\n" + keyed_circuit + "\n--\n";
+  for (const auto& c : changes) k += c + "\n";
+  return spice::sha256_hex(k + "--\n" + identity);
 }
 
 Event Worker::event(const std::string& input, bool in_rise, const std::map<std::string, bool>& side) const {
@@ -190,11 +207,7 @@ void Worker::restore(bool leakage) {
   }
 }
 
-std::string Worker::key_of(const std::vector<std::string>& ch) const {
-  std::string k = "uvix point\n" + circuit_ + "\n--\n";
-  for (const auto& c : ch) k += c + "\n";
-  return spice::sha256_hex(k + "--\n" + identity_);
-}
+std::string Worker::key_of(const std::vector<std::string>& ch) const { return point_key(keyed_circuit_, ch, identity_); }
 
 std::vector<std::string> Worker::changes(const Event& e, double slew, double load, double tstop, double edge) const {
   std::vector<std::string> ch;

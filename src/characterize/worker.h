@@ -41,6 +41,15 @@ struct Event {
   }
 };
 
+// What a cached record rests on besides its circuit and changes: the models' identity, the ngspice
+// library's hash, the measurement code's version, the settling bounds and the thresholds.
+std::string run_identity(const std::string& models, const std::string& ngspice, const std::string& measure_version,
+                         const Options& opt, const liberty::Thresholds& th);
+// The cache key of one run: the circuit with its netlist named by its text, the run's changes and
+// the identity.
+std::string point_key(const std::string& keyed_circuit, const std::vector<std::string>& changes,
+                      const std::string& identity);
+
 json trace_json(const measure::Trace& t);
 measure::Trace trace_from(const json& j);
 
@@ -88,7 +97,7 @@ class Worker {
   const Options& opt_;
   Fixture f_;
   spice::Cache cache_;
-  std::string circuit_, identity_;
+  std::string circuit_, keyed_circuit_, identity_;
   std::unique_ptr<spice::Session> session_;
   std::map<std::string, std::map<std::string, double>> memo_;  // operating points of this worker
   int cached_ = 0;

@@ -258,3 +258,31 @@ TEST(Worker, MemoryBoundAndWarmCache) {
   EXPECT_EQ(w.at("runs").get<int>(), 0) << "a warm cache ran ngspice";
   EXPECT_EQ(w.at("events"), m.at("events"));
 }
+
+// The cache key names the netlist by its text: the same netlist at another path runs nothing, and
+// one capacitor changed runs again (design review U1).
+TEST(Cache, TheNetlistIsKeyedByItsTextNotItsPath) {
+  Flow f = load(kInv, "netlist_key");
+  fs::remove_all(f.opt.cache_dir);
+  std::string elsewhere = kRoot + "/build/test/netlist_key/elsewhere/" + kInv + ".spice";
+  fs::create_directories(fs::path(elsewhere).parent_path());
+  fs::copy_file(f.opt.netlist_path, elsewhere, fs::copy_options::overwrite_existing);
+  std::vector<characterize::PointRequest> req = {{"A", true, {}, 0.1e-9, 5e-15}};
+  auto first = characterize::measure_points(f.cell, f.h, f.net, f.opt, req);
+  ASSERT_GT(first.back().at("runs").get<int>(), 0);
+
+  characterize::Options moved = f.opt;
+  moved.netlist_path = elsewhere;
+  auto again = characterize::measure_points(f.cell, f.h, spice::read_netlist(elsewhere), moved, req);
+  EXPECT_EQ(again.back().at("runs").get<int>(), 0) << "the netlist at another path ran ngspice again";
+  EXPECT_EQ(again.back().at("energy"), first.back().at("energy"));
+
+  // One coupling capacitance a thousandth larger is another netlist
+  std::string text = spice::read_text(elsewhere);
+  std::smatch m;
+  ASSERT_TRUE(std::regex_search(text, m, std::regex("\\n(C\\S+ \\S+ \\S+ )([0-9.]+)f")));
+  std::string changed = m.prefix().str() + "\n" + m[1].str() + num(std::stod(m[2]) * 1.001) + "f" + m.suffix().str();
+  std::ofstream(elsewhere) << changed;
+  auto other = characterize::measure_points(f.cell, f.h, spice::read_netlist(elsewhere), moved, req);
+  EXPECT_GT(other.back().at("runs").get<int>(), 0) << "a changed netlist came from the cache";
+}

@@ -1,10 +1,14 @@
 // The result cache: a record comes back only under its own key; anything else runs again.
 #include <gtest/gtest.h>
 
-#include <filesystem>
-#include <fstream>
+#include <sys/wait.h>
 #include <unistd.h>
 
+#include <filesystem>
+#include <fstream>
+#include <vector>
+
+#include "characterize/worker.h"
 #include "spice/cache.h"
 
 using uvix::spice::Cache;
@@ -45,4 +49,56 @@ TEST(Cache, AGarbledOrForeignRecordRunsAgain) {
   EXPECT_FALSE(c.get(k));  // its key is another deck's
   { std::ofstream(c.path(k)) << "{\"key\": \"" << k << "\"}"; }  // no record
   EXPECT_FALSE(c.get(k));
+}
+
+TEST(Cache, TwoWritersOfOneEntryLeaveOneValidRecord) {
+  Cache c(scratch());
+  std::string k = sha256_hex("deck");
+  const int kWrites = 200;
+  std::vector<pid_t> children;
+  for (int w = 0; w < 2; ++w) {
+    pid_t pid = fork();
+    if (pid == 0) {
+      // A record large enough that a torn write would not parse
+      nlohmann::json r = {{"writer", w}, {"pad", std::string(64 * 1024, 'a' + w)}};
+      for (int i = 0; i < kWrites; ++i) c.put(k, r);
+      _exit(0);
+    }
+    children.push_back(pid);
+  }
+  for (pid_t pid : children) {
+    int status = 0;
+    waitpid(pid, &status, 0);
+    EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0);
+  }
+  auto r = c.get(k);
+  ASSERT_TRUE(r) << "no valid record after two writers";
+  int w = (*r)["writer"];
+  EXPECT_TRUE(w == 0 || w == 1);
+  EXPECT_EQ((*r)["pad"].get<std::string>(), std::string(64 * 1024, 'a' + w));
+  int left = 0;  // temporary files of either writer
+  for (const auto& e : std::filesystem::directory_iterator(std::filesystem::path(c.path(k)).parent_path()))
+    left += e.path().filename().string().find(".tmp") != std::string::npos;
+  EXPECT_EQ(left, 0);
+}
+
+TEST(Cache, ARecordOfAnotherMeasurementVersionIsNeverRead) {
+  uvix::characterize::Options opt;
+  uvix::liberty::Thresholds th;
+  std::string a = uvix::characterize::run_identity("models", "ngspice", "version-a", opt, th);
+  std::string b = uvix::characterize::run_identity("models", "ngspice", "version-b", opt, th);
+  std::vector<std::string> changes = {"alter cload_y = 1e-15", "tran 1e-12 1e-9 0 1e-11"};
+  std::string ka = uvix::characterize::point_key("circuit", changes, a);
+  std::string kb = uvix::characterize::point_key("circuit", changes, b);
+  EXPECT_NE(ka, kb);
+  Cache c(scratch());
+  c.put(ka, {{"delay", 1.0}});
+  EXPECT_FALSE(c.get(kb));
+  // Nor when the file is put where the other version's key would find it
+  std::filesystem::create_directories(std::filesystem::path(c.path(kb)).parent_path());
+  std::filesystem::copy_file(c.path(ka), c.path(kb));
+  EXPECT_FALSE(c.get(kb));
+  // The same version and text give the same key
+  EXPECT_EQ(ka, uvix::characterize::point_key("circuit", changes, a));
+  EXPECT_NE(ka, uvix::characterize::point_key("circuit", {changes[0]}, a));
 }
