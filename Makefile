@@ -30,6 +30,13 @@ COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo none)$(shell g
 # Records and extractions are kept, and one that is missing is made again.
 .NOTINTERMEDIATE:
 
+# KEEP names cells whose arcs, record, candidate file and status are taken as they stand, whatever
+# changed since: their files get no prerequisites. A planted fault in the measurement code then
+# remakes its one cell, e.g. `make all KEEP=sky130_fd_sc_hd__clkinv_8`.
+KEEP ?=
+own = $(if $(filter $(1),$(KEEP)),,$(2))
+.SECONDEXPANSION:
+
 all: $(MERGED)
 
 # CMake decides what is stale; a build folder copied from another checkout is configured again.
@@ -37,7 +44,11 @@ tool:
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then \
 	  rm -rf build/cmake; fi
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
-	@cmake --build build/cmake -j $(shell nproc) >build/cmake.log 2>&1 || { tail -40 build/cmake.log; exit 1; }
+	@rm -f build/ccache.log
+	@CCACHE_STATSLOG=$(CURDIR)/build/ccache.log cmake --build build/cmake -j $(shell nproc) >build/cmake.log 2>&1 \
+	  || { tail -40 build/cmake.log; exit 1; }
+	@if [ -s build/ccache.log ]; then CCACHE_STATSLOG=$(CURDIR)/build/ccache.log ccache --show-log-stats 2>/dev/null \
+	  | awk '/^ *(Hits|Misses):/ && !seen[$$1]++ { $$1 = $$1; print "ccache: " $$0 }'; fi
 
 $(UVIX): tool ;
 
@@ -50,18 +61,20 @@ build/extracted/%.spice build/extracted/%.bbox: extract/extract.tcl
 build/header/$(CORNER).json: $(UVIX) $(KIT_LIB)
 	$(UVIX) header --kit $(KIT_LIB) --corner $(CORNER) -o $@
 
-build/arcs/%.json: $(UVIX) $(KIT_LIB)
+build/arcs/%.json: $$(call own,$$*,$(UVIX) $(KIT_LIB))
 	$(UVIX) arcs --kit $(KIT_LIB) --cell $* -o $@
 
-build/measure/$(CORNER)/%.json: build/extracted/%.spice build/arcs/%.json build/header/$(CORNER).json decks/cell.sp $(UVIX)
+build/measure/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/arcs/$$*.json \
+  build/header/$(CORNER).json decks/cell.sp $(UVIX))
 	$(UVIX) characterize --header build/header/$(CORNER).json --arcs build/arcs/$*.json \
 	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/$* --cache build/cache --slews $(SLEWS) --loads $(LOADS) -o $@
 
 # One candidate file a cell; the gate step below copies the written ones into $(CELLDIR), `make lib`
 # copies those into lib/ for a commit, and signoff compares the committed ones with them.
-$(CANDDIR)/%.lib: build/measure/$(CORNER)/%.json build/arcs/%.json build/header/$(CORNER).json build/extracted/%.bbox $(UVIX)
-	$(UVIX) write --header build/header/$(CORNER).json --arcs build/arcs/$*.json --measure $< \
+$(CANDDIR)/%.lib: $$(call own,$$*,build/measure/$(CORNER)/$$*.json build/arcs/$$*.json \
+  build/header/$(CORNER).json build/extracted/$$*.bbox $(UVIX))
+	$(UVIX) write --header build/header/$(CORNER).json --arcs build/arcs/$*.json --measure build/measure/$(CORNER)/$*.json \
 	  --bbox build/extracted/$*.bbox -o $@
 
 $(CELLDIR)/header.lib: build/header/$(CORNER).json $(UVIX)
@@ -78,9 +91,10 @@ UNSEEN   := $(UVIX) bench unseen --corner $(CORNER) --arcs-dir build/arcs --netl
             --seed $(UNSEEN_SEED) --count $(UNSEEN_COUNT)
 TAB      := $(shell printf '\t')
 
-$(BENCHDIR)/%.status: $(CANDDIR)/%.lib build/arcs/%.json build/extracted/%.spice decks/cell.sp $(UVIX)
+$(BENCHDIR)/%.status: $$(call own,$$*,$(CANDDIR)/$$*.lib build/arcs/$$*.json build/extracted/$$*.spice \
+  decks/cell.sp $(UVIX))
 	@mkdir -p $(BENCHDIR)
-	$(UNSEEN) --lib $< --cells $* --csv $(BENCHDIR)/$*.csv --status-rows $@ >$(BENCHDIR)/$*.txt \
+	$(UNSEEN) --lib $(CANDDIR)/$*.lib --cells $* --csv $(BENCHDIR)/$*.csv --status-rows $@ >$(BENCHDIR)/$*.txt \
 	  || { cat $(BENCHDIR)/$*.txt; exit 1; }
 
 # The corner's rows, the written cells in $(CELLDIR) (a stale one removed), and the whole status table

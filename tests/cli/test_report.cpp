@@ -9,6 +9,7 @@
 #include <tuple>
 
 #include "cli/report.h"
+#include "paths.h"
 #include "validate/unseen.h"
 
 using uvix::cli::histogram;

@@ -10,6 +10,7 @@
 #include "characterize/cell.h"
 #include "characterize/run.h"
 #include "liberty/header.h"
+#include "paths.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
 

@@ -1,6 +1,7 @@
-// The table's figures against the same events at the converged settings (reltol a tenth, a quarter
-// of the step): the four table corners of each inverter, both edges, and the points of the design
-// review's step-control case (S2).
+// The table's settings against the converged ones (reltol a tenth, a quarter of the step) at the
+// four table corners of each inverter, both edges, and the points of the design review's
+// step-control case (S2). Both sides run here, so a fault in the step control shows with the tool
+// alone, whatever records the flow left.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -31,7 +32,6 @@ void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::strin
   std::vector<Index> at = {{0, 0}, {0, nl - 1}, {ns - 1, 0}, {ns - 1, nl - 1}, {ns - 2, nl - 1}};
 
   std::vector<characterize::PointRequest> requests;
-  std::vector<json> table;
   for (const auto& ix : at)
     for (bool in_rise : {true, false}) {
       const json* event = nullptr;
@@ -42,10 +42,11 @@ void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::strin
       ASSERT_FALSE(p.is_null()) << cell << " has no table point at " << ix.slew << "," << ix.load;
       double guess = measure::ramp_time(f.h.thresholds, p.at("transition"), event->at("output_rise"));
       requests.push_back({"A", in_rise, {}, m.at("slews")[ix.slew], m.at("loads")[ix.load], guess});
-      table.push_back(p);
     }
 
+  auto table = characterize::measure_points(f.cell, f.h, f.net, f.opt, requests);
   auto converged = characterize::measure_points(f.cell, f.h, f.net, characterize::converged(f.opt), requests);
+  ASSERT_EQ(table.size(), requests.size());
   ASSERT_EQ(converged.size(), requests.size());
   double vdd = m.at("vdd");
   for (size_t k = 0; k < requests.size(); ++k) {

@@ -6,6 +6,7 @@
 #include <filesystem>
 
 #include "measure/trace.h"
+#include "paths.h"
 #include "spice/ngspice.h"
 
 using namespace uvix;

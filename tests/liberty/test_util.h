@@ -4,6 +4,7 @@
 #include <string>
 
 #include "liberty/ast.h"
+#include "paths.h"
 
 inline std::string test_case(const std::string& name) { return std::string(UVIX_CASES) + "/liberty/" + name; }
 

@@ -3,6 +3,7 @@
 
 #include <stdexcept>
 
+#include "paths.h"
 #include "spice/models.h"
 
 using namespace uvix::spice;

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "liberty/ast.h"
+#include "paths.h"
 #include "validate/table.h"
 
 using namespace uvix;

@@ -11,6 +11,7 @@
 #include "characterize/cell.h"
 #include "liberty/ast.h"
 #include "liberty/header.h"
+#include "paths.h"
 #include "validate/unseen.h"
 
 using namespace uvix;
