@@ -3,8 +3,9 @@ Design review
 
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
-review's three rounds give O1 to B5, S1 to R5 and P1 to P5, the faults are F1 to F5, and cases 1
-and 2 follow the table with their figures. A row gives the finding's severity and status, the fix
+review's rounds give O1 to B5, S1 to R5, P1 to P5, and T1 and U1 to U3 of the fourth so far (T2 to T5
+and U4 are not in the table yet), the faults are F1 to F5, and cases 1 and 2 follow the table with
+their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
 
@@ -68,7 +69,7 @@ low for cost or wording with no wrong result.
        signoff/uvix.toml and the left-out rows of signoff/pending (Proof, section The gate step).
        signoff's bench judges the cells the commit lists as written, from their candidate files
        when the gate has since left them out, so a fault still shows in its figures.
-     - Signoff item rebuilt, which compares lib/status.tsv and lib/CORNER/*.lib with the built
+     - Signoff item rebuilt, which compares ``lib/status.tsv`` and ``lib/CORNER/*.lib`` with the built
        ones; ``Status.FromStatus`` (tests/status/test_from_status.sh); the faults
        power_edges_swapped and energy_scale_1000, whose cells the gate leaves out of the faulty
        copy while the spec row still fails.
@@ -227,6 +228,42 @@ low for cost or wording with no wrong result.
      - CI is to run the nominal runs at its three written corners only, and the other 13 corners'
        runs belong to the release job.
      - Pending row plan:model:nominal-runs.
+   * - T1 the budget counted 49 points a table
+     - medium
+     - handled in part
+     - CI's parts on 2 cores are measured and forecast in Proof (section Cost). Fault copies now
+       compile from ccache and simulate from the results cache, and a measurement fault remakes one
+       cell. The cache stays in build/cache, because signoff copies it with the build and the key no
+       longer names a path. The four other cells and the sample at ss_n40C_1v60 and ff_n40C_1v95
+       join CI with their own work.
+     - Proof, section Cost (``taskset -c 0,1 bash .ci/run`` before and after);
+       ``CopyTree.writer`` and ``CopyTree.measure``. Pending rows ``plan:cells:*`` and ``plan:corners:*``.
+   * - U1 the cache key holds the netlist's absolute path
+     - high
+     - handled
+     - The key names the netlist by the SHA-256 of its text. No other part of the key names a folder
+       of the tree (the kit's model lines name $PDK_ROOT, outside it).
+     - ``Cache.TheNetlistIsKeyedByItsTextNotItsPath`` (same netlist at another path: no run; one
+       capacitance changed: runs again), ``Cache.ARecordOfAnotherMeasurementVersionIsNeverRead``,
+       ``Cache.TwoWritersOfOneEntryLeaveOneValidRecord`` and ``CopyTree.writer`` (a writer-only
+       patch in a copy: 0 ngspice runs in characterisation and in the bench).
+   * - U2 every fault copy compiles from nothing and remakes every cell
+     - medium
+     - handled
+     - Compiles go through ccache with its base folder at the tree's root, and the tests' paths sit
+       in one object (tests/paths.cpp), so a copy misses on that file alone. ``make tool`` prints the
+       build's own ccache counts. Faults caught by a ctest build the tool only (step_follows_window
+       too, whose test now runs the table's settings itself), and slew_thresholds_10_90 builds with
+       ``KEEP=sky130_fd_sc_hd__clkinv_8``, which keeps that cell's record, file and status.
+     - ``CopyTree.writer`` (54 of 55 compiles from the cache in a copy) and ``CopyTree.measure``
+       (inv_1 runs again, clkinv_8's record, candidate and status are byte for byte the kept ones).
+   * - U3 the 2-core budget does not close on the plan's own figures
+     - medium
+     - handled
+     - CI on 2 cores is measured before and after, and the forecast with the four other cells and
+       the fixed sample at ss_n40C_1v60 and ff_n40C_1v95 is written in Proof (section Cost), with the
+       part that would pass 50 minutes and what would cut it.
+     - Proof, section Cost.
    * - F1 ngspice's ``[id]`` is a magnitude
      - high
      - handled

@@ -166,3 +166,107 @@ A bench run costs about three times a characterisation run, because it runs at a
 reltol and a quarter of the step. Each cell's two extra runs are the DC states. The stop time is
 guessed from the table's own delay plus eight transitions; with a fixed 1 ns guess the same bench
 took 60 and 64 runs (5.1 s and 31.1 s), most of them doublings of the stop time at slow edges.
+
+Cost
+----
+
+CI must end within 60 minutes on a machine of 2 cores. We time ``.ci/run`` on a clean clone with
+``taskset -c 0,1`` (so ``nproc`` says 2), before and after the repairs of design review T1 and U1 to
+U3. Before is commit c7e2e31, after is commit 88c32e1. The machine had every Debian package
+installed already, so ``apt-get`` took 4 s; a fresh machine adds its download and install time.
+The seconds of each part come from the stamped log of the after run, and for the before run from
+the times of the files that each part wrote. signoff's report.json gives the seconds of each
+check, and each fault's seconds come from the times of its folder's logs.
+
+=======================================  ==========  ==========
+part, 2 cores                            before (s)  after (s)
+=======================================  ==========  ==========
+compile, flow, unit tests, round trip,   311         383
+fuzz run
+  of which the unit tests (ctest)        21          57
+signoff's checks but faults, summed      10.5        11.1
+signoff's faults (7)                     1,082       196
+whole ``.ci/run``                        1,396       583
+=======================================  ==========  ==========
+
+The unit tests grew by the two copy-tree tests and by the convergence test, which now runs the
+table's settings itself. The first compile of a clean clone misses ccache (55 of 55 compiles); a
+fault's copy then hits on 51 to 54 of 55, and step_follows_window's on 40.
+
+signoff runs the faults two at a time, each in its own copy of the tree and its build:
+
+=====================  ==============================  ==========  ==========  =======================================
+fault                  build                           before (s)  after (s)   ngspice runs in the copy, after
+=====================  ==============================  ==========  ==========  =======================================
+supply_side_sign       ``make tool``                   232         34          none; its ctest runs its own points
+slew_thresholds_10_90  ``make all KEEP=...clkinv_8``   245         25          inv_1 444, clkinv_8 none (kept)
+plots_kept             ``make tool``                   218         32          none; its ctest runs its own points
+writer_unquoted        ``make tool``                   241         14          none
+step_follows_window    ``make tool`` (was ``make``)    280         111         none in the build (was 315 and 328)
+power_edges_swapped    ``make``                        322         15          none, 300 and 304 from the cache (was
+                                                                               312 and 324 run again)
+energy_scale_1000      ``make``                        324         10          none, 300 and 304 from the cache (was
+                                                                               312 and 324 run again)
+=====================  ==============================  ==========  ==========  =======================================
+
+step_follows_window is the longest now: its patch touches run.h, which 15 of the 55 sources include,
+and its test runs 40 points at two settings.
+
+The cost of a point, measured with ``uvix characterize`` on a 3 by 3 grid (0.01, 0.1538 and 1.5 ns;
+three loads up to the sized maximum), one core, from an empty cache, at commit 88c32e1:
+
+=============  =============  =========  ===========  ==========
+cell           corner         runs       CPU (s)      s a run
+=============  =============  =========  ===========  ==========
+inv_1          tt_025C_1v80   38         0.86         0.023
+inv_1          ss_n40C_1v60   44         0.65         0.015
+inv_1          ff_n40C_1v95   44         0.84         0.019
+xnor2_1        tt_025C_1v80   188        17.9         0.095
+xnor2_1        ss_n40C_1v60   172        18.3         0.106
+xnor2_1        ff_n40C_1v95   179        13.2         0.074
+=============  =============  =========  ===========  ==========
+
+A point at ss_n40C_1v60 or ff_n40C_1v95 costs about what it costs at tt_025C_1v80; the model
+section written out in its own lines (design review F4) took the slow corner's model load away. A
+two-stage cell's point costs four to five times an inverter's. The whole 12 by 12 characterisation,
+one worker at a time on one core each, at the same commit:
+
+=============  =============  =========  ===========
+cell           corner         runs       CPU (s)
+=============  =============  =========  ===========
+nor3_1         tt_025C_1v80   1,246      52
+xnor2_1        tt_025C_1v80   1,708      134
+a21oi_2        tt_025C_1v80   2,268      226
+mux2i_1        tt_025C_1v80   3,002      312
+inv_1          ss_n40C_1v60   316        5.8
+clkinv_8       ss_n40C_1v60   321        32
+xnor2_1        ss_n40C_1v60   1,705      146
+inv_1          ff_n40C_1v95   314        5.4
+clkinv_8       ff_n40C_1v95   322        32
+xnor2_1        ff_n40C_1v95   1,563      120
+=============  =============  =========  ===========
+
+The forecast for CI with the four other cells at tt_025C_1v80 and the fixed sample (inv_1,
+clkinv_8, xnor2_1) at ss_n40C_1v60 and ff_n40C_1v95 adds to the 583 s of today:
+
+==============================================================  ==========  ========================================
+part                                                            CPU (s)     from
+==============================================================  ==========  ========================================
+characterisation, four cells at tt                              724         measured above
+characterisation, the sample at ss and ff                       341         measured above
+gate-step benches of those ten (cell, corner)s                  about 430   0.4 of the characterisation, as the
+                                                                            inverters' benches cost (Results)
+nominal runs, six an event, three corners                       about 90    288 runs a corner at 0.1 s
+signoff's checks at three corners with six cells                about 100   today's 11 s, times 3 corners and 3
+                                                                            times the cells
+four more faults (the stage and model faults of later issues)   about 140   today's ctest faults, 34 s each
+writer faults remaking ten (cell, corner)s from the cache       about 40    today's 10 to 15 s for two
+==============================================================  ==========  ========================================
+
+That is about 1,865 CPU seconds more. ``make test`` runs the flow's workers one at a time, so on 2
+cores the forecast is about 583 + 1,865 = 2,450 s, 41 minutes, under the 50 minutes that would call
+for a cut. The part that would pass it first is characterisation, 1,065 s of the added time and
+mux2i_1's 312 s alone. Running the flow's workers two at a time (``make -j 2 all`` in the unit step)
+would take about 530 s off it, and the issue that adds those cells should do so if its measured time
+comes out above the forecast. The four other cells can join CI as they are.
+

@@ -10,9 +10,15 @@ extracted netlists: no table is copied from a shipped library.
     make          # the library at the typical corner: build/lib/tt_025C_1v80/uvix_sky130_fd_sc_hd__tt_025C_1v80.lib
     make test     # builds, runs the unit tests, the flow, the Liberty round trip and fuzz run, and `signoff run signoff/uvix.toml`
 
-`.ci/run` installs what these need from Debian's packages (flex, bison, CMake, g++, Eigen 3,
+`.ci/run` installs what these need from Debian's packages (flex, bison, CMake, g++, ccache, Eigen 3,
 GoogleTest, nlohmann-json, OpenSSL's libcrypto, gnuplot, clang-19 with libFuzzer) and runs `make test`
 with an empty HOME.
+
+Compiles go through ccache with its base folder at the tree's root, and the results cache keys each
+run by the netlist's text, never its path, so a copy of the tree in another folder (signoff plants
+each fault in one) compiles and simulates little again. `make all KEEP="CELL ..."` takes the named
+cells' records, files and status as they stand, so that a planted fault in the measurement code
+remakes one cell.
 
 ## Tools the project needs
 
@@ -86,6 +92,6 @@ status 2; a failed point prints the cell, the point and the reason, and the cell
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
 | signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the own benches' rows), pending and its check, from-status |
 | sta | Tcl for OpenSTA |
-| tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target |
+| tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target; paths.cpp, the only object that names the tree's folder |
 | reports | short reports, each naming the command and commit that made it |
-| doc | method.rst, the measurement method with a worked point; proof.rst, the unseen-point bench and the gate step; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
+| doc | method.rst, the measurement method with a worked point; proof.rst, the unseen-point bench, the gate step and what CI costs on 2 cores; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
