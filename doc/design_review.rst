@@ -257,7 +257,7 @@ low for cost or wording with no wrong result.
        ``KEEP=sky130_fd_sc_hd__clkinv_8``, which keeps that cell's record, file and status.
      - ``CopyTree.writer`` (54 of 55 compiles from the cache in a copy) and ``CopyTree.measure``
        (inv_1 runs again, clkinv_8's record, candidate and status are byte for byte the kept ones).
-   * - U3 the 2-core budget does not close on the plan's own figures
+   * - U3 the 2-core budget does not close on UVIX architecture's own figures
      - medium
      - handled
      - CI on 2 cores is measured before and after, and the forecast with the four other cells and
