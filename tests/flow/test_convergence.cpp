@@ -1,7 +1,7 @@
 // The table's settings against the converged ones (reltol a tenth, a quarter of the step) at the
 // four table corners of each inverter, both edges, and the points of the design review's
 // step-control case (S2). Both sides run here, so a fault in the step control shows with the tool
-// alone, whatever records the flow left.
+// alone, whatever records the flow left, and the flow's written record must match the rerun.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -32,6 +32,7 @@ void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::strin
   std::vector<Index> at = {{0, 0}, {0, nl - 1}, {ns - 1, 0}, {ns - 1, nl - 1}, {ns - 2, nl - 1}};
 
   std::vector<characterize::PointRequest> requests;
+  std::vector<json> written;
   for (const auto& ix : at)
     for (bool in_rise : {true, false}) {
       const json* event = nullptr;
@@ -42,6 +43,7 @@ void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::strin
       ASSERT_FALSE(p.is_null()) << cell << " has no table point at " << ix.slew << "," << ix.load;
       double guess = measure::ramp_time(f.h.thresholds, p.at("transition"), event->at("output_rise"));
       requests.push_back({"A", in_rise, {}, m.at("slews")[ix.slew], m.at("loads")[ix.load], guess});
+      written.push_back(p);
     }
 
   auto table = characterize::measure_points(f.cell, f.h, f.net, f.opt, requests);
@@ -61,6 +63,10 @@ void check_cell(const std::string& cell, std::ofstream& tsv, std::map<std::strin
       worst[e.figure] = std::max(worst[e.figure], e.share());
       tsv << "\t" << e.figure << "\t" << e.table << "\t" << e.converged << "\t" << e.share();
     }
+    // The written record is the same run at the same settings, with the flow's own window guesses.
+    for (const auto& e : characterize::convergence_errors(written[k], table[k], vdd))
+      EXPECT_LE(e.share(), 1.0) << "the written table differs from its rerun: " << e.figure << " at " << where
+                                << ": written " << e.table << ", rerun " << e.converged << ", allowed " << e.allowed;
     tsv << "\n";
   }
 }
