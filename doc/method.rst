@@ -85,10 +85,12 @@ beside 5.4 pJ of C_L * VDD^2), so the supply charge must be integrated to better
 itself, and both the step and reltol set that.
 
 The convergence test (``StepControl.TableCornersConvergeAtTighterSettings``) runs the four table
-corners of each inverter, both edges, and the next-slowest slew at the largest load again at a
-tenth of the reltol and a quarter of the step. Every delay and slew must lie within 0.5% or 0.5 ps,
-every internal energy within 0.5% or 0.1 fJ, and every Q_xc within 0.5% or 0.1 fJ / VDD, whichever
-is larger. The unseen-point bench runs its direct points at these settings (Proof, section Direct
+corners of each inverter, both edges, and the next-slowest slew at the largest load twice, at the
+table's settings and at a tenth of the reltol and a quarter of the step. Every delay and slew must
+lie within 0.5% or 0.5 ps, every internal energy within 0.5% or 0.1 fJ, and every Q_xc within 0.5%
+or 0.1 fJ / VDD, whichever is larger, between the two runs and between the written record and the
+run at the table's settings. Both runs are the test's own, so a fault in the step control shows in
+a build of the tool alone. The unseen-point bench runs its direct points at these settings (Proof, section Direct
 runs). reports/step-control.md gives the figures and the cost.
 
 Static current
