@@ -90,8 +90,8 @@ table's settings and at a tenth of the reltol and a quarter of the step. Every d
 lie within 0.5% or 0.5 ps, every internal energy within 0.5% or 0.1 fJ, and every Q_xc within 0.5%
 or 0.1 fJ / VDD, whichever is larger, between the two runs and between the written record and the
 run at the table's settings. Both runs are the test's own, so a fault in the step control shows in
-a build of the tool alone. The unseen-point bench runs its direct points at these settings (Proof, section Direct
-runs). reports/step-control.md gives the figures and the cost.
+a build of the tool alone. The unseen-point bench runs its direct points at these settings (Proof,
+section Direct runs). reports/step-control.md gives the figures and the cost.
 
 Static current
 --------------
