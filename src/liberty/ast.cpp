@@ -17,7 +17,10 @@ bool parse_number(std::string_view t, double& value) {
   if (t.empty()) return false;
   const char* b = t.data();
   const char* e = b + t.size();
-  if (*b == '+') ++b;
+  if (*b == '+') {
+    ++b;
+    if (b != e && *b == '-') return false;
+  }
   // from_chars would also take "inf", "nan" and "-nan", which are names in Liberty. A NaN taken
   // for a number never equals itself, so a file would differ from its own copy.
   const char* first = (b != e && *b == '-') ? b + 1 : b;

@@ -153,6 +153,43 @@ TEST(LibertyParse, TruncatedInGroup) { expect_error_at("truncated.lib", 6, 1); }
 TEST(LibertyParse, TruncatedInString) { expect_error_at("truncated_string.lib", 5, 25); }
 TEST(LibertyParse, EmptyFile) { expect_error_at("empty.lib", 1, 1); }
 
+// Garbled numbers and NUL bytes (design review T5)
+TEST(LibertyParse, GarbledTableEntry) { expect_error_at("garbled_entry.lib", 10, 38); }
+TEST(LibertyParse, GarbledNulInBareToken) { expect_error_at("garbled_nul.lib", 5, 15); }
+
+TEST(LibertyParse, GarbledEntriesAtTheirPosition) {
+  using namespace std::string_literals;
+  const std::string head = "library (x) {\n  cell (y) {\n";
+  expect_string_error_at(head + "    values (\"1, 2, -A.09\");\n  }\n}\n", 3, 20);
+  expect_string_error_at(head + "    index_1 (\"1\", \"x\");\n  }\n}\n", 3, 20);
+  expect_string_error_at(head + "    index_12 (1, 0.5.5);\n  }\n}\n", 3, 18);
+  expect_string_error_at(head + "    values (\"1, \\\n  2, nan\");\n  }\n}\n", 4, 6);
+  expect_string_error_at(head + "    values (\"1,\n 2,\n inf\");\n  }\n}\n", 5, 2);
+  expect_string_error_at(head + "    values (\"1, +-2\");\n  }\n}\n", 3, 17);
+  expect_string_error_at(head + "    values (\"\\\"1, 2\");\n  }\n}\n", 3, 14);
+  expect_string_error_at(head + "    values (\"1\\0, 2\");\n  }\n}\n", 3, 14);
+  expect_string_error_at(head + "    values (\"1\", \"2\0\");\n  }\n}\n"s, 3, 20);
+  expect_string_error_at(head + "    area : 1\0;\n  }\n}\n"s, 3, 13);
+  expect_string_error_at(head + "    pin (A\0) { }\n  }\n}\n"s, 3, 11);
+}
+
+// Just inside the rule: every form of number reads, names outside values and index_N are text,
+// and a NUL byte inside a comment is the comment's.
+TEST(LibertyParse, EntriesInsideTheRule) {
+  using namespace std::string_literals;
+  Document d = parse_file(test_case("entries_inside_rule.lib"));
+  const Node* rise = d.library().find_group("cell", "x")->find_group("pin", "Y")->find("timing")->find("cell_rise");
+  EXPECT_EQ(table_list(*rise->find("index_1")), (std::vector<double>{1e-3, -0.5, 2.0, 10.0}));
+  EXPECT_EQ(table_list(*rise->find("index_2")), (std::vector<double>{0.001, 0.01}));
+  EXPECT_EQ(table_rows(*rise->find("values")), (std::vector<std::vector<double>>{{0.0204, 0.0993}, {0.0412, 0.12}}));
+
+  const std::string head = "library (x) {\n  cell (y) {\n";
+  EXPECT_NO_THROW(parse_string(head + "    index_ (\"a\");\n    index_x (\"b\");\n    value (\"c\");\n  }\n}\n"));
+  EXPECT_NO_THROW(parse_string(head + "    values : \"a\";\n    nan (values, inf);\n  }\n}\n"));
+  EXPECT_NO_THROW(parse_string(head + "    values (\"\");\n    index_1 (\" 1 ,2 \");\n  }\n}\n"));
+  EXPECT_NO_THROW(parse_string(head + "    // a NUL \0 in a line comment\n  }\n}\n"s));
+}
+
 TEST(LibertyParse, MissingFile) {
   EXPECT_THROW(parse_file(test_case("no_such_file.lib")), ParseError);
 }
