@@ -95,8 +95,11 @@ cell     the cell
 status   ``written`` when no point misses, else ``left-out``
 worst    the greatest share over energy, delay and slew
 misses   the points outside their bar
-detail   the figure, arc, edge, slew and load of the worst point
+detail   the figure, arc, edge, side state (its ``when``), slew and load of the worst point
 =======  ====================================================================
+
+A cell with one side state has no ``when``, so its detail names none. The Makefile prints the detail
+of every left-out cell.
 
 Only written cells are copied to build/lib/CORNER/cells, a stale file there is removed, and merge
 takes exactly those files. ``make lib`` copies them to lib/CORNER, removes any other file there,

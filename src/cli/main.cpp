@@ -416,18 +416,7 @@ int cmd_bench(const Args& a) {
       if (!mine.empty()) validate::print_figures(std::cout, mine, bar, "_" + name + "_" + edge);
     }
 
-    // The status row: the worst share over the three figures.
-    validate::Worst verdict = validate::worst(got);
-    int misses = verdict.misses;
-    const validate::Comparison* w = &got[verdict.index];
-    char detail[256];
-    std::snprintf(detail, sizeof detail, "%s %.3g of its allowance at %s %s, slew %.4g %s, load %.4g %s",
-                  validate::figure_name(w->figure), w->share(), w->arc.c_str(), w->edge.c_str(), w->slew,
-                  unit_name(units.time_unit).c_str(), w->load, units.cap_unit_name.c_str());
-    char worst[32];
-    std::snprintf(worst, sizeof worst, "%.3g", w->share());
-    status << corner << "\t" << name << "\t" << (misses ? "left-out" : "written") << "\t" << worst << "\t" << misses
-           << "\t" << detail << "\n";
+    status << validate::status_row(corner, name, got, unit_name(units.time_unit), units.cap_unit_name);
     all.insert(all.end(), got.begin(), got.end());
   }
 

@@ -1,6 +1,7 @@
 #include "validate/judge.h"
 
 #include <cmath>
+#include <cstdio>
 #include <ostream>
 #include <stdexcept>
 
@@ -64,6 +65,20 @@ Worst worst(const std::vector<Comparison>& all) {
   Worst w = worst_of(all, nullptr);
   if (w.points == 0) throw BenchError("nothing was compared");
   return w;
+}
+
+std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
+                       const std::string& time_unit, const std::string& cap_unit) {
+  Worst verdict = worst(got);
+  const Comparison& w = got[verdict.index];
+  std::string where = w.arc + " " + w.edge + (w.when.empty() ? "" : " when " + w.when);
+  char detail[512];
+  std::snprintf(detail, sizeof detail, "%s %.3g of its allowance at %s, slew %.4g %s, load %.4g %s", figure_name(w.figure),
+                w.share(), where.c_str(), w.slew, time_unit.c_str(), w.load, cap_unit.c_str());
+  char share[32];
+  std::snprintf(share, sizeof share, "%.3g", w.share());
+  return corner + "\t" + cell + "\t" + (verdict.misses ? "left-out" : "written") + "\t" + share + "\t" +
+         std::to_string(verdict.misses) + "\t" + detail + "\n";
 }
 
 void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix) {

@@ -43,6 +43,12 @@ Worst worst(const std::vector<Comparison>& all, Figure f);
 // The same over every figure: the gate step's verdict on a cell. Throws when the list is empty.
 Worst worst(const std::vector<Comparison>& all);
 
+// The gate step's row of one cell, tab-separated: corner, cell, written or left-out, the worst share,
+// the misses, and where the worst point lies (figure, arc, edge, its side state's `when`, slew and
+// load in the library's units). Throws when the list is empty.
+std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
+                       const std::string& time_unit, const std::string& cap_unit);
+
 // energy_misses, delay_misses, slew_misses, their _worst and _points as "name = number" lines, with
 // `suffix` appended to each name; the bar's constants follow only in the total (no suffix).
 void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix = "");

@@ -213,3 +213,44 @@ TEST(UnseenFigures, BarConstantsOnlyInTheTotal) {
   for (const char* name : {"energy_bar_pct", "energy_bar_fj", "timing_bar_pct", "timing_bar_ps"})
     EXPECT_EQ(text.find(name), std::string::npos) << name << " repeated in a per-edge block:\n" << text;
 }
+
+namespace {
+
+Comparison in_state(const std::string& when, double share, double slew, double load) {
+  Comparison c = with_share(Figure::Energy, share);
+  c.arc = "A->Y";
+  c.edge = "rise";
+  c.when = when;
+  c.slew = slew;
+  c.load = load;
+  return c;
+}
+
+}  // namespace
+
+// The row names the side state of its worst point, whichever state comes first.
+TEST(UnseenStatus, NamesTheWorstPointsSideState) {
+  std::vector<Comparison> got = {in_state("B", 0.4, 0.1, 0.002), in_state("!B", 1.3, 0.3, 0.004),
+                                 in_state("B", 0.9, 0.5, 0.006)};
+  EXPECT_EQ(status_row("tt_025C_1v80", "nokit_xnor2", got, "ns", "pf"),
+            "tt_025C_1v80\tnokit_xnor2\tleft-out\t1.3\t1\tenergy 1.3 of its allowance at A->Y rise when !B, "
+            "slew 0.3 ns, load 0.004 pf\n");
+
+  std::vector<Comparison> reversed(got.rbegin(), got.rend());
+  EXPECT_NE(status_row("c", "x", reversed, "ns", "pf").find("1.3 of its allowance at A->Y rise when !B,"),
+            std::string::npos);
+
+  got[1].table = 0.3;
+  std::string row = status_row("c", "x", got, "ns", "pf");
+  EXPECT_NE(row.find("\twritten\t0.9\t0\tenergy 0.9 of its allowance at A->Y rise when B, slew 0.5 ns"), std::string::npos)
+      << row;
+}
+
+// One side state only: no when.
+TEST(UnseenStatus, OneStateWithoutWhen) {
+  std::vector<Comparison> got = {in_state("", 0.575, 1.139, 0.002584)};
+  EXPECT_EQ(status_row("tt_025C_1v80", "inv", got, "ns", "pf"),
+            "tt_025C_1v80\tinv\twritten\t0.575\t0\tenergy 0.575 of its allowance at A->Y rise, slew 1.139 ns, "
+            "load 0.002584 pf\n");
+  EXPECT_THROW(status_row("c", "x", {}, "ns", "pf"), std::runtime_error);
+}
