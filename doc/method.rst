@@ -118,6 +118,32 @@ so that rise plus fall is what the supplies give beyond the load's C_L * VDD^2 o
 rising output's event is written to rise_power and a falling one's to fall_power, by the output's
 edge and never the input's. Q_int = Q_P - Q_xc (rising: less C_L * VDD) is kept in each record.
 
+The kit splits the load's energy differently. Its header declares switching_power_split_model, and
+its tables take C_L * VDD^2 / 2 from each edge, so that its fall_power at a large load is close to
+-C_L * VDD^2 / 2 (inv_1 at 181 fF: -0.2944 pJ against -0.2937 pJ). Both splits give the same rise
+plus fall and the same total in OpenSTA, which adds the load's switching energy on its own. UVIX
+keeps its own split because the falling edge's figure is then the internal charge alone, and the
+unseen-point bar of 5% or 2 fJ judges that charge and not half of the load's. An edge-by-edge
+comparison with the kit is off by C_L * VDD^2 / 2, so any comparison with the kit's power tables
+adds rise and fall first.
+
+One point of inv_1's record shows both (input slew 0.2425 ns, load 6.476 fF, C_L * VDD^2 =
+20.98 fJ, the kit's tables interpolated at the same point):
+
+=============  ================  =============  ====================  =============
+output edge    VDD * Q_P (fJ)    UVIX (fJ)      UVIX, kit split (fJ)  kit (fJ)
+=============  ================  =============  ====================  =============
+rising         27.56             6.58           17.07                 17.23
+falling        -0.98             -0.98          -11.47                -11.89
+=============  ================  =============  ====================  =============
+
+UVIX's value moved to the kit's split is the rising edge plus 10.49 fJ and the falling edge less
+10.49 fJ, and it lies within 1% (rising) and 4% (falling) of the kit's tables. The test
+``EnergySplit.KitSplitAtTheWorkedPoint`` holds these figures from the record made by ``make`` and
+the kit's file, within 5%, so a factor of 2 on the moved half, a missing move or a move filed under
+the other edge fails it. The figures come from inv_1's record as ``make`` wrote it at commit
+697332c.
+
 Pin capacitance is the charge that the pin's own source gives over the swing, divided by VDD, for
 the rising and the falling input apart.
 
