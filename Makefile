@@ -133,15 +133,29 @@ unseen:
 	@mkdir -p build/reports
 	@$(UNSEEN) --lib $(MERGED) --status lib/status.tsv --candidates $(CANDDIR) --csv build/reports/unseen-$(CORNER).csv
 
-# Crowbar share over the grid and the unseen points of the gate step: committed reports, CSVs and
+# The kit's own netlist of each cell beside its extraction, at a few of the kit's index points.
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+REFERENCE := build/signoff/uvix/models/reference.$(CORNER).csv
+
+build/kit/$(CORNER)/%.csv: build/extracted/%.spice build/arcs/%.json build/header/$(CORNER).json decks/cell.sp $(UVIX)
+	@mkdir -p build/kit/$(CORNER)
+	$(UVIX) kit-runs --kit $(KIT_LIB) --kit-netlist $(KIT_SPICE) --header build/header/$(CORNER).json \
+	  --arcs build/arcs/$*.json --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
+	  --run-dir build/run/$(CORNER)/kit/$* --cache build/cache -o $@
+
+# Crowbar share over the grid, the unseen points of the gate step and the timing against the kit's
+# tables (from signoff's own comparison, so `make signoff` runs first): committed reports, CSVs and
 # pictures in build/reports.
-report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS)
+report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv)
 	$(UVIX) report-xc --csv build/reports/xc-inverters.csv --md reports/xc-inverters.md \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/measure/$(CORNER)/%.json)
 	gnuplot -e "hist='build/reports/xc-inverters.csv.hist'; png='build/reports/xc-inverters.png'" reports/histogram.gp
 	$(UVIX) report-unseen --md reports/unseen-points.md --hist build/reports/unseen-histogram.csv --corners $(CORNER) \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=$(BENCHDIR)/%.csv)
 	gnuplot -e "hist='build/reports/unseen-histogram.csv'; png='build/reports/unseen-histogram.png'" reports/unseen-histogram.gp
+	$(UVIX) report-kit-timing --reference $(REFERENCE) --md reports/kit-timing.md --hist build/reports/kit-timing-histogram.csv \
+	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/kit/$(CORNER)/%.csv)
+	gnuplot -e "hist='build/reports/kit-timing-histogram.csv'; png='build/reports/kit-timing-histogram.png'" reports/kit-timing-histogram.gp
 
 # ---- Liberty fuzzing (reports/liberty-fuzz.md)
 # A clang build of the reader in build/fuzz, seeds cut from the kit, a fixed seed and input count,

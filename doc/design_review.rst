@@ -3,8 +3,8 @@ Design review
 
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
-review's rounds give O1 to B5, S1 to R5, P1 to P5, and T1 and U1 to U3 of the fourth so far (T2 to T5
-and U4 are not in the table yet), the faults are F1 to F5, and cases 1 and 2 follow the table with
+review's rounds give O1 to B5, S1 to R5, P1 to P5, and T1 to T5 and U1 to U4 of the fourth, the
+faults are F1 to F5, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -238,6 +238,41 @@ low for cost or wording with no wrong result.
        join CI with their own work.
      - Proof, section Cost (``taskset -c 0,1 bash .ci/run`` before and after);
        ``CopyTree.writer`` and ``CopyTree.measure``. Pending rows ``plan:cells:*`` and ``plan:corners:*``.
+   * - T2 one table over both input edges of a non-unate pin
+     - high
+     - not built yet
+     - One timing group and one internal_power group an (arc, side state), each with its ``when``
+       and the timing_sense that the state gives, and the unseen-point bench pairs groups by
+       ``when``. The inverters are unate with one side state. This joins with the four other cells.
+     - Pending rows plan:arcs:when-groups and ``plan:cells:*``.
+   * - T3 the kit splits the load's energy between the edges
+     - medium
+     - handled
+     - UVIX keeps its own split, so that the falling edge's bar judges the internal charge alone.
+       Measurement method (section Energy of each edge) states both conventions with a worked point
+       of inv_1, and any comparison with the kit's power tables adds rise and fall.
+     - ``EnergySplit.KitSplitAtTheWorkedPoint`` (UVIX's record moved to the kit's split lies within
+       5% of the kit's tables on both edges, unmoved 60% off). The kit comparison itself is pending
+       row plan:bench:kit-internal-power.
+   * - T4 the kit's rise tables are not today's models
+     - medium
+     - handled
+     - The bar stays signoff's. reports/kit-timing.md gives each cell and table's median of
+       |error| and signed median from signoff's own comparison, and the kit's netlist runs through
+       the same fixture beside every table over 10%. At inv_1's largest kit load the kit's netlist
+       is 21 to 30% slower than the kit's rise tables and the extraction adds under 1%.
+     - reports/kit-timing.md (``make report``); ``KitTimingReport.*``, ``KitReference.*`` and
+       ``KitRuns.*``.
+   * - T5 garbled numbers are read as text
+     - high
+     - handled
+     - Every entry of values and index_N, split at commas and blanks, must read as a number, and a
+       NUL byte anywhere outside a comment is refused; both exit 2 with file, line and column.
+       The 944 files named \*.lib on this machine gave the same outcome before and after (836 read,
+       108 refused, those being SPICE model libraries and files that were refused before).
+     - ``LibertyParse.GarbledTableEntry``, ``LibertyParse.GarbledNulInBareToken``,
+       ``LibertyParse.GarbledEntriesAtTheirPosition``, ``LibertyParse.EntriesInsideTheRule``,
+       ``Tool.ExitCodes``; ``make roundtrip`` and ``make fuzz``.
    * - U1 the cache key holds the netlist's absolute path
      - high
      - handled
@@ -264,6 +299,14 @@ low for cost or wording with no wrong result.
        the fixed sample at ss_n40C_1v60 and ff_n40C_1v95 is written in Proof (section Cost), with the
        part that would pass 50 minutes and what would cut it.
      - Proof, section Cost.
+   * - U4 OpenSTA weights a pin's power groups equally, whatever their ``when``
+     - medium
+     - not built yet
+     - The groups a side state stay, because OpenSTA reports the same mean from them as from one
+       group holding it and other tools can weight them. Each ring runs through the pin with the
+       fewest states, and the ring report shows the held state's energy beside OpenSTA's mean. That
+       measured spread is the only ground for a class bound, of at most 20%.
+     - Pending rows plan:bench:rings and plan:bench:kit-internal-power.
    * - F1 ngspice's ``[id]`` is a magnitude
      - high
      - handled

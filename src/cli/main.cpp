@@ -22,6 +22,7 @@
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "validate/kit_timing.h"
 #include "validate/unseen.h"
 
 namespace fs = std::filesystem;
@@ -163,6 +164,13 @@ const char* kUsage =
     "      crowbar share of internal energy over the grid, per edge, with its histogram\n"
     "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS UNSEEN.csv...\n"
     "      written tables against direct ngspice per cell, edge and figure, with the share's histogram\n"
+    "  uvix kit-runs --kit KIT.lib --kit-netlist sky130_fd_sc_hd.spice --header H.json --arcs A.json\n"
+    "                --netlist N.spice --deck decks/cell.sp --models LIB --run-dir DIR --cache DIR -o OUT.csv\n"
+    "      the kit's own netlist of the cell and the extracted one through the same fixture at the first,\n"
+    "      middle and last index points of the kit's timing tables\n"
+    "  uvix report-kit-timing --reference reference.CORNER.csv --md OUT.md --hist OUT.csv KIT_RUNS.csv...\n"
+    "      signoff's comparison of delays and slews with the kit's tables, per cell and table, signed,\n"
+    "      with the kit netlist's runs beside each table over 10%\n"
     "\n"
     "Exit status: 0 done, 1 a difference or a failed point, 2 input that cannot be read (file:line:col).\n";
 
@@ -537,6 +545,29 @@ int cmd_roundtrip(const Args& a) {
   return failed ? 1 : 0;
 }
 
+int cmd_kit_runs(const Args& a) {
+  Inputs in = load_inputs(a);
+  auto extracted = char_options(a);
+  std::string run_dir = a.need("run-dir");
+  extracted.run_dir = run_dir + "/extracted";
+
+  // The kit's subckt goes to a file of its own, which the fixture includes as it does the extraction.
+  std::string kit_text = validate::kit_subckt(spice::read_text(a.need("kit-netlist")), in.cell.name);
+  fs::create_directories(run_dir);
+  std::string kit_path = fs::absolute(run_dir + "/kit-netlist.spice").string();
+  write_text(kit_path, kit_text);
+  spice::Netlist kit_net = spice::read_netlist(kit_path);
+  auto kit = extracted;
+  kit.netlist_path = kit_path;
+  kit.run_dir = run_dir + "/kit";
+
+  auto doc = liberty::parse_file(a.need("kit"));
+  auto runs = validate::kit_runs(doc.library(), in.cell, in.h, kit_net, kit, in.net, extracted);
+  write_text(a.need("o"), validate::kit_runs_csv(runs));
+  std::cout << "uvix kit-runs: " << in.cell.name << ": " << runs.size() << " table points, both netlists\n";
+  return 0;
+}
+
 int cmd_compare(const Args& a) {
   if (a.pos.size() != 2) throw UsageError("compare wants two files");
   auto x = liberty::parse_file(a.pos[0]);
@@ -579,6 +610,10 @@ int main(int argc, char** argv) {
     if (cmd == "bench") return cmd_bench(a);
     if (cmd == "report-xc")
       return cli::report_xc(a.need("csv"), a.need("md"), a.pos, a.get("command", "uvix report-xc"), a.get("commit", "unknown"));
+    if (cmd == "kit-runs") return cmd_kit_runs(a);
+    if (cmd == "report-kit-timing")
+      return cli::report_kit_timing(a.need("reference"), a.pos, a.need("md"), a.need("hist"),
+                                    a.get("command", "uvix report-kit-timing"), a.get("commit", "unknown"));
     if (cmd == "report-unseen")
       return cli::report_unseen(a.pos, a.need("md"), a.need("hist"), a.need("corners"),
                                 a.get("command", "uvix report-unseen"), a.get("commit", "unknown"));

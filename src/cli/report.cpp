@@ -13,6 +13,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "validate/kit_timing.h"
 #include "validate/unseen.h"
 
 namespace uvix::cli {
@@ -307,6 +308,145 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
     out << text;
     if (!out) throw std::runtime_error("cannot write " + path);
   }
+  return 0;
+}
+
+}  // namespace uvix::cli
+
+namespace uvix::cli {
+
+namespace {
+
+std::string pct(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%+.1f%%", x);
+  return b;
+}
+
+std::string pct_abs(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.2f%%", x);
+  return b;
+}
+
+std::string spread(const std::vector<double>& xs) {
+  return pct(validate::median(xs)) + " (" + pct(*std::min_element(xs.begin(), xs.end())) + " to " +
+         pct(*std::max_element(xs.begin(), xs.end())) + ")";
+}
+
+}  // namespace
+
+int report_kit_timing(const std::string& reference, const std::vector<std::string>& kit_runs, const std::string& md,
+                      const std::string& hist, const std::string& command, const std::string& commit) {
+  auto entries = validate::read_reference_csv(reference);
+  std::vector<validate::KitRun> runs;
+  for (const auto& path : kit_runs) {
+    auto got = validate::read_kit_runs_csv(path);
+    runs.insert(runs.end(), got.begin(), got.end());
+  }
+  const double kOver = 10;                       // a table's median |error| past this gets the kit netlist's runs
+  const double kLo = -50, kHi = 50;              // signed error: 20 buckets of 5%
+  const int kBuckets = 20;
+  std::string picture = std::filesystem::path(hist).replace_extension(".png").string();
+
+  std::map<std::pair<std::string, std::string>, std::vector<double>> tables;
+  std::vector<double> signed_all, abs_all;
+  for (const auto& e : entries) {
+    double x = e.error_pct();
+    tables[{e.cell, e.table}].push_back(x);
+    signed_all.push_back(x);
+    abs_all.push_back(std::fabs(x));
+  }
+
+  std::ostringstream m;
+  m << "# Kit timing: UVIX's delays and slews against the kit's tables\n\n"
+    << "Made by `" << command << "` at commit " << commit << ", from " << reference << ".\n\n"
+    << "signoff's reference check compares the delay and slew tables of the written library with the kit's "
+       "tables of the same cell and arc, entry by entry, and judges the median of |error| over all of them (at "
+       "most 10% for extracted netlists). The error is UVIX's value less the kit's, over the kit's, so a "
+       "positive error is a slower or longer edge than the kit's. The same "
+    << entries.size()
+    << " entries are split here by cell and table, signed, because the pooled median can pass while one "
+       "table lies far off. The bar stays signoff's.\n\n";
+  m << "| cell | table | entries | median of abs error | signed median | least | greatest |\n"
+    << "|---|---|---|---|---|---|---|\n";
+  std::vector<std::pair<std::string, std::string>> over;
+  for (const auto& [key, xs] : tables) {
+    std::vector<double> a;
+    for (double x : xs) a.push_back(std::fabs(x));
+    double mid = validate::median(a);
+    if (mid > kOver) over.push_back(key);
+    m << "| " << key.first << " | " << key.second << " | " << xs.size() << " | " << pct_abs(mid) << " | "
+      << pct(validate::median(xs)) << " | " << pct(*std::min_element(xs.begin(), xs.end())) << " | "
+      << pct(*std::max_element(xs.begin(), xs.end())) << " |\n";
+  }
+  m << "| all cells | all tables | " << entries.size() << " | " << pct_abs(validate::median(abs_all)) << " | "
+    << pct(validate::median(signed_all)) << " | " << pct(*std::min_element(signed_all.begin(), signed_all.end()))
+    << " | " << pct(*std::max_element(signed_all.begin(), signed_all.end())) << " |\n\n"
+    << "The last row's median of |error| is the figure that signoff judges. Signed error of every entry:\n\n```\n"
+    << histogram(signed_all, kLo, kHi, kBuckets, "%") << "```\n";
+
+  m << "\n## The kit's own netlist\n\n";
+  if (over.empty()) {
+    m << "No table's median of |error| is over " << kOver << "%.\n";
+  } else {
+    m << "For each table whose median of |error| is over " << kOver
+      << "%, the kit's own netlist of the cell (sky130_fd_sc_hd.spice, without parasitics) runs through the "
+         "same fixture, models and step control as the extracted netlist, at the first, middle and last of the "
+         "kit's own index_1 and index_2 points (`uvix kit-runs`). The extracted netlist runs at the same points. "
+         "Where the kit's netlist lies as far from the kit's table as the extracted one, the difference lies "
+         "between the kit's tables and the models on this machine, not in the extraction or the method.\n\n"
+      << "| cell | table | median of abs error (signoff's entries) | kit netlist against kit table: median (least to "
+         "greatest) | extracted against kit netlist | at the largest load: kit netlist against kit table | at the "
+         "largest load: extracted against kit netlist |\n|---|---|---|---|---|---|---|\n";
+    std::set<std::string> cells;
+    for (const auto& key : over) {
+      std::vector<double> kit_vs_table, own_vs_kit, a;
+      double largest = 0;
+      for (const auto& r : runs)
+        if (r.cell == key.first && r.table == key.second) {
+          kit_vs_table.push_back((r.kit_netlist_ps - r.kit_ps) / std::fabs(r.kit_ps) * 100);
+          own_vs_kit.push_back((r.extracted_ps - r.kit_netlist_ps) / std::fabs(r.kit_netlist_ps) * 100);
+          largest = std::max(largest, r.load_pf);
+        }
+      if (kit_vs_table.empty())
+        throw std::runtime_error(key.first + " " + key.second + " is over " + pct_abs(kOver) +
+                                 " and the kit runs hold no point of it");
+      std::vector<double> kit_at_largest, own_at_largest;
+      for (const auto& r : runs)
+        if (r.cell == key.first && r.table == key.second && r.load_pf == largest) {
+          kit_at_largest.push_back((r.kit_netlist_ps - r.kit_ps) / std::fabs(r.kit_ps) * 100);
+          own_at_largest.push_back((r.extracted_ps - r.kit_netlist_ps) / std::fabs(r.kit_netlist_ps) * 100);
+        }
+      for (double x : tables[key]) a.push_back(std::fabs(x));
+      m << "| " << key.first << " | " << key.second << " | " << pct_abs(validate::median(a)) << " | "
+        << spread(kit_vs_table) << " | " << spread(own_vs_kit) << " | " << spread(kit_at_largest) << " | "
+        << spread(own_at_largest) << " |\n";
+      cells.insert(key.first);
+    }
+    m << "\nEvery run of those cells, every table:\n\n"
+      << "| cell | arc | table | slew ns | load pF | kit table ps | kit netlist ps | extracted ps | kit netlist against "
+         "kit table | extracted against kit netlist |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& r : runs) {
+      if (!cells.count(r.cell)) continue;
+      m << "| " << r.cell << " | " << r.arc << " | " << r.table << " | " << figures4(r.slew_ns) << " | "
+        << figures4(r.load_pf) << " | " << fixed(r.kit_ps, 1) << " | " << fixed(r.kit_netlist_ps, 1) << " | "
+        << fixed(r.extracted_ps, 1) << " | " << pct((r.kit_netlist_ps - r.kit_ps) / std::fabs(r.kit_ps) * 100)
+        << " | " << pct((r.extracted_ps - r.kit_netlist_ps) / std::fabs(r.kit_netlist_ps) * 100) << " |\n";
+    }
+  }
+  m << "\nThe picture of the histogram is " << picture << ", and the kit runs are " << listed(kit_runs) << ".\n";
+
+  std::ostringstream hc;
+  hc << "bucket_from,bucket_to,entries\n";
+  std::vector<int> n = bucket_counts(signed_all, kLo, kHi, kBuckets);
+  for (int i = 0; i < kBuckets; ++i)
+    hc << kLo + (kHi - kLo) * i / kBuckets << "," << kLo + (kHi - kLo) * (i + 1) / kBuckets << "," << n[i + 1] << "\n";
+  std::filesystem::path hp(hist), mp(md);
+  if (hp.has_parent_path()) std::filesystem::create_directories(hp.parent_path());
+  if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
+  std::ofstream(hist) << hc.str();
+  std::ofstream(md) << m.str();
   return 0;
 }
 

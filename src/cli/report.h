@@ -18,6 +18,12 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
 int report_unseen(const std::vector<std::string>& csvs, const std::string& md, const std::string& hist,
                   const std::string& corners, const std::string& command, const std::string& commit);
 
+// signoff's comparison of the written delays and slews with the kit's tables (its reference CSV),
+// per cell and table, with the kit netlist's runs (uvix kit-runs CSVs) beside every table whose
+// median |error| is over 10%; such a table without runs of its cell fails. Returns the exit status.
+int report_kit_timing(const std::string& reference, const std::vector<std::string>& kit_runs, const std::string& md,
+                      const std::string& hist, const std::string& command, const std::string& commit);
+
 // Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
 std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);
 

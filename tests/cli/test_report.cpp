@@ -203,3 +203,70 @@ TEST(UnseenReport, MissingOrGarbledCsvThrows) {
   EXPECT_FALSE(std::filesystem::exists(dir + "/b.md"));
   EXPECT_FALSE(std::filesystem::exists(dir + "/b.hist"));
 }
+
+// ---- Kit timing report
+
+namespace {
+
+const std::string kSigns = kCases + "/report/reference-signs.csv";
+const std::string kSignRuns = kCases + "/report/kit-runs-signs.csv";
+
+std::string kit_report(const std::string& reference, const std::vector<std::string>& runs, const std::string& dir) {
+  std::string md = dir + "/kit-timing.md";
+  EXPECT_EQ(uvix::cli::report_kit_timing(reference, runs, md, dir + "/kit-timing-histogram.csv", "make report", "abc1234"),
+            0);
+  return slurp(md);
+}
+
+}  // namespace
+
+// cell_rise errors +30, -10, +5, +20 and -40%: signed median +5%, median of |error| 20%; cell_fall +10
+// and -20%: the middle two give -5% and 15%; all seven: +5% and 20%.
+TEST(KitTimingReport, SignedMedianByHand) {
+  std::string md = kit_report(kSigns, {kSignRuns}, scratch("kit-signs"));
+  EXPECT_NE(md.find("Made by `make report` at commit abc1234"), std::string::npos);
+  EXPECT_NE(md.find("| nokit_inv | cell_rise | 5 | 20.00% | +5.0% | -40.0% | +30.0% |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| nokit_inv | cell_fall | 2 | 15.00% | -5.0% | -20.0% | +10.0% |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| all cells | all tables | 7 | 20.00% | +5.0% | -40.0% | +30.0% |"), std::string::npos) << md;
+  // Kit netlist +25% and +15% against the kit's table, the extraction +0.8% and +0.43% over it
+  EXPECT_NE(md.find("| nokit_inv | cell_rise | 20.00% | +20.0% (+15.0% to +25.0%) | +0.6% (+0.4% to +0.8%) | "
+                    "+15.0% (+15.0% to +15.0%) | +0.4% (+0.4% to +0.4%) |"),
+            std::string::npos)
+      << md;
+}
+
+// The same rows in the other order give the same report.
+TEST(KitTimingReport, RowOrderDoesNotMatter) {
+  std::string dir = scratch("kit-order");
+  auto rows = lines_of(slurp(kSigns));
+  std::ofstream reversed(dir + "/reversed.csv");
+  reversed << rows.front() << "\n";
+  for (size_t k = rows.size(); k-- > 1;) reversed << rows[k] << "\n";
+  reversed.close();
+  std::string a = kit_report(kSigns, {kSignRuns}, scratch("kit-order-a"));
+  std::string b = kit_report(dir + "/reversed.csv", {kSignRuns}, dir);
+  auto body = [](const std::string& md) { return md.substr(md.find("| cell | table |")); };
+  EXPECT_EQ(body(a).substr(0, body(a).find("The picture")), body(b).substr(0, body(b).find("The picture")));
+}
+
+TEST(KitTimingReport, MissingOrGarbledInputFails) {
+  std::string dir = scratch("kit-bad");
+  using uvix::validate::BenchError;
+  EXPECT_THROW(uvix::cli::report_kit_timing(kCases + "/report/no-such.csv", {kSignRuns}, dir + "/a.md", dir + "/a.csv",
+                                            "c", "x"),
+               BenchError);
+  EXPECT_THROW(uvix::cli::report_kit_timing(kCases + "/report/reference-garbled.csv", {kSignRuns}, dir + "/b.md",
+                                            dir + "/b.csv", "c", "x"),
+               BenchError);
+  EXPECT_THROW(uvix::cli::report_kit_timing(kSigns, {kCases + "/report/unseen-garbled.csv"}, dir + "/c.md",
+                                            dir + "/c.csv", "c", "x"),
+               BenchError);
+  // A table over 10% with no run of the kit's netlist has no measured reason.
+  std::ofstream only_fall(dir + "/fall-only.csv");
+  for (const auto& line : lines_of(slurp(kSignRuns)))
+    if (line.find("cell_rise") == std::string::npos) only_fall << line << "\n";
+  only_fall.close();
+  EXPECT_THROW(uvix::cli::report_kit_timing(kSigns, {dir + "/fall-only.csv"}, dir + "/d.md", dir + "/d.csv", "c", "x"),
+               std::runtime_error);
+  for (const char* name : {"a.md", "b.md", "c.md", "d.md"}) EXPECT_FALSE(std::filesystem::exists(dir + "/" + name));
+}

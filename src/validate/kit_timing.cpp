@@ -1,0 +1,235 @@
+#include "validate/kit_timing.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "validate/table.h"
+
+namespace uvix::validate {
+
+namespace {
+
+bool starts_subckt(const std::string& line, const std::string& cell) {
+  std::istringstream in(line);
+  std::string word, name;
+  in >> word >> name;
+  std::transform(word.begin(), word.end(), word.begin(), ::tolower);
+  return word == ".subckt" && name == cell;
+}
+
+bool ends_subckt(const std::string& line) {
+  std::istringstream in(line);
+  std::string word;
+  in >> word;
+  std::transform(word.begin(), word.end(), word.begin(), ::tolower);
+  return word == ".ends";
+}
+
+const liberty::Node& kit_timing(const liberty::Node& kit_cell, const characterize::Arc& arc) {
+  const liberty::Node* pin = kit_cell.find_group("pin", arc.output);
+  if (!pin) throw BenchError(kit_cell.group_name() + ": the kit has no pin " + arc.output);
+  const liberty::Node* first = nullptr;
+  for (const liberty::Node* t : pin->groups("timing")) {
+    if (t->attr_text("related_pin") != arc.related_pin) continue;
+    if (t->attr_text("when").empty()) return *t;
+    if (!first) first = t;
+  }
+  if (!first) throw BenchError(kit_cell.group_name() + ": the kit has no timing of " + arc.related_pin + " to " + arc.output);
+  return *first;
+}
+
+}  // namespace
+
+std::string kit_subckt(const std::string& spice_text, const std::string& cell) {
+  std::istringstream in(spice_text);
+  std::string line, out;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    if (!inside && starts_subckt(line, cell)) inside = true;
+    if (!inside) continue;
+    out += line + "\n";
+    if (ends_subckt(line)) return out;
+  }
+  throw BenchError(inside ? "the kit's netlist of " + cell + " has no .ends" : "the kit's netlist has no subckt " + cell);
+}
+
+std::vector<size_t> picked_indices(size_t size) {
+  if (size < 2) throw BenchError("a kit table needs two index points or more");
+  if (size == 2) return {0, 1};
+  return {0, size / 2, size - 1};
+}
+
+std::vector<KitRun> kit_runs(const liberty::Node& kit_library, const characterize::Cell& cell,
+                             const liberty::HeaderFacts& header, const spice::Netlist& kit_net,
+                             const characterize::Options& kit_options, const spice::Netlist& extracted,
+                             const characterize::Options& extracted_options) {
+  const liberty::Node* kit_cell = kit_library.find_group("cell", cell.name);
+  if (!kit_cell) throw BenchError("the kit's library has no cell " + cell.name);
+  const double time = header.time_scale, cap = header.cap_scale;
+
+  std::vector<KitRun> out;
+  for (const auto& arc : cell.arcs) {
+    if (arc.timing_type != "combinational") continue;
+    const liberty::Node& timing = kit_timing(*kit_cell, arc);
+    for (bool out_rise : {true, false}) {
+      std::string delay_name = out_rise ? "cell_rise" : "cell_fall";
+      std::string slew_name = out_rise ? "rise_transition" : "fall_transition";
+      const liberty::Node* delay_group = timing.find(delay_name);
+      const liberty::Node* slew_group = timing.find(slew_name);
+      if (!delay_group || !slew_group) throw BenchError(cell.name + ": the kit's timing lacks " + delay_name);
+      Table delay = read_table(*delay_group, kit_library), slew = read_table(*slew_group, kit_library);
+      if (slew.slews != delay.slews || slew.loads != delay.loads)
+        throw BenchError(cell.name + ": the kit's " + slew_name + " has another index than its " + delay_name);
+
+      // The input edges that give this output edge, in every side state
+      std::vector<characterize::PointRequest> requests;
+      std::vector<std::pair<size_t, size_t>> at;
+      for (size_t i : picked_indices(delay.slews.size()))
+        for (size_t j : picked_indices(delay.loads.size()))
+          for (const auto& state : arc.states)
+            for (bool in_rise : {true, false}) {
+              auto before = state.values, after = state.values;
+              before[arc.related_pin] = !in_rise;
+              after[arc.related_pin] = in_rise;
+              bool was = cell.output_value(arc.output, before), is = cell.output_value(arc.output, after);
+              if (was == is || is != out_rise) continue;
+              requests.push_back({arc.related_pin, in_rise, state.values, delay.slews[i] * time, delay.loads[j] * cap});
+              at.emplace_back(i, j);
+            }
+      if (requests.empty()) continue;
+
+      auto kit_points = characterize::measure_points(cell, header, kit_net, kit_options, requests);
+      auto own_points = characterize::measure_points(cell, header, extracted, extracted_options, requests);
+      std::map<std::pair<size_t, size_t>, KitRun> delays, slews;
+      for (size_t k = 0; k < requests.size(); ++k) {
+        auto [i, j] = at[k];
+        for (auto* runs : {&delays, &slews}) {
+          bool is_delay = runs == &delays;
+          KitRun& r = (*runs)[{i, j}];
+          bool first = r.cell.empty();
+          if (first) {
+            r.cell = cell.name;
+            r.arc = arc.related_pin + "->" + arc.output;
+            r.table = is_delay ? delay_name : slew_name;
+            r.slew_ns = delay.slews[i] * time * 1e9;
+            r.load_pf = delay.loads[j] * cap * 1e12;
+            r.kit_ps = (is_delay ? delay : slew).values[i][j] * time * 1e12;
+          }
+          // The first side state sets the value, since a delay can be negative
+          const char* figure = is_delay ? "delay" : "transition";
+          double kit_value = kit_points.at(k).at(figure).get<double>() * 1e12;
+          double own_value = own_points.at(k).at(figure).get<double>() * 1e12;
+          r.kit_netlist_ps = first ? kit_value : std::max(r.kit_netlist_ps, kit_value);
+          r.extracted_ps = first ? own_value : std::max(r.extracted_ps, own_value);
+        }
+      }
+      for (auto* runs : {&delays, &slews})
+        for (auto& [key, r] : *runs) out.push_back(r);
+    }
+  }
+  if (out.empty()) throw BenchError(cell.name + ": no combinational arc to run");
+  return out;
+}
+
+double ReferenceEntry::error_pct() const { return (own_ps - kit_ps) / std::fabs(kit_ps) * 100; }
+
+namespace {
+
+double read_number(const std::string& text, const std::string& where) {
+  size_t used = 0;
+  double x = 0;
+  try {
+    x = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size() || !std::isfinite(x)) throw BenchError(where + "not a number: " + text);
+  return x;
+}
+
+std::vector<std::string> fields(const std::string& line) {
+  std::vector<std::string> v;
+  std::stringstream ss(line);
+  std::string t;
+  while (std::getline(ss, t, ',')) v.push_back(t);
+  if (!line.empty() && line.back() == ',') v.emplace_back();
+  return v;
+}
+
+// signoff writes its CSV with CRLF line ends
+bool read_line(std::istream& in, std::string& line) {
+  if (!std::getline(in, line)) return false;
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  return true;
+}
+
+}  // namespace
+
+std::vector<ReferenceEntry> read_reference_csv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw BenchError("cannot read " + path);
+  std::string line;
+  if (!read_line(f, line) || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
+    throw BenchError(path + ":1: not the header of signoff's reference comparison");
+  std::vector<ReferenceEntry> out;
+  for (int n = 2; read_line(f, line); ++n) {
+    std::string where = path + ":" + std::to_string(n) + ": ";
+    auto v = fields(line);
+    if (v.size() != 7) throw BenchError(where + "not 7 fields");
+    ReferenceEntry e{v[0], v[1], v[2], v[3], v[4]};
+    e.own_ps = read_number(v[5], where);
+    e.kit_ps = read_number(v[6], where);
+    if (e.kit_ps == 0) throw BenchError(where + "the kit's value is zero");
+    out.push_back(e);
+  }
+  if (out.empty()) throw BenchError(path + ": no entry");
+  return out;
+}
+
+double median(std::vector<double> v) {
+  if (v.empty()) throw BenchError("the median of no value");
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : (v[n / 2 - 1] + v[n / 2]) / 2;
+}
+
+namespace {
+const char* kHeader = "cell,arc,table,slew_ns,load_pf,kit_ps,kit_netlist_ps,extracted_ps";
+}
+
+std::string kit_runs_csv(const std::vector<KitRun>& runs) {
+  std::ostringstream o;
+  o << kHeader << "\n";
+  char b[256];
+  for (const auto& r : runs) {
+    std::snprintf(b, sizeof b, ",%.6g,%.6g,%.6g,%.6g,%.6g\n", r.slew_ns, r.load_pf, r.kit_ps, r.kit_netlist_ps,
+                  r.extracted_ps);
+    o << r.cell << "," << r.arc << "," << r.table << b;
+  }
+  return o.str();
+}
+
+std::vector<KitRun> read_kit_runs_csv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw BenchError("cannot read " + path);
+  std::string line;
+  if (!read_line(f, line) || line != kHeader) throw BenchError(path + ":1: not the kit runs' header");
+  std::vector<KitRun> out;
+  for (int n = 2; read_line(f, line); ++n) {
+    std::string where = path + ":" + std::to_string(n) + ": ";
+    auto v = fields(line);
+    if (v.size() != 8) throw BenchError(where + "not 8 fields");
+    KitRun r{v[0], v[1], v[2]};
+    double* numbers[] = {&r.slew_ns, &r.load_pf, &r.kit_ps, &r.kit_netlist_ps, &r.extracted_ps};
+    for (int k = 0; k < 5; ++k) *numbers[k] = read_number(v[3 + k], where);
+    out.push_back(r);
+  }
+  if (out.empty()) throw BenchError(path + ": no run");
+  return out;
+}
+
+}  // namespace uvix::validate

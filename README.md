@@ -50,8 +50,10 @@ other file there, writes lib/status.tsv (each cell written or left out, with its
 renews from it the cells of signoff/uvix.toml and the left-out rows of signoff/pending. `signoff
 run` compares the committed files with the ones it finds built, so a stale committed file fails
 sign-off, and runs the unseen-point bench again as its `[[bench]]` unseen, whose rows are in
-signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md and reports/unseen-points.md
-(with their CSVs and pictures in build/reports). How a point is simulated and measured is in
+signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md and
+reports/kit-timing.md (with their CSVs and pictures in build/reports). The last one reads signoff's
+own comparison with the kit's timing tables, so `make signoff` runs before it, and it runs the kit's
+netlist of each cell beside the extracted one at a few of the kit's index points. How a point is simulated and measured is in
 doc/method.rst (Measurement method); how the tables are proven, in doc/proof.rst (Proof).
 
 ## Liberty
@@ -75,7 +77,8 @@ The same tree serves these operations, each printing what it changed:
 cells, with a fixed seed and count; reports/liberty-fuzz.md holds its last run and
 reports/liberty-roundtrip.md the round trip's times and memory beside OpenSTA's and Yosys's reads.
 `uvix --help` lists every subcommand. Input that cannot be read stops with file:line:col and exit
-status 2; a failed point prints the cell, the point and the reason, and the cell is not written.
+status 2, and so does a table entry of values or index_N that is not a number or a NUL byte outside
+a comment. A failed point prints the cell, the point and the reason, and the cell is not written.
 
 ## Folders
 
