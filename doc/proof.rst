@@ -170,6 +170,28 @@ reltol and a quarter of the step. Each cell's two extra runs are the DC states. 
 guessed from the table's own delay plus eight transitions; with a fixed 1 ns guess the same bench
 took 60 and 64 runs (5.1 s and 31.1 s), most of them doublings of the stop time at slow edges.
 
+Kit timing
+----------
+
+signoff's kit median pools every delay and slew entry of every cell, so it can pass while one
+table lies far from the kit (design review T4). reports/kit-timing.md splits signoff's own
+comparison by cell and table, signed, and runs the kit's own netlist of the cell (no parasitics)
+through the same fixture beside every table whose median of |error| is over 10%. By ``make report``
+at commit b821d71, after ``make signoff``:
+
+=========  ===============  ===========  ======  ===========================  ===========================
+cell       table            median of    signed  kit netlist against kit      extracted against kit
+                            abs error    median  table at the largest load    netlist at the largest load
+=========  ===============  ===========  ======  ===========================  ===========================
+inv_1      cell_rise        26.1%        +26.1%  +20.7 to +30.1%              +0.3 to +0.5%
+inv_1      rise_transition  25.7%        +25.7%  +27.4 to +29.9%              +0.5%
+=========  ===============  ===========  ======  ===========================  ===========================
+
+Every other table of the two inverters lies within 10% (inv_1's falling tables within 4%), and the
+pooled median is 8.30%. The kit's own netlist is as slow as the extracted one where the load
+dominates, so the rise tables' distance lies between the kit's tables and the models on this
+machine, not in the extraction or the method. The bar stays signoff's.
+
 Cost
 ----
 
