@@ -185,12 +185,6 @@ std::string listed(const std::vector<std::string>& names) {
   return s;
 }
 
-double median(std::vector<double> v) {
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : (v[n / 2 - 1] + v[n / 2]) / 2;
-}
-
 }  // namespace
 
 int report_unseen(const std::vector<std::string>& csvs, const std::string& md, const std::string& hist,
@@ -243,7 +237,7 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
                         figures4(w->load) + " pF: " + fixed(shown(f, w->table), 2) + " against " +
                         fixed(shown(f, w->simulated), 2) + " " + unit_of(f);
     m << "| " << w->cell << " | " << w->edge << " | " << validate::figure_name(f) << " | " << row.size() << " | "
-      << misses << " | " << fixed(w->share(), 3) << " | " << point << " | " << fixed(median(shares), 3) << " |\n";
+      << misses << " | " << fixed(w->share(), 3) << " | " << point << " | " << fixed(validate::median(shares), 3) << " |\n";
   }
 
   std::vector<const Comparison*> missed;
