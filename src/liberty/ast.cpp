@@ -32,23 +32,47 @@ bool parse_number(std::string_view t, double& value) {
   return true;
 }
 
+namespace {
+bool blank(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r'; }
+}  // namespace
+
 bool parse_number_list(std::string_view t, std::vector<double>& out) {
   size_t i = 0, n = t.size();
   while (true) {
-    while (i < n && (t[i] == ' ' || t[i] == '\t' || t[i] == '\n' || t[i] == '\r')) ++i;
+    while (i < n && blank(t[i])) ++i;
     if (i == n) return true;
     size_t j = i;
-    while (j < n && t[j] != ',' && t[j] != ' ' && t[j] != '\t' && t[j] != '\n' && t[j] != '\r') ++j;
+    while (j < n && t[j] != ',' && !blank(t[j])) ++j;
     double v;
     if (!parse_number(t.substr(i, j - i), v)) return false;
     out.push_back(v);
-    while (j < n && (t[j] == ' ' || t[j] == '\t' || t[j] == '\n' || t[j] == '\r')) ++j;
+    while (j < n && blank(t[j])) ++j;
     if (j < n) {
       if (t[j] != ',') return false;
       ++j;
     }
     i = j;
   }
+}
+
+bool first_bad_entry(std::string_view t, size_t& at, size_t& size) {
+  size_t i = 0, n = t.size();
+  while (i < n) {
+    if (t[i] == ',' || blank(t[i])) {
+      ++i;
+      continue;
+    }
+    size_t j = i;
+    while (j < n && t[j] != ',' && !blank(t[j])) ++j;
+    double v;
+    if (!parse_number(t.substr(i, j - i), v)) {
+      at = i;
+      size = j - i;
+      return true;
+    }
+    i = j;
+  }
+  return false;
 }
 
 bool read_whole_file(const std::string& path, std::string& text) {
