@@ -552,7 +552,7 @@ int cmd_kit_runs(const Args& a) {
   extracted.run_dir = run_dir + "/extracted";
 
   // The kit's subckt goes to a file of its own, which the fixture includes as it does the extraction.
-  std::string kit_text = validate::kit_subckt(spice::read_text(a.need("kit-netlist")), in.cell.name);
+  std::string kit_text = spice::subckt_text(spice::read_text(a.need("kit-netlist")), in.cell.name);
   fs::create_directories(run_dir);
   std::string kit_path = fs::absolute(run_dir + "/kit-netlist.spice").string();
   write_text(kit_path, kit_text);

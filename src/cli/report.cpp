@@ -305,10 +305,6 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
   return 0;
 }
 
-}  // namespace uvix::cli
-
-namespace uvix::cli {
-
 namespace {
 
 std::string pct(double x) {

@@ -126,6 +126,23 @@ Netlist parse_netlist(const std::string& text, const std::string& name) {
   return net;
 }
 
+std::string subckt_text(const std::string& text, const std::string& name) {
+  std::istringstream in(text);
+  std::string line, out;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::istringstream ws(line);
+    std::string key, subckt;
+    ws >> key >> subckt;
+    key = lower(key);
+    if (!inside && key == ".subckt" && subckt == name) inside = true;
+    if (!inside) continue;
+    out += line + "\n";
+    if (key == ".ends") return out;
+  }
+  throw std::runtime_error(inside ? ".subckt " + name + " has no .ends" : "no .subckt " + name);
+}
+
 Netlist read_netlist(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw std::runtime_error("cannot read netlist " + path);

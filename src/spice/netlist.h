@@ -33,6 +33,10 @@ struct Netlist {
 Netlist read_netlist(const std::string& path);
 Netlist parse_netlist(const std::string& text, const std::string& name);
 
+// The text of one named subckt of a library netlist, .subckt to .ends, e.g. one cell of the kit's
+// sky130_fd_sc_hd.spice. Throws std::runtime_error when the text lacks it or its .ends.
+std::string subckt_text(const std::string& text, const std::string& name);
+
 // Value with SPICE suffixes (f p n u m k meg g t), e.g. "0.01774f", "650000u".
 double spice_number(const std::string& s);
 

@@ -7,27 +7,12 @@
 #include <map>
 #include <sstream>
 
+#include "validate/csv.h"
 #include "validate/table.h"
 
 namespace uvix::validate {
 
 namespace {
-
-bool starts_subckt(const std::string& line, const std::string& cell) {
-  std::istringstream in(line);
-  std::string word, name;
-  in >> word >> name;
-  std::transform(word.begin(), word.end(), word.begin(), ::tolower);
-  return word == ".subckt" && name == cell;
-}
-
-bool ends_subckt(const std::string& line) {
-  std::istringstream in(line);
-  std::string word;
-  in >> word;
-  std::transform(word.begin(), word.end(), word.begin(), ::tolower);
-  return word == ".ends";
-}
 
 const liberty::Node& kit_timing(const liberty::Node& kit_cell, const characterize::Arc& arc) {
   const liberty::Node* pin = kit_cell.find_group("pin", arc.output);
@@ -43,19 +28,6 @@ const liberty::Node& kit_timing(const liberty::Node& kit_cell, const characteriz
 }
 
 }  // namespace
-
-std::string kit_subckt(const std::string& spice_text, const std::string& cell) {
-  std::istringstream in(spice_text);
-  std::string line, out;
-  bool inside = false;
-  while (std::getline(in, line)) {
-    if (!inside && starts_subckt(line, cell)) inside = true;
-    if (!inside) continue;
-    out += line + "\n";
-    if (ends_subckt(line)) return out;
-  }
-  throw BenchError(inside ? "the kit's netlist of " + cell + " has no .ends" : "the kit's netlist has no subckt " + cell);
-}
 
 std::vector<size_t> picked_indices(size_t size) {
   if (size < 2) throw BenchError("a kit table needs two index points or more");
@@ -137,52 +109,20 @@ std::vector<KitRun> kit_runs(const liberty::Node& kit_library, const characteriz
 
 double ReferenceEntry::error_pct() const { return (own_ps - kit_ps) / std::fabs(kit_ps) * 100; }
 
-namespace {
-
-double read_number(const std::string& text, const std::string& where) {
-  size_t used = 0;
-  double x = 0;
-  try {
-    x = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(x)) throw BenchError(where + "not a number: " + text);
-  return x;
-}
-
-std::vector<std::string> fields(const std::string& line) {
-  std::vector<std::string> v;
-  std::stringstream ss(line);
-  std::string t;
-  while (std::getline(ss, t, ',')) v.push_back(t);
-  if (!line.empty() && line.back() == ',') v.emplace_back();
-  return v;
-}
-
-// signoff writes its CSV with CRLF line ends
-bool read_line(std::istream& in, std::string& line) {
-  if (!std::getline(in, line)) return false;
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-  return true;
-}
-
-}  // namespace
-
 std::vector<ReferenceEntry> read_reference_csv(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw BenchError("cannot read " + path);
   std::string line;
-  if (!read_line(f, line) || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
+  if (!read_csv_line(f, line) || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
     throw BenchError(path + ":1: not the header of signoff's reference comparison");
   std::vector<ReferenceEntry> out;
-  for (int n = 2; read_line(f, line); ++n) {
+  for (int n = 2; read_csv_line(f, line); ++n) {
     std::string where = path + ":" + std::to_string(n) + ": ";
-    auto v = fields(line);
+    auto v = csv_fields(line);
     if (v.size() != 7) throw BenchError(where + "not 7 fields");
     ReferenceEntry e{v[0], v[1], v[2], v[3], v[4]};
-    e.own_ps = read_number(v[5], where);
-    e.kit_ps = read_number(v[6], where);
+    e.own_ps = csv_number(v[5], where);
+    e.kit_ps = csv_number(v[6], where);
     if (e.kit_ps == 0) throw BenchError(where + "the kit's value is zero");
     out.push_back(e);
   }
@@ -217,15 +157,15 @@ std::vector<KitRun> read_kit_runs_csv(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw BenchError("cannot read " + path);
   std::string line;
-  if (!read_line(f, line) || line != kHeader) throw BenchError(path + ":1: not the kit runs' header");
+  if (!read_csv_line(f, line) || line != kHeader) throw BenchError(path + ":1: not the kit runs' header");
   std::vector<KitRun> out;
-  for (int n = 2; read_line(f, line); ++n) {
+  for (int n = 2; read_csv_line(f, line); ++n) {
     std::string where = path + ":" + std::to_string(n) + ": ";
-    auto v = fields(line);
+    auto v = csv_fields(line);
     if (v.size() != 8) throw BenchError(where + "not 8 fields");
     KitRun r{v[0], v[1], v[2]};
     double* numbers[] = {&r.slew_ns, &r.load_pf, &r.kit_ps, &r.kit_netlist_ps, &r.extracted_ps};
-    for (int k = 0; k < 5; ++k) *numbers[k] = read_number(v[3 + k], where);
+    for (int k = 0; k < 5; ++k) *numbers[k] = csv_number(v[3 + k], where);
     out.push_back(r);
   }
   if (out.empty()) throw BenchError(path + ": no run");

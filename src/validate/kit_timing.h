@@ -20,9 +20,6 @@ struct KitRun {
   double kit_ps = 0, kit_netlist_ps = 0, extracted_ps = 0;
 };
 
-// The text of `cell`'s subckt in the kit's netlist file, .subckt to .ends. Throws when it is absent.
-std::string kit_subckt(const std::string& spice_text, const std::string& cell);
-
 // Index points of a kit table that the runs take: the first, middle and last of each axis.
 std::vector<size_t> picked_indices(size_t size);
 

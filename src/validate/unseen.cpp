@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "measure/edges.h"
+#include "validate/csv.h"
 
 namespace uvix::validate {
 
@@ -220,17 +221,13 @@ std::vector<Comparison> read_csv(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw BenchError("cannot read " + path);
   std::string line;
-  if (!std::getline(f, line) || line != "cell,arc,when,edge,figure,kind,slew,load,table,simulated,allowed,unit,share")
+  if (!read_csv_line(f, line) || line != "cell,arc,when,edge,figure,kind,slew,load,table,simulated,allowed,unit,share")
     throw BenchError(path + ": not an unseen-point CSV");
   std::vector<Comparison> out;
   int n = 1;
-  while (std::getline(f, line)) {
+  while (read_csv_line(f, line)) {
     ++n;
-    std::vector<std::string> v;
-    std::stringstream ss(line);
-    std::string t;
-    while (std::getline(ss, t, ',')) v.push_back(t);
-    if (!line.empty() && line.back() == ',') v.push_back("");
+    std::vector<std::string> v = csv_fields(line);
     std::string at = path + ":" + std::to_string(n);
     if (v.size() != 13) throw BenchError(at + ": " + std::to_string(v.size()) + " fields, not 13");
     Comparison c;
@@ -245,22 +242,13 @@ std::vector<Comparison> read_csv(const std::string& path) {
     c.kind = v[5];
     double scale = c.figure == Figure::Energy ? 1e-15 : 1e-12;
     if (v[11] != (c.figure == Figure::Energy ? "fJ" : "ps")) throw BenchError(at + ": unit " + v[11]);
-    try {
-      size_t used = 0;
-      auto number = [&](const std::string& s) {
-        double x = std::stod(s, &used);
-        if (used != s.size() || !std::isfinite(x)) throw std::invalid_argument(s);
-        return x;
-      };
-      c.slew = number(v[6]);
-      c.load = number(v[7]);
-      c.table = number(v[8]) * scale;
-      c.simulated = number(v[9]) * scale;
-      c.allowed = number(v[10]) * scale;
-      number(v[12]);
-    } catch (const std::exception&) {
-      throw BenchError(at + ": a field is not a number");
-    }
+    std::string field = at + ": ";
+    c.slew = csv_number(v[6], field);
+    c.load = csv_number(v[7], field);
+    c.table = csv_number(v[8], field) * scale;
+    c.simulated = csv_number(v[9], field) * scale;
+    c.allowed = csv_number(v[10], field) * scale;
+    csv_number(v[12], field);
     if (!(c.allowed > 0)) throw BenchError(at + ": the allowance is not positive");
     if (c.edge != "rise" && c.edge != "fall") throw BenchError(at + ": edge " + c.edge);
     out.push_back(c);

@@ -20,7 +20,7 @@ TEST(KitRuns, EdgesEntriesAndOnePointRunAgain) {
 
   std::filesystem::create_directories(f.opt.run_dir);
   std::string kit_path = kRoot + "/build/test/kit_runs/kit-netlist.spice";
-  std::ofstream(kit_path) << validate::kit_subckt(
+  std::ofstream(kit_path) << spice::subckt_text(
       spice::read_text(pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"), kInv);
   spice::Netlist kit_net = spice::read_netlist(kit_path);
   characterize::Options kit_opt = f.opt;

@@ -97,13 +97,13 @@ TEST(KitRuns, PickedIndexPoints) {
 // The kit's netlist of inv_1 is its two devices; a cell it lacks fails.
 TEST(KitRuns, OneCellFromTheKitsNetlist) {
   std::string text = spice::read_text(kit_netlist());
-  std::string inv = validate::kit_subckt(text, "sky130_fd_sc_hd__inv_1");
+  std::string inv = spice::subckt_text(text, "sky130_fd_sc_hd__inv_1");
   spice::Netlist net = spice::parse_netlist(inv, "kit inv_1");
   EXPECT_EQ(net.subckt, "sky130_fd_sc_hd__inv_1");
   EXPECT_EQ(net.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
   ASSERT_EQ(net.transistors.size(), 2u);
   EXPECT_DOUBLE_EQ(net.transistors[0].w + net.transistors[1].w, 0.65 + 1.0);
-  EXPECT_EQ(validate::kit_subckt(text, "sky130_fd_sc_hd__inv_16").find("sky130_fd_sc_hd__inv_1\n"), std::string::npos);
-  EXPECT_THROW(validate::kit_subckt(text, "nokit_inv_1"), BenchError);
-  EXPECT_THROW(validate::kit_subckt(".subckt nokit_inv_1 A Y\nX0 A Y nokit\n", "nokit_inv_1"), BenchError);
+  EXPECT_EQ(spice::subckt_text(text, "sky130_fd_sc_hd__inv_16").find("sky130_fd_sc_hd__inv_1\n"), std::string::npos);
+  EXPECT_THROW(spice::subckt_text(text, "nokit_inv_1"), std::runtime_error);
+  EXPECT_THROW(spice::subckt_text(".subckt nokit_inv_1 A Y\nX0 A Y nokit\n", "nokit_inv_1"), std::runtime_error);
 }
