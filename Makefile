@@ -18,12 +18,17 @@ SLEWS ?= 0.01,0.01577,0.02487,0.03922,0.06185,0.09753,0.1538,0.2425,0.3825,0.603
 LOADS ?= 12
 
 comma   := ,
+space   := $(subst ,, )
 UVIX    := build/cmake/src/cli/uvix
 LIBDIR  := lib/$(CORNER)
 CELLDIR := build/lib/$(CORNER)/cells
 CANDDIR := build/lib/$(CORNER)/candidates
 MERGED  := build/lib/$(CORNER)/uvix_sky130_fd_sc_hd__$(CORNER).lib
 COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo none)$(shell git diff --quiet HEAD 2>/dev/null || echo -dirty)
+NOMINAL := $(CELLS:%=build/nominal/$(CORNER)/%.json)
+# The cross-current model is fitted on these two alone, at the typical corner.
+FIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8
+MODEL   := build/model/xc_model.json
 
 .PHONY: all tool test unit signoff report lib clean
 .DELETE_ON_ERROR:
@@ -37,7 +42,7 @@ KEEP ?=
 own = $(if $(filter $(1),$(KEEP)),,$(2))
 .SECONDEXPANSION:
 
-all: $(MERGED)
+all: $(MERGED) $(NOMINAL) $(MODEL)
 
 # CMake decides what is stale; a build folder copied from another checkout is configured again.
 tool:
@@ -70,6 +75,23 @@ build/measure/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/
 	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/$* --cache build/cache --slews $(SLEWS) --loads $(LOADS) -o $@
 
+# Nominal runs of each arc edge (UVIX architecture, section The cross-current model). Every cell's
+# drive is relative to sky130_fd_sc_hd__inv_1, so every other cell's record waits for that one's.
+NOMINAL_REFERENCE := build/nominal/$(CORNER)/sky130_fd_sc_hd__inv_1.json
+build/nominal/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/arcs/$$*.json \
+  build/header/$(CORNER).json build/measure/$(CORNER)/$$*.json decks/cell.sp $(UVIX) \
+  $$(filter-out $$@,$(NOMINAL_REFERENCE)))
+	$(UVIX) nominal --header build/header/$(CORNER).json --arcs build/arcs/$*.json \
+	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
+	  --run-dir build/run/$(CORNER)/nominal/$* --cache build/cache --slews $(SLEWS) \
+	  --measure build/measure/$(CORNER)/$*.json -o $@ $(if $(filter-out $@,$(NOMINAL_REFERENCE)),--reference $(NOMINAL_REFERENCE))
+
+# The reference's form, fitted on the two inverters (UVIX architecture, section The cross-current model).
+$(MODEL): $(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json) $(FIT_CELLS:%=build/nominal/tt_025C_1v80/%.json) $(UVIX)
+	@mkdir -p build/model
+	$(UVIX) fit --measure $(subst $(space),$(comma),$(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json)) \
+	  --nominal $(subst $(space),$(comma),$(FIT_CELLS:%=build/nominal/tt_025C_1v80/%.json)) -o $@
+
 # One candidate file a cell; the gate step below copies the written ones into $(CELLDIR), `make lib`
 # copies those into lib/ for a commit, and signoff compares the committed ones with them.
 $(CANDDIR)/%.lib: $$(call own,$$*,build/measure/$(CORNER)/$$*.json build/arcs/$$*.json \
@@ -94,7 +116,8 @@ TAB      := $(shell printf '\t')
 $(BENCHDIR)/%.status: $$(call own,$$*,$(CANDDIR)/$$*.lib build/arcs/$$*.json build/extracted/$$*.spice \
   decks/cell.sp $(UVIX))
 	@mkdir -p $(BENCHDIR)
-	$(UNSEEN) --lib $(CANDDIR)/$*.lib --cells $* --csv $(BENCHDIR)/$*.csv --status-rows $@ >$(BENCHDIR)/$*.txt \
+	$(UNSEEN) --lib $(CANDDIR)/$*.lib --cells $* --csv $(BENCHDIR)/$*.csv --runs-csv $(BENCHDIR)/$*.runs.csv \
+	  --status-rows $@ >$(BENCHDIR)/$*.txt \
 	  || { cat $(BENCHDIR)/$*.txt; exit 1; }
 
 # The corner's rows, the written cells in $(CELLDIR) (a stale one removed), and the whole status table
@@ -146,7 +169,7 @@ build/kit/$(CORNER)/%.csv: build/extracted/%.spice build/arcs/%.json build/heade
 # Crowbar share over the grid, the unseen points of the gate step and the timing against the kit's
 # tables (from signoff's own comparison, so `make signoff` runs first): committed reports, CSVs and
 # pictures in build/reports.
-report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv)
+report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv) $(MODEL)
 	$(UVIX) report-xc --csv build/reports/xc-inverters.csv --md reports/xc-inverters.md \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/measure/$(CORNER)/%.json)
 	gnuplot -e "hist='build/reports/xc-inverters.csv.hist'; png='build/reports/xc-inverters.png'" reports/histogram.gp
@@ -156,6 +179,10 @@ report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/
 	$(UVIX) report-kit-timing --reference $(REFERENCE) --md reports/kit-timing.md --hist build/reports/kit-timing-histogram.csv \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/kit/$(CORNER)/%.csv)
 	gnuplot -e "hist='build/reports/kit-timing-histogram.csv'; png='build/reports/kit-timing-histogram.png'" reports/kit-timing-histogram.gp
+	$(UVIX) report-model --model $(MODEL) --runs $(subst $(space),$(comma),$(FIT_CELLS:%=$(BENCHDIR)/%.runs.csv)) \
+	  --measure $(subst $(space),$(comma),$(FIT_CELLS:%=build/measure/$(CORNER)/%.json)) --md reports/xc-model.md \
+	  --csv build/reports/xc-model.csv --hist build/reports/xc-model-histogram.csv --command "make report" --commit $(COMMIT)
+	gnuplot -e "hist='build/reports/xc-model-histogram.csv'; png='build/reports/xc-model-histogram.png'" reports/xc-model-histogram.gp
 
 # ---- Liberty fuzzing (reports/liberty-fuzz.md)
 # A clang build of the reader in build/fuzz, seeds cut from the kit, a fixed seed and input count,
@@ -215,7 +242,12 @@ roundtrip: $(UVIX)
 	@cat $(ROUNDTRIP)
 	@echo "roundtrip: $(words $(ROUNDTRIP)) files, $$(cat $(ROUNDTRIP) | grep -c " differences=0 ") with no difference"
 
-unit: all
+# Cells that the flow tests run at single points (Measurement method, section Stages); none is
+# characterised here.
+TEST_CELLS  := sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__a21oi_2
+TEST_INPUTS := $(TEST_CELLS:%=build/arcs/%.json) $(TEST_CELLS:%=build/extracted/%.spice)
+
+unit: all $(TEST_INPUTS)
 	cd build/cmake && ctest --output-on-failure -j 2
 
 # Only SIGNOFF PASS is signed off.

@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, and T1 to T5 and U1 to U4 of the fourth, the
-faults are F1 to F5, and cases 1 and 2 follow the table with
+faults are F1 to F7, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -33,9 +33,12 @@ low for cost or wording with no wrong result.
        against .meas integrals in batch ngspice.
    * - O2 drive strength of the wrong network
      - high
-     - not built yet
-     - The DS candidates are to be decided on the inverters alone, before any other cell is run.
-     - Pending row plan:model:drive-strength.
+     - handled in part
+     - Each event's nominal runs give its output edge's DS, and from the arc's two edges the weaker
+       network's and their geometric mean (Measurement method, section Nominal runs). The choice
+       among them, made on the inverters alone before any other cell is run, is not made yet.
+     - ``DriveCandidates.*`` (tests/measure/test_nominal.cpp) and ``NominalRuns.InverterThenClkinv8``
+       (tests/flow/test_nominal.cpp). Pending row plan:model:drive-strength.
    * - O3 no ``when`` in the kit's power groups
      - high
      - not built yet
@@ -199,35 +202,47 @@ low for cost or wording with no wrong result.
      - Pending row plan:extract:device-check.
    * - P1 clamping the whole cell is not the sum of its stages
      - high
-     - not built yet
-     - Q_xc is to be filed and clamped stage by stage and summed, in characterisation and in the
-       benches alike. The inverters do not change.
-     - Pending row plan:measure:stages.
+     - handled
+     - Q_xc is filed and clamped stage by stage and summed, in characterisation and in the benches'
+       direct runs alike, and each record keeps every stage's Q_xc, Q_w and Q_m (Measurement
+       method, section Stages). The inverters' records did not move by one bit.
+     - ``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` (batch deck with the stages filed by
+       hand, within 2%), ``StageInstant.*`` and ``CellStages.InverterRecordsHoldOneStage``; planted
+       fault whole_cell_clamp.
    * - P2 the glitch term counts charge that never reaches VSS
      - high
-     - not built yet
-     - The glitch charge is to count only for a node whose inflow and outflow pass through
-       opposite networks.
-     - Pending row plan:measure:stages.
+     - handled
+     - The glitch charge counts only on nodes that both pfet and nfet channels touch; the rest is
+       kept as q_glitch_one_network. nor3_1 with C falling and A = B = 0 now has no Q_xc at 0.01
+       and 0.1538 ns (0.806 and 0.763 fC before). A stage output that glitches through one network
+       only still counts, because the filing is by node.
+     - ``CellStages.Nor3PfetNodesLeftOutOfTheCrowbar`` and ``StageCharges.OneNetworkGlitchIsLeftOut``;
+       planted fault glitch_one_network.
    * - P3 a nominal run records no stage input
      - high
-     - not built yet
-     - Nominal runs are to record the charges of each stage and each stage's input crossings.
-     - Pending row plan:measure:stages.
+     - handled
+     - Every run, nominal runs among them, records each stage's charges and, for a stage that
+       switches, its output's half-swing crossing and its input's 20, 50 and 80% crossings (the gate
+       of the conducting path into the output that crosses last).
+     - ``ConductingGates.*``, ``LastGate.LatestHalfSwingInBothOrdersAndIncompleteSkipped``; xnor2_1's
+       second stage is timed by a_47_47# in ``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice``.
    * - P4 nominal runs on the table's own rows
      - high
-     - not built yet
-     - Nominal runs are to sit on no table index and at no bench point, and the report counts the
-       numbers each cell gives the model. UVIX departs from the reference, which has one nominal
-       value an arc, because one nominal point cannot carry both contributors (R1). The
-       reference's form stands beside the model as the baseline.
-     - Pending rows plan:model:nominal-runs and plan:model:reference-form.
+     - handled
+     - Six nominal runs an event at 12.5 ps and 1.2 ns, on no table index; a run within 0.1% of an
+       index value is refused, and the bench draws no slew within 0.1% of a nominal slew. UVIX
+       departs from the reference, which has one nominal value an arc, because one nominal point
+       cannot carry both contributors (R1). The reference's form is fitted and reported as the
+       baseline (reports/xc-model.md), which counts the numbers each cell gives it.
+     - ``OffIndex.*``, ``UnseenPlan.NoPointAtANominalSlew``, ``ModelFit.*``, ``ModelRecords.*``.
    * - P5 the nominal runs' cost at every corner
      - medium
-     - not built yet
-     - CI is to run the nominal runs at its three written corners only, and the other 13 corners'
-       runs belong to the release job.
-     - Pending row plan:model:nominal-runs.
+     - handled at tt_025C_1v80
+     - The nominal runs run where a corner is written, today tt_025C_1v80 only: 9 new ngspice runs for
+       inv_1 and 12 for clkinv_8 in ``make``, after characterisation. ss_n40C_1v60 and ff_n40C_1v95 get theirs with
+       their corners, and the other 13 corners' belong to the release job.
+     - ``make`` (build/nominal). Pending rows plan:corners:ss_n40C_1v60, plan:corners:ff_n40C_1v95
+       and plan:release:all-corners.
    * - T1 the budget counted 49 points a table
      - medium
      - handled in part
@@ -357,6 +372,20 @@ low for cost or wording with no wrong result.
      - handled
      - Such an attribute is now read, as OpenSTA and Yosys read it.
      - ``LibertyParse.AttributeWithoutSemicolonBeforeBrace``.
+   * - F6 a garbled stage filing was taken
+     - medium
+     - handled
+     - A filing with a stage list one short, or a stage past the last, for a channel or a node,
+       was integrated out of bounds instead of refused. The probe and the stage figures now check
+       the filing first and stop.
+     - ``StageFiling.GarbledFilingIsRefusedByTheProbe`` (tests/measure/test_stages.cpp).
+   * - F7 the crowbar report's picture had no counts on a clean tree
+     - low
+     - handled
+     - ``uvix report-xc`` wrote the histogram's counts before it made their folder, so the first
+       ``make report`` on a clean tree drew nothing. The folders are made first, and a file that
+       cannot be written stops the report.
+     - ``make report`` on a tree with no build/reports.
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
      - not built yet

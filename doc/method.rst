@@ -171,9 +171,10 @@ formula at each time point, clamps it at zero and integrates:
 
     Q_xc = integral of max(0, 1/2 * (p + n - sum over k of |i_k|)) dt + G
 
-G is the charge that inner nodes took and gave back within the event,
-1/2 * (integral of sum |i_k| dt - sum |dq_k|). Where no current reverses G is zero and the two
-forms agree. Each record keeps Q_w as ``q_xc_window`` and G as ``q_glitch``.
+G is the charge that nodes took and gave back within the event, 1/2 * (integral of |i_k| dt -
+|dq_k|) summed over the nodes that count (next section). Where no current reverses G is zero and
+the two forms agree. Both are taken stage by stage, as the next section describes. Each record
+keeps Q_w as ``q_xc_window`` and G as ``q_glitch``.
 
 The difference Q_m = Q_xc - Q_w is the Miller return, the charge that the input edge couples across
 and the still-on network gives back to its supply. The rest of the event's charge,
@@ -187,8 +188,114 @@ terms that move with slew and load:
 
 Each record holds Q_m as ``q_m`` and Q_state as ``q_state``.
 
-Filing and clamping stage by stage, for cells of more than one channel-connected stage, is not built
-yet (pending row plan:measure:stages). The inverters have one stage.
+Stages
+------
+
+A cell's transistors split into channel-connected stages: transistors joined through a source or
+drain node that is not a supply. Every node but the supplies and the driven pins lies in exactly one
+stage, and a node that no channel touches (a floating node) stops the cell. The stages are
+numbered so that a stage comes after every stage whose output it takes at a gate. Each stage has
+one output, the node that a cell output or another stage's gate takes. The inverters and nor3_1
+are one stage; xnor2_1 (its inner NAND into a_47_47#, then Y) and mux2i_1 (the inverter of S into
+a_283_205#, then Y) are two.
+
+The separation is filed and clamped stage by stage and the stages are summed:
+
+    Q_xc = sum over stages s of ( integral of max(0, 1/2 * (p_s + n_s - sum over k in s of |i_k|)) dt + G_s )
+
+where p_s and n_s are the channel currents out of the supply side and into the ground side through
+the stage's own transistors. A single clamp over the whole cell would net one stage's crowbar
+against another stage's Miller return at the same instant. In xnor2_1 with A rising and B high, at
+1.5 ns into 0.5 fF, the first stage carries 0.5095 fC of crowbar while the second returns Miller
+charge to VPWR, and one clamp over the cell kept 0.051 fC of it.
+
+G_s counts only on the nodes that both pfet and nfet channels touch, because only there can the
+charge that a node took through one network leave through the other. A node between two pfets
+that gives charge to the output and takes it back from VPWR moves nothing from VDD to VSS. In
+nor3_1 with C falling and A = B = 0 such charge on the nodes between its pfets was 0.76 to 0.81 fC
+at 0.01, 0.1538 and 1.5 ns, all of the old Q_xc at the first two slews. Each record keeps it as
+``q_glitch_one_network`` and leaves it out of Q_xc. A stage output that glitches through one
+network only is counted in G_s all the same, because the filing is by node and not by instant.
+
+Q_w splits exactly by stage, Q_w = sum of 1/2 * (channel charge out of VDD + into VSS through s -
+sum over k in s of |dq_k|), so Q_state and E = VDD * (Q_state + Q_xc - Q_m) are unchanged. The
+inverters are one stage, and their records did not move by one bit: ``uvix characterize`` of
+commit b19be63, the last without stages, against ``make`` with stages gives the same 7265 numbers
+of inv_1's record and 7277 of clkinv_8's, every Q_xc among them.
+
+The two points of the design review (second round), before stages (b19be63) and after, each one
+``uvix point`` run at 0.5 fF:
+
+===================================  ===========  ================================
+event and slew                       Q_xc before  after, by stage
+===================================  ===========  ================================
+nor3_1 C fall, A = B = 0, 0.01 ns    0.8058 fC    Y: 0 (0.8058 on pfet-only nodes)
+nor3_1 C fall, A = B = 0, 0.1538 ns  0.7626 fC    Y: 0 (0.7626 on pfet-only nodes)
+nor3_1 C fall, A = B = 0, 1.5 ns     0.7794 fC    Y: 0.5619 (0.2175 left out)
+xnor2_1 A rise, B = 1, 1.5 ns        0.5277 fC    a_47_47#: 0.5095, Y: 0.0063
+===================================  ===========  ================================
+
+Q_w, Q_state and the energy of all four are the same before and after to the last digit.
+
+Each record holds, under ``stages``, every stage's output, nodes, devices, ``q_xc``, ``q_w``,
+``q_m``, ``q_instant``, ``q_glitch`` and ``q_glitch_one_network``. A stage whose output switches
+also gets ``timing``: the output's crossing of half swing, and its input, the gate node of the
+conducting path from its supply into its output in the after state that crosses half swing last,
+at 20, 50 and 80% of VDD (``t20``, ``t50``, ``t80``, by level, so a falling input has t20 last).
+For xnor2_1's second stage with A rising and B high that input is a_47_47#, the first stage's
+output.
+
+Two planted faults guard the rule. glitch_one_network counts the glitch on every node again and is
+caught by ``CellStages.Nor3PfetNodesLeftOutOfTheCrowbar``, which refiles nor3_1's node integrals
+by hand; whole_cell_clamp files every channel in the first stage and is caught by
+``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` (section Second simulation).
+
+Nominal runs
+------------
+
+Every event (arc, side state and output edge) also gets six nominal runs, at the same slews and
+the same loads relative to drive in every cell. They give the cross-current model what it takes
+from each cell, and the model never sees a cell's cross-current data over its grid.
+
+=========  ===============  ========================  ========================================
+role       slew             load                      gives
+=========  ===============  ========================  ========================================
+drive      1.2 ns (s_nom)   3 fF                      the delay slope
+drive      1.2 ns           25 fF                     the delay slope
+fast       12.5 ps          3 fF * DS                 Miller return where it peaks
+fast       12.5 ps          25 fF * DS                its load scale
+nominal    1.2 ns           3 fF * DS (L_nom)         Ceff_nom and Q_state of the reference's form
+slow       1.2 ns           25 fF * DS                the crowbar's load scale
+=========  ===============  ========================  ========================================
+
+The delay slope is the drive runs' delay difference over 22 fF, and DS, the drive strength of the
+event's output edge, is inv_1's slope for the same output edge over the cell's own. inv_1 is the
+reference, so its DS is 1 and its last two runs are its drive runs again. The drive runs cannot be
+relative to the drive they measure, so their loads are the same for every cell. The other
+candidates for DS (design review O2) are the weaker network's, the smaller DS of the arc's two
+output edges in the same side state, and the geometric mean of the two; the model's choice among
+them is made on the inverters alone. Each run keeps every figure of a table point, the stages'
+charges and crossings among them.
+
+No nominal slew is a slew of the table's index, and a run whose slew or load lies within 0.1% of an
+index value is refused. The unseen-point bench draws no slew within 0.1% of a nominal slew, so that
+no bench point is a nominal point either.
+
+At 1.2 ns the delay slope is not the output resistance alone, because the output moves while the
+input is still ramping. clkinv_8's DS comes out 3.04 on a falling and 3.93 on a rising output there,
+against 4.48 and 6.56 from the delay slopes at 154 ps that design review R1 used.
+
+=========  ==========  =================  =====  =========  ===============
+cell       output      delay slope ps/fF  DS     L_nom fF   Ceff_nom fF
+=========  ==========  =================  =====  =========  ===============
+inv_1      fall        12.68              1      3          0.3704
+inv_1      rise        16.83              1      3          0.3763
+clkinv_8   fall        4.179              3.036  9.107      3.346
+clkinv_8   rise        4.281              3.930  11.79      3.524
+=========  ==========  =================  =====  =========  ===============
+
+The figures come from ``make`` (build/nominal/tt_025C_1v80/CELL.json), the run that
+reports/xc-model.md names.
 
 Balance check
 -------------
@@ -210,6 +317,25 @@ are positive. ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice`` run
 corners of inv_1's table, both edges, and UVIX's Q_xc and internal energy must agree within 2%. On a
 falling output the pull-up's forward charge is all crowbar, which checks the sign and the edge by
 hand.
+
+Its sibling, decks/xc_stage_check.sp, takes the stages as the test files them by hand from the
+netlist (xnor2_1: X1, X2, X5 and X6 in the first stage, the rest in the second) and builds each
+stage's crossing current, each node's current and the whole cell's single clamp from ``let``
+vectors. ``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` runs xnor2_1 with A rising and B high
+at 1.5 ns into 0.5 fF on the very analysis of UVIX's point:
+
+=====================================  ==============  ==============
+figure                                 UVIX            batch deck
+=====================================  ==============  ==============
+first stage, instant crossing          0.50949 fC      0.50948 fC
+first stage, Q_xc                      0.50952 fC      0.50951 fC
+second stage, Q_xc                     0.00632 fC      0.00633 fC
+second stage, one-network glitch       0.46983 fC      0.46983 fC
+one clamp over the whole cell          (none)          0.05149 fC
+=====================================  ==============  ==============
+
+Each stage must agree within 2%, and the whole cell's single clamp must lie at least five times
+under the stages' sum.
 
 Worked example
 --------------

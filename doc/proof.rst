@@ -52,8 +52,10 @@ corner     4       the four corners of the table
 
 Both axes are drawn log-uniform and rounded to four significant figures. A value within 0.1% of
 any index value of any table written for the cell is drawn again, so no point but the corners lies
-on a grid line of either axis. The corners are included because that is where a load term
-extrapolated from the middle of the table goes wrong first (design review, L4).
+on a grid line of either axis. A slew within 0.1% of a nominal run's slew is drawn again too, so no
+bench point is a nominal point (Measurement method, section Nominal runs). The corners are included
+because that is where a load term extrapolated from the middle of the table goes wrong first (design
+review, L4).
 
 Direct runs
 -----------
@@ -63,7 +65,9 @@ characterisation, at the convergence test's settings: a tenth of the reltol and 
 largest step (Measurement method, section Step control). The output edge is guessed from the
 table's own transition at the point. A run that fails stops the bench with the cell and the
 point, and no number stands in for it. The run must move the output the way the case says, or the
-bench stops.
+bench stops. With ``--runs-csv`` the bench also keeps each direct run's charges (Q_xc, Q_w, Q_m,
+Q_state and the energy), a line a point, so that a cross-current model is judged at the same
+points and against the same runs (build/bench/CORNER/CELL.runs.csv, read by reports/xc-model.md).
 
 The bar and its figures
 -----------------------

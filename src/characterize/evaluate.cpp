@@ -1,3 +1,4 @@
+#include <array>
 #include <cmath>
 #include <sstream>
 
@@ -13,6 +14,7 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   double vdd = f_.vdd;
   json p;
   p["slew"] = slew;
+  p["vdd"] = vdd;
   p["load"] = load;
   p["tstop"] = rec.at("tstop");
   p["tran"] = rec.at("tran");  // the analysis that the figures come from
@@ -65,18 +67,60 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
       << "), sources " << sep.source_residual << " C (allowed " << sep.source_tolerance << ")";
     throw PointError(m.str());
   }
-  // The time-resolved separation, static crossing current removed as for every other integral.
-  std::vector<double> nb, na;
-  measure::Instant ib = f_.dc_instant(before, &nb), ia = f_.dc_instant(after, &na);
+  // The time-resolved separation stage by stage, static crossing current removed as for every
+  // other integral (Measurement method, section Stages).
+  const measure::Filing& fl = f_.filing;
+  std::vector<double> nb, na, xb, xa;
+  f_.dc_instant(before, &nb, &xb);
+  f_.dc_instant(after, &na, &xa);
   auto net_sep = [&](const std::string& v, double b, double a) {
     return measure::less_static(tr.integral.at(v), b, a, t0, t_sw, t_end);
   };
-  std::map<std::string, double> abs_int;
-  measure::Filing fl = f_.filing();
+  std::vector<double> node_abs, stage_instant, channel_q;
   for (size_t k = 0; k < fl.names.size(); ++k)
-    abs_int[fl.names[k]] = net_sep("xc:abs:" + fl.names[k], std::fabs(nb[k]), std::fabs(na[k]));
-  measure::CrossCurrent xc = measure::cross_current(net_sep("xc:instant", ib.x, ia.x),
-                                                    net_sep("xc:sum_abs", ib.sum_abs, ia.sum_abs), cs.dq, abs_int);
+    node_abs.push_back(net_sep("xc:abs:" + fl.names[k], std::fabs(nb[k]), std::fabs(na[k])));
+  for (size_t s = 0; s < xb.size(); ++s)
+    stage_instant.push_back(net_sep(measure::instant_name(static_cast<int>(s)), xb[s], xa[s]));
+  for (const auto& c : chans) channel_q.push_back(c.q_ds);
+  auto stages = measure::stage_charges(fl, channel_q, stage_instant, node_abs);
+
+  // Each switching stage's own timing: its output at half swing, and the gate of its conducting
+  // path that crosses half swing last, at 20, 50 and 80%.
+  auto timings = stage_timings(before, after);
+  std::map<int, json> timed;
+  size_t level = 4;
+  for (const auto& t : timings) {
+    json j = {{"output_rise", t.output_rise}, {"output_t50", tr.cross.at(level++)}};
+    std::vector<std::array<double, 3>> crossings;
+    for (size_t g = 0; g < t.gates.size(); ++g, level += 3)
+      crossings.push_back({tr.cross.at(level), tr.cross.at(level + 1), tr.cross.at(level + 2)});
+    int last = measure::last_gate(crossings);
+    if (std::isnan(j["output_t50"].get<double>()) || last < 0)
+      throw PointError("stage " + std::to_string(t.stage) + " (" + t.output + ") switched in DC but its crossings are missing");
+    const auto& c = crossings[last];
+    j["input"] = {{"node", t.gates[last].first}, {"rise", t.gates[last].second}, {"t20", c[0]}, {"t50", c[1]}, {"t80", c[2]}};
+    timed[t.stage] = j;
+  }
+
+  json jstages = json::array();
+  double q_xc = 0, glitch = 0, one_network = 0;
+  int glitch_nodes = 0;
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const auto& c = stages[s];
+    const auto& st = f_.stages.stages[s];
+    json devices = json::array();
+    for (int k : st.devices) devices.push_back(f_.stage_devices[k].name);
+    json j = {{"output", st.output},     {"nodes", st.nodes},          {"devices", devices},
+              {"q_xc", c.q_xc},          {"q_w", c.q_w},               {"q_m", c.q_m},
+              {"q_instant", c.q_instant}, {"q_glitch", c.glitch},      {"q_glitch_one_network", c.one_network},
+              {"glitch_nodes", c.glitch_nodes}};
+    j["timing"] = timed.count(static_cast<int>(s)) ? timed[static_cast<int>(s)] : json(nullptr);
+    jstages.push_back(j);
+    q_xc += c.q_xc;
+    glitch += c.glitch;
+    one_network += c.one_network;
+    glitch_nodes += c.glitch_nodes;
+  }
   double load_energy = e.out_rise ? load * vdd * vdd : 0.0;
   p["q_p"] = cs.q_p;
   p["q_n"] = cs.q_n;
@@ -88,16 +132,18 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   p["dq"] = cs.dq;
   p["dq_p"] = sep.dq_p;
   p["dq_n"] = sep.dq_n;
-  p["q_xc"] = xc.q_xc;
-  p["q_xc_window"] = sep.q_xc;  // Q_w
-  p["q_glitch"] = xc.glitch;
-  p["q_m"] = xc.q_xc - sep.q_xc;
+  p["q_xc"] = q_xc;
+  p["q_xc_window"] = sep.q_xc;  // Q_w, the sum of the stages' own
+  p["q_glitch"] = glitch;
+  p["q_glitch_one_network"] = one_network;
+  p["q_m"] = q_xc - sep.q_xc;
   p["q_state"] = cs.q_p - sep.q_xc - (e.out_rise ? load * vdd : 0.0);
-  p["q_int"] = cs.q_p - xc.q_xc - (e.out_rise ? load * vdd : 0.0);
+  p["q_int"] = cs.q_p - q_xc - (e.out_rise ? load * vdd : 0.0);
+  p["stages"] = jstages;
   p["energy"] = energy - load_energy;  // Measurement method, section Energy of each edge
   p["channel_residual"] = sep.channel_residual;
   p["source_residual"] = sep.source_residual;
-  p["glitch_nodes"] = xc.glitch_nodes;
+  p["glitch_nodes"] = glitch_nodes;
   // Inner nodes left away from their DC state: charge stranded between off transistors.
   json stranded = json::array();
   for (const auto& [n, v] : f_.node_vec)

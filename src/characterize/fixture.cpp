@@ -55,7 +55,40 @@ Fixture make_fixture(const Cell& cell, const liberty::HeaderFacts& h, const spic
     if (supply) continue;
     f.node_vec[n] = ports.count(n) ? lower(n) : "xdut." + lower(n);
   }
-  for (const auto& t : net.transistors) f.devices.push_back({t.id_vector("xdut"), t.drain, t.source});
+  for (const auto& t : net.transistors) {
+    f.devices.push_back({t.id_vector("xdut"), t.drain, t.source});
+    f.stage_devices.push_back({t.name, t.drain, t.gate, t.source, t.pmos});
+  }
+
+  // Stages, and the filing of every channel and node slot.
+  std::vector<std::string> nodes, supplies = f.supply_nodes;
+  for (const auto& [n, vec] : f.node_vec) nodes.push_back(n);
+  supplies.insert(supplies.end(), f.ground_nodes.begin(), f.ground_nodes.end());
+  try {
+    f.stages = measure::find_stages(f.stage_devices, nodes, supplies, f.inputs, f.outputs);
+  } catch (const std::runtime_error& e) {
+    throw std::runtime_error("netlist " + net.subckt + ": " + e.what());
+  }
+  measure::Filing& fl = f.filing;
+  std::map<std::string, int> slot;
+  for (const auto& n : nodes) {
+    slot[n] = static_cast<int>(fl.names.size());
+    fl.names.push_back(n);
+    auto st = f.stages.stage_of.find(n);
+    fl.node_stage.push_back(st == f.stages.stage_of.end() ? -1 : st->second);
+    fl.both_networks.push_back(st != f.stages.stage_of.end() && f.stages.both_networks.at(n));
+  }
+  auto where = [&](const std::string& n) {
+    if (std::find(f.supply_nodes.begin(), f.supply_nodes.end(), n) != f.supply_nodes.end()) return measure::Filing::kSupply;
+    if (std::find(f.ground_nodes.begin(), f.ground_nodes.end(), n) != f.ground_nodes.end()) return measure::Filing::kGround;
+    return slot.at(n);
+  };
+  for (size_t k = 0; k < f.devices.size(); ++k) {
+    fl.drain.push_back(where(f.devices[k].drain));
+    fl.source.push_back(where(f.devices[k].source));
+  }
+  fl.stages = static_cast<int>(f.stages.stages.size());
+  fl.channel_stage = f.stages.device_stage;
   return f;
 }
 

@@ -10,6 +10,7 @@
 #include "characterize/run.h"
 #include "liberty/header.h"
 #include "measure/charge.h"
+#include "measure/stages.h"
 #include "measure/trace.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
@@ -47,30 +48,19 @@ struct Fixture {
     else c.source = node_vec.at(d.source);
     return c;
   }
-  // Where each channel's charge is filed: supply side, ground side or a node slot.
-  measure::Filing filing() const {
-    measure::Filing fl;
-    std::map<std::string, int> slot;
-    for (const auto& [n, vec] : node_vec) {
-      slot[n] = static_cast<int>(fl.names.size());
-      fl.names.push_back(n);
-    }
-    auto where = [&](const std::string& n) {
-      if (std::find(supply_nodes.begin(), supply_nodes.end(), n) != supply_nodes.end()) return measure::Filing::kSupply;
-      if (std::find(ground_nodes.begin(), ground_nodes.end(), n) != ground_nodes.end()) return measure::Filing::kGround;
-      return slot.at(n);
-    };
-    for (const auto& d : devices) {
-      fl.drain.push_back(where(d.drain));
-      fl.source.push_back(where(d.source));
-    }
-    return fl;
-  }
-  // The instant separation in an operating point: its static crossing current and node currents.
-  measure::Instant dc_instant(const std::map<std::string, double>& op, std::vector<double>* nodes) const {
+  // Channel-connected stages: one StageDevice a device, in device order.
+  std::vector<measure::StageDevice> stage_devices;
+  measure::StageMap stages;
+  // Where each channel's charge is filed: supply side, ground side or a node slot, and its stage.
+  measure::Filing filing;
+
+  // The instant separation in an operating point: its static crossing current, node currents and
+  // each stage's crossing current.
+  measure::Instant dc_instant(const std::map<std::string, double>& op, std::vector<double>* nodes,
+                              std::vector<double>* stage_x) const {
     std::vector<double> ds;
     for (const auto& d : devices) ds.push_back(dc_channel(d, op));
-    return measure::instant(filing(), ds, nodes);
+    return measure::instant(filing, ds, nodes, stage_x);
   }
   // Drain-to-source current of a channel in an operating point.
   double dc_channel(const Device& d, const std::map<std::string, double>& op) const {

@@ -83,16 +83,7 @@ json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::
     if (static_cast<int>(failures.size()) >= opt.max_failures) throw CharacterizeError(failures);
   };
 
-  // Events: every side state of every arc, both input edges.
-  std::vector<Event> events;
-  for (const auto& a : cell.arcs)
-    for (const auto& s : a.states)
-      for (bool rise : {true, false}) {
-        Event e = w.event(a.related_pin, rise, s.values);
-        bool dup = false;
-        for (const auto& x : events) dup |= x.id == e.id;
-        if (!dup) events.push_back(e);
-      }
+  std::vector<Event> events = w.events();
 
   json out;
   out["cell"] = cell.name;

@@ -112,6 +112,19 @@ Event Worker::event(const std::string& input, bool in_rise, const std::map<std::
   return e;
 }
 
+std::vector<Event> Worker::events() const {
+  std::vector<Event> out;
+  for (const auto& a : cell_.arcs)
+    for (const auto& s : a.states)
+      for (bool rise : {true, false}) {
+        Event e = event(a.related_pin, rise, s.values);
+        bool dup = false;
+        for (const auto& x : out) dup |= x.id == e.id;
+        if (!dup) out.push_back(e);
+      }
+  return out;
+}
+
 std::map<std::string, double> Worker::dc(const std::map<std::string, bool>& state, bool leakage) {
   std::string memo_key = cell_.when_of(state) + (leakage ? "/leakage" : "");
   if (auto it = memo_.find(memo_key); it != memo_.end()) return it->second;
@@ -183,6 +196,44 @@ json Worker::point(const Event& e, double slew, double load, double settle_guess
   }
 }
 
+std::vector<StageTiming> Worker::stage_timings(const std::map<std::string, double>& before,
+                                               const std::map<std::string, double>& after) const {
+  auto levels = [&](const std::map<std::string, double>& op) {
+    std::map<std::string, bool> high;
+    for (const auto& [n, vec] : f_.node_vec) high[n] = op.at(vec) > f_.vdd / 2;
+    for (const auto& n : f_.supply_nodes) high[n] = true;
+    for (const auto& n : f_.ground_nodes) high[n] = false;
+    return high;
+  };
+  auto was = levels(before), is = levels(after);
+  std::vector<StageTiming> out;
+  for (size_t s = 0; s < f_.stages.stages.size(); ++s) {
+    const std::string& o = f_.stages.stages[s].output;
+    if (was.at(o) == is.at(o)) continue;
+    StageTiming t;
+    t.stage = static_cast<int>(s);
+    t.output = o;
+    t.output_rise = is.at(o);
+    for (const auto& g : measure::conducting_gates(f_.stages, t.stage, f_.stage_devices, is, t.output_rise,
+                                                   f_.supply_nodes, f_.ground_nodes))
+      if (was.at(g) != is.at(g)) t.gates.push_back({g, is.at(g)});
+    if (t.gates.empty())
+      throw PointError("stage " + std::to_string(s) + " (" + o + ") switches with no switching gate on its conducting path");
+    out.push_back(t);
+  }
+  return out;
+}
+
+std::vector<measure::Level> Worker::stage_levels(const std::vector<StageTiming>& timings) const {
+  std::vector<measure::Level> v;
+  for (const auto& t : timings) {
+    v.push_back({f_.node_vec.at(t.output), f_.vdd / 2, t.output_rise});
+    for (const auto& [g, rise] : t.gates)
+      for (double share : {0.2, 0.5, 0.8}) v.push_back({f_.node_vec.at(g), share * f_.vdd, rise});
+  }
+  return v;
+}
+
 double Worker::output_edge(const measure::Trace& tr, const Event& e) const {
   try {
     measure::EdgeTiming et = measure::edge_timing(tr, th_, e.out_rise);
@@ -233,9 +284,11 @@ measure::Trace Worker::simulate(const std::vector<std::string>& ch, const Event&
   spec.t0 = opt_.t0;
   spec.levels = measure::arc_levels(th_, f_.vdd, f_.node_vec.at(e.input), e.in_rise,
                                     f_.node_vec.at(e.output), e.out_rise);
+  for (const auto& l : stage_levels(stage_timings(dc(e.before(), false), dc(e.after(), false))))
+    spec.levels.push_back(l);
   for (const auto& s : f_.source_vecs()) spec.integrate.push_back(s);
   for (const auto& d : f_.devices) spec.channels.push_back(f_.channel(d));
-  spec.filing = f_.filing();
+  spec.filing = f_.filing;
   spec.watch = f_.watched();
   spec.t_check = opt_.t0 + 0.9 * (tstop - opt_.t0);
   measure::Probe probe(spec);

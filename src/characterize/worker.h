@@ -50,6 +50,15 @@ std::string run_identity(const std::string& models, const std::string& ngspice, 
 std::string point_key(const std::string& keyed_circuit, const std::vector<std::string>& changes,
                       const std::string& identity);
 
+// The crossings that time one event's stages: for each stage whose output switches, the output at
+// half swing and each switching gate of its conducting path into the output at 20, 50 and 80%.
+struct StageTiming {
+  int stage = 0;
+  std::string output;
+  bool output_rise = true;
+  std::vector<std::pair<std::string, bool>> gates;  // node and its edge (true: rising)
+};
+
 json trace_json(const measure::Trace& t);
 measure::Trace trace_from(const json& j);
 
@@ -64,6 +73,8 @@ class Worker {
 
   // The event that this input edge makes in this side state.
   Event event(const std::string& input, bool in_rise, const std::map<std::string, bool>& side) const;
+  // Every side state of every arc, both input edges, each event once.
+  std::vector<Event> events() const;
 
   // Operating point in a full input state: every watched vector.
   std::map<std::string, double> dc(const std::map<std::string, bool>& state, bool leakage);
@@ -75,6 +86,12 @@ class Worker {
 
   // Figures of one event from its record, in SI units.
   json evaluate(const Event& e, const json& rec, double slew, double load);
+
+  // The stages that switch between two operating points, and the gates that time them.
+  std::vector<StageTiming> stage_timings(const std::map<std::string, double>& before,
+                                         const std::map<std::string, double>& after) const;
+  // Their probe levels, in the order that evaluate() reads them after the arc's own four.
+  std::vector<measure::Level> stage_levels(const std::vector<StageTiming>& timings) const;
 
  private:
   std::map<std::string, double> dc_run(const std::map<std::string, bool>& state, bool leakage);

@@ -13,12 +13,14 @@
 #include <vector>
 
 #include "characterize/cell.h"
+#include "characterize/nominal.h"
 #include "characterize/run.h"
 #include "characterize/write.h"
 #include "cli/report.h"
 #include "liberty/ast.h"
 #include "liberty/header.h"
 #include "liberty/ops.h"
+#include "model/reference.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
@@ -134,7 +136,11 @@ const char* kUsage =
     "      one worker: every table point of one cell at one corner through libngspice and the cache\n"
     "  uvix point ... --input PIN --edge rise|fall [--side B=1,...] --slew NS --load PF [--edge-guess NS]\n"
     "      one event at one point, printed as JSON (benches and tests)\n"
-    "  characterize and point take the step control: --method gear|trap --reltol R --edge-steps N\n"
+    "  uvix nominal --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
+    "               --run-dir DIR --cache DIR --slews NS,... --measure M.json [--reference REF.json] -o OUT.json\n"
+    "      six runs of every arc edge at slews and loads relative to drive, on no index of --slews or of\n"
+    "      M.json's loads; every cell but sky130_fd_sc_hd__inv_1 needs that cell's record as --reference\n"
+    "  characterize, point and nominal take the step control: --method gear|trap --reltol R --edge-steps N\n"
     "      (the largest step is the slower 0-100% edge of input and output over N), and --converged\n"
     "      for the convergence test's settings (reltol a tenth, a quarter of the step)\n"
     "  uvix circuit --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
@@ -158,8 +164,15 @@ const char* kUsage =
     "  uvix bench unseen --lib LIB.lib --corner CORNER --arcs-dir DIR --netlist-dir DIR --deck decks/cell.sp\n"
     "                   --models LIB --run-dir DIR --cache DIR --seed N --count N\n"
     "                   [--cells A,B | --status lib/status.tsv --candidates DIR] [--csv OUT.csv] [--status-rows OUT]\n"
+    "                   [--runs-csv OUT.csv]\n"
     "      the written tables against direct ngspice runs at points off every grid and at the table\n"
-    "      corners, edge by edge; prints its figures as name = number\n"
+    "      corners, edge by edge; prints its figures as name = number; --runs-csv keeps each direct\n"
+    "      run's charges (q_xc, q_xc_window, q_m, q_state, energy) for the models judged at those points\n"
+    "  uvix fit --measure M1.json,M2.json --nominal N1.json,N2.json [--ds output_edge] -o xc_model.json\n"
+    "      the reference's Ceff form fitted on the inverters' records, with what it saw and never saw\n"
+    "  uvix report-model --model xc_model.json --runs R.runs.csv,... --measure M.json,... --md OUT.md\n"
+    "                    --csv OUT.csv --hist OUT.csv\n"
+    "      the fitted form against direct ngspice at the unseen-point bench's points and over its training grid\n"
     "  uvix report-xc --csv OUT.csv --md OUT.md M.json...\n"
     "      crowbar share of internal energy over the grid, per edge, with its histogram\n"
     "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS UNSEEN.csv...\n"
@@ -257,6 +270,36 @@ int cmd_point(const Args& a) {
   return 0;
 }
 
+int cmd_nominal(const Args& a) {
+  Inputs in = load_inputs(a);
+  auto o = char_options(a);
+  std::vector<double> index_slews = number_list(a.need("slews"), 1e-9);
+  std::string measure_path = a.need("measure");
+  json m = read_json(measure_path);
+  std::vector<double> table_loads;
+  try {
+    if (m.at("cell") != in.cell.name || m.at("corner") != in.h.corner)
+      throw UsageError(measure_path + " is of " + m.at("cell").dump() + " at " + m.at("corner").dump() + ", not " +
+                       in.cell.name + " at " + in.h.corner);
+    table_loads = m.at("loads").get<std::vector<double>>();
+  } catch (const json::exception& e) {
+    throw UsageError(measure_path + ": " + e.what());
+  }
+  json reference;
+  if (a.has("reference")) reference = read_json(a.need("reference"));
+  json r;
+  try {
+    r = characterize::nominal_runs(in.cell, in.h, in.net, o, index_slews, table_loads,
+                                   a.has("reference") ? &reference : nullptr);
+  } catch (const characterize::NominalInputError& e) {
+    throw UsageError(in.cell.name + ": " + e.what());
+  }
+  write_json(a.need("o"), r);
+  std::cout << "uvix nominal: " << in.cell.name << " " << in.h.corner << ": " << r["runs"] << " ngspice runs, "
+            << r["cached"] << " from the cache\n";
+  return 0;
+}
+
 int cmd_circuit(const Args& a) {
   Inputs in = load_inputs(a);
   std::cout << characterize::circuit_text(in.cell, in.h, in.net, char_options(a));
@@ -302,6 +345,18 @@ void write_library(const std::string& path, const liberty::Document& d, const st
 std::string one_input(const Args& a, const char* cmd) {
   if (a.pos.size() != 1) throw UsageError(std::string(cmd) + " wants one input file");
   return a.pos[0];
+}
+
+int cmd_fit(const Args& a) {
+  std::vector<json> measures, nominals;
+  for (const auto& path : comma_list(a.need("measure"))) measures.push_back(model::read_json(path));
+  for (const auto& path : comma_list(a.need("nominal"))) nominals.push_back(model::read_json(path));
+  json fit = model::reference_model(measures, nominals, a.get("ds", "output_edge"));
+  write_json(a.need("o"), fit);
+  for (const char* edge : {"rise", "fall"})
+    std::cout << "uvix fit: output " << edge << ": " << fit["edges"][edge]["samples"] << " samples, residual RMS "
+              << fit["edges"][edge]["residual_rms"].get<double>() * 1e15 << " fF\n";
+  return 0;
 }
 
 int cmd_merge(const Args& a) {
@@ -380,7 +435,7 @@ int cmd_bench(const Args& a) {
 
   const std::string deck = spice::read_text(a.need("deck"));
   std::vector<validate::Comparison> all;
-  std::ostringstream status;
+  std::ostringstream status, runs_csv;
   int runs = 0, cached = 0, points = 0;
   for (const auto& name : cells) {
     // A cell the commit lists as written and the gate left out is judged from its own file, so
@@ -411,9 +466,15 @@ int cmd_bench(const Args& a) {
     o.run_dir = a.need("run-dir") + "/" + name;
     o.cache_dir = a.need("cache");
 
-    auto cases = validate::plan_cell(library, *library.find_group("cell", name), structure, seed, count);
+    characterize::NominalPlan nominal;
+    std::vector<double> nominal_slews = {nominal.s_fast / units.time_scale, nominal.s_slow / units.time_scale,
+                                         nominal.s_nom / units.time_scale};
+    auto cases =
+        validate::plan_cell(library, *library.find_group("cell", name), structure, seed, count, nominal_slews);
     int cell_runs = 0, cell_cached = 0;
-    auto got = validate::run_cell(cases, structure, units, net, o, bar, &cell_runs, &cell_cached);
+    std::vector<json> direct;
+    auto got = validate::run_cell(cases, structure, units, net, o, bar, &cell_runs, &cell_cached, &direct);
+    validate::write_runs_csv(runs_csv, cases, direct, runs_csv.tellp() == 0);
     runs += cell_runs;
     cached += cell_cached;
     for (const auto& c : cases) points += static_cast<int>(c.points.size());
@@ -436,6 +497,7 @@ int cmd_bench(const Args& a) {
     write_text(a.need("csv"), c.str());
   }
   if (a.has("status-rows")) write_text(a.need("status-rows"), status.str());
+  if (a.has("runs-csv")) write_text(a.need("runs-csv"), runs_csv.str());
   return 0;
 }
 
@@ -598,6 +660,12 @@ int main(int argc, char** argv) {
     if (cmd == "arcs") return cmd_arcs(a);
     if (cmd == "characterize") return cmd_characterize(a);
     if (cmd == "point") return cmd_point(a);
+    if (cmd == "nominal") return cmd_nominal(a);
+    if (cmd == "fit") return cmd_fit(a);
+    if (cmd == "report-model")
+      return cli::report_model(a.need("model"), comma_list(a.need("runs")), comma_list(a.need("measure")),
+                               a.need("md"), a.need("csv"), a.need("hist"),
+                               a.get("command", "uvix report-model"), a.get("commit", "unknown"));
     if (cmd == "circuit") return cmd_circuit(a);
     if (cmd == "write") return cmd_write(a);
     if (cmd == "write-header") return cmd_write_header(a);
@@ -631,6 +699,12 @@ int main(int argc, char** argv) {
   } catch (const liberty::SemanticError& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 2;
+  } catch (const model::ModelError& e) {
+    std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
+    return 2;
+  } catch (const model::FitError& e) {
+    std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
+    return 1;
   } catch (const validate::BenchError& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 1;

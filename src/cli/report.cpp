@@ -13,6 +13,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "model/reference.h"
 #include "validate/kit_timing.h"
 #include "validate/unseen.h"
 
@@ -133,12 +134,15 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   for (int i = 0; i < kBuckets; ++i)
     hc << kLo + (kHi - kLo) * i / kBuckets << "," << kLo + (kHi - kLo) * (i + 1) / kBuckets << "," << rise[i + 1]
        << "," << fall[i + 1] << "\n";
-  std::ofstream(csv + ".hist") << hc.str();
+  // The folders first: on a clean tree the histogram's counts were written nowhere.
   std::filesystem::path cp(csv), mp(md);
   if (cp.has_parent_path()) std::filesystem::create_directories(cp.parent_path());
   if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
-  std::ofstream(csv) << c.str();
-  std::ofstream(md) << m.str();
+  for (const auto& [path, text] : {std::pair{csv + ".hist", hc.str()}, std::pair{csv, c.str()}, std::pair{md, m.str()}}) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path);
+  }
   return 0;
 }
 
@@ -437,6 +441,216 @@ int report_kit_timing(const std::string& reference, const std::vector<std::strin
   if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
   std::ofstream(hist) << hc.str();
   std::ofstream(md) << m.str();
+  return 0;
+}
+
+}  // namespace uvix::cli
+
+namespace uvix::cli {
+
+namespace {
+
+// One point of the baseline against its direct run: crowbar energy, and internal energy with the
+// modelled crowbar in place of the measured one.
+struct ModelPoint {
+  std::string set, cell, event, edge, kind;
+  double slew = 0, load = 0, vdd = 0;  // SI
+  double q_xc = 0, q_model = 0, energy = 0;
+  double error() const { return vdd * (q_model - q_xc); }
+  double share_xc(const validate::Bar& bar) const {
+    return std::fabs(error()) / validate::allowance(Figure::Energy, vdd * q_xc, bar);
+  }
+  double share_total(const validate::Bar& bar) const {
+    return std::fabs(error()) / validate::allowance(Figure::Energy, energy, bar);
+  }
+};
+
+struct NominalOf {
+  bool output_rise = false;
+  double ds = 0, l_nom = 0, ceff_nom = 0;
+};
+
+NominalOf nominal_of(const json& model, const std::string& cell, const std::string& event) {
+  auto c = model.at("nominal").find(cell);
+  if (c == model.at("nominal").end()) throw std::runtime_error("the model has no nominal values of " + cell);
+  auto e = c->find(event);
+  if (e == c->end()) throw std::runtime_error("the model has no nominal values of " + cell + " " + event);
+  return {e->at("output_rise").get<bool>(), e->at("ds").get<double>(), e->at("l_nom").get<double>(),
+          e->at("ceff_nom").get<double>()};
+}
+
+double modelled(const model::ReferenceFit& fit, const json& model, const std::string& cell, const std::string& event,
+                bool output_rise, double slew, double load) {
+  NominalOf n = nominal_of(model, cell, event);
+  if (n.output_rise != output_rise)
+    throw std::runtime_error(cell + " " + event + ": the model's nominal event has the other output edge");
+  model::Sample s;
+  s.cell = cell;
+  s.event = event;
+  s.output_rise = output_rise;
+  s.slew = slew;
+  s.load = load;
+  s.drive_strength = n.ds;
+  s.ceff_nominal = n.ceff_nom;
+  s.slew_nominal = model.at("s_nom").get<double>();
+  s.load_nominal = n.l_nom;
+  return model::predict(fit, s);
+}
+
+}  // namespace
+
+int report_model(const std::string& model_path, const std::vector<std::string>& runs_csvs,
+                 const std::vector<std::string>& measures, const std::string& md, const std::string& csv, const std::string& hist, const std::string& command,
+                 const std::string& commit) {
+  if (runs_csvs.empty()) throw std::runtime_error("report-model wants the bench's runs CSVs");
+  if (measures.empty()) throw std::runtime_error("report-model wants the training records");
+  json m = model::read_json(model_path);
+  model::ReferenceFit fit = model::read_reference_model(m);
+  validate::Bar bar;
+
+  std::vector<ModelPoint> points;
+  for (const auto& path : runs_csvs)
+    for (const auto& r : validate::read_runs_csv(path)) {
+      ModelPoint p{"unseen", r.cell, r.event, r.edge, r.kind, r.slew, r.load, r.vdd, r.q_xc, 0, r.energy};
+      p.q_model = r.vdd * modelled(fit, m, r.cell, r.event, r.edge == "rise", r.slew, r.load);
+      points.push_back(p);
+    }
+  for (const auto& path : measures) {
+    json rec = model::read_json(path);
+    double vdd = rec.at("vdd");
+    for (const auto& e : rec.at("events"))
+      for (const auto& row : e.at("points"))
+        for (const auto& q : row) {
+          if (q.is_null()) throw std::runtime_error(path + ": a point is missing");
+          bool rise = e.at("output_rise");
+          ModelPoint p{"grid", rec.at("cell"), e.at("id"), rise ? "rise" : "fall", "table",
+                       q.at("slew"), q.at("load"), vdd, q.at("q_xc"), 0, q.at("energy")};
+          p.q_model = vdd * modelled(fit, m, p.cell, p.event, rise, p.slew, p.load);
+          points.push_back(p);
+        }
+  }
+
+  std::ostringstream c;
+  c << "set,cell,event,edge,kind,slew_ns,load_pf,q_xc_fc,q_model_fc,e_xc_fj,e_model_fj,energy_fj,share_crowbar,share_total\n";
+  for (const auto& p : points) {
+    char line[400];
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g\n", p.set.c_str(),
+                  p.cell.c_str(), p.event.c_str(), p.edge.c_str(), p.kind.c_str(), p.slew * 1e9, p.load * 1e12,
+                  p.q_xc * 1e15, p.q_model * 1e15, p.vdd * p.q_xc * 1e15, p.vdd * p.q_model * 1e15, p.energy * 1e15,
+                  p.share_xc(bar), p.share_total(bar));
+    c << line;
+  }
+
+  std::ostringstream o;
+  o << "# Cross-current model: the reference's form as the baseline, tt_025C_1v80\n\n"
+    << "Made by `" << command << "` at commit " << commit << ".\n\n"
+    << "The baseline is the reference's form fitted exactly as written, one coefficient set for each output edge, "
+       "by least squares on the crowbar charge of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkinv_8 over "
+       "their 12 x 12 tables:\n\n"
+    << "    " << m.at("form").get<std::string>() << "\n\n"
+    << "Ceff_xc is Q_xc / VDD, with Q_xc separated stage by stage (Measurement method, section Stages). DS is "
+       "each arc edge's drive strength relative to inv_1, the ratio of the delay slopes of the two drive runs; s_nom = "
+    << figures4(m.at("s_nom").get<double>() * 1e9) << " ns and L_nom = DS * " << figures4(m.at("l_nom_1").get<double>() * 1e15)
+    << " fF, and Ceff_nom is the crowbar of the cell's own nominal run there (Measurement method, section Nominal "
+       "runs). The fit never saw "
+    << [&] {
+         std::vector<std::string> v;
+         for (const auto& x : m.at("never_saw")) v.push_back(x.get<std::string>());
+         return listed(v);
+       }()
+    << ". It is the baseline that the model of record must beat; the written tables stay measured.\n\n";
+
+  o << "| output edge | M_slew fF/ns | K1 1/ns^2 | K2 1/ns | K0 | residual RMS fF | samples |\n"
+    << "|---|---|---|---|---|---|---|\n";
+  for (const auto& [name, e] : {std::pair<const char*, const model::EdgeFit*>{"rise", &fit.rise}, {"fall", &fit.fall}}) {
+    const auto& k = e->coefficients;
+    o << "| " << name << " | " << figures4(k.m_slew * 1e6) << " | " << figures4(k.k1 * 1e-18) << " | "
+      << figures4(k.k2 * 1e-9) << " | " << figures4(k.k0) << " | " << figures4(e->residual_rms * 1e15) << " | "
+      << e->samples << " |\n";
+  }
+
+  o << "\nEach cell gives the baseline three numbers an arc edge from its own nominal runs, against the "
+       "reference's one nominal value: DS, L_nom (from DS) and Ceff_nom.\n\n"
+    << "| cell | event | output edge | DS | L_nom fF | Ceff_nom fF |\n|---|---|---|---|---|---|\n";
+  for (const auto& [cell, events] : m.at("nominal").items())
+    for (const auto& [event, n] : events.items())
+      o << "| " << cell << " | " << event << " | " << (n.at("output_rise").get<bool>() ? "rise" : "fall") << " | "
+        << figures4(n.at("ds").get<double>()) << " | " << figures4(n.at("l_nom").get<double>() * 1e15) << " | "
+        << figures4(n.at("ceff_nom").get<double>() * 1e15) << " |\n";
+
+  o << "\nA point's crowbar error is VDD times the modelled less the simulated Q_xc. It is judged against "
+    << bar.energy_pct << "% of the simulated crowbar energy or " << bar.energy_fj
+    << " fJ (crowbar), and against the same share of the event's internal energy with the modelled crowbar in "
+       "place of the simulated one (total), whichever is larger; a share over 1 misses. The ratio is the sum of "
+       "modelled over the sum of simulated Q_xc over the points whose simulated Q_xc is 0.5 fC or more, with no "
+       "floor. The unseen points are the unseen-point bench's own, drawn off every grid with its fixed seed and "
+       "run at the convergence test's settings; the grid is the training set itself.\n\n"
+    << "| set | cell | output edge | points | crowbar misses | worst crowbar share | total misses | worst total share | ratio (points) |\n"
+    << "|---|---|---|---|---|---|---|---|---|\n";
+  std::map<std::tuple<int, std::string, int>, std::vector<const ModelPoint*>> rows;
+  for (const auto& p : points) rows[{p.set == "unseen" ? 0 : 1, p.cell, p.edge == "rise" ? 0 : 1}].push_back(&p);
+  std::map<std::string, std::pair<int, int>> misses;  // edge -> crowbar, total, unseen points only
+  for (const auto& [key, row] : rows) {
+    int mx = 0, mt = 0, big = 0;
+    double wx = 0, wt = 0, sum_model = 0, sum_sim = 0;
+    for (const ModelPoint* p : row) {
+      double sx = p->share_xc(bar), st = p->share_total(bar);
+      mx += sx > 1;
+      mt += st > 1;
+      wx = std::max(wx, sx);
+      wt = std::max(wt, st);
+      if (p->q_xc >= 0.5e-15) {
+        ++big;
+        sum_model += p->q_model;
+        sum_sim += p->q_xc;
+      }
+    }
+    const ModelPoint& f = *row.front();
+    if (f.set == "unseen") {
+      misses[f.edge].first += mx;
+      misses[f.edge].second += mt;
+    }
+    o << "| " << f.set << " | " << f.cell << " | " << f.edge << " | " << row.size() << " | " << mx << " | "
+      << fixed(wx, 2) << " | " << mt << " | " << fixed(wt, 2) << " | "
+      << (big ? fixed(sum_model / sum_sim, 3) + " (" + std::to_string(big) + ")" : std::string("none over 0.5 fC"))
+      << " |\n";
+  }
+
+  // Histograms of the unseen points, an edge each
+  const double kLo = 0.0, kHi = 3.0;
+  const int kBuckets = 15;
+  std::map<std::string, std::vector<double>> crowbar, total;
+  for (const auto& p : points)
+    if (p.set == "unseen") {
+      crowbar[p.edge].push_back(p.share_xc(bar));
+      total[p.edge].push_back(p.share_total(bar));
+    }
+  for (const char* edge : {"rise", "fall"}) {
+    o << "\nUnseen points, output " << edge << ", both cells: " << misses[edge].first << " of " << crowbar[edge].size()
+      << " miss on the crowbar and " << misses[edge].second << " on the total. Share of the allowance, crowbar:\n\n```\n"
+      << histogram(crowbar[edge], kLo, kHi, kBuckets, "") << "```\n\nTotal:\n\n```\n"
+      << histogram(total[edge], kLo, kHi, kBuckets, "") << "```\n";
+  }
+  std::string picture = std::filesystem::path(hist).replace_extension(".png").string();
+  o << "\nThe CSV behind this report is " << csv << " (both sets, every point), the picture " << picture << ".\n";
+
+  std::ostringstream hc;
+  hc << "bucket_from,bucket_to,rise_crowbar,rise_total,fall_crowbar,fall_total\n";
+  auto rc = bucket_counts(crowbar["rise"], kLo, kHi, kBuckets), rt = bucket_counts(total["rise"], kLo, kHi, kBuckets);
+  auto fc = bucket_counts(crowbar["fall"], kLo, kHi, kBuckets), ft = bucket_counts(total["fall"], kLo, kHi, kBuckets);
+  for (int i = 0; i <= kBuckets; ++i) {
+    hc << kLo + (kHi - kLo) * i / kBuckets << ",";
+    if (i < kBuckets) hc << kLo + (kHi - kLo) * (i + 1) / kBuckets;
+    else hc << "inf";
+    hc << "," << rc[i + 1] << "," << rt[i + 1] << "," << fc[i + 1] << "," << ft[i + 1] << "\n";
+  }
+  for (const auto& [path, text] : {std::pair{csv, c.str()}, std::pair{md, o.str()}, std::pair{hist, hc.str()}}) {
+    std::filesystem::path pp(path);
+    if (pp.has_parent_path()) std::filesystem::create_directories(pp.parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path);
+  }
   return 0;
 }
 

@@ -24,6 +24,15 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
 int report_kit_timing(const std::string& reference, const std::vector<std::string>& kit_runs, const std::string& md,
                       const std::string& hist, const std::string& command, const std::string& commit);
 
+// The reference's form (the baseline) against direct ngspice: at the unseen-point bench's points,
+// from its runs CSVs (uvix bench unseen --runs-csv), and over the training grid of the measurement
+// records. Crowbar energy VDD * Q_xc and the internal energy with the modelled crowbar in place of
+// the measured one, each against 5% or 2 fJ. `hist` takes the histogram's counts for the picture.
+// Returns the exit status.
+int report_model(const std::string& model, const std::vector<std::string>& runs_csvs,
+                 const std::vector<std::string>& measures, const std::string& md, const std::string& csv, const std::string& hist, const std::string& command,
+                 const std::string& commit);
+
 // Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
 std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);
 

@@ -30,21 +30,39 @@ void add_channels(ChargeSet& set, const std::vector<ChannelCharge>& channels,
                   const std::vector<std::string>& supply_nodes, const std::vector<std::string>& ground_nodes,
                   const std::vector<std::string>& driven_nodes);
 
-// Where each channel's drain and source charge goes: a node slot (0..nodes-1), the supply side or the ground side.
+// Where each channel's drain and source charge goes: a node slot (0..nodes-1), the supply side or
+// the ground side; and the channel-connected stage of each channel and node (Measurement method,
+// section Stages). Empty stage lists put everything in one stage.
 struct Filing {
   static constexpr int kSupply = -1, kGround = -2;
   std::vector<int> drain, source;  // one per channel
   std::vector<std::string> names;  // one per node slot: cell nodes, driven pins among them
+  int stages = 1;
+  std::vector<int> channel_stage;    // one per channel
+  std::vector<int> node_stage;       // one per node slot; -1 for a driven pin, which no stage holds
+  std::vector<char> both_networks;   // one per node slot: pfet and nfet channels both touch it
 };
+
+// Throws std::runtime_error unless the filing has a slot pair and a stage for each of `channels`
+// channels, a stage for each node slot (or -1), every slot and stage in range, or no stage lists
+// at all with one stage.
+void check_filing(const Filing& f, size_t channels);
+
+// One set of channel flows (currents or charges) filed stage by stage: out of the supply side,
+// into the ground side, and the sum of |net flow into each node|. `node` receives each slot's net flow.
+void stage_sums(const Filing& f, const std::vector<double>& flows, std::vector<double>& node, std::vector<double>& p,
+                std::vector<double>& n, std::vector<double>& abs);
 
 // The separation at one instant, from each channel's drain-to-source current.
 struct Instant {
   double p = 0, n = 0;   // channel current out of the supply side, into the ground side
   double sum_abs = 0;    // sum over nodes of |net channel current into the node|
-  double x = 0;          // max(0, 1/2 * (p + n - sum_abs))
+  double x = 0;          // the sum over stages of max(0, 1/2 * (p_s + n_s - sum_abs_s))
 };
-// node_currents, when given, receives each node's net channel current.
-Instant instant(const Filing& f, const std::vector<double>& ds_currents, std::vector<double>* node_currents = nullptr);
+// node_currents, when given, receives each node's net channel current; stage_x each stage's
+// clamped crossing current.
+Instant instant(const Filing& f, const std::vector<double>& ds_currents, std::vector<double>* node_currents = nullptr,
+                std::vector<double>* stage_x = nullptr);
 
 struct Separation {
   double dq_p = 0, dq_n = 0;  // charge stored on the supply and ground sides
@@ -63,16 +81,21 @@ constexpr double kBalanceShare = 0.01;
 
 Separation separate(const ChargeSet& s);
 
-// Q_xc from the time-resolved integrals: integral of the instant crossing current, of the sum of
-// |node currents|, and the nodes' net charges (in ChargeSet::dq). Static currents already removed.
-struct CrossCurrent {
-  double q_xc = 0;       // the crossing integral plus the glitch charge
-  double q_instant = 0;  // integral of the instant crossing current
-  double glitch = 0;     // G: charge that nodes took and gave back
-  int glitch_nodes = 0;  // nodes whose share of G exceeds the floor
+// One stage's figures from the time-resolved integrals, static currents already removed.
+struct StageCharge {
+  double q_instant = 0;    // integral of the stage's clamped crossing current
+  double glitch = 0;       // charge that nodes touched by both networks took and gave back
+  double one_network = 0;  // the same on nodes of one network only: never crowbar, left out
+  double q_xc = 0;         // q_instant + glitch
+  double q_w = 0;          // 1/2 * (channel charge out of VDD + into VSS - sum |dq_n|) over the window
+  double q_m = 0;          // q_xc - q_w: the Miller return
+  int glitch_nodes = 0;    // nodes of both networks whose share of the glitch exceeds the floor
 };
-CrossCurrent cross_current(double instant_integral, double sum_abs_integral, const std::map<std::string, double>& dq,
-                           const std::map<std::string, double>& abs_integrals, double floor = 0.01e-15);
+// channel_q: each channel's drain-to-source charge; instant: each stage's crossing integral;
+// node_abs: each node slot's integral of |net channel current|.
+std::vector<StageCharge> stage_charges(const Filing& f, const std::vector<double>& channel_q,
+                                       const std::vector<double>& instant, const std::vector<double>& node_abs,
+                                       double floor = 0.01e-15);
 
 // A current's integral over the window [t0, t_end] less its static value: the before-state's
 // static current until the output switches at t_sw, the after-state's since.

@@ -26,20 +26,18 @@ Probe::Probe(ProbeSpec spec) : spec_(std::move(spec)) {
   sums_.assign(spec_.integrate.size(), 0.0);
   ch_sums_.assign(spec_.channels.size(), 0.0);
   if (separating()) {
-    if (spec_.filing.drain.size() != spec_.channels.size() || spec_.filing.source.size() != spec_.channels.size())
-      throw std::runtime_error("the filing needs a slot pair for each channel");
-    sep_sums_.assign(2 + spec_.filing.names.size(), 0.0);
+    check_filing(spec_.filing, spec_.channels.size());
+    sep_sums_.assign(std::max(spec_.filing.stages, 1) + spec_.filing.names.size(), 0.0);
   }
 }
 
 void Probe::separation_row(const std::vector<double>& v, std::vector<double>& out) {
   ds_.resize(spec_.channels.size());
   for (size_t k = 0; k < ds_.size(); ++k) ds_[k] = ch_value(k, v);
-  Instant in = instant(spec_.filing, ds_, &nodes_);
-  out.resize(2 + nodes_.size());
-  out[0] = in.x;
-  out[1] = in.sum_abs;
-  for (size_t k = 0; k < nodes_.size(); ++k) out[2 + k] = std::fabs(nodes_[k]);
+  instant(spec_.filing, ds_, &nodes_, &stage_x_);
+  out.resize(stage_x_.size() + nodes_.size());
+  for (size_t s = 0; s < stage_x_.size(); ++s) out[s] = stage_x_[s];
+  for (size_t k = 0; k < nodes_.size(); ++k) out[stage_x_.size() + k] = std::fabs(nodes_[k]);
 }
 
 double Probe::ch_value(size_t k, const std::vector<double>& v) const {
@@ -163,9 +161,10 @@ Trace Probe::finish() const {
   for (size_t k = 0; k < spec_.integrate.size(); ++k) t.integral[spec_.integrate[k]] = sums_[k];
   for (size_t k = 0; k < spec_.channels.size(); ++k) t.integral[spec_.channels[k].id] = ch_sums_[k];
   if (separating()) {
-    t.integral["xc:instant"] = sep_sums_[0];
-    t.integral["xc:sum_abs"] = sep_sums_[1];
-    for (size_t k = 0; k < spec_.filing.names.size(); ++k) t.integral["xc:abs:" + spec_.filing.names[k]] = sep_sums_[2 + k];
+    size_t stages = static_cast<size_t>(std::max(spec_.filing.stages, 1));
+    for (size_t s = 0; s < stages; ++s) t.integral[instant_name(static_cast<int>(s))] = sep_sums_[s];
+    for (size_t k = 0; k < spec_.filing.names.size(); ++k)
+      t.integral["xc:abs:" + spec_.filing.names[k]] = sep_sums_[stages + k];
   }
   return t;
 }

@@ -78,11 +78,12 @@ std::string fmt(double x) {
 }  // namespace
 
 std::vector<Case> plan_cell(const Node& library, const Node& cell_group, const characterize::Cell& structure,
-                            std::uint64_t seed, int count) {
+                            std::uint64_t seed, int count, const std::vector<double>& avoid_slews) {
   std::string cell = cell_group.group_name();
   if (cell != structure.name) throw BenchError("the written cell " + cell + " is not " + structure.name);
   std::vector<double> grid_slews, grid_loads;
   grid_of(cell_group, library, grid_slews, grid_loads);
+  grid_slews.insert(grid_slews.end(), avoid_slews.begin(), avoid_slews.end());
 
   std::vector<Case> cases;
   for (const auto& arc : structure.arcs) {
@@ -168,7 +169,8 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
 
 std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
                                  const liberty::HeaderFacts& units, const spice::Netlist& net,
-                                 const characterize::Options& run, const Bar& bar, int* runs, int* cached) {
+                                 const characterize::Options& run, const Bar& bar, int* runs, int* cached,
+                                 std::vector<json>* direct) {
   std::vector<characterize::PointRequest> requests;
   for (const auto& c : cases)
     for (const auto& p : c.points) {
@@ -193,6 +195,7 @@ std::vector<Comparison> run_cell(const std::vector<Case>& cases, const character
   }
   if (runs && !results.empty()) *runs = results.back().value("runs", 0);
   if (cached && !results.empty()) *cached = results.back().value("cached", 0);
+  if (direct) *direct = results;
 
   std::vector<Comparison> out;
   size_t k = 0;
@@ -215,6 +218,48 @@ void write_csv(std::ostream& out, const std::vector<Comparison>& all) {
         << "," << fmt(c.slew) << "," << fmt(c.load) << "," << fmt(c.table * scale) << "," << fmt(c.simulated * scale)
         << "," << fmt(c.allowed * scale) << "," << (energy ? "fJ" : "ps") << "," << fmt(c.share()) << "\n";
   }
+}
+
+void write_runs_csv(std::ostream& out, const std::vector<Case>& cases, const std::vector<json>& direct, bool header) {
+  if (header) out << "cell,event,arc,when,edge,kind,slew,load,vdd,q_xc,q_xc_window,q_m,q_state,energy\n";
+  size_t k = 0;
+  for (const auto& c : cases)
+    for (const auto& p : c.points) {
+      if (k >= direct.size()) throw BenchError(c.cell + ": fewer direct runs than points");
+      const json& r = direct[k++];
+      auto id_field = r.find("event");
+      if (id_field == r.end() || !id_field->is_string()) throw BenchError("a run has no event");
+      std::string id = *id_field;
+      out << c.cell << "," << id << "," << c.arc() << "," << c.when << "," << c.edge() << "," << p.kind << ","
+          << fmt(need(r, "slew")) << "," << fmt(need(r, "load")) << "," << fmt(need(r, "vdd")) << ","
+          << fmt(need(r, "q_xc")) << "," << fmt(need(r, "q_xc_window")) << "," << fmt(need(r, "q_m")) << ","
+          << fmt(need(r, "q_state")) << "," << fmt(need(r, "energy")) << "\n";
+    }
+  if (k != direct.size()) throw BenchError("more direct runs than points");
+}
+
+std::vector<DirectRun> read_runs_csv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw BenchError("cannot read " + path);
+  std::string line;
+  if (!read_csv_line(f, line) || line != "cell,event,arc,when,edge,kind,slew,load,vdd,q_xc,q_xc_window,q_m,q_state,energy")
+    throw BenchError(path + ": not a runs CSV of the unseen-point bench");
+  std::vector<DirectRun> out;
+  int n = 1;
+  while (read_csv_line(f, line)) {
+    ++n;
+    std::vector<std::string> v = csv_fields(line);
+    std::string at = path + ":" + std::to_string(n);
+    if (v.size() != 14) throw BenchError(at + ": " + std::to_string(v.size()) + " fields, not 14");
+    DirectRun r{v[0], v[1], v[2], v[3], v[4], v[5]};
+    if (r.edge != "rise" && r.edge != "fall") throw BenchError(at + ": edge " + r.edge);
+    double* numbers[] = {&r.slew, &r.load, &r.vdd, &r.q_xc, &r.q_xc_window, &r.q_m, &r.q_state, &r.energy};
+    for (size_t k = 0; k < 8; ++k) *numbers[k] = csv_number(v[6 + k], at + ": field " + std::to_string(7 + k) + ": ");
+    if (!(r.slew > 0 && r.load > 0 && r.vdd > 0)) throw BenchError(at + ": slew, load and vdd must be positive");
+    out.push_back(r);
+  }
+  if (out.empty()) throw BenchError(path + ": no run");
+  return out;
 }
 
 std::vector<Comparison> read_csv(const std::string& path) {

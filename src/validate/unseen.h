@@ -32,9 +32,12 @@ struct Case {
 
 // Every arc of the kit's structure, each side state against its own timing and internal_power
 // group of the written cell (the group whose `when` is the state's, else the one without `when`),
-// both output edges. A table or group that is missing throws BenchError.
+// both output edges. A table or group that is missing throws BenchError. No point is drawn within
+// 0.1% of an index value or of `avoid_slews` (library units: the nominal runs' slews, so that no
+// bench point is a nominal point).
 std::vector<Case> plan_cell(const liberty::Node& library, const liberty::Node& cell_group,
-                            const characterize::Cell& structure, std::uint64_t seed, int count);
+                            const characterize::Cell& structure, std::uint64_t seed, int count,
+                            const std::vector<double>& avoid_slews = {});
 
 // The table entries of one case against its direct runs (SI units, one a point, in order).
 // A run of the other output edge throws BenchError.
@@ -42,11 +45,25 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
                                    const std::vector<nlohmann::json>& runs, const Bar& bar);
 
 // The direct runs of every case of one cell, at the converged settings of `run`, through the
-// worker and its cache; a failed run throws.
+// worker and its cache; a failed run throws. `direct`, when given, receives each run's figures,
+// case by case and point by point.
 std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
                                  const liberty::HeaderFacts& units, const spice::Netlist& net,
                                  const characterize::Options& run, const Bar& bar, int* runs = nullptr,
-                                 int* cached = nullptr);
+                                 int* cached = nullptr, std::vector<nlohmann::json>* direct = nullptr);
+
+// The charges of the direct runs, a line a point, for the models that are judged at the same points
+// (SI units; the event id as characterisation names it).
+void write_runs_csv(std::ostream& out, const std::vector<Case>& cases, const std::vector<nlohmann::json>& direct,
+                    bool header = true);
+
+struct DirectRun {
+  std::string cell, event, arc, when, edge, kind;
+  double slew = 0, load = 0, vdd = 0;  // SI
+  double q_xc = 0, q_xc_window = 0, q_m = 0, q_state = 0, energy = 0;
+};
+// Exactly what write_runs_csv wrote; a missing file, another header or a garbled line throws.
+std::vector<DirectRun> read_runs_csv(const std::string& path);
 
 // One line a comparison, with its header; read_csv takes exactly what write_csv wrote.
 void write_csv(std::ostream& out, const std::vector<Comparison>& all);

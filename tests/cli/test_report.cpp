@@ -7,8 +7,10 @@
 #include <map>
 #include <sstream>
 #include <tuple>
+#include <unistd.h>
 
 #include "cli/report.h"
+#include "model/reference.h"
 #include "paths.h"
 #include "validate/unseen.h"
 
@@ -269,4 +271,80 @@ TEST(KitTimingReport, MissingOrGarbledInputFails) {
   EXPECT_THROW(uvix::cli::report_kit_timing(kSigns, {dir + "/fall-only.csv"}, dir + "/d.md", dir + "/d.csv", "c", "x"),
                std::runtime_error);
   for (const char* name : {"a.md", "b.md", "c.md", "d.md"}) EXPECT_FALSE(std::filesystem::exists(dir + "/" + name));
+}
+
+namespace {
+// A model whose rising-output coefficients are all zero, so it predicts Ceff_nom = 1 fF, 3.24 fJ of
+// crowbar at 1.8 V; the falling output's set is worked by hand below.
+std::string test_model(const std::string& dir) {
+  std::vector<nlohmann::json> measures, nominals;
+  for (const char* c : {"inv_1", "clkinv_8"}) {
+    measures.push_back(uvix::model::read_json(kCases + "/model/measure_" + c + ".json"));
+    nominals.push_back(uvix::model::read_json(kCases + "/model/nominal_" + c + ".json"));
+  }
+  nlohmann::json m = uvix::model::reference_model(measures, nominals);
+  for (const char* k : {"m_slew", "k1", "k2", "k0"}) m["edges"]["rise"][k] = 0.0;
+  m["edges"]["fall"]["m_slew"] = 1e-6;  // 1 fF/ns
+  m["edges"]["fall"]["k1"] = 0.0;
+  m["edges"]["fall"]["k2"] = 0.0;
+  m["edges"]["fall"]["k0"] = 0.1;
+  auto& inv = m["nominal"]["sky130_fd_sc_hd__inv_1"];
+  inv["A:fall"]["ceff_nom"] = 1e-15;
+  inv["A:rise"]["ds"] = 2.0;
+  inv["A:rise"]["l_nom"] = 6e-15;
+  inv["A:rise"]["ceff_nom"] = 5e-15;
+  std::filesystem::create_directories(dir);
+  std::ofstream(dir + "/model.json") << m.dump(1);
+  return dir + "/model.json";
+}
+}  // namespace
+
+TEST(ModelReport, BaselineAgainstDirectRunsJustInsideAndPastTheBar) {
+  std::string dir = std::filesystem::temp_directory_path() / ("uvix-model-report-" + std::to_string(getpid()));
+  std::string model = test_model(dir);
+  ASSERT_EQ(uvix::cli::report_model(model, {kCases + "/report/model-runs.csv"}, {kCases + "/report/model-measure.json"},
+                                    dir + "/r.md", dir + "/r.csv", dir + "/h.csv", "test", "none"),
+            0);
+  std::string csv = slurp(dir + "/r.csv");
+  // Rising output: 3.24 fJ modelled against 1.25 and 1.23 fJ simulated, 1.99 and 2.01 fJ off a 2 fJ allowance.
+  EXPECT_NE(csv.find("unseen,sky130_fd_sc_hd__inv_1,A:fall,rise,drawn,0.5,0.004,0.694444,1.8,1.25,3.24,10,0.995,0.995"),
+            std::string::npos) << csv;
+  EXPECT_NE(csv.find("unseen,sky130_fd_sc_hd__inv_1,A:fall,rise,drawn,0.5,0.004,0.683333,1.8,1.23,3.24,10,1.005,1.005"),
+            std::string::npos) << csv;
+  // Falling output by hand: DS * M_slew * (s - s_nom) = 2 * 1 fF/ns * (0.2 - 1.2) ns = -2 fF, and
+  // K0 * (L - L_nom) = 0.1 * (13 - 6) fF = 0.7 fF, so Ceff = 5 - 2 - 0.7 = 2.3 fF and Q = 4.14 fC.
+  EXPECT_NE(csv.find("unseen,sky130_fd_sc_hd__inv_1,A:rise,fall,corner,0.2,0.013,4.14,4.14,"), std::string::npos) << csv;
+  std::string md = slurp(dir + "/r.md");
+  EXPECT_NE(md.find("| unseen | sky130_fd_sc_hd__inv_1 | rise | 2 | 1 | "), std::string::npos) << md;
+  EXPECT_NE(md.find("| unseen | sky130_fd_sc_hd__inv_1 | fall | 1 | 0 | 0.00 | 0 | 0.00 | 1.000 (1) |"), std::string::npos)
+      << md;
+  std::filesystem::remove_all(dir);
+}
+
+TEST(ModelReport, MissingOrGarbledInputFails) {
+  std::string dir = std::filesystem::temp_directory_path() / ("uvix-model-report-bad-" + std::to_string(getpid()));
+  std::string model = test_model(dir);
+  auto run = [&](const std::string& m, const std::string& runs) {
+    return uvix::cli::report_model(m, {runs}, {kCases + "/report/model-measure.json"}, dir + "/r.md", dir + "/r.csv",
+                                   dir + "/h.csv", "test", "none");
+  };
+  EXPECT_THROW(run(dir + "/none.json", kCases + "/report/model-runs.csv"), std::runtime_error);
+  EXPECT_THROW(run(model, kCases + "/report/unseen-garbled.csv"), std::runtime_error);
+  EXPECT_THROW(run(model, dir + "/none.csv"), std::runtime_error);
+  EXPECT_THROW(run(kCases + "/model/garbled.json", kCases + "/report/model-runs.csv"), std::runtime_error);
+  // A run of a cell the model holds no nominal values of
+  std::ofstream(dir + "/other.csv") << "cell,event,arc,when,edge,kind,slew,load,vdd,q_xc,q_xc_window,q_m,q_state,energy\n"
+                                       "sky130_fd_sc_hd__nor3_1,A:rise,A->Y,,fall,drawn,1e-10,1e-15,1.8,1e-16,0,0,0,1e-15\n";
+  EXPECT_THROW(run(model, dir + "/other.csv"), std::runtime_error);
+  std::filesystem::remove_all(dir);
+}
+
+TEST(ModelReport, TrainingPointWithoutEnergyFails) {
+  std::string dir = std::filesystem::temp_directory_path() / ("uvix-model-report-energy-" + std::to_string(getpid()));
+  std::string model = test_model(dir);
+  // The model's own case records carry Q_xc and no energy.
+  EXPECT_ANY_THROW(uvix::cli::report_model(model, {kCases + "/report/model-runs.csv"},
+                                           {kCases + "/model/measure_inv_1.json"}, dir + "/r.md", dir + "/r.csv",
+                                           dir + "/h.csv", "test", "none"));
+  std::filesystem::remove_all(dir);
 }

@@ -30,6 +30,7 @@ case "$mode" in
     echo "$lines"
     [ "$(grep -c . <<<"$lines")" = 2 ] || fail "expected two characterisations, found: $lines"
     grep -v ": 0 ngspice runs," <<<"$lines" && fail "a writer-only patch ran ngspice"
+    grep -E "^uvix nominal: .* ngspice runs" make.log | grep -v ": 0 ngspice runs," && fail "a writer-only patch ran nominal runs"
     for c in "$inv" "$clk"; do
       runs="$(sed -n 's/^ngspice_runs = //p' "build/bench/$corner/$c.txt")"
       echo "$c bench: ngspice_runs = $runs"
@@ -44,7 +45,7 @@ case "$mode" in
     echo "$line"
     runs="$(sed -E 's/.*: ([0-9]+) ngspice runs.*/\1/' <<<"$line")"
     [ "$runs" -gt 0 ] || fail "$inv ran no ngspice point under a measurement patch"
-    grep -E "^uvix: $clk " make.log && fail "$clk was characterised again"
+    grep -E "^uvix( nominal)?: $clk " make.log && fail "$clk was characterised again"
     grep -E "bench unseen .*--cells $clk( |$)" make.log && fail "$clk was judged again"
     for f in "build/measure/$corner/$clk.json" "build/lib/$corner/candidates/$clk.lib" "build/bench/$corner/$clk.status"; do
       cmp -s "$root/$f" "$f" || fail "$f is not the one kept"

@@ -117,19 +117,51 @@ TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
   ProbeSpec s = inverter_channels();
   auto rows = std::vector<std::vector<double>>{{0, 0, 0, 0.9}, {1, 1, 1, 0.9}, {2, 0, 2, 0.9}};
   Trace t = run(s, rows, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 1.0);  // min(p, n) = 0, 1, 0
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:sum_abs"), 1.0);  // |p - n| = 0, 0, 2
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 1.0);  // min(p, n) = 0, 1, 0
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);       // |p - n| = 0, 0, 2
+  EXPECT_EQ(t.integral.count(instant_name(1)), 0u);       // one stage
   EXPECT_DOUBLE_EQ(t.integral.at("ip"), -1.0);  // drain-to-source: Y to VPWR is against the flow
   // From a window start inside the first segment: min is 0.5 at t0 = 0.5, so 0.375 + 0.5.
   s.t0 = 0.5;
   Trace w = run(s, rows, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(w.integral.at("xc:instant"), 0.875);
+  EXPECT_DOUBLE_EQ(w.integral.at(instant_name(0)), 0.875);
 }
 
 TEST(Probe, AReversedPullUpIsNoCrowbar) {
   // Y above VPWR (a Miller bump): the pfet carries charge from Y into VPWR, which is no crossing current.
   ProbeSpec s = inverter_channels();
   Trace t = run(s, {{0, 1, 1, 1.9}, {1, 1, 1, 1.9}}, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:instant"), 0.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 0.0);
+}
+
+TEST(Probe, TwoStagesAreClampedApart) {
+  // Stage 0 (m at 0.9 V) carries a crowbar of 0, 2, 0 A; stage 1 (Y at 1.9 V, above VPWR) sends
+  // 0, 1, 0 A back into VPWR through its pfet. Stage 0 integrates to 2, stage 1 to 0, since its
+  // 1/2 * (-1 + 0 - 1) clamps to 0. One whole-cell clamp gives 1/2 * ((2 - 1) + 2 - 1) = 1 A at
+  // t = 1, so 1.
+  ProbeSpec s;
+  s.channels = {{"ip0", "m", "", 0, 1.8}, {"in0", "m", "", 0, 0.0}, {"ip1", "y", "", 0, 1.8}, {"in1", "y", "", 0, 0.0}};
+  s.filing.names = {"M", "Y"};
+  s.filing.drain = {0, 0, 1, 1};
+  s.filing.source = {Filing::kSupply, Filing::kGround, Filing::kSupply, Filing::kGround};
+  s.filing.stages = 2;
+  s.filing.channel_stage = {0, 0, 1, 1};
+  s.filing.node_stage = {0, 1};
+  s.filing.both_networks = {1, 1};
+  std::vector<std::string> names = {"time", "ip0", "in0", "ip1", "in1", "m", "y"};
+  auto rows = std::vector<std::vector<double>>{
+      {0, 0, 0, 0, 0, 0.9, 1.9}, {1, 2, 2, 1, 0, 0.9, 1.9}, {2, 0, 0, 0, 0, 0.9, 1.9}};
+  Trace t = run(s, rows, names);
+  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 2.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(1)), 0.0);
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:M"), 0.0);
+  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);
+
+  // The same channels in one stage
+  s.filing.stages = 1;
+  s.filing.channel_stage = {0, 0, 0, 0};
+  s.filing.node_stage = {0, 0};
+  Trace whole = run(s, rows, names);
+  EXPECT_DOUBLE_EQ(whole.integral.at(instant_name(0)), 1.0);
+  EXPECT_EQ(whole.integral.count(instant_name(1)), 0u);
 }

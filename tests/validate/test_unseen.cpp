@@ -375,3 +375,118 @@ TEST(UnseenCsv, MissingFileOrGarbledLineThrows) {
     std::remove(path.c_str());
   }
 }
+
+namespace {
+
+// One direct run a point in case order: the k-th at k * 0.1 ns, its energy k * 5 fJ.
+std::vector<json> direct_runs(const std::vector<validate::Case>& cases) {
+  std::vector<json> direct;
+  int k = 0;
+  for (const auto& c : cases)
+    for (const auto& p : c.points) {
+      (void)p;
+      ++k;
+      direct.push_back({{"event", c.input + (c.input_rise ? ":rise" : ":fall")}, {"slew", 1e-10 * k},
+                        {"load", 2e-15}, {"vdd", 1.8}, {"q_xc", 1e-15}, {"q_xc_window", -2e-16}, {"q_m", 1.2e-15},
+                        {"q_state", 3e-15}, {"energy", 5e-15 * k}});
+    }
+  return direct;
+}
+
+}  // namespace
+
+TEST(UnseenRunsCsv, OneLineAPointInCaseOrder) {
+  liberty::Document doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  std::vector<json> direct = direct_runs(cases);
+  std::ostringstream out;
+  validate::write_runs_csv(out, cases, direct);
+  std::istringstream in(out.str());
+  std::string line;
+  std::getline(in, line);
+  EXPECT_EQ(line, "cell,event,arc,when,edge,kind,slew,load,vdd,q_xc,q_xc_window,q_m,q_state,energy");
+  std::getline(in, line);
+  EXPECT_EQ(line, kCell + ",A:" + (cases[0].input_rise ? "rise" : "fall") + ",A->Y,," + cases[0].edge() + "," +
+                      cases[0].points[0].kind + ",1e-10,2e-15,1.8,1e-15,-2e-16,1.2e-15,3e-15,5e-15");
+  int lines = 1;
+  while (std::getline(in, line)) ++lines;
+  EXPECT_EQ(lines, static_cast<int>(direct.size()));
+
+  // No header when appended; a run short, one too many, or a run without its charge fails.
+  std::ostringstream more;
+  validate::write_runs_csv(more, cases, direct, false);
+  EXPECT_EQ(more.str().rfind("cell,event", 0), std::string::npos);
+  auto fewer = direct;
+  fewer.pop_back();
+  std::ostringstream sink;
+  EXPECT_THROW(validate::write_runs_csv(sink, cases, fewer), BenchError);
+  auto extra = direct;
+  extra.push_back(direct.back());
+  EXPECT_THROW(validate::write_runs_csv(sink, cases, extra), BenchError);
+  auto missing = direct;
+  missing[1].erase("q_m");
+  EXPECT_THROW(validate::write_runs_csv(sink, cases, missing), BenchError);
+  auto unnamed = direct;
+  unnamed[0].erase("event");
+  EXPECT_THROW(validate::write_runs_csv(sink, cases, unnamed), BenchError);
+}
+
+TEST(UnseenRunsCsv, ReadBackAndGarbledLinesThrow) {
+  liberty::Document doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  std::vector<json> direct = direct_runs(cases);
+  const int k = static_cast<int>(direct.size());
+  std::ostringstream out;
+  validate::write_runs_csv(out, cases, direct);
+  std::string path = temp_path("runs.csv");
+  std::ofstream(path) << out.str();
+  auto back = validate::read_runs_csv(path);
+  ASSERT_EQ(back.size(), direct.size());
+  EXPECT_EQ(back[0].cell, kCell);
+  EXPECT_EQ(back[0].edge, cases[0].edge());
+  EXPECT_DOUBLE_EQ(back[2].slew, 3e-10);
+  EXPECT_DOUBLE_EQ(back[2].q_xc_window, -2e-16);
+  EXPECT_DOUBLE_EQ(back.back().energy, 5e-15 * k);
+
+  // A CRLF file, as another tool may write it, reads the same.
+  std::string crlf;
+  for (char ch : out.str()) crlf += ch == '\n' ? std::string("\r\n") : std::string(1, ch);
+  std::ofstream(temp_path("runs-crlf.csv")) << crlf;
+  EXPECT_EQ(validate::read_runs_csv(temp_path("runs-crlf.csv")).size(), direct.size());
+
+  EXPECT_THROW(validate::read_runs_csv(temp_path("runs-never-written.csv")), BenchError);
+  std::string head = out.str().substr(0, out.str().find('\n') + 1);
+  std::string first = out.str().substr(head.size(), out.str().find('\n', head.size()) + 1 - head.size());
+  auto garbled = [&](const std::string& name, const std::string& text) {
+    std::string p = temp_path(name);
+    std::ofstream(p) << text;
+    EXPECT_THROW(validate::read_runs_csv(p), BenchError) << text;
+  };
+  garbled("runs-head-only.csv", head);
+  garbled("runs-other-head.csv", "cell,event\n" + first);
+  garbled("runs-short.csv", head + first.substr(0, first.rfind(',')) + "\n");
+  garbled("runs-long.csv", head + first.substr(0, first.size() - 1) + ",1\n");
+  std::string text = first;
+  text.replace(text.rfind(','), std::string::npos, ",5e-15x\n");
+  garbled("runs-text.csv", head + text);
+  std::string edge = first;
+  edge.replace(edge.find(",rise,") != std::string::npos ? edge.find(",rise,") : edge.find(",fall,"), 6, ",both,");
+  garbled("runs-edge.csv", head + edge);
+  std::string zero = first;
+  zero.replace(zero.find(",1e-10,"), 7, ",0,");
+  garbled("runs-zero-slew.csv", head + zero);
+}
+
+TEST(UnseenPlan, NoPointAtANominalSlew) {
+  liberty::Document doc = read("inv_small.lib");
+  liberty::Node& cell = inverter(doc);
+  auto structure = characterize::read_cell(cell);
+  auto free = validate::plan_cell(doc.library(), cell, structure, 1, kCount);
+  double taken = free[0].points[4].slew;  // a drawn point of the unconstrained plan
+  auto avoided = validate::plan_cell(doc.library(), cell, structure, 1, kCount, {taken});
+  for (const auto& c : avoided)
+    for (const auto& p : c.points)
+      EXPECT_GT(std::abs(p.slew - taken), 1e-3 * taken) << c.edge() << " " << p.kind << " at " << p.slew;
+  // Just past the 0.1% band the value may be drawn again
+  EXPECT_EQ(validate::plan_cell(doc.library(), cell, structure, 1, kCount, {taken * 1.0011})[0].points[4].slew, taken);
+}

@@ -36,6 +36,8 @@ Each arrow is a make rule, each box a file:
     kit Liberty header --uvix header-->  build/header/CORNER.json   thresholds, derate, units, conditions
     kit Liberty cell   --uvix arcs---->  build/arcs/CELL.json       pins, function, arcs, side states; no numbers
     all three          --uvix characterize (libngspice, decks/cell.sp, build/cache)-->  build/measure/CORNER/CELL.json
+    all three + record --uvix nominal-->  build/nominal/CORNER/CELL.json   six nominal runs an arc edge, DS
+    inverters' records --uvix fit------>  build/model/xc_model.json        the reference's form (the baseline)
     measurement        --uvix write-->   build/lib/CORNER/candidates/CELL.lib   one file a cell
     candidate          --uvix bench unseen (the gate step)-->  build/status/CORNER.tsv, build/lib/CORNER/cells/CELL.lib
     header facts       --uvix write-header-->  build/lib/CORNER/cells/header.lib
@@ -50,10 +52,11 @@ other file there, writes lib/status.tsv (each cell written or left out, with its
 renews from it the cells of signoff/uvix.toml and the left-out rows of signoff/pending. `signoff
 run` compares the committed files with the ones it finds built, so a stale committed file fails
 sign-off, and runs the unseen-point bench again as its `[[bench]]` unseen, whose rows are in
-signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md and
-reports/kit-timing.md (with their CSVs and pictures in build/reports). The last one reads signoff's
-own comparison with the kit's timing tables, so `make signoff` runs before it, and it runs the kit's
-netlist of each cell beside the extracted one at a few of the kit's index points. How a point is simulated and measured is in
+signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md,
+reports/kit-timing.md and reports/xc-model.md (with their CSVs and pictures in build/reports).
+reports/kit-timing.md reads signoff's own comparison with the kit's timing tables, so `make signoff`
+runs before it, and it runs the kit's netlist of each cell beside the extracted one at a few of the
+kit's index points. How a point is simulated and measured is in
 doc/method.rst (Measurement method); how the tables are proven, in doc/proof.rst (Proof).
 
 ## Liberty
