@@ -273,8 +273,11 @@ event's output edge, is inv_1's slope for the same output edge over the cell's o
 reference, so its DS is 1 and its last two runs are its drive runs again. The drive runs cannot be
 relative to the drive they measure, so their loads are the same for every cell. The other
 candidates for DS (design review O2) are the weaker network's, the smaller DS of the arc's two
-output edges in the same side state, and the geometric mean of the two; the model's choice among
-them is made on the inverters alone. Each run keeps every figure of a table point, the stages'
+output edges in the same side state, and the geometric mean of the event's own DS and the weaker
+network's, as UVIX architecture (section The cross-current model) has it. On the weaker network's
+own edge all three are one number, so only the stronger edge's event gives a choice: clkinv_8's
+rising output, 3.930, 3.036 and 3.454. The model's choice among them is made on the inverters
+alone. Each run keeps every figure of a table point, the stages'
 charges and crossings among them.
 
 No nominal slew is a slew of the table's index, and a run whose slew or load lies within 0.1% of an
