@@ -88,7 +88,7 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   // path that crosses half swing last, at 20, 50 and 80%.
   auto timings = stage_timings(before, after);
   std::map<int, json> timed;
-  size_t level = 4;
+  size_t level = measure::kArcLevels;  // the stages' levels follow the arc's (Worker::stage_levels)
   for (const auto& t : timings) {
     json j = {{"output_rise", t.output_rise}, {"output_t50", tr.cross.at(level++)}};
     std::vector<std::array<double, 3>> crossings;

@@ -91,16 +91,7 @@ json read_json(const std::string& path) {
   }
 }
 
-void write_text(const std::string& path, const std::string& text) {
-  if (fs::path(path).has_parent_path()) fs::create_directories(fs::path(path).parent_path());
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    f << text;
-    if (!f) throw std::runtime_error("cannot write " + tmp);
-  }
-  fs::rename(tmp, path);
-}
+using cli::write_text;
 
 void write_json(const std::string& path, const json& j) { write_text(path, j.dump(1) + "\n"); }
 

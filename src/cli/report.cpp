@@ -53,6 +53,38 @@ std::string histogram(const std::vector<double>& xs, double lo, double hi, int b
   return o.str();
 }
 
+std::string bucket_csv(const std::vector<std::pair<std::string, std::vector<double>>>& columns, double lo, double hi,
+                       int buckets, bool open_last) {
+  std::ostringstream o;
+  o << "bucket_from,bucket_to";
+  std::vector<std::vector<int>> counts;
+  for (const auto& [name, xs] : columns) {
+    o << "," << name;
+    counts.push_back(bucket_counts(xs, lo, hi, buckets));
+  }
+  o << "\n";
+  for (int i = 0; i < buckets + (open_last ? 1 : 0); ++i) {
+    o << lo + (hi - lo) * i / buckets << ",";
+    if (i < buckets) o << lo + (hi - lo) * (i + 1) / buckets;
+    else o << "inf";
+    for (const auto& n : counts) o << "," << n[i + 1];
+    o << "\n";
+  }
+  return o.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+  std::filesystem::path p(path);
+  if (p.has_parent_path()) std::filesystem::create_directories(p.parent_path());
+  std::string tmp = path + ".tmp";
+  {
+    std::ofstream f(tmp);
+    f << text;
+    if (!f) throw std::runtime_error("cannot write " + tmp);
+  }
+  std::filesystem::rename(tmp, path);
+}
+
 int report_xc(const std::string& csv, const std::string& md, const std::vector<std::string>& measures,
               const std::string& command, const std::string& commit) {
   if (measures.empty()) throw std::runtime_error("report-xc wants measurement records");
@@ -127,22 +159,9 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
       << histogram(v, kLo, kHi, kBuckets, "") << "```\n";
   }
   // The histogram's own counts, for the picture, so that text and picture agree.
-  std::ostringstream hc;
-  hc << "bucket_from,bucket_to,rise,fall\n";
-  std::vector<int> rise = bucket_counts(shares["rise"], kLo, kHi, kBuckets);
-  std::vector<int> fall = bucket_counts(shares["fall"], kLo, kHi, kBuckets);
-  for (int i = 0; i < kBuckets; ++i)
-    hc << kLo + (kHi - kLo) * i / kBuckets << "," << kLo + (kHi - kLo) * (i + 1) / kBuckets << "," << rise[i + 1]
-       << "," << fall[i + 1] << "\n";
-  // The folders first: on a clean tree the histogram's counts were written nowhere.
-  std::filesystem::path cp(csv), mp(md);
-  if (cp.has_parent_path()) std::filesystem::create_directories(cp.parent_path());
-  if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
-  for (const auto& [path, text] : {std::pair{csv + ".hist", hc.str()}, std::pair{csv, c.str()}, std::pair{md, m.str()}}) {
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path);
-  }
+  write_text(csv + ".hist", bucket_csv({{"rise", shares["rise"]}, {"fall", shares["fall"]}}, kLo, kHi, kBuckets, false));
+  write_text(csv, c.str());
+  write_text(md, m.str());
   return 0;
 }
 
@@ -286,26 +305,10 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
     << listed(csvs) << ", the picture " << picture << ".\n";
 
   // The histogram's own counts, for the picture. The last row holds 1.5 and over.
-  std::ostringstream hc;
-  hc << "bucket_from,bucket_to,energy,delay,slew\n";
-  std::vector<int> energy = bucket_counts(shares[Figure::Energy], kLo, kHi, kBuckets);
-  std::vector<int> delay = bucket_counts(shares[Figure::Delay], kLo, kHi, kBuckets);
-  std::vector<int> slew = bucket_counts(shares[Figure::Slew], kLo, kHi, kBuckets);
-  for (int i = 0; i <= kBuckets; ++i) {
-    hc << kLo + (kHi - kLo) * i / kBuckets << ",";
-    if (i < kBuckets) hc << kLo + (kHi - kLo) * (i + 1) / kBuckets;
-    else hc << "inf";
-    hc << "," << energy[i + 1] << "," << delay[i + 1] << "," << slew[i + 1] << "\n";
-  }
-
-  std::filesystem::path hp(hist), mp(md);
-  if (hp.has_parent_path()) std::filesystem::create_directories(hp.parent_path());
-  if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
-  for (const auto& [path, text] : {std::pair{hist, hc.str()}, std::pair{md, m.str()}}) {
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path);
-  }
+  write_text(hist, bucket_csv({{"energy", shares[Figure::Energy]}, {"delay", shares[Figure::Delay]},
+                               {"slew", shares[Figure::Slew]}},
+                              kLo, kHi, kBuckets, true));
+  write_text(md, m.str());
   return 0;
 }
 
@@ -431,22 +434,10 @@ int report_kit_timing(const std::string& reference, const std::vector<std::strin
   }
   m << "\nThe picture of the histogram is " << picture << ", and the kit runs are " << listed(kit_runs) << ".\n";
 
-  std::ostringstream hc;
-  hc << "bucket_from,bucket_to,entries\n";
-  std::vector<int> n = bucket_counts(signed_all, kLo, kHi, kBuckets);
-  for (int i = 0; i < kBuckets; ++i)
-    hc << kLo + (kHi - kLo) * i / kBuckets << "," << kLo + (kHi - kLo) * (i + 1) / kBuckets << "," << n[i + 1] << "\n";
-  std::filesystem::path hp(hist), mp(md);
-  if (hp.has_parent_path()) std::filesystem::create_directories(hp.parent_path());
-  if (mp.has_parent_path()) std::filesystem::create_directories(mp.parent_path());
-  std::ofstream(hist) << hc.str();
-  std::ofstream(md) << m.str();
+  write_text(hist, bucket_csv({{"entries", signed_all}}, kLo, kHi, kBuckets, false));
+  write_text(md, m.str());
   return 0;
 }
-
-}  // namespace uvix::cli
-
-namespace uvix::cli {
 
 namespace {
 
@@ -465,36 +456,9 @@ struct ModelPoint {
   }
 };
 
-struct NominalOf {
-  bool output_rise = false;
-  double ds = 0, l_nom = 0, ceff_nom = 0;
-};
-
-NominalOf nominal_of(const json& model, const std::string& cell, const std::string& event) {
-  auto c = model.at("nominal").find(cell);
-  if (c == model.at("nominal").end()) throw std::runtime_error("the model has no nominal values of " + cell);
-  auto e = c->find(event);
-  if (e == c->end()) throw std::runtime_error("the model has no nominal values of " + cell + " " + event);
-  return {e->at("output_rise").get<bool>(), e->at("ds").get<double>(), e->at("l_nom").get<double>(),
-          e->at("ceff_nom").get<double>()};
-}
-
 double modelled(const model::ReferenceFit& fit, const json& model, const std::string& cell, const std::string& event,
                 bool output_rise, double slew, double load) {
-  NominalOf n = nominal_of(model, cell, event);
-  if (n.output_rise != output_rise)
-    throw std::runtime_error(cell + " " + event + ": the model's nominal event has the other output edge");
-  model::Sample s;
-  s.cell = cell;
-  s.event = event;
-  s.output_rise = output_rise;
-  s.slew = slew;
-  s.load = load;
-  s.drive_strength = n.ds;
-  s.ceff_nominal = n.ceff_nom;
-  s.slew_nominal = model.at("s_nom").get<double>();
-  s.load_nominal = n.l_nom;
-  return model::predict(fit, s);
+  return model::predict(fit, model::model_point(model, cell, event, output_rise, slew, load));
 }
 
 }  // namespace
@@ -542,11 +506,13 @@ int report_model(const std::string& model_path, const std::vector<std::string>& 
   }
 
   std::ostringstream o;
-  o << "# Cross-current model: the reference's form as the baseline, tt_025C_1v80\n\n"
+  std::vector<std::string> fitted_on;
+  for (const auto& f : m.at("fitted_on")) fitted_on.push_back(f.at("cell").get<std::string>());
+  o << "# Cross-current model: the reference's form as the baseline, " << m.at("corner").get<std::string>() << "\n\n"
     << "Made by `" << command << "` at commit " << commit << ".\n\n"
     << "The baseline is the reference's form fitted exactly as written, one coefficient set for each output edge, "
-       "by least squares on the crowbar charge of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkinv_8 over "
-       "their 12 x 12 tables:\n\n"
+       "by least squares on the crowbar charge of "
+    << listed(fitted_on) << " over every point of their tables:\n\n"
     << "    " << m.at("form").get<std::string>() << "\n\n"
     << "Ceff_xc is Q_xc / VDD, with Q_xc separated stage by stage (Measurement method, section Stages). DS is "
        "each arc edge's drive strength relative to inv_1, the ratio of the delay slopes of the two drive runs; s_nom = "
@@ -634,23 +600,11 @@ int report_model(const std::string& model_path, const std::vector<std::string>& 
   std::string picture = std::filesystem::path(hist).replace_extension(".png").string();
   o << "\nThe CSV behind this report is " << csv << " (both sets, every point), the picture " << picture << ".\n";
 
-  std::ostringstream hc;
-  hc << "bucket_from,bucket_to,rise_crowbar,rise_total,fall_crowbar,fall_total\n";
-  auto rc = bucket_counts(crowbar["rise"], kLo, kHi, kBuckets), rt = bucket_counts(total["rise"], kLo, kHi, kBuckets);
-  auto fc = bucket_counts(crowbar["fall"], kLo, kHi, kBuckets), ft = bucket_counts(total["fall"], kLo, kHi, kBuckets);
-  for (int i = 0; i <= kBuckets; ++i) {
-    hc << kLo + (kHi - kLo) * i / kBuckets << ",";
-    if (i < kBuckets) hc << kLo + (kHi - kLo) * (i + 1) / kBuckets;
-    else hc << "inf";
-    hc << "," << rc[i + 1] << "," << rt[i + 1] << "," << fc[i + 1] << "," << ft[i + 1] << "\n";
-  }
-  for (const auto& [path, text] : {std::pair{csv, c.str()}, std::pair{md, o.str()}, std::pair{hist, hc.str()}}) {
-    std::filesystem::path pp(path);
-    if (pp.has_parent_path()) std::filesystem::create_directories(pp.parent_path());
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path);
-  }
+  write_text(csv, c.str());
+  write_text(md, o.str());
+  write_text(hist, bucket_csv({{"rise_crowbar", crowbar["rise"]}, {"rise_total", total["rise"]},
+                               {"fall_crowbar", crowbar["fall"]}, {"fall_total", total["fall"]}},
+                              kLo, kHi, kBuckets, true));
   return 0;
 }
 

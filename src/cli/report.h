@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace uvix::cli {
@@ -32,6 +33,14 @@ int report_kit_timing(const std::string& reference, const std::vector<std::strin
 int report_model(const std::string& model, const std::vector<std::string>& runs_csvs,
                  const std::vector<std::string>& measures, const std::string& md, const std::string& csv, const std::string& hist, const std::string& command,
                  const std::string& commit);
+
+// A histogram's counts for its picture: bucket_from,bucket_to and a column each, one row a bucket
+// of [lo, hi), and with open_last a last row from hi to inf.
+std::string bucket_csv(const std::vector<std::pair<std::string, std::vector<double>>>& columns, double lo, double hi,
+                       int buckets, bool open_last);
+
+// The whole text, through a .tmp file beside it, folders made first; throws when it cannot be written.
+void write_text(const std::string& path, const std::string& text);
 
 // Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
 std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);

@@ -26,10 +26,10 @@ std::vector<Level> arc_levels(const Thresholds& th, double vdd, const std::strin
 }
 
 EdgeTiming edge_timing(const Trace& tr, const Thresholds& th, bool out_rise, size_t k) {
-  if (tr.cross.size() < k + 4) throw std::runtime_error("the trace has no arc crossings");
-  const char* names[] = {"input delay threshold", "output delay threshold", "output lower slew threshold",
-                         "output upper slew threshold"};
-  for (size_t i = 0; i < 4; ++i)
+  if (tr.cross.size() < k + kArcLevels) throw std::runtime_error("the trace has no arc crossings");
+  const char* names[kArcLevels] = {"input delay threshold", "output delay threshold", "output lower slew threshold",
+                                   "output upper slew threshold"};
+  for (size_t i = 0; i < kArcLevels; ++i)
     if (std::isnan(tr.cross[k + i])) throw std::runtime_error(std::string("never crossed: ") + names[i]);
   EdgeTiming e;
   e.delay = tr.cross[k + 1] - tr.cross[k];

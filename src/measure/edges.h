@@ -1,6 +1,7 @@
 // Delay and slew at the header's thresholds, and the input ramp that a table slew stands for.
 #pragma once
 
+#include <cstddef>
 #include <string>
 #include <vector>
 
@@ -14,8 +15,9 @@ using liberty::Thresholds;
 // Full 0-100% time of a straight ramp whose lower-to-upper threshold time is slew * derate.
 double ramp_time(const Thresholds& th, double slew, bool rise);
 
-// The four crossings of one arc event, in this order: input at its delay threshold, output at its
-// delay threshold, output at the lower and at the upper slew threshold.
+// The crossings of one arc event, in this order: input at its delay threshold, output at its delay
+// threshold, output at the lower and at the upper slew threshold. A probe's other levels follow them.
+constexpr size_t kArcLevels = 4;
 std::vector<Level> arc_levels(const Thresholds& th, double vdd, const std::string& in_vec, bool in_rise,
                               const std::string& out_vec, bool out_rise);
 

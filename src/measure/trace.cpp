@@ -27,7 +27,7 @@ Probe::Probe(ProbeSpec spec) : spec_(std::move(spec)) {
   ch_sums_.assign(spec_.channels.size(), 0.0);
   if (separating()) {
     check_filing(spec_.filing, spec_.channels.size());
-    sep_sums_.assign(std::max(spec_.filing.stages, 1) + spec_.filing.names.size(), 0.0);
+    sep_sums_.assign(spec_.filing.stages + spec_.filing.names.size(), 0.0);
   }
 }
 
@@ -161,7 +161,7 @@ Trace Probe::finish() const {
   for (size_t k = 0; k < spec_.integrate.size(); ++k) t.integral[spec_.integrate[k]] = sums_[k];
   for (size_t k = 0; k < spec_.channels.size(); ++k) t.integral[spec_.channels[k].id] = ch_sums_[k];
   if (separating()) {
-    size_t stages = static_cast<size_t>(std::max(spec_.filing.stages, 1));
+    size_t stages = static_cast<size_t>(spec_.filing.stages);
     for (size_t s = 0; s < stages; ++s) t.integral[instant_name(static_cast<int>(s))] = sep_sums_[s];
     for (size_t k = 0; k < spec_.filing.names.size(); ++k)
       t.integral["xc:abs:" + spec_.filing.names[k]] = sep_sums_[stages + k];

@@ -438,6 +438,27 @@ ReferenceFit read_reference_model(const json& model) {
   return fit;
 }
 
+Sample model_point(const json& model, const std::string& cell, const std::string& event, bool output_rise,
+                   double slew, double load) {
+  const json& cells = member(model, "nominal", "model");
+  const json& events = member(cells, cell.c_str(), "model's nominal values");
+  std::string at = "model's nominal values of " + cell + " " + event;
+  const json& n = member(events, event.c_str(), "model's nominal values of " + cell);
+  if (flag(n, "output_rise", at) != output_rise)
+    throw ModelError(at + ": the nominal event has the other output edge");
+  Sample s;
+  s.cell = cell;
+  s.event = event;
+  s.output_rise = output_rise;
+  s.slew = slew;
+  s.load = load;
+  s.drive_strength = positive(n, "ds", at);
+  s.load_nominal = positive(n, "l_nom", at);
+  s.ceff_nominal = number(n, "ceff_nom", at);
+  s.slew_nominal = positive(model, "s_nom", "model");
+  return s;
+}
+
 json read_json(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw ModelError(path + ": cannot be opened");

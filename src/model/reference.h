@@ -78,6 +78,11 @@ nlohmann::json reference_model(const std::vector<nlohmann::json>& measures,
 // Back from xc_model.json. A missing or garbled key throws ModelError.
 ReferenceFit read_reference_model(const nlohmann::json& model);
 
+// A point of one cell's event at (slew, load), SI, with the nominal values that xc_model.json holds
+// for that event. A missing or garbled value, or an event of the other output edge, throws ModelError.
+Sample model_point(const nlohmann::json& model, const std::string& cell, const std::string& event, bool output_rise,
+                   double slew, double load);
+
 // A JSON file, or ModelError naming the file
 nlohmann::json read_json(const std::string& path);
 

@@ -50,6 +50,36 @@ TEST(Histogram, CountsBehindTextAndPictureAreOne) {
   EXPECT_EQ(n, (std::vector<int>{1, 1, 1, 1, 1}));  // below, three buckets, at or above
 }
 
+// The picture's counts: 0.3 itself goes to the open last row, -0.1 to no row.
+TEST(Histogram, BucketCsvRowsAndTheOpenLastRow) {
+  std::vector<std::pair<std::string, std::vector<double>>> cols = {{"a", {0.0, 0.1, 0.3, -0.1, 0.2999}},
+                                                                   {"b", {0.25, 0.05, 0.05}}};
+  EXPECT_EQ(uvix::cli::bucket_csv(cols, 0.0, 0.3, 3, false),
+            "bucket_from,bucket_to,a,b\n0,0.1,1,2\n0.1,0.2,1,0\n0.2,0.3,1,1\n");
+  EXPECT_EQ(uvix::cli::bucket_csv(cols, 0.0, 0.3, 3, true),
+            "bucket_from,bucket_to,a,b\n0,0.1,1,2\n0.1,0.2,1,0\n0.2,0.3,1,1\n0.3,inf,1,0\n");
+  std::swap(cols[0], cols[1]);
+  EXPECT_EQ(uvix::cli::bucket_csv(cols, 0.0, 0.3, 3, false),
+            "bucket_from,bucket_to,b,a\n0,0.1,2,1\n0.1,0.2,0,1\n0.2,0.3,1,1\n");
+  EXPECT_THROW(uvix::cli::bucket_csv(cols, 0.3, 0.3, 3, false), std::runtime_error);
+}
+
+TEST(WriteText, FoldersMadeAndAFileThatCannotBeWrittenFails) {
+  std::string dir = std::filesystem::temp_directory_path() / ("uvix-write-" + std::to_string(getpid()));
+  std::filesystem::remove_all(dir);
+  uvix::cli::write_text(dir + "/a/b/c.txt", "x\n");
+  std::ifstream f(dir + "/a/b/c.txt");
+  std::string line;
+  std::getline(f, line);
+  EXPECT_EQ(line, "x");
+  EXPECT_FALSE(std::filesystem::exists(dir + "/a/b/c.txt.tmp"));
+  // A folder where the file should be, and a file where a folder should be
+  std::filesystem::create_directories(dir + "/d.txt.tmp");
+  EXPECT_ANY_THROW(uvix::cli::write_text(dir + "/d.txt", "x\n"));
+  EXPECT_ANY_THROW(uvix::cli::write_text(dir + "/a/b/c.txt/e.txt", "x\n"));
+  std::filesystem::remove_all(dir);
+}
+
 namespace {
 const std::string kCases = UVIX_CASES;
 const std::string kOneMiss = kCases + "/report/unseen-one-miss.csv";
@@ -249,6 +279,20 @@ TEST(KitTimingReport, RowOrderDoesNotMatter) {
   std::string b = kit_report(dir + "/reversed.csv", {kSignRuns}, dir);
   auto body = [](const std::string& md) { return md.substr(md.find("| cell | table |")); };
   EXPECT_EQ(body(a).substr(0, body(a).find("The picture")), body(b).substr(0, body(b).find("The picture")));
+}
+
+// The report is written where it says or not at all: an output that cannot be written fails.
+TEST(KitTimingReport, AnOutputThatCannotBeWrittenFails) {
+  std::string dir = scratch("kit-unwritable");
+  std::ofstream(dir + "/file") << "x";
+  EXPECT_ANY_THROW(
+      uvix::cli::report_kit_timing(kSigns, {kSignRuns}, dir + "/md", dir + "/file/hist.csv", "make report", "abc1234"));
+  EXPECT_ANY_THROW(
+      uvix::cli::report_kit_timing(kSigns, {kSignRuns}, dir + "/file/md", dir + "/hist.csv", "make report", "abc1234"));
+  // A folder in the report's place: the stream alone would fail without a word.
+  std::filesystem::create_directories(dir + "/folder.md");
+  EXPECT_ANY_THROW(
+      uvix::cli::report_kit_timing(kSigns, {kSignRuns}, dir + "/folder.md", dir + "/hist.csv", "make report", "abc1234"));
 }
 
 TEST(KitTimingReport, MissingOrGarbledInputFails) {

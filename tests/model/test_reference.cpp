@@ -290,6 +290,37 @@ TEST(ModelRecords, ModelFileReadsBack) {
   EXPECT_THROW(read_reference_model(other), ModelError);
 }
 
+// A point read through the model file carries the nominal values that the file holds for its event.
+TEST(ModelRecords, ModelPointTakesItsEventsNominalValues) {
+  Records r;
+  json model = json::parse(reference_model(r.measures, r.nominals).dump());
+  const auto& [cell, events] = *model["nominal"].items().begin();
+  const auto& [event, n] = *events.items().begin();
+  bool rise = n["output_rise"];
+  Sample s = model_point(model, cell, event, rise, 3e-10, 7e-15);
+  EXPECT_EQ(s.cell, cell);
+  EXPECT_EQ(s.event, event);
+  EXPECT_EQ(s.slew, 3e-10);
+  EXPECT_EQ(s.load, 7e-15);
+  EXPECT_EQ(s.drive_strength, n["ds"].get<double>());
+  EXPECT_EQ(s.load_nominal, n["l_nom"].get<double>());
+  EXPECT_EQ(s.ceff_nominal, n["ceff_nom"].get<double>());
+  EXPECT_EQ(s.slew_nominal, model["s_nom"].get<double>());
+
+  EXPECT_THROW(model_point(model, cell, event, !rise, 3e-10, 7e-15), ModelError);
+  EXPECT_THROW(model_point(model, "nokit_inv", event, rise, 3e-10, 7e-15), ModelError);
+  EXPECT_THROW(model_point(model, cell, "Z:rise", rise, 3e-10, 7e-15), ModelError);
+  json garbled = model;
+  garbled["nominal"][cell][event]["ds"] = "2";
+  EXPECT_THROW(model_point(garbled, cell, event, rise, 3e-10, 7e-15), ModelError);
+  garbled = model;
+  garbled["nominal"][cell][event]["ds"] = 0.0;
+  EXPECT_THROW(model_point(garbled, cell, event, rise, 3e-10, 7e-15), ModelError);
+  garbled = model;
+  garbled.erase("s_nom");
+  EXPECT_THROW(model_point(garbled, cell, event, rise, 3e-10, 7e-15), ModelError);
+}
+
 // The plan is one for the library, so even the last bit of s_nom must agree.
 TEST(ModelRecords, PlansMustAgree) {
   Records r;
