@@ -1,8 +1,8 @@
 # Cross-current model: the reference's form as the baseline, tt_025C_1v80
 
-Made by `make report` at commit ae40754.
+Made by `make report` at commit 2f4a78c.
 
-The baseline is the reference's form fitted exactly as written, one coefficient set for each output edge, by least squares on the crowbar charge of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkinv_8 over their 12 x 12 tables:
+The baseline is the reference's form fitted exactly as written, one coefficient set for each output edge, by least squares on the crowbar charge of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkinv_8 over every point of their tables:
 
     Ceff_xc(s, L) = Ceff_nom + DS * M_slew * (s - s_nom) - (K1 * s^2 + K2 * s + K0) * (L - L_nom)
 
