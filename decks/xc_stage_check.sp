@@ -1,6 +1,7 @@
-* uvix second simulation by stage: {cell} at {corner}, one event in plain batch ngspice
-* The stages are filed by the caller, device by device, apart from libngspice and UVIX's probe.
-* Placeholders: models temp netlist ports sources load options saves tstep tstop tmax lets meas.
+* uvix second simulation of the crowbar flow: {cell} at {corner}, one event in plain batch ngspice
+* Every channel's drain-to-source current is written out; the caller files the stages device by
+* device and takes each stage's maximum flow from VDD to VSS apart from libngspice and UVIX's probe.
+* Placeholders: models temp netlist ports sources load options saves tstep tstop tmax lets vectors.
 * The combined sky130.lib.spice section of the corner, in its own lines:
 {models}
 .temp {temp}
@@ -13,10 +14,10 @@ xdut {ports} {cell}
 .control
 tran {tstep} {tstop} 0 {tmax}
 * Channel currents from drain to source: [id] is a magnitude, its sign comes from the terminals.
-* Then each stage's supply currents, node currents and clamped crossing current, and the cell's.
 {lets}
-* Integrals from the window's start to the stop time
-{meas}
+set wr_singlescale
+set wr_vecnames
+wrdata channels.txt {vectors}
 quit
 .endc
 .end

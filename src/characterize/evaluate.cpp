@@ -67,22 +67,15 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
       << "), sources " << sep.source_residual << " C (allowed " << sep.source_tolerance << ")";
     throw PointError(m.str());
   }
-  // The time-resolved separation stage by stage, static crossing current removed as for every
-  // other integral (Measurement method, section Stages).
-  const measure::Filing& fl = f_.filing;
-  std::vector<double> nb, na, xb, xa;
-  f_.dc_instant(before, &nb, &xb);
-  f_.dc_instant(after, &na, &xa);
-  auto net_sep = [&](const std::string& v, double b, double a) {
-    return measure::less_static(tr.integral.at(v), b, a, t0, t_sw, t_end);
-  };
-  std::vector<double> node_abs, stage_instant, channel_q;
-  for (size_t k = 0; k < fl.names.size(); ++k)
-    node_abs.push_back(net_sep("xc:abs:" + fl.names[k], std::fabs(nb[k]), std::fabs(na[k])));
-  for (size_t s = 0; s < xb.size(); ++s)
-    stage_instant.push_back(net_sep(measure::instant_name(static_cast<int>(s)), xb[s], xa[s]));
+  // Each stage's crowbar flow, its static part removed as for every other integral (Measurement
+  // method, section Stages).
+  std::vector<double> flow_before = f_.dc_crowbar(before), flow_after = f_.dc_crowbar(after);
+  std::vector<double> flow, channel_q;
+  for (size_t s = 0; s < flow_before.size(); ++s)
+    flow.push_back(measure::less_static(tr.integral.at(measure::flow_name(static_cast<int>(s))), flow_before[s],
+                                        flow_after[s], t0, t_sw, t_end));
   for (const auto& c : chans) channel_q.push_back(c.q_ds);
-  auto stages = measure::stage_charges(fl, channel_q, stage_instant, node_abs);
+  auto stages = measure::stage_charges(f_.filing, channel_q, flow);
 
   // Each switching stage's own timing: its output at half swing, and the gate of its conducting
   // path that crosses half swing last, at 20, 50 and 80%.
@@ -103,23 +96,17 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   }
 
   json jstages = json::array();
-  double q_xc = 0, glitch = 0, one_network = 0;
-  int glitch_nodes = 0;
+  double q_xc = 0;
   for (size_t s = 0; s < stages.size(); ++s) {
     const auto& c = stages[s];
     const auto& st = f_.stages.stages[s];
     json devices = json::array();
     for (int k : st.devices) devices.push_back(f_.stage_devices[k].name);
-    json j = {{"output", st.output},     {"nodes", st.nodes},          {"devices", devices},
-              {"q_xc", c.q_xc},          {"q_w", c.q_w},               {"q_m", c.q_m},
-              {"q_instant", c.q_instant}, {"q_glitch", c.glitch},      {"q_glitch_one_network", c.one_network},
-              {"glitch_nodes", c.glitch_nodes}};
+    json j = {{"output", st.output}, {"nodes", st.nodes}, {"devices", devices},
+              {"q_xc", c.q_xc},      {"q_w", c.q_w},      {"q_m", c.q_m}};
     j["timing"] = timed.count(static_cast<int>(s)) ? timed[static_cast<int>(s)] : json(nullptr);
     jstages.push_back(j);
     q_xc += c.q_xc;
-    glitch += c.glitch;
-    one_network += c.one_network;
-    glitch_nodes += c.glitch_nodes;
   }
   double load_energy = e.out_rise ? load * vdd * vdd : 0.0;
   p["q_p"] = cs.q_p;
@@ -134,8 +121,6 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   p["dq_n"] = sep.dq_n;
   p["q_xc"] = q_xc;
   p["q_xc_window"] = sep.q_xc;  // Q_w, the sum of the stages' own
-  p["q_glitch"] = glitch;
-  p["q_glitch_one_network"] = one_network;
   p["q_m"] = q_xc - sep.q_xc;
   p["q_state"] = cs.q_p - sep.q_xc - (e.out_rise ? load * vdd : 0.0);
   p["q_int"] = cs.q_p - q_xc - (e.out_rise ? load * vdd : 0.0);
@@ -143,7 +128,6 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   p["energy"] = energy - load_energy;  // Measurement method, section Energy of each edge
   p["channel_residual"] = sep.channel_residual;
   p["source_residual"] = sep.source_residual;
-  p["glitch_nodes"] = glitch_nodes;
   // Inner nodes left away from their DC state: charge stranded between off transistors.
   json stranded = json::array();
   for (const auto& [n, v] : f_.node_vec)

@@ -76,7 +76,6 @@ Fixture make_fixture(const Cell& cell, const liberty::HeaderFacts& h, const spic
     fl.names.push_back(n);
     auto st = f.stages.stage_of.find(n);
     fl.node_stage.push_back(st == f.stages.stage_of.end() ? -1 : st->second);
-    fl.both_networks.push_back(st != f.stages.stage_of.end() && f.stages.both_networks.at(n));
   }
   auto where = [&](const std::string& n) {
     if (std::find(f.supply_nodes.begin(), f.supply_nodes.end(), n) != f.supply_nodes.end()) return measure::Filing::kSupply;

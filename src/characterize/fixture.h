@@ -54,13 +54,12 @@ struct Fixture {
   // Where each channel's charge is filed: supply side, ground side or a node slot, and its stage.
   measure::Filing filing;
 
-  // The instant separation in an operating point: its static crossing current, node currents and
-  // each stage's crossing current.
-  measure::Instant dc_instant(const std::map<std::string, double>& op, std::vector<double>* nodes,
-                              std::vector<double>* stage_x) const {
-    std::vector<double> ds;
+  // Each stage's crowbar flow in an operating point: the static part of its integral.
+  std::vector<double> dc_crowbar(const std::map<std::string, double>& op) const {
+    std::vector<double> ds, stage;
     for (const auto& d : devices) ds.push_back(dc_channel(d, op));
-    return measure::instant(filing, ds, nodes, stage_x);
+    measure::Crowbar(filing, ds.size())(ds, stage);
+    return stage;
   }
   // Drain-to-source current of a channel in an operating point.
   double dc_channel(const Device& d, const std::map<std::string, double>& op) const {

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace uvix::measure {
@@ -34,14 +35,13 @@ void check_filing(const Filing& f, size_t channels) {
       if (slot != Filing::kSupply && slot != Filing::kGround && (slot < 0 || slot >= slots))
         fail("channel " + std::to_string(k) + " names slot " + std::to_string(slot));
   if (f.stages < 1) fail("no stage");
-  bool plain = f.channel_stage.empty() && f.node_stage.empty() && f.both_networks.empty();
+  bool plain = f.channel_stage.empty() && f.node_stage.empty();
   if (plain) {
     if (f.stages != 1) fail(std::to_string(f.stages) + " stages and no stage lists");
     return;
   }
   if (f.channel_stage.size() != channels) fail("a stage is needed for each channel");
-  if (f.node_stage.size() != f.names.size() || f.both_networks.size() != f.names.size())
-    fail("a stage and a network mark are needed for each node slot");
+  if (f.node_stage.size() != f.names.size()) fail("a stage is needed for each node slot");
   for (int s : f.channel_stage)
     if (s < 0 || s >= f.stages) fail("a channel in stage " + std::to_string(s) + " of " + std::to_string(f.stages));
   for (int s : f.node_stage)
@@ -71,50 +71,90 @@ void stage_sums(const Filing& f, const std::vector<double>& flows, std::vector<d
   }
 }
 
-Instant instant(const Filing& f, const std::vector<double>& ds, std::vector<double>* out, std::vector<double>* stage_x) {
-  // Buffers kept a thread, so that the probe allocates nothing a time point.
-  thread_local std::vector<double> local_node, local_x, p, n, abs;
-  std::vector<double>& node = out ? *out : local_node;
-  std::vector<double>& x = stage_x ? *stage_x : local_x;
-  stage_sums(f, ds, node, p, n, abs);
-  Instant r;
-  x.resize(p.size());
-  for (size_t s = 0; s < p.size(); ++s) {
-    r.p += p[s];
-    r.n += n[s];
-    r.sum_abs += abs[s];
-    x[s] = std::max(0.0, 0.5 * (p[s] + n[s] - abs[s]));
-    r.x += x[s];
+Crowbar::Crowbar(const Filing& f, size_t channels) {
+  check_filing(f, channels);
+  nets_.resize(static_cast<size_t>(f.stages));
+  std::vector<int> local(f.names.size(), -1);
+  for (size_t k = 0; k < f.names.size(); ++k) {
+    int s = f.node_stage.empty() ? 0 : f.node_stage[k];
+    if (s >= 0) local[k] = nets_[s].nodes++;
   }
-  return r;
+  size_t largest = 2;
+  for (size_t k = 0; k < channels; ++k) {
+    int s = f.channel_stage.empty() ? 0 : f.channel_stage[k];
+    auto end = [&](int slot) {
+      if (slot == Filing::kSupply) return 0;
+      if (slot == Filing::kGround) return 1;
+      int stage = f.node_stage.empty() ? 0 : f.node_stage[slot];
+      if (stage != s)
+        throw std::runtime_error("channel " + std::to_string(k) + " of stage " + std::to_string(s) + " touches " +
+                                 f.names[slot] + (stage < 0 ? ", a driven pin" : " of stage " + std::to_string(stage)));
+      return local[slot];
+    };
+    Edge e{static_cast<int>(k), end(f.drain[k]), end(f.source[k])};
+    if (e.drain != e.source) nets_[s].edges.push_back(e);
+  }
+  for (const auto& n : nets_) largest = std::max(largest, static_cast<size_t>(n.nodes));
+  residual_.resize(largest * largest);
+  parent_.resize(largest);
+  queue_.resize(largest);
+}
+
+// Edmonds-Karp on a dense residual matrix: a stage has a dozen nodes at most. The path's smallest
+// residual is subtracted from itself, so that edge ends at exactly zero and every path saturates one.
+double Crowbar::flow(const Net& net, const std::vector<double>& ds) {
+  const int n = net.nodes;
+  double* r = residual_.data();
+  std::fill(r, r + n * n, 0.0);
+  for (const auto& e : net.edges) {
+    double i = ds[e.channel];
+    if (i > 0) r[e.drain * n + e.source] += i;
+    else if (i < 0) r[e.source * n + e.drain] -= i;
+  }
+  double total = 0;
+  const int limit = n * n * n;  // Edmonds-Karp needs at most nodes * edges / 2 paths
+  for (int path = 0;; ++path) {
+    if (path > limit) throw std::runtime_error("the stage's maximum flow took more than " + std::to_string(limit) + " paths");
+    std::fill(parent_.begin(), parent_.begin() + n, -1);
+    parent_[0] = 0;
+    int head = 0, tail = 0;
+    queue_[tail++] = 0;
+    while (head < tail && parent_[1] < 0) {
+      int u = queue_[head++];
+      for (int v = 0; v < n; ++v)
+        if (parent_[v] < 0 && r[u * n + v] > 0) {
+          parent_[v] = u;
+          queue_[tail++] = v;
+        }
+    }
+    if (parent_[1] < 0) return total;
+    double b = std::numeric_limits<double>::infinity();
+    for (int v = 1; v != 0; v = parent_[v]) b = std::min(b, r[parent_[v] * n + v]);
+    for (int v = 1; v != 0; v = parent_[v]) {
+      r[parent_[v] * n + v] -= b;
+      r[v * n + parent_[v]] += b;
+    }
+    total += b;
+  }
+}
+
+double Crowbar::operator()(const std::vector<double>& ds, std::vector<double>& stage) {
+  stage.resize(nets_.size());
+  double sum = 0;
+  for (size_t s = 0; s < nets_.size(); ++s) sum += stage[s] = flow(nets_[s], ds);
+  return sum;
 }
 
 std::vector<StageCharge> stage_charges(const Filing& f, const std::vector<double>& channel_q,
-                                       const std::vector<double>& instant, const std::vector<double>& node_abs,
-                                       double floor) {
+                                       const std::vector<double>& flow) {
   check_filing(f, channel_q.size());
   std::vector<double> dq, p, n, abs;
   stage_sums(f, channel_q, dq, p, n, abs);
-  if (instant.size() != p.size()) throw std::runtime_error("a crossing integral is needed for each stage");
-  if (node_abs.size() != dq.size()) throw std::runtime_error("an integral of |i| is needed for each node");
+  if (flow.size() != p.size()) throw std::runtime_error("a crowbar integral is needed for each stage");
   std::vector<StageCharge> out(p.size());
-  std::vector<double> glitch(p.size(), 0.0), one_network(p.size(), 0.0);
-  for (size_t k = 0; k < dq.size(); ++k) {
-    int s = f.node_stage.empty() ? 0 : f.node_stage[k];
-    if (s < 0) continue;
-    // Charge the node took and gave back: what |i| integrates beyond the net change. Clamped a node,
-    // so that one node's static-current residue cannot offset another's glitch.
-    double g = std::max(0.0, 0.5 * (node_abs[k] - std::fabs(dq[k])));
-    bool both = f.both_networks.empty() || f.both_networks[k];
-    (both ? glitch : one_network)[s] += g;
-    if (both && g > floor) ++out[s].glitch_nodes;
-  }
   for (size_t s = 0; s < out.size(); ++s) {
     StageCharge& c = out[s];
-    c.q_instant = instant[s];
-    c.glitch = glitch[s];
-    c.one_network = one_network[s];
-    c.q_xc = c.q_instant + c.glitch;
+    c.q_xc = flow[s];
     c.q_w = 0.5 * (p[s] + n[s] - abs[s]);
     c.q_m = c.q_xc - c.q_w;
   }

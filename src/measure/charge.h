@@ -1,5 +1,5 @@
-// Cross-current separation: Q_w over the window, and Q_xc resolved in time and clamped at zero, as
-// Measurement method, section Separating the cross current, gives them.
+// Cross-current separation: Q_w over the window, and Q_xc as each stage's maximum flow at every
+// instant (Measurement method, sections Separating the cross current and Stages).
 #pragma once
 
 #include <map>
@@ -38,9 +38,8 @@ struct Filing {
   std::vector<int> drain, source;  // one per channel
   std::vector<std::string> names;  // one per node slot: cell nodes, driven pins among them
   int stages = 1;
-  std::vector<int> channel_stage;    // one per channel
-  std::vector<int> node_stage;       // one per node slot; -1 for a driven pin, which no stage holds
-  std::vector<char> both_networks;   // one per node slot: pfet and nfet channels both touch it
+  std::vector<int> channel_stage;  // one per channel
+  std::vector<int> node_stage;     // one per node slot; -1 for a driven pin, which no stage holds
 };
 
 // Throws std::runtime_error unless the filing has a slot pair and a stage for each of `channels`
@@ -53,16 +52,31 @@ void check_filing(const Filing& f, size_t channels);
 void stage_sums(const Filing& f, const std::vector<double>& flows, std::vector<double>& node, std::vector<double>& p,
                 std::vector<double>& n, std::vector<double>& abs);
 
-// The separation at one instant, from each channel's drain-to-source current.
-struct Instant {
-  double p = 0, n = 0;   // channel current out of the supply side, into the ground side
-  double sum_abs = 0;    // sum over nodes of |net channel current into the node|
-  double x = 0;          // the sum over stages of max(0, 1/2 * (p_s + n_s - sum_abs_s))
+// The crowbar current of each stage at one instant: the largest flow from the supply side to the
+// ground side that the stage's channels allow, each channel an edge that carries its own current in
+// the direction it flows (Measurement method, section Stages).
+class Crowbar {
+ public:
+  // Throws std::runtime_error for a garbled filing, or a channel that joins two stages or touches a
+  // driven pin.
+  Crowbar(const Filing& f, size_t channels);
+  // ds: each channel's drain-to-source current. Returns the sum over stages; `stage` receives each.
+  double operator()(const std::vector<double>& ds, std::vector<double>& stage);
+  size_t stages() const { return nets_.size(); }
+
+ private:
+  struct Edge {
+    int channel, drain, source;  // drain and source as the stage's own node numbers
+  };
+  struct Net {
+    int nodes = 2;  // 0 the supply side, 1 the ground side, then the stage's node slots
+    std::vector<Edge> edges;
+  };
+  std::vector<Net> nets_;
+  std::vector<double> residual_;
+  std::vector<int> parent_, queue_;
+  double flow(const Net& net, const std::vector<double>& ds);
 };
-// node_currents, when given, receives each node's net channel current; stage_x each stage's
-// clamped crossing current.
-Instant instant(const Filing& f, const std::vector<double>& ds_currents, std::vector<double>* node_currents = nullptr,
-                std::vector<double>* stage_x = nullptr);
 
 struct Separation {
   double dq_p = 0, dq_n = 0;  // charge stored on the supply and ground sides
@@ -81,21 +95,15 @@ constexpr double kBalanceShare = 0.01;
 
 Separation separate(const ChargeSet& s);
 
-// One stage's figures from the time-resolved integrals, static currents already removed.
+// One stage's figures over the window, static currents already removed.
 struct StageCharge {
-  double q_instant = 0;    // integral of the stage's clamped crossing current
-  double glitch = 0;       // charge that nodes touched by both networks took and gave back
-  double one_network = 0;  // the same on nodes of one network only: never crowbar, left out
-  double q_xc = 0;         // q_instant + glitch
-  double q_w = 0;          // 1/2 * (channel charge out of VDD + into VSS - sum |dq_n|) over the window
-  double q_m = 0;          // q_xc - q_w: the Miller return
-  int glitch_nodes = 0;    // nodes of both networks whose share of the glitch exceeds the floor
+  double q_xc = 0;  // the integral of the stage's crowbar flow
+  double q_w = 0;   // 1/2 * (channel charge out of VDD + into VSS - sum |dq_n|) over the window
+  double q_m = 0;   // q_xc - q_w: the Miller return
 };
-// channel_q: each channel's drain-to-source charge; instant: each stage's crossing integral;
-// node_abs: each node slot's integral of |net channel current|.
+// channel_q: each channel's drain-to-source charge; flow: each stage's crowbar integral.
 std::vector<StageCharge> stage_charges(const Filing& f, const std::vector<double>& channel_q,
-                                       const std::vector<double>& instant, const std::vector<double>& node_abs,
-                                       double floor = 0.01e-15);
+                                       const std::vector<double>& flow);
 
 // A current's integral over the window [t0, t_end] less its static value: the before-state's
 // static current until the output switches at t_sw, the after-state's since.

@@ -23,15 +23,12 @@ StageMap find_stages(const std::vector<StageDevice>& devices, const std::vector<
   std::iota(parent.begin(), parent.end(), 0);
   std::function<int(int)> root = [&](int k) { return parent[k] == k ? k : parent[k] = root(parent[k]); };
   std::map<std::string, int> first_device;
-  std::map<std::string, std::pair<bool, bool>> networks;  // node -> (pfet channel, nfet channel)
   for (size_t k = 0; k < devices.size(); ++k)
     for (const std::string* n : {&devices[k].drain, &devices[k].source}) {
       if (in(supplies, *n)) continue;
       if (in(driven, *n))
         throw std::runtime_error("device " + devices[k].name + " has its channel on the driven pin " + *n +
                                  "; a pass gate on a pin is not built");
-      auto& nw = networks[*n];
-      (devices[k].pmos ? nw.first : nw.second) = true;
       auto [it, fresh] = first_device.emplace(*n, static_cast<int>(k));
       if (!fresh) parent[root(static_cast<int>(k))] = root(it->second);
     }
@@ -54,7 +51,6 @@ StageMap find_stages(const std::vector<StageDevice>& devices, const std::vector<
     int s = m.device_stage[k];
     m.stage_of[n] = s;
     m.stages[s].nodes.push_back(n);
-    m.both_networks[n] = networks[n].first && networks[n].second;
   }
 
   // Each stage's output: a cell output, or a node that another stage takes at a gate.

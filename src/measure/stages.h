@@ -24,9 +24,6 @@ struct StageMap {
   std::vector<Stage> stages;             // a stage after every stage whose output it takes at a gate
   std::map<std::string, int> stage_of;   // every cell node but supplies and driven pins
   std::vector<int> device_stage;         // one per device
-  // Nodes that both networks touch: only there can charge taken through one network leave
-  // through the other.
-  std::map<std::string, bool> both_networks;
 };
 
 // Throws std::runtime_error for a node that no channel touches (a floating node), a channel on a

@@ -25,19 +25,16 @@ Probe::Probe(ProbeSpec spec) : spec_(std::move(spec)) {
   tr_.cross_count.assign(spec_.levels.size(), 0);
   sums_.assign(spec_.integrate.size(), 0.0);
   ch_sums_.assign(spec_.channels.size(), 0.0);
-  if (separating()) {
-    check_filing(spec_.filing, spec_.channels.size());
-    sep_sums_.assign(spec_.filing.stages + spec_.filing.names.size(), 0.0);
+  if (!spec_.filing.drain.empty()) {
+    crowbar_ = std::make_unique<Crowbar>(spec_.filing, spec_.channels.size());
+    sep_sums_.assign(crowbar_->stages(), 0.0);
   }
 }
 
 void Probe::separation_row(const std::vector<double>& v, std::vector<double>& out) {
   ds_.resize(spec_.channels.size());
   for (size_t k = 0; k < ds_.size(); ++k) ds_[k] = ch_value(k, v);
-  instant(spec_.filing, ds_, &nodes_, &stage_x_);
-  out.resize(stage_x_.size() + nodes_.size());
-  for (size_t s = 0; s < stage_x_.size(); ++s) out[s] = stage_x_[s];
-  for (size_t k = 0; k < nodes_.size(); ++k) out[stage_x_.size() + k] = std::fabs(nodes_[k]);
+  (*crowbar_)(ds_, out);
 }
 
 double Probe::ch_value(size_t k, const std::vector<double>& v) const {
@@ -160,12 +157,7 @@ Trace Probe::finish() const {
   Trace t = tr_;
   for (size_t k = 0; k < spec_.integrate.size(); ++k) t.integral[spec_.integrate[k]] = sums_[k];
   for (size_t k = 0; k < spec_.channels.size(); ++k) t.integral[spec_.channels[k].id] = ch_sums_[k];
-  if (separating()) {
-    size_t stages = static_cast<size_t>(spec_.filing.stages);
-    for (size_t s = 0; s < stages; ++s) t.integral[instant_name(static_cast<int>(s))] = sep_sums_[s];
-    for (size_t k = 0; k < spec_.filing.names.size(); ++k)
-      t.integral["xc:abs:" + spec_.filing.names[k]] = sep_sums_[stages + k];
-  }
+  for (size_t s = 0; s < sep_sums_.size(); ++s) t.integral[flow_name(static_cast<int>(s))] = sep_sums_[s];
   return t;
 }
 

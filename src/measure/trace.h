@@ -3,6 +3,7 @@
 #pragma once
 
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -35,8 +36,8 @@ struct ProbeSpec {
   std::vector<Level> levels;            // crossings to time
   std::vector<std::string> integrate;   // vectors integrated over the window (trapezoids)
   std::vector<Channel> channels;        // drain-to-source channel currents integrated over the window
-  // When set (one slot pair per channel), the instant separation is integrated too: each stage's
-  // clamped crossing current under instant_name(stage), each node's |net current| under "xc:abs:NODE".
+  // When set (one slot pair per channel), each stage's crowbar flow is integrated too, under
+  // flow_name(stage).
   Filing filing;
   std::vector<std::string> watch;       // vectors whose start, end, least and greatest values are kept
   double t_check = -1;                  // when set, the watched values at this time too (for stationarity)
@@ -73,15 +74,15 @@ class Probe : public spice::Observer {
   bool have_prev_ = false;
   Trace tr_;
   std::vector<double> sums_, ch_sums_;
-  // Instant separation of the previous row and its running integrals: each stage's crossing
-  // current, then |i| per node.
-  std::vector<double> sep_prev_, sep_cur_, sep_sums_, ds_, nodes_, stage_x_;
-  bool separating() const { return !spec_.filing.drain.empty(); }
+  // Each stage's crowbar flow in the previous row and its running integrals.
+  std::unique_ptr<Crowbar> crowbar_;
+  std::vector<double> sep_prev_, sep_cur_, sep_sums_, ds_;
+  bool separating() const { return crowbar_ != nullptr; }
   void separation_row(const std::vector<double>& v, std::vector<double>& out);
 };
 
-// The integral of one stage's clamped crossing current in a trace.
-inline std::string instant_name(int stage) { return "xc:instant:" + std::to_string(stage); }
+// The integral of one stage's crowbar flow in a trace.
+inline std::string flow_name(int stage) { return "xc:flow:" + std::to_string(stage); }
 
 // Linear crossing time between two samples, as the probe takes it.
 double interpolate_crossing(double t1, double v1, double t2, double v2, double level);

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <regex>
 #include <set>
@@ -156,176 +157,153 @@ TEST(FixtureStages, GarbledNetlistFails) {
   }
 }
 
-// nor3_1, C falling with A = B = 0: the glitch between the pfets is charge that VPWR gives and
-// takes back, so it is left out; only Y, which both networks touch, can count.
-TEST(CellStages, Nor3PfetNodesLeftOutOfTheCrowbar) {
-  Products p = products("sky130_fd_sc_hd__nor3_1", "stages_nor3");
-  const std::vector<std::string> pfet_only = {"a_109_297#", "a_193_297#"};
-  const std::string both = "Y";
-  const double load = 0.5 * fC;
-  characterize::Worker w(p.cell, p.h, p.net, p.opt);
-  characterize::Event e = w.event("C", false, {{"A", false}, {"B", false}});
-  auto before = w.dc(e.before(), false), after = w.dc(e.after(), false);
-  double vdd = p.h.voltage_of("VPWR");
+// Second simulation of the crowbar flow (Measurement method, section Second simulation): the event
+// again in plain batch ngspice on the very analysis of UVIX's point, every channel current written
+// out, the stages filed by hand and each stage's maximum flow taken here as its smallest cut.
 
-  for (double slew : {0.01e-9, 0.1538e-9, 1.5e-9}) {
-    json rec = w.point(e, slew, load, 1e-9, 0);
-    json fig = w.evaluate(e, rec, slew, load);
-    measure::Trace tr = characterize::trace_from(rec.at("trace"));
-    double t0 = p.opt.t0, t_sw = tr.cross.at(1), t_end = tr.t_end;
-    auto net = [&](double integral, double b, double a) { return measure::less_static(integral, b, a, t0, t_sw, t_end); };
+namespace {
 
-    // Each channel's drain-to-source charge and its static currents, filed under its nodes
-    auto ds = [&](const spice::Transistor& t, const std::map<std::string, double>& op) {
-      auto volts = [&](const std::string& n) {
-        return supply_side(n) ? vdd : ground_side(n) ? 0.0 : op.at(vector_of(p.net, n));
-      };
-      return measure::channel_current(op.at(t.id_vector("xdut")), volts(t.drain), volts(t.source));
-    };
-    std::map<std::string, double> dq, i_before, i_after;
-    double p_before = 0, p_after = 0, n_before = 0, n_after = 0;
-    for (const auto& t : p.net.transistors) {
-      double q = net(tr.integral.at(t.id_vector("xdut")), ds(t, before), ds(t, after));
-      for (int end = 0; end < 2; ++end) {
-        const std::string& n = end ? t.source : t.drain;
-        double sign = end ? 1.0 : -1.0;  // into the source, out of the drain
-        if (supply_side(n)) {
-          p_before -= sign * ds(t, before);
-          p_after -= sign * ds(t, after);
-        } else if (ground_side(n)) {
-          n_before += sign * ds(t, before);
-          n_after += sign * ds(t, after);
-        } else {
-          dq[n] += sign * q;
-          i_before[n] += sign * ds(t, before);
-          i_after[n] += sign * ds(t, after);
-        }
-      }
+// One event of a cell, its stages by hand (devices and inner nodes), and what each run gave
+struct Event {
+  std::string cell, input;
+  bool input_rise = true;
+  std::map<std::string, bool> side;
+  double slew = 0, load = 0;
+  std::vector<std::vector<std::string>> devices, nodes;
+};
+
+struct Channel {
+  int drain = 0, source = 0;  // 0 the supply side, 1 the ground side, 2.. the stage's inner nodes
+};
+
+struct Batch {
+  json uvix;                                           // UVIX's figures of the point
+  std::vector<double> time;                            // the batch run's time points from t0 on
+  std::vector<std::vector<std::vector<double>>> ds;    // [stage][channel][time]
+  std::vector<std::vector<Channel>> channels;          // [stage][channel]
+  std::vector<int> inner;                              // inner nodes a stage
+};
+
+// Each stage's current at one instant under three definitions
+enum class Rule { flow, magnitude, supply_minimum };
+
+// The smallest cut over every split of the stage's inner nodes: the greatest flow from the supply
+// side to the ground side (max-flow min-cut). `magnitude` lets each channel carry its current either
+// way; `supply_minimum` is min(p_s, n_s) at zero or above.
+double stage_current(const std::vector<Channel>& ch, const std::vector<double>& i, int inner, Rule rule) {
+  if (rule == Rule::supply_minimum) {
+    double p = 0, n = 0;
+    for (size_t k = 0; k < ch.size(); ++k) {
+      if (ch[k].drain == 0) p += i[k];
+      if (ch[k].source == 0) p -= i[k];
+      if (ch[k].source == 1) n += i[k];
+      if (ch[k].drain == 1) n -= i[k];
     }
-    auto glitch = [&](const std::string& n) {
-      double abs = net(tr.integral.at("xc:abs:" + n), std::fabs(i_before.at(n)), std::fabs(i_after.at(n)));
-      return 0.5 * (abs - std::fabs(dq.at(n)));
-    };
-    double sum_abs_before = 0, sum_abs_after = 0;
-    for (const auto& [n, i] : i_before) sum_abs_before += std::fabs(i);
-    for (const auto& [n, i] : i_after) sum_abs_after += std::fabs(i);
-    double x_before = std::max(0.0, 0.5 * (p_before + n_before - sum_abs_before));
-    double x_after = std::max(0.0, 0.5 * (p_after + n_after - sum_abs_after));
-    double instant = net(tr.integral.at(measure::instant_name(0)), x_before, x_after);
-
-    std::string at = "nor3_1 C falling at " + number(slew * 1e9) + " ns";
-    ASSERT_EQ(fig.at("stages").size(), 1u) << at;
-    const json& stage = fig.at("stages")[0];
-    double q_xc = fig.at("q_xc"), q_glitch = stage.at("q_glitch"), one_network = stage.at("q_glitch_one_network");
-    double hand_glitch = std::max(0.0, glitch(both));
-    double hand_one_network = std::max(0.0, glitch(pfet_only[0]) + glitch(pfet_only[1]));
-    std::printf("%s: Q_xc %.4g fC, instant %.4g fC (hand %.4g), glitch on Y %.4g fC (hand %.4g of %.4g), "
-                "one network %.4g fC (hand %.4g: %.4g + %.4g)\n",
-                at.c_str(), q_xc / fC, stage.at("q_instant").get<double>() / fC, instant / fC, q_glitch / fC,
-                hand_glitch / fC, glitch(both) / fC, one_network / fC, hand_one_network / fC, glitch(pfet_only[0]) / fC,
-                glitch(pfet_only[1]) / fC);
-
-    // The record's own figures against the hand filing: 1e-6 of the charge, or 1e-24 C
-    auto same = [](double a, double b) { return std::fabs(a - b) <= std::max(1e-6 * std::fabs(b), 1e-24); };
-    EXPECT_TRUE(same(q_glitch, hand_glitch)) << "glitch charge is not Y's alone at " << at << ": uvix "
-                                             << q_glitch / fC << " fC, Y " << hand_glitch / fC << " fC";
-    EXPECT_TRUE(same(fig.at("q_glitch").get<double>(), hand_glitch)) << "cell's q_glitch at " << at;
-    EXPECT_TRUE(same(one_network, hand_one_network))
-        << "one-network glitch is not the two pfet nodes' at " << at << ": uvix " << one_network / fC
-        << " fC, a_109_297# and a_193_297# " << hand_one_network / fC << " fC";
-    EXPECT_TRUE(same(stage.at("q_instant").get<double>(), instant))
-        << "stage instant integral differs from the trace's at " << at << ": uvix "
-        << stage.at("q_instant").get<double>() / fC << " fC, trace " << instant / fC << " fC";
-    EXPECT_GT(hand_one_network, 0.1 * fC) << "no charge between the pfets at " << at;
-
-    if (slew < 1e-9) {
-      EXPECT_LT(std::fabs(q_xc), 0.01 * fC) << "crowbar at a fast edge at " << at << ": " << q_xc / fC << " fC";
-    } else {
-      EXPECT_NEAR(q_xc, instant, 0.01 * fC)
-          << "Q_xc is not the stage's instant crossing at " << at << ": Q_xc " << q_xc / fC << " fC, instant "
-          << instant / fC << " fC";
-      EXPECT_GT(instant, 0.1 * fC) << "no instant crossing current at " << at;
-    }
+    return std::max(0.0, std::min(p, n));
   }
+  double best = std::numeric_limits<double>::infinity();
+  for (unsigned mask = 0; mask < (1u << inner); ++mask) {
+    auto supply_side = [&](int node) { return node == 0 || (node >= 2 && (mask >> (node - 2) & 1u)); };
+    double cut = 0;
+    for (size_t k = 0; k < ch.size(); ++k) {
+      int from = i[k] >= 0 ? ch[k].drain : ch[k].source, to = i[k] >= 0 ? ch[k].source : ch[k].drain;
+      double c = std::fabs(i[k]);
+      if (supply_side(from) && !supply_side(to)) cut += c;
+      else if (rule == Rule::magnitude && supply_side(to) && !supply_side(from)) cut += c;
+    }
+    best = std::min(best, cut);
+  }
+  return best;
 }
 
-// xnor2_1, A rising with B high, 1.5 ns, 0.5 fF: the batch deck with its stages filed by hand on
-// the very analysis of UVIX's figure.
-TEST(SecondSimulation, Xnor2StagesAgreeWithBatchNgspice) {
-  Products p = products("sky130_fd_sc_hd__xnor2_1", "stages_xnor2");
-  const double slew = 1.5e-9, load = 0.5 * fC;
-  auto points = characterize::measure_points(p.cell, p.h, p.net, p.opt, {{"A", true, {{"B", true}}, slew, load}});
-  ASSERT_EQ(points.size(), 1u);
-  const json& fig = points[0];
-  ASSERT_EQ(fig.at("stages").size(), 2u);
+// A stage's charge from t0 to the stop time under one rule, by trapezoids
+double stage_charge(const Batch& b, size_t s, Rule rule) {
+  double q = 0, prev = 0;
+  std::vector<double> i(b.channels[s].size());
+  for (size_t t = 0; t < b.time.size(); ++t) {
+    for (size_t k = 0; k < i.size(); ++k) i[k] = b.ds[s][k][t];
+    double x = stage_current(b.channels[s], i, b.inner[s], rule);
+    if (t > 0) q += 0.5 * (prev + x) * (b.time[t] - b.time[t - 1]);
+    prev = x;
+  }
+  return q;
+}
 
-  // The stages by hand: devices, nodes, and the nodes that both networks touch
-  const std::vector<std::vector<std::string>> devices = {{"X1", "X2", "X5", "X6"},
-                                                         {"X0", "X3", "X4", "X7", "X8", "X9"}};
-  const std::vector<std::vector<std::string>> nodes = {{"a_47_47#", "a_129_47#"}, {"Y", "a_285_47#", "a_377_297#"}};
-  const std::set<std::string> both = {"a_47_47#", "Y"};
+// A stage's Q_w: 1/2 * (channel charge out of the supply side + into the ground side - sum over its
+// inner nodes of |net channel charge|)
+double stage_window(const Batch& b, size_t s) {
+  double p = 0, n = 0;
+  std::vector<double> node(static_cast<size_t>(b.inner[s]) + 2, 0.0);
+  for (size_t k = 0; k < b.channels[s].size(); ++k) {
+    double q = 0;
+    for (size_t t = 1; t < b.time.size(); ++t) q += 0.5 * (b.ds[s][k][t - 1] + b.ds[s][k][t]) * (b.time[t] - b.time[t - 1]);
+    node[b.channels[s][k].drain] -= q;
+    node[b.channels[s][k].source] += q;
+  }
+  p = -node[0];
+  n = node[1];
+  double abs = 0;
+  for (size_t k = 2; k < node.size(); ++k) abs += std::fabs(node[k]);
+  return 0.5 * (p + n - abs);
+}
+
+Batch second_simulation(const Event& ev, const std::string& scratch) {
+  Products p = products(ev.cell, scratch);
+  Batch b;
+  auto points = characterize::measure_points(p.cell, p.h, p.net, p.opt,
+                                             {{ev.input, ev.input_rise, ev.side, ev.slew, ev.load}});
+  if (points.size() != 1) throw std::runtime_error("UVIX gave no point");
+  b.uvix = points[0];
 
   double vdd = p.h.voltage_of("VPWR");
   auto volts = [&](const std::string& n) {
     return supply_side(n) ? number(vdd) : ground_side(n) ? std::string("0") : "v(" + vector_of(p.net, n) + ")";
   };
-  std::string saves = ".save", lets, meas;
-  std::string t0 = number(p.opt.t0);
-  std::istringstream words(fig.at("tran").get<std::string>());
-  std::string word, tstep, tstop, zero, tmax;
-  words >> word >> tstep >> tstop >> zero >> tmax;
-  auto integral = [&](const std::string& name, const std::string& vec) {
-    meas += "meas tran " + name + " integ " + vec + " from=" + t0 + " to=" + tstop + "\n";
-  };
-  std::vector<std::string> node_list;
-  std::string cell_sum;
-  for (size_t s = 0; s < devices.size(); ++s) {
-    std::string p_s, n_s, abs_s;
-    std::map<std::string, std::string> into;
-    for (const auto& name : devices[s]) {
+  std::string saves = ".save", lets, vectors;
+  for (size_t s = 0; s < ev.devices.size(); ++s) {
+    std::map<std::string, int> slot;
+    for (const auto& n : ev.nodes[s]) slot[n] = static_cast<int>(slot.size()) + 2;
+    auto end = [&](const std::string& n) {
+      if (supply_side(n)) return 0;
+      if (ground_side(n)) return 1;
+      if (!slot.count(n)) throw std::runtime_error("node " + n + " is in no stage given by hand");
+      return slot.at(n);
+    };
+    b.channels.emplace_back();
+    b.inner.push_back(static_cast<int>(ev.nodes[s].size()));
+    for (const auto& name : ev.devices[s]) {
       const spice::Transistor& t = device(p.net, name);
       std::string ds = "ds_" + spice::lower(name);
       saves += " " + t.id_vector("xdut");
       lets += "let " + ds + " = " + t.id_vector("xdut") + " * ((" + volts(t.drain) + " gt " + volts(t.source) +
               ") - (" + volts(t.drain) + " lt " + volts(t.source) + "))\n";
-      // Out of VPWR at the source is -ds, at the drain +ds; into VGND the opposite
-      for (int end = 0; end < 2; ++end) {
-        const std::string& n = end ? t.source : t.drain;
-        std::string sign = end ? " + " : " - ";
-        if (supply_side(n)) p_s += (end ? " - " : " + ") + ds;
-        else if (ground_side(n)) n_s += sign + ds;
-        else into[n] += sign + ds;
-      }
+      vectors += " " + ds;
+      b.channels.back().push_back({end(t.drain), end(t.source)});
     }
-    for (const auto& n : nodes[s]) {
-      ASSERT_TRUE(into.count(n)) << "no device of stage " << s << " on " << n;
-      std::string k = std::to_string(node_list.size());
-      node_list.push_back(n);
-      saves += " v(" + vector_of(p.net, n) + ")";
-      lets += "let i_node_" + k + " = 0" + into[n] + "\n";
-      abs_s += " + abs(i_node_" + k + ")";
-      integral("q_net_" + k, "i_node_" + k);
-      lets += "let a_node_" + k + " = abs(i_node_" + k + ")\n";
-      integral("q_abs_" + k, "a_node_" + k);
-    }
-    std::string i = std::to_string(s);
-    lets += "let p_" + i + " = 0" + p_s + "\nlet n_" + i + " = 0" + n_s + "\nlet abs_" + i + " = 0" + abs_s + "\n";
-    lets += "let u_" + i + " = 0.5 * (p_" + i + " + n_" + i + " - abs_" + i + ")\n";
-    lets += "let x_" + i + " = (u_" + i + " + abs(u_" + i + ")) / 2\n";
-    integral("q_x" + i, "x_" + i);
-    cell_sum += " + u_" + i;
+    for (const auto& n : ev.nodes[s]) saves += " v(" + vector_of(p.net, n) + ")";
   }
-  // The whole cell clamped at once: the sum of the stages' unclamped terms
-  lets += "let u_cell = 0" + cell_sum + "\nlet x_cell = (u_cell + abs(u_cell)) / 2\n";
-  integral("q_cell", "x_cell");
+  for (const auto& port : p.net.ports)
+    if (!supply_side(port) && !ground_side(port) && port != "Y") saves += " v(" + spice::lower(port) + ")";
 
-  double T = measure::ramp_time(p.h.thresholds, slew, true);
-  std::string v = number(vdd);
-  std::string sources = "vsup_vgnd vgnd 0 0\nvsup_vnb vnb 0 0\nvsup_vpb vpb 0 " + v + "\nvsup_vpwr vpwr 0 " + v +
-                        "\nvpin_a a 0 pwl(0 0 " + t0 + " 0 " + number(p.opt.t0 + T) + " " + v + " 1 " + v + ")" +
-                        "\nvpin_b b 0 pwl(0 " + v + " 1 " + v + ")";
+  std::istringstream words(b.uvix.at("tran").get<std::string>());
+  std::string word, tstep, tstop, zero, tmax;
+  words >> word >> tstep >> tstop >> zero >> tmax;
+  double T = measure::ramp_time(p.h.thresholds, ev.slew, ev.input_rise);
+  std::string v = number(vdd), t0 = number(p.opt.t0);
+  std::string sources = "vsup_vgnd vgnd 0 0\nvsup_vnb vnb 0 0\nvsup_vpb vpb 0 " + v + "\nvsup_vpwr vpwr 0 " + v;
   std::string ports;
-  for (const auto& port : p.net.ports) ports += (ports.empty() ? "" : " ") + spice::lower(port);
+  for (const auto& port : p.net.ports) {
+    ports += (ports.empty() ? "" : " ") + spice::lower(port);
+    if (supply_side(port) || ground_side(port) || port == "Y") continue;
+    std::string from = ev.input_rise ? "0" : v, to = ev.input_rise ? v : "0";
+    if (port == ev.input)
+      sources += "\nvpin_" + spice::lower(port) + " " + spice::lower(port) + " 0 pwl(0 " + from + " " + t0 + " " + from +
+                 " " + number(p.opt.t0 + T) + " " + to + " 1 " + to + ")";
+    else if (ev.side.count(port))
+      sources += "\nvpin_" + spice::lower(port) + " " + spice::lower(port) + " 0 " + (ev.side.at(port) ? v : "0");
+    else
+      throw std::runtime_error("input " + port + " has no level");
+  }
   std::string models;
   for (const auto& l : spice::corner_section(p.opt.model_lib, p.h.process)) models += l + "\n";
   characterize::Fixture fixture = characterize::make_fixture(p.cell, p.h, p.net);
@@ -337,62 +315,164 @@ TEST(SecondSimulation, Xnor2StagesAgreeWithBatchNgspice) {
                                   {"netlist", p.opt.netlist_path},
                                   {"ports", ports},
                                   {"sources", sources},
-                                  {"load", "cload_y y 0 " + number(load)},
+                                  {"load", "cload_y y 0 " + number(ev.load)},
                                   {"options", p.opt.options_line()},
                                   {"saves", saves},
                                   {"tstep", tstep},
                                   {"tstop", tstop},
                                   {"tmax", tmax},
                                   {"lets", lets.substr(0, lets.size() - 1)},
-                                  {"meas", meas.substr(0, meas.size() - 1)}},
+                                  {"vectors", vectors.substr(1)}},
                                  "decks/xc_stage_check.sp");
-  std::string out = run_batch(p.opt.run_dir + "/batch", deck);
+  std::string dir = p.opt.run_dir + "/batch";
+  run_batch(dir, deck);
 
-  // Static currents stay in the batch integrals: leakage of a few pA over 3.5 ns is about 1e-20 C,
-  // a thousandth of the 2% allowed on 0.5 fC.
-  std::vector<double> batch_instant, batch_xc;
-  for (size_t s = 0; s < devices.size(); ++s) {
-    double x = printed(out, "q_x" + std::to_string(s)), glitch = 0, one_network = 0;
-    for (size_t k = 0; k < node_list.size(); ++k) {
-      if (std::find(nodes[s].begin(), nodes[s].end(), node_list[k]) == nodes[s].end()) continue;
-      double g = 0.5 * (printed(out, "q_abs_" + std::to_string(k)) - std::fabs(printed(out, "q_net_" + std::to_string(k))));
-      (both.count(node_list[k]) ? glitch : one_network) += g;
-    }
-    batch_instant.push_back(x);
-    batch_xc.push_back(x + std::max(0.0, glitch));
-    const json& stage = fig.at("stages")[s];
-    double q_instant = stage.at("q_instant"), q_xc = stage.at("q_xc");
-    std::printf("xnor2_1 stage %zu (%s): q_instant uvix %.5g fC, batch %.5g fC; q_xc uvix %.5g fC, batch %.5g fC; "
-                "one network uvix %.5g fC, batch %.5g fC\n",
-                s, stage.at("output").get<std::string>().c_str(), q_instant / fC, x / fC, q_xc / fC,
-                batch_xc.back() / fC, stage.at("q_glitch_one_network").get<double>() / fC, one_network / fC);
-    EXPECT_EQ(stage.at("devices").get<std::vector<std::string>>(), devices[s]) << "stage " << s;
-
-    double uvix_one_network = stage.at("q_glitch_one_network");
-    EXPECT_LE(std::fabs(uvix_one_network - one_network), std::max(0.02 * one_network, 0.001 * fC))
-        << "second simulation disagrees on stage " << s << "'s one-network glitch: uvix " << uvix_one_network / fC
-        << " fC, batch " << one_network / fC << " fC";
-
-    bool none = std::fabs(q_instant) < 0.001 * fC && std::fabs(x) < 0.001 * fC;
-    EXPECT_TRUE(none || std::fabs(q_instant - x) <= 0.02 * std::fabs(x))
-        << "second simulation disagrees on stage " << s << "'s instant crossing: uvix " << q_instant / fC
-        << " fC, batch " << x / fC << " fC";
+  // time, then one column a channel in the order written
+  std::ifstream in(dir + "/channels.txt");
+  std::string header;
+  if (!std::getline(in, header)) throw std::runtime_error("the batch deck wrote no channels.txt");
+  size_t columns = 1;
+  for (const auto& c : b.channels) columns += c.size();
+  for (const auto& c : b.channels) b.ds.emplace_back(c.size());
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream row(line);
+    std::vector<double> x;
+    double y;
+    while (row >> y) x.push_back(y);
+    if (x.size() != columns) throw std::runtime_error("channels.txt: a row of " + std::to_string(x.size()) + " columns");
+    if (x[0] < p.opt.t0) continue;  // the window starts at t0; the ramp is flat before it
+    b.time.push_back(x[0]);
+    size_t col = 1;
+    for (size_t s = 0; s < b.channels.size(); ++s)
+      for (size_t k = 0; k < b.channels[s].size(); ++k) b.ds[s][k].push_back(x[col++]);
   }
-  double q_xc0 = fig.at("stages")[0].at("q_xc");
-  EXPECT_LE(std::fabs(q_xc0 - batch_xc[0]), 0.02 * std::fabs(batch_xc[0]))
-      << "second simulation disagrees on stage 0 Q_xc: uvix " << q_xc0 / fC << " fC, batch " << batch_xc[0] / fC
-      << " fC";
+  if (b.time.size() < 10) throw std::runtime_error("channels.txt holds " + std::to_string(b.time.size()) + " rows");
+  return b;
+}
+
+// UVIX within 2% or 0.02 fC of the batch figure
+bool agrees(double uvix, double batch) { return std::fabs(uvix - batch) <= std::max(0.02 * std::fabs(batch), 0.02 * fC); }
+
+std::string describe(const Event& ev) {
+  std::string s = ev.cell.substr(ev.cell.find("__") + 2) + " " + ev.input + (ev.input_rise ? " rising" : " falling");
+  for (const auto& [pin, high] : ev.side) s += " " + pin + "=" + (high ? "1" : "0");
+  return s + ", " + number(ev.slew * 1e9) + " ns, " + number(ev.load / fC) + " fF";
+}
+
+const Event kNor3 = {"sky130_fd_sc_hd__nor3_1", "C", false, {{"A", false}, {"B", false}}, 1.5e-9, 0.5 * fC,
+                     {{"X0", "X1", "X2", "X3", "X4", "X5"}}, {{"Y", "a_109_297#", "a_193_297#"}}};
+const Event kXnor2 = {"sky130_fd_sc_hd__xnor2_1", "A", true, {{"B", true}}, 1.5e-9, 0.5 * fC,
+                      {{"X1", "X2", "X5", "X6"}, {"X0", "X3", "X4", "X7", "X8", "X9"}},
+                      {{"a_47_47#", "a_129_47#"}, {"Y", "a_285_47#", "a_377_297#"}}};
+const Event kMux2i = {"sky130_fd_sc_hd__mux2i_1", "S", true, {{"A0", false}, {"A1", true}}, 0.1538e-9, 0.5 * fC,
+                      {{"X1", "X6"}, {"X0", "X2", "X3", "X4", "X5", "X7", "X8", "X9"}},
+                      {{"a_283_205#"}, {"Y", "a_193_47#", "a_204_297#", "a_27_297#", "a_27_47#"}}};
+
+// Every stage of UVIX's point against the batch flow; returns the batch flows
+std::vector<double> expect_stages_agree(const Event& ev, const Batch& b) {
+  std::vector<double> flows;
+  const json& stages = b.uvix.at("stages");
+  EXPECT_EQ(stages.size(), ev.devices.size()) << describe(ev);
+  for (size_t s = 0; s < ev.devices.size() && s < stages.size(); ++s) {
+    double batch = stage_charge(b, s, Rule::flow), uvix = stages[s].at("q_xc");
+    double batch_w = stage_window(b, s), uvix_w = stages[s].at("q_w");
+    flows.push_back(batch);
+    std::printf("%s: stage %zu (%s) Q_xc uvix %.5g fC, batch flow %.5g fC, min(p, n) %.5g fC; Q_w uvix %.5g fC, "
+                "batch %.5g fC\n",
+                describe(ev).c_str(), s, stages[s].at("output").get<std::string>().c_str(), uvix / fC, batch / fC,
+                stage_charge(b, s, Rule::supply_minimum) / fC, uvix_w / fC, batch_w / fC);
+    EXPECT_EQ(stages[s].at("devices").get<std::vector<std::string>>(), ev.devices[s]) << describe(ev) << " stage " << s;
+    EXPECT_TRUE(agrees(uvix, batch)) << "second simulation disagrees on stage " << s << " at " << describe(ev)
+                                     << ": uvix " << uvix / fC << " fC, batch " << batch / fC << " fC";
+    EXPECT_TRUE(agrees(uvix_w, batch_w)) << "second simulation disagrees on stage " << s << "'s Q_w at "
+                                         << describe(ev) << ": uvix " << uvix_w / fC << " fC, batch " << batch_w / fC
+                                         << " fC";
+  }
+  return flows;
+}
+
+}  // namespace
+
+// nor3_1, C falling with A = B = 0: the stack's inner pfet nodes pass charge to Y that reaches VGND
+// during the overlap. The flow counts it; the old clamp with its one-network rule gave 0.5619 and
+// 0.2882 fC.
+TEST(SecondSimulation, Nor3StackOverlapIsCrowbar) {
+  for (double load : {0.5 * fC, 10 * fC}) {
+    Event ev = kNor3;
+    ev.load = load;
+    Batch b = second_simulation(ev, "flow_nor3");
+    auto flows = expect_stages_agree(ev, b);
+    ASSERT_EQ(flows.size(), 1u);
+    EXPECT_GT(flows[0], 0.4 * fC) << describe(ev);
+  }
+}
+
+// xnor2_1, A rising with B high: each stage its own flow, the first stage's crowbar beside the
+// second's Miller return at the same instant.
+TEST(SecondSimulation, Xnor2StagesAgreeWithBatchNgspice) {
+  Batch b = second_simulation(kXnor2, "flow_xnor2");
+  auto flows = expect_stages_agree(kXnor2, b);
+  ASSERT_EQ(flows.size(), 2u);
+  EXPECT_GT(flows[0], 0.4 * fC) << "no first-stage crowbar at " << describe(kXnor2);
+
+  // The second stage is timed by the first stage's output
+  const json& timing = b.uvix.at("stages")[1].at("timing");
+  ASSERT_FALSE(timing.is_null()) << "the second stage of " << describe(kXnor2) << " has no timing";
+  EXPECT_EQ(timing.at("input").at("node"), "a_47_47#");
+  EXPECT_EQ(timing.at("input").at("rise"), false);
 
   // The stages' Q_w adds up to the cell's
-  double q_w0 = fig.at("stages")[0].at("q_w"), q_w1 = fig.at("stages")[1].at("q_w"), q_w = fig.at("q_xc_window");
+  const json& st = b.uvix.at("stages");
+  double q_w0 = st[0].at("q_w"), q_w1 = st[1].at("q_w"), q_w = b.uvix.at("q_xc_window");
   EXPECT_LE(std::fabs(q_w0 + q_w1 - q_w), 1e-9 * std::fabs(q_w))
       << "stage Q_w " << q_w0 / fC << " + " << q_w1 / fC << " fC is not the cell's " << q_w / fC << " fC";
+}
 
-  // The fault that stage filing mends: one whole-cell clamp nets stage 0's crowbar against stage 1's return
-  double whole = printed(out, "q_cell"), sum = batch_instant[0] + batch_instant[1];
-  std::printf("xnor2_1 whole-cell clamp %.5g fC against the stages' %.5g fC\n", whole / fC, sum / fC);
-  EXPECT_LE(5 * whole, sum) << "second simulation's whole-cell clamp " << whole / fC
-                            << " fC is not 5 times under the stages' " << sum / fC << " fC";
+// xnor2_1, B rising with A high, at 10 ps: the input edge kicks charge onto Y that the nfets return
+// to VGND while no pfet conducts, so the output stage carries no crowbar. The old glitch term counted
+// 0.1669 fC there. Taken by magnitude, a channel's current would also run against the path.
+TEST(SecondSimulation, CouplingKickIsNoCrowbar) {
+  Event ev = kXnor2;
+  ev.input = "B";
+  ev.side = {{"A", true}};
+  ev.slew = 0.01e-9;
+  Batch b = second_simulation(ev, "flow_kick");
+  auto flows = expect_stages_agree(ev, b);
+  ASSERT_EQ(flows.size(), 2u);
+  double magnitude = stage_charge(b, 1, Rule::magnitude);
+  std::printf("%s: stage Y by magnitude %.5g fC\n", describe(ev).c_str(), magnitude / fC);
+  EXPECT_LT(flows[1], 0.001 * fC) << "crowbar in the output stage at " << describe(ev);
+  // Past the 0.02 fC that the comparison allows, so that the magnitude would fail it
+  EXPECT_GT(magnitude, 0.05 * fC) << "the point does not tell a channel's direction from its magnitude";
+}
+
+// mux2i_1, S rising with A0 = 0 and A1 = 1: VDD refills one branch while Y discharges through the
+// other, so the supply currents coincide with no conducting path between them. Stage Y's flow in
+// closed form is the smaller of the pull-up and pull-down branch sums, each branch the smaller of
+// its two forward currents.
+TEST(SecondSimulation, Mux2iFlowIsNotTheSupplyMinimum) {
+  Batch b = second_simulation(kMux2i, "flow_mux2i");
+  auto flows = expect_stages_agree(kMux2i, b);
+  ASSERT_EQ(flows.size(), 2u);
+
+  // Closed form of stage Y from the same currents; kMux2i lists X0 X2 X3 X4 X5 X7 X8 X9
+  const auto& i = b.ds[1];
+  auto forward = [&](size_t k, size_t t, double sign) { return std::max(0.0, sign * i[k][t]); };
+  double closed = 0, prev = 0;
+  for (size_t t = 0; t < b.time.size(); ++t) {
+    // Forward is drain to source (+1) for X5, X2, X8 and X9, source to drain (-1) for X0, X4, X3 and X7
+    double up = std::min(forward(4, t, 1), forward(1, t, 1)) + std::min(forward(0, t, -1), forward(3, t, -1));
+    double down = std::min(forward(2, t, -1), forward(6, t, 1)) + std::min(forward(7, t, 1), forward(5, t, -1));
+    double x = std::min(up, down);
+    if (t > 0) closed += 0.5 * (prev + x) * (b.time[t] - b.time[t - 1]);
+    prev = x;
+  }
+  double minimum = stage_charge(b, 1, Rule::supply_minimum);
+  std::printf("%s: stage Y closed form %.5g fC, min(p, n) %.5g fC\n", describe(kMux2i).c_str(), closed / fC,
+              minimum / fC);
+  EXPECT_NEAR(closed, flows[1], 1e-6 * fC) << "the smallest cut is not the closed form";
+  EXPECT_GT(minimum, 0.3 * fC) << "the point does not tell the flow from the supply minimum";
 }
 
 // The inverters are one stage, so their figures are the stage's own

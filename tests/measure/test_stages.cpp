@@ -82,7 +82,6 @@ Filing file(const std::vector<StageDevice>& devices, const StageMap& m, const st
     slot[n] = static_cast<int>(f.names.size());
     f.names.push_back(n);
     f.node_stage.push_back(m.stage_of.count(n) ? m.stage_of.at(n) : -1);
-    f.both_networks.push_back(m.both_networks.count(n) && m.both_networks.at(n));
   }
   auto where = [&](const std::string& n) {
     if (std::find(kSupplySide.begin(), kSupplySide.end(), n) != kSupplySide.end()) return Filing::kSupply;
@@ -107,15 +106,6 @@ Filing two_inverters() {
   f.stages = 2;
   f.channel_stage = {0, 0, 1, 1};
   f.node_stage = {0, 1};
-  f.both_networks = {1, 1};
-  return f;
-}
-
-// The same channels filed as one whole-cell stage
-Filing whole_cell(Filing f) {
-  f.stages = 1;
-  f.channel_stage.clear();
-  f.node_stage.clear();
   return f;
 }
 
@@ -137,7 +127,6 @@ TEST(Stages, InverterIsOneStage) {
   EXPECT_EQ(m.stages[0].nodes, std::vector<std::string>{"Y"});
   EXPECT_EQ(m.stages[0].devices, (std::vector<int>{0, 1}));
   EXPECT_EQ(m.device_stage, (std::vector<int>{0, 0}));
-  EXPECT_TRUE(m.both_networks.at("Y"));
   expect_each_node_once(m, {"A", "Y"}, {"A"});
 }
 
@@ -155,13 +144,6 @@ TEST(Stages, Xnor2InnerStageFirst) {
     EXPECT_EQ(m.device_stage[k], d[k].name == "X1" || d[k].name == "X2" || d[k].name == "X5" || d[k].name == "X6" ? 0 : 1)
         << d[k].name;
   expect_each_node_once(m, kXnorNodes, {"A", "B"});
-
-  // Networks of each node
-  EXPECT_TRUE(m.both_networks.at("a_47_47#"));
-  EXPECT_TRUE(m.both_networks.at("Y"));
-  EXPECT_FALSE(m.both_networks.at("a_129_47#"));
-  EXPECT_FALSE(m.both_networks.at("a_285_47#"));
-  EXPECT_FALSE(m.both_networks.at("a_377_297#"));
 }
 
 TEST(Stages, OrderFollowsTheGatesNotTheDeviceList) {
@@ -191,15 +173,13 @@ TEST(Stages, Mux2iInnerStageFirst) {
   expect_each_node_once(m, kMuxNodes, {"A0", "A1", "S"});
 }
 
-TEST(Stages, Nor3IsOneStageWithPfetOnlyNodes) {
+TEST(Stages, Nor3IsOneStage) {
   auto d = nor3_1();
   std::vector<std::string> nodes = {"A", "B", "C", "Y", "a_109_297#", "a_193_297#"};
   StageMap m = find_stages(d, nodes, kSupplies, {"A", "B", "C"}, {"Y"});
   ASSERT_EQ(m.stages.size(), 1u);
   EXPECT_EQ(m.stages[0].output, "Y");
-  EXPECT_TRUE(m.both_networks.at("Y"));
-  EXPECT_FALSE(m.both_networks.at("a_109_297#"));
-  EXPECT_FALSE(m.both_networks.at("a_193_297#"));
+  EXPECT_EQ(m.stages[0].nodes, (std::vector<std::string>{"Y", "a_109_297#", "a_193_297#"}));
   expect_each_node_once(m, nodes, {"A", "B", "C"});
 }
 
@@ -209,7 +189,12 @@ TEST(Stages, FloatingNodeFails) {
   // n is in the node list and only a gate: no channel touches it
   auto d = inv_1();
   d.push_back({"X2", "Y", "n", "VGND", false});
-  EXPECT_THROW(find_stages(d, {"A", "Y", "n"}, kSupplies, {"A"}, {"Y"}), std::runtime_error);
+  try {
+    find_stages(d, {"A", "Y", "n"}, kSupplies, {"A"}, {"Y"});
+    ADD_FAILURE() << "a floating node passed";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("node n is floating"), std::string::npos) << e.what();
+  }
 }
 
 TEST(Stages, ChannelOnADrivenPinFails) {
@@ -289,29 +274,157 @@ TEST(ConductingGates, MissingLevelFails) {
   EXPECT_THROW(conducting_gates(m, 1, d, high, true, kSupplySide, kGroundSide), std::runtime_error);
 }
 
-// The separation at one instant, stage by stage
+// The crowbar flow at one instant
 
-TEST(StageInstant, StageClampIsNotTheWholeCellClamp) {
-  // Stage 0 crowbar: 2 A from VPWR through m to VGND (m's net current 0), so x_0 = 2 A.
-  // Stage 1 Miller return: Y above VPWR sends 1 A back into VPWR, so p_1 = -1, |i_Y| = 1 and
-  // x_1 = max(0, 1/2 * (-1 + 0 - 1)) = 0. Sum of the stages 2 A.
-  // One whole-cell clamp: 1/2 * ((2 - 1) + 2 - (0 + 1)) = 1 A.
-  std::vector<double> ds = {-2, 2, 1, 0};
+namespace {
+// A stage of hand-made channels between the supply side, the ground side and node slots 0..n-1
+struct Network {
+  Filing f;
+  std::vector<double> ds;
+  Network& node(const std::string& n) {
+    f.names.push_back(n);
+    return *this;
+  }
+  // A channel from drain to source carrying i (negative: from source to drain)
+  Network& channel(int drain, int source, double i) {
+    f.drain.push_back(drain);
+    f.source.push_back(source);
+    ds.push_back(i);
+    return *this;
+  }
+  double flow() const {
+    std::vector<double> stage;
+    return Crowbar(f, ds.size())(ds, stage);
+  }
+};
+constexpr int P = Filing::kSupply, G = Filing::kGround;
+}  // namespace
+
+TEST(CrowbarFlow, InverterIsTheSmallerForwardCurrent) {
+  // Pull-up VPWR to Y, pull-down Y to VGND; any current against its network gives no path
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(0, P, -2).channel(0, G, 3).flow(), 2.0);
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(0, P, -3).channel(0, G, 2).flow(), 2.0);
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(0, P, 1).channel(0, G, 3).flow(), 0.0);   // Y into VPWR
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(0, P, -3).channel(0, G, -1).flow(), 0.0);  // VGND into Y
+}
+
+TEST(CrowbarFlow, SeriesPathGivesItsSmallestCurrent) {
+  // VPWR -> n -> Y -> VGND; the same three currents in both orders along the path
+  auto path = [](double a, double b, double c) {
+    return Network().node("n").node("Y").channel(0, P, -a).channel(1, 0, -b).channel(1, G, c).flow();
+  };
+  EXPECT_DOUBLE_EQ(path(3, 2, 5), 2.0);
+  EXPECT_DOUBLE_EQ(path(1, 2, 3), 1.0);
+  EXPECT_DOUBLE_EQ(path(3, 2, 1), 1.0);
+  EXPECT_DOUBLE_EQ(path(2, 3, 1), 1.0);
+}
+
+TEST(CrowbarFlow, ParallelPathsGiveTheirSum) {
+  // VPWR -> a -> VGND carrying 1, VPWR -> b -> VGND carrying 2
+  Network n;
+  n.node("a").node("b").channel(0, P, -1).channel(0, G, 1).channel(1, P, -2).channel(1, G, 2.5);
+  EXPECT_DOUBLE_EQ(n.flow(), 3.0);
+}
+
+TEST(CrowbarFlow, IdleMiddleChannelGivesNothing) {
+  // VPWR refills m while Y discharges; the channel between m and Y carries nothing. Both supply
+  // currents are 2, so their minimum would count 2.
+  Network n;
+  n.node("m").node("Y").channel(0, P, -2).channel(0, 1, 0).channel(1, G, 2);
+  EXPECT_DOUBLE_EQ(n.flow(), 0.0);
+  n.ds[1] = 0.5;  // m to Y
+  EXPECT_DOUBLE_EQ(n.flow(), 0.5);
+}
+
+TEST(CrowbarFlow, CurrentAgainstThePathIsNotUsed) {
+  // The middle channel carries 1 from Y back to m: no path from VPWR to VGND
+  Network n;
+  n.node("m").node("Y").channel(0, P, -2).channel(0, 1, -1).channel(1, G, 2);
+  EXPECT_DOUBLE_EQ(n.flow(), 0.0);
+  // Named the other way round, the same current in the same direction
+  Network m;
+  m.node("m").node("Y").channel(0, P, -2).channel(1, 0, 1).channel(1, G, 2);
+  EXPECT_DOUBLE_EQ(m.flow(), 0.0);
+  m.ds[1] = -1;  // now from m to Y
+  EXPECT_DOUBLE_EQ(m.flow(), 1.0);
+}
+
+TEST(CrowbarFlow, SourceNamedDrainGivesTheSameFlow) {
+  // clkinv_8 names some pfets' drain VPWR
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(P, 0, 2).channel(0, G, 3).flow(), 2.0);
+  EXPECT_DOUBLE_EQ(Network().node("Y").channel(P, 0, -2).channel(0, G, 3).flow(), 0.0);
+}
+
+TEST(CrowbarFlow, PathNeedsAReturnedEdge) {
+  // VPWR -> a -> b -> VGND is the shortest path; after it the only way left is VPWR -> b, back
+  // over a -> b, then a -> VGND. The greatest flow is 2; the first path alone gives 1.
+  Network n;
+  n.node("a").node("b").channel(P, 0, 1).channel(0, 1, 1).channel(1, G, 1).channel(P, 1, 1).channel(0, G, 1);
+  EXPECT_DOUBLE_EQ(n.flow(), 2.0);
+}
+
+TEST(CrowbarFlow, Mux2iOutputStageInClosedForm) {
+  // mux2i_1's stage Y: pull-up branches X5-X2 and X0-X4 into Y, pull-down branches X3-X8 and
+  // X9-X7 out of it. The flow is the smaller of the two branch sums, each branch the smaller of its
+  // two forward currents.
+  auto d = mux2i_1();
+  StageMap m = find_stages(d, kMuxNodes, kSupplies, {"A0", "A1", "S"}, {"Y"});
+  Filing f = file(d, m, kMuxNodes);
+  std::map<std::string, double> forward = {{"X5", 1.0}, {"X2", 0.25}, {"X0", 0.5}, {"X4", 2.0},
+                                           {"X3", 3.0}, {"X8", 0.7},  {"X9", 0.1}, {"X7", 4.0}};
+  // Forward: VPWR to Y up the pull-up, Y to VGND down the pull-down, as drain to source
+  std::vector<double> ds(d.size(), 0.0);
+  const std::map<std::string, double> sign = {{"X5", 1},  {"X2", 1},  {"X0", -1}, {"X4", -1},
+                                              {"X3", -1}, {"X8", 1},  {"X9", 1},  {"X7", -1}};
+  for (size_t k = 0; k < d.size(); ++k)
+    if (forward.count(d[k].name)) ds[k] = sign.at(d[k].name) * forward.at(d[k].name);
+  std::vector<double> stage;
+  Crowbar crowbar(f, ds.size());
+  crowbar(ds, stage);
+  double up = std::min(1.0, 0.25) + std::min(0.5, 2.0), down = std::min(3.0, 0.7) + std::min(0.1, 4.0);
+  ASSERT_EQ(stage.size(), 2u);
+  EXPECT_DOUBLE_EQ(stage[1], std::min(up, down));
+  EXPECT_DOUBLE_EQ(stage[0], 0.0);
+  // The pull-down now the larger: 0.75 against 4.1
+  for (size_t k = 0; k < d.size(); ++k)
+    if (d[k].name == "X8") ds[k] = 2.0;
+    else if (d[k].name == "X9") ds[k] = 2.1;
+  crowbar(ds, stage);
+  EXPECT_DOUBLE_EQ(stage[1], 0.75);
+}
+
+TEST(CrowbarFlow, EachStageItsOwn) {
+  // Stage 0 crowbar: 2 A from VPWR through m to VGND. Stage 1: Y above VPWR sends 1 A back into
+  // VPWR, no path. Swapped, the same 2 A in stage 1.
+  Crowbar crowbar(two_inverters(), 4);
   std::vector<double> x;
-  Instant staged = instant(two_inverters(), ds, nullptr, &x);
-  EXPECT_DOUBLE_EQ(staged.x, 2.0);
+  EXPECT_DOUBLE_EQ(crowbar({-2, 2, 1, 0}, x), 2.0);
   EXPECT_EQ(x, (std::vector<double>{2.0, 0.0}));
-  EXPECT_DOUBLE_EQ(staged.p, 1.0);
-  EXPECT_DOUBLE_EQ(staged.n, 2.0);
-  EXPECT_DOUBLE_EQ(staged.sum_abs, 1.0);
-  Instant whole = instant(whole_cell(two_inverters()), ds);
-  EXPECT_DOUBLE_EQ(whole.x, 1.0);
-
-  // Stage 0 returning and stage 1 crossing: the same 2 A against 1 A
-  std::vector<double> swapped = {1, 0, -2, 2};
-  EXPECT_DOUBLE_EQ(instant(two_inverters(), swapped, nullptr, &x).x, 2.0);
+  EXPECT_DOUBLE_EQ(crowbar({1, 0, -2, 2}, x), 2.0);
   EXPECT_EQ(x, (std::vector<double>{0.0, 2.0}));
-  EXPECT_DOUBLE_EQ(instant(whole_cell(two_inverters()), swapped).x, 1.0);
+}
+
+TEST(CrowbarFlow, GarbledFilingFails) {
+  // A channel of stage 0 on stage 1's node, and one on a driven pin, by name
+  Filing f = two_inverters();
+  f.drain[0] = 1;
+  try {
+    Crowbar(f, 4);
+    ADD_FAILURE() << "a channel across stages passed";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("touches Y of stage 1"), std::string::npos) << e.what();
+  }
+  f = two_inverters();
+  f.names.push_back("A");
+  f.node_stage.push_back(-1);
+  f.source[1] = 2;
+  try {
+    Crowbar(f, 4);
+    ADD_FAILURE() << "a channel on a driven pin passed";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("touches A, a driven pin"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(Crowbar(two_inverters(), 3), std::runtime_error);  // a slot pair short
 }
 
 TEST(StageInstant, NodeCurrentsAndStageSums) {
@@ -326,65 +439,19 @@ TEST(StageInstant, NodeCurrentsAndStageSums) {
 
 // Charges of each stage over the window
 
-namespace {
-// One stage: P_a from VPWR to n, P_b from n to Y, N from Y to VGND. Y rises by 4.6 fC net: 5 fC
-// from VPWR through both pfets, 0.4 fC on to VGND. n (pfets only) takes 1 fC and gives it back;
-// Y takes `y_glitch` and gives it back.
-struct SeriesPfets {
-  Filing f;
-  std::vector<double> channel_q = {-5 * fC, -5 * fC, 0.4 * fC};
-  std::vector<double> node_abs;
-  explicit SeriesPfets(double y_glitch) {
-    f.names = {"Y", "n"};
-    f.drain = {1, 0, 0};
-    f.source = {Filing::kSupply, 1, Filing::kGround};
-    f.stages = 1;
-    f.channel_stage = {0, 0, 0};
-    f.node_stage = {0, 0};
-    f.both_networks = {1, 0};
-    node_abs = {4.6 * fC + 2 * y_glitch, 2 * fC};
-  }
-};
-}  // namespace
-
-TEST(StageCharges, OneNetworkGlitchIsLeftOut) {
-  SeriesPfets c(0.3 * fC);
-  auto s = stage_charges(c.f, c.channel_q, {0.25 * fC}, c.node_abs);
-  ASSERT_EQ(s.size(), 1u);
-  EXPECT_NEAR(s[0].glitch, 0.3 * fC, 1e-30);        // Y only
-  EXPECT_NEAR(s[0].one_network, 1.0 * fC, 1e-30);   // n between the pfets
-  EXPECT_NEAR(s[0].q_instant, 0.25 * fC, 1e-30);
-  EXPECT_NEAR(s[0].q_xc, 0.55 * fC, 1e-30);         // 0.25 + 0.3, without n's 1 fC
-  // 1/2 * (5 + 0.4 - (|0| + 4.6)) = 0.4 fC, so Q_m = 0.55 - 0.4
-  EXPECT_NEAR(s[0].q_w, 0.4 * fC, 1e-30);
-  EXPECT_NEAR(s[0].q_m, 0.15 * fC, 1e-30);
-  EXPECT_EQ(s[0].glitch_nodes, 1);  // n's 1 fC is over the floor but of one network
-}
-
-TEST(StageCharges, GlitchNodeFloor) {
-  SeriesPfets inside(0.0099 * fC);
-  EXPECT_EQ(stage_charges(inside.f, inside.channel_q, {0}, inside.node_abs)[0].glitch_nodes, 0);
-  SeriesPfets past(0.0101 * fC);
-  EXPECT_EQ(stage_charges(past.f, past.channel_q, {0}, past.node_abs)[0].glitch_nodes, 1);
-  // Both still count in the glitch charge itself
-  EXPECT_NEAR(stage_charges(inside.f, inside.channel_q, {0}, inside.node_abs)[0].glitch, 0.0099 * fC, 1e-30);
-}
-
 TEST(StageCharges, TwoStagesEachTheirOwn) {
-  // Stage 0: m takes 1 fC through P0 and gives 0.8 fC to VGND through N0, so dq_m = 0.2 fC, and
-  // its |i| integrates to 0.6 fC: a glitch of 1/2 * (0.6 - 0.2) = 0.2 fC.
+  // Stage 0: m takes 1 fC through P0 and gives 0.8 fC to VGND through N0, so dq_m = 0.2 fC.
   // Stage 1: Y gives 1.2 fC back to VPWR through P1: p_1 = -1.2 fC, dq_Y = -1.2 fC.
   Filing f = two_inverters();
   std::vector<double> q = {-1 * fC, 0.8 * fC, 1.2 * fC, 0};
-  auto s = stage_charges(f, q, {0.7 * fC, 0.01 * fC}, {0.6 * fC, 1.2 * fC});
+  auto s = stage_charges(f, q, {0.7 * fC, 0.01 * fC});
   ASSERT_EQ(s.size(), 2u);
   // Q_w: 1/2 * (1 + 0.8 - 0.2) = 0.8 fC and 1/2 * (-1.2 + 0 - 1.2) = -1.2 fC
   EXPECT_NEAR(s[0].q_w, 0.8 * fC, 1e-30);
   EXPECT_NEAR(s[1].q_w, -1.2 * fC, 1e-30);
-  EXPECT_NEAR(s[0].glitch, 0.2 * fC, 1e-30);
-  EXPECT_NEAR(s[1].glitch, 0.0, 1e-30);
-  EXPECT_NEAR(s[0].q_xc, 0.9 * fC, 1e-30);
+  EXPECT_NEAR(s[0].q_xc, 0.7 * fC, 1e-30);
   EXPECT_NEAR(s[1].q_xc, 0.01 * fC, 1e-30);
+  EXPECT_NEAR(s[0].q_m, -0.1 * fC, 1e-30);
   EXPECT_NEAR(s[1].q_m, 1.21 * fC, 1e-30);
 }
 
@@ -396,8 +463,7 @@ TEST(StageCharges, StagesSumToTheWindowSeparation) {
   Filing f = file(d, m, kXnorNodes);
   std::vector<double> q = {-1.3 * fC, 0.7 * fC, -2.1 * fC, 0.45 * fC, 3.2 * fC,
                            -0.9 * fC, 1.6 * fC, -4.4 * fC, 0.25 * fC, -0.35 * fC};
-  std::vector<double> instant_q(2, 0.0), node_abs(kXnorNodes.size(), 10 * fC);
-  auto s = stage_charges(f, q, instant_q, node_abs);
+  auto s = stage_charges(f, q, {0.0, 0.0});
   ASSERT_EQ(s.size(), 2u);
 
   ChargeSet cs;
@@ -414,9 +480,9 @@ TEST(StageCharges, StagesSumToTheWindowSeparation) {
 TEST(StageCharges, MissingIntegralsFail) {
   Filing f = two_inverters();
   std::vector<double> q = {0, 0, 0, 0};
-  EXPECT_THROW(stage_charges(f, q, {0}, {0, 0}), std::runtime_error);        // one stage's crossing integral
-  EXPECT_THROW(stage_charges(f, q, {0, 0, 0}, {0, 0}), std::runtime_error);  // one too many
-  EXPECT_THROW(stage_charges(f, q, {0, 0}, {0}), std::runtime_error);        // one node's |i|
+  EXPECT_THROW(stage_charges(f, q, {0}), std::runtime_error);        // one stage's flow integral
+  EXPECT_THROW(stage_charges(f, q, {0, 0, 0}), std::runtime_error);  // one too many
+  EXPECT_THROW(stage_charges(f, {0, 0, 0}, {0, 0}), std::runtime_error);  // a channel short
 }
 
 TEST(StageFiling, GarbledFilingIsRefusedByTheProbe) {

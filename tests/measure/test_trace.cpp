@@ -111,34 +111,48 @@ ProbeSpec inverter_channels() {
 }
 }  // namespace
 
-TEST(Probe, InstantSeparationIntegratesTheOverlapOfBothNetworks) {
-  // Y at 0.9 V: the crossing current at each instant is the smaller of the two.
+TEST(Probe, CrowbarFlowIntegratesTheOverlapOfBothNetworks) {
+  // Y at 0.9 V: the flow through an inverter at each instant is the smaller of the two currents.
   // id: pull-up 0, 1, 0 A; pull-down 0, 1, 2 A.
   ProbeSpec s = inverter_channels();
   auto rows = std::vector<std::vector<double>>{{0, 0, 0, 0.9}, {1, 1, 1, 0.9}, {2, 0, 2, 0.9}};
   Trace t = run(s, rows, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 1.0);  // min(p, n) = 0, 1, 0
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);       // |p - n| = 0, 0, 2
-  EXPECT_EQ(t.integral.count(instant_name(1)), 0u);       // one stage
+  EXPECT_DOUBLE_EQ(t.integral.at(flow_name(0)), 1.0);  // min(p, n) = 0, 1, 0
+  EXPECT_EQ(t.integral.count(flow_name(1)), 0u);       // one stage
   EXPECT_DOUBLE_EQ(t.integral.at("ip"), -1.0);  // drain-to-source: Y to VPWR is against the flow
   // From a window start inside the first segment: min is 0.5 at t0 = 0.5, so 0.375 + 0.5.
   s.t0 = 0.5;
   Trace w = run(s, rows, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(w.integral.at(instant_name(0)), 0.875);
+  EXPECT_DOUBLE_EQ(w.integral.at(flow_name(0)), 0.875);
+}
+
+TEST(Probe, AMissingChannelCurrentFailsByName) {
+  // The pull-down's [id] never sent: the flow cannot be formed, and the point fails naming it
+  ProbeSpec s = inverter_channels();
+  Probe p(s);
+  p.begin({"time", "ip", "y"});
+  p.point({0, 0, 0.9});
+  p.point({1, 1, 0.9});
+  try {
+    p.finish();
+    ADD_FAILURE() << "a trace without the pull-down's current passed";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("not sent by ngspice: in"), std::string::npos) << e.what();
+  }
 }
 
 TEST(Probe, AReversedPullUpIsNoCrowbar) {
   // Y above VPWR (a Miller bump): the pfet carries charge from Y into VPWR, which is no crossing current.
   ProbeSpec s = inverter_channels();
   Trace t = run(s, {{0, 1, 1, 1.9}, {1, 1, 1, 1.9}}, {"time", "ip", "in", "y"});
-  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 0.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(flow_name(0)), 0.0);
 }
 
-TEST(Probe, TwoStagesAreClampedApart) {
+TEST(Probe, EachStageHasItsOwnFlow) {
   // Stage 0 (m at 0.9 V) carries a crowbar of 0, 2, 0 A; stage 1 (Y at 1.9 V, above VPWR) sends
-  // 0, 1, 0 A back into VPWR through its pfet. Stage 0 integrates to 2, stage 1 to 0, since its
-  // 1/2 * (-1 + 0 - 1) clamps to 0. One whole-cell clamp gives 1/2 * ((2 - 1) + 2 - 1) = 1 A at
-  // t = 1, so 1.
+  // 0, 1, 0 A back into VPWR through its pfet, which no path from VPWR to VGND can use. Stage 0
+  // integrates to 2, stage 1 to 0. The stages meet only at the supplies, so one network of all
+  // four channels gives the same 2.
   ProbeSpec s;
   s.channels = {{"ip0", "m", "", 0, 1.8}, {"in0", "m", "", 0, 0.0}, {"ip1", "y", "", 0, 1.8}, {"in1", "y", "", 0, 0.0}};
   s.filing.names = {"M", "Y"};
@@ -147,21 +161,18 @@ TEST(Probe, TwoStagesAreClampedApart) {
   s.filing.stages = 2;
   s.filing.channel_stage = {0, 0, 1, 1};
   s.filing.node_stage = {0, 1};
-  s.filing.both_networks = {1, 1};
   std::vector<std::string> names = {"time", "ip0", "in0", "ip1", "in1", "m", "y"};
   auto rows = std::vector<std::vector<double>>{
       {0, 0, 0, 0, 0, 0.9, 1.9}, {1, 2, 2, 1, 0, 0.9, 1.9}, {2, 0, 0, 0, 0, 0.9, 1.9}};
   Trace t = run(s, rows, names);
-  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(0)), 2.0);
-  EXPECT_DOUBLE_EQ(t.integral.at(instant_name(1)), 0.0);
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:M"), 0.0);
-  EXPECT_DOUBLE_EQ(t.integral.at("xc:abs:Y"), 1.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(flow_name(0)), 2.0);
+  EXPECT_DOUBLE_EQ(t.integral.at(flow_name(1)), 0.0);
+  EXPECT_EQ(t.integral.count("xc:abs:Y"), 0u);
 
-  // The same channels in one stage
   s.filing.stages = 1;
   s.filing.channel_stage = {0, 0, 0, 0};
   s.filing.node_stage = {0, 0};
   Trace whole = run(s, rows, names);
-  EXPECT_DOUBLE_EQ(whole.integral.at(instant_name(0)), 1.0);
-  EXPECT_EQ(whole.integral.count(instant_name(1)), 0u);
+  EXPECT_DOUBLE_EQ(whole.integral.at(flow_name(0)), 2.0);
+  EXPECT_EQ(whole.integral.count(flow_name(1)), 0u);
 }
