@@ -3,8 +3,8 @@ Design review
 
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
-review's rounds give O1 to B5, S1 to R5, P1 to P5, and T1 to T5 and U1 to U4 of the fourth, the
-faults are F1 to F7, and cases 1 and 2 follow the table with
+review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
+V5 and W1 to W3 of the fifth. The faults are F1 to F7, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -203,21 +203,25 @@ low for cost or wording with no wrong result.
    * - P1 clamping the whole cell is not the sum of its stages
      - high
      - handled
-     - Q_xc is filed and clamped stage by stage and summed, in characterisation and in the benches'
-       direct runs alike, and each record keeps every stage's Q_xc, Q_w and Q_m (Measurement
-       method, section Stages). The inverters' records did not move by one bit.
+     - Q_xc is taken stage by stage and summed, in characterisation and in the benches' direct runs
+       alike, and each record keeps every stage's Q_xc, Q_w and Q_m (Measurement method, section
+       Stages). Since V1 to V3 each stage's crowbar is its own maximum flow. One flow network over
+       the whole cell gives the same sum, because stages meet only at the supplies, but files the
+       second stage's charge under the first.
      - ``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` (batch deck with the stages filed by
-       hand, within 2%), ``StageInstant.*`` and ``CellStages.InverterRecordsHoldOneStage``; planted
-       fault whole_cell_clamp.
+       hand, each stage's Q_xc and Q_w within 2% or 0.02 fC), ``CrowbarFlow.EachStageItsOwn`` and
+       ``CellStages.InverterRecordsHoldOneStage``; planted fault whole_cell_network (once
+       whole_cell_clamp).
    * - P2 the glitch term counts charge that never reaches VSS
      - high
      - handled
-     - The glitch charge counts only on nodes that both pfet and nfet channels touch; the rest is
-       kept as q_glitch_one_network. nor3_1 with C falling and A = B = 0 now has no Q_xc at 0.01
-       and 0.1538 ns (0.806 and 0.763 fC before). A stage output that glitches through one network
-       only still counts, because the filing is by node.
-     - ``CellStages.Nor3PfetNodesLeftOutOfTheCrowbar`` and ``StageCharges.OneNetworkGlitchIsLeftOut``;
-       planted fault glitch_one_network.
+     - The glitch term is gone (V1, V2). Charge that a node takes and gives back counts only where
+       it passes from VDD to VSS within one instant's flow, so nor3_1's pfet-only nodes at 0.01 and
+       0.1538 ns (0.806 and 0.763 fC under the glitch term) give 0 and 0.0010 fC. The rule that left
+       one-network nodes out went with the term, and so did its planted fault glitch_one_network
+       and its test ``CellStages.Nor3PfetNodesLeftOutOfTheCrowbar``.
+     - ``SecondSimulation.Nor3StackOverlapIsCrowbar``; Measurement method, section Stages (old and
+       new figures).
    * - P3 a nominal run records no stage input
      - high
      - handled
@@ -322,6 +326,65 @@ low for cost or wording with no wrong result.
        fewest states, and the ring report shows the held state's energy beside OpenSTA's mean. That
        measured spread is the only ground for a class bound, of at most 20%.
      - Pending rows plan:bench:rings and plan:bench:kit-internal-power.
+   * - V1 the one-network rule leaves real crowbar out
+     - high
+     - handled
+     - Each stage's crowbar is the largest flow from VDD to VSS that its channel currents allow at
+       each time point, integrated over the window (Measurement method, section Stages). nor3_1 with
+       C falling and A = B = 0 at 1.5 ns gives 0.7564 and 0.4623 fC at 0.5 and 10 fF, against 0.5619
+       and 0.2882 fC under the clamp. The inverters' energies, Q_w and Q_state did not move by one
+       bit, and Q_xc by at most 0.00015 fC.
+     - ``SecondSimulation.Nor3StackOverlapIsCrowbar`` (the test's own smallest cut in a batch deck,
+       within 2% or 0.02 fC), ``CrowbarFlow.SeriesPathGivesItsSmallestCurrent``,
+       ``CrowbarFlow.ParallelPathsGiveTheirSum``, ``CrowbarFlow.PathNeedsAReturnedEdge``.
+   * - V2 the glitch term counts a coupling kick as crowbar
+     - high
+     - handled
+     - No path from VDD carries a kick that the nfets return while no pfet conducts, so the flow
+       gives it nothing: xnor2_1 with B rising and A high at 10 ps and 0.5 fF, where the glitch term
+       counted 0.1668 fC on Y's stage. Taken by magnitude, Y's stage would carry 0.0718 fC there.
+     - ``SecondSimulation.CouplingKickIsNoCrowbar``, ``CrowbarFlow.CurrentAgainstThePathIsNotUsed``,
+       ``CrowbarFlow.InverterIsTheSmallerForwardCurrent``; planted fault channel_magnitude.
+   * - V3 the minimum of the two supply currents counts unrelated flows
+     - high
+     - handled
+     - The flow passes only through channels that carry it. mux2i_1 with S rising, A0 = 0 and
+       A1 = 1, at 0.1538 ns and 0.5 fF: stage Y's flow is 0.0001 fC, its min(p_s, n_s) 0.7792 fC.
+     - ``SecondSimulation.Mux2iFlowIsNotTheSupplyMinimum``,
+       ``CrowbarFlow.IdleMiddleChannelGivesNothing``; planted fault supply_minimum.
+   * - V4 the inverters give no shape for the glitch term
+     - high
+     - not built yet
+     - With the flow the term is gone. The model of record, each contributor's load shift bounded
+       (\|ln lambda\| <= 2) and a cell that needs the bound reported, is built with the model.
+     - Pending row plan:model:of-record.
+   * - V5 a ratio gate cannot be formed on a cell whose crowbar stays small
+     - high
+     - not built yet
+     - The gate's points sit at the peak of the event's own measured table; a set under half that
+       peak fails, and a table whose greatest charge is under 0.5 fC stands as not applicable with
+       that figure printed. Built with the ratio gates.
+     - Pending rows plan:bench:crowbar-ratio and plan:bench:miller-ratio.
+   * - W1 the two ratio-gate rules worked on different sets
+     - high
+     - not built yet
+     - Both rules work on the event's own table, (arc, side state, edge). Built with the ratio gates.
+     - Pending rows plan:bench:crowbar-ratio and plan:bench:miller-ratio.
+   * - W2 Miller return peaks at 0.1 to 1.5 ns, and the model took it from the fastest runs
+     - high
+     - not built yet
+     - Miller return takes its slew profile from the cell's own runs at 12.5 ps, 0.2 ns and 1.2 ns
+       (a seventh nominal run), for the event as a whole, and the Miller gate's points sit at the
+       table's measured peak. Built with the model.
+     - Pending rows plan:model:of-record and plan:bench:miller-ratio.
+   * - W3 no second simulation told the flow from the minimum of the supply currents
+     - high
+     - handled
+     - The mux2i_1 point of V3 is in the second simulation, with stage Y's flow also in closed form
+       (the smaller of the pull-up and pull-down branch sums, each branch the smaller of its two
+       forward currents), held to the smallest cut within 1e-6 fC.
+     - ``SecondSimulation.Mux2iFlowIsNotTheSupplyMinimum`` fails under the planted fault
+       supply_minimum.
    * - F1 ngspice's ``[id]`` is a magnitude
      - high
      - handled
@@ -338,10 +401,9 @@ low for cost or wording with no wrong result.
      - At fast input slews the output bumps above VDD and the pfets still on carry charge from Y
        back into VPWR, so the window formula of UVIX architecture (section Measurement) goes
        negative. On clkinv_8 with A rising at 0.1 ns into 10 fF it gives -6.29 fC, against
-       0.0074 fC resolved in time. The separation is now applied at each time point, clamped at
-       zero and integrated, and the charge that inner nodes take and give back is added, as that
-       section counts it as cross current. With no reversal both forms agree, and the window form
-       stays in each record as q_xc_window.
+       0.0074 fC resolved in time. The crowbar is now taken at each time point, as each stage's
+       maximum flow from VDD to VSS since V1 to V3, and integrated. With no reversal both forms
+       agree, and the window form stays in each record as q_xc_window.
      - Run ``uvix point --input A --edge rise --slew 0.1 --load 0.01`` on clkinv_8 at commit
        6982ffd. ``Probe.AReversedPullUpIsNoCrowbar``, and
        ``SecondSimulation.InverterTableCornersAgreeWithBatchNgspice``, whose batch deck takes the

@@ -166,15 +166,15 @@ Over the whole window the separation of UVIX architecture (section Measurement) 
 where dq_k is the net channel charge into node k, and dq_P and dq_N are the charges stored on the
 supply sides. Q_w is exact only while no channel current reverses. At fast input slews the input
 edge couples charge across the gate-drain capacitance onto the output, and the network that is
-still on returns it to its own supply, so Q_w can go negative. UVIX therefore applies the same
-formula at each time point, clamps it at zero and integrates:
+still on returns it to its own supply, so Q_w can go negative. UVIX therefore takes the crowbar at
+each time point as a flow. The channels of a stage form a network from VDD to VSS, each channel an
+edge that carries its own current in the direction it flows, and the stage's crowbar current x_s(t)
+is the largest flow from VDD to VSS that those currents allow (next section). Then
 
-    Q_xc = integral of max(0, 1/2 * (p + n - sum over k of |i_k|)) dt + G
+    Q_xc = sum over stages s of the integral of x_s dt
 
-G is the charge that nodes took and gave back within the event, 1/2 * (integral of |i_k| dt -
-|dq_k|) summed over the nodes that count (next section). Where no current reverses G is zero and
-the two forms agree. Both are taken stage by stage, as the next section describes. Each record
-keeps Q_w as ``q_xc_window`` and G as ``q_glitch``.
+For an inverter x is min(i_pull_up, i_pull_down) where both run forward, the textbook crowbar. Each
+record keeps Q_w as ``q_xc_window``.
 
 The difference Q_m = Q_xc - Q_w is the Miller return, the charge that the input edge couples across
 and the still-on network gives back to its supply. The rest of the event's charge,
@@ -199,56 +199,77 @@ one output, the node that a cell output or another stage's gate takes. The inver
 are one stage; xnor2_1 (its inner NAND into a_47_47#, then Y) and mux2i_1 (the inverter of S into
 a_283_205#, then Y) are two.
 
-The separation is filed and clamped stage by stage and the stages are summed:
+The crowbar current of a stage at one time point is a maximum flow. The network has the supply
+side (VPWR and VPB) as its source, the ground side (VGND and VNB) as its sink and the stage's
+nodes in between. Each of the stage's channels is an edge from the terminal its current leaves to
+the terminal it enters, with that current as its capacity, and parallel channels add. UVIX finds
+the flow by shortest augmenting paths (Edmonds-Karp) on a few dozen edges at most, at every time
+point that ngspice sends, and integrates it with the other integrals of the window. Its static
+part, the flow of the DC states before and after, is removed as for every other integral. Three
+properties follow, and each of them decided a case that the earlier definitions got wrong:
 
-    Q_xc = sum over stages s of ( integral of max(0, 1/2 * (p_s + n_s - sum over k in s of |i_k|)) dt + G_s )
+- Charge that a stack's inner nodes pass on to VSS through the output during the overlap counts,
+  although VDD refills those nodes only later in the event.
+- A coupling kick that an output returns to VSS while no pfet conducts counts nothing, because
+  no path from VDD carries it.
+- Two coincident flows that no conducting channel joins count nothing. The plain minimum of the
+  stage's supply-side and ground-side currents would count them.
 
-where p_s and n_s are the channel currents out of the supply side and into the ground side through
-the stage's own transistors. A single clamp over the whole cell would net one stage's crowbar
-against another stage's Miller return at the same instant. In xnor2_1 with A rising and B high, at
-1.5 ns into 0.5 fF, the first stage carries 0.5095 fC of crowbar while the second returns Miller
-charge to VPWR, and one clamp over the cell kept 0.051 fC of it.
+The flow replaces a clamp at zero of 1/2 * (p_s + n_s - sum of |i_k|) at each instant plus a glitch
+term G_s, the charge that nodes touched by both networks took and gave back. The old and new
+figures of the cases, each one ``uvix point`` run (commit 50171f9 for the old definition, commit
+640d50d for the flow):
 
-G_s counts only on the nodes that both pfet and nfet channels touch, because only there can the
-charge that a node took through one network leave through the other. A node between two pfets
-that gives charge to the output and takes it back from VPWR moves nothing from VDD to VSS. In
-nor3_1 with C falling and A = B = 0 such charge on the nodes between its pfets was 0.76 to 0.81 fC
-at 0.01, 0.1538 and 1.5 ns, all of the old Q_xc at the first two slews. Each record keeps it as
-``q_glitch_one_network`` and leaves it out of Q_xc. A stage output that glitches through one
-network only is counted in G_s all the same, because the filing is by node and not by instant.
+=================================================  ===========================  =====================
+event, slew and load                               Q_xc, clamp and glitch term  Q_xc, flow
+=================================================  ===========================  =====================
+nor3_1 C fall, A = B = 0, 1.5 ns, 0.5 fF           0.5619 fC (0.2175 left out)  0.7564 fC
+nor3_1 C fall, A = B = 0, 1.5 ns, 10 fF            0.2882 fC (0.5138 left out)  0.4623 fC
+nor3_1 C fall, A = B = 0, 0.1538 ns, 0.5 fF        0 (0.7626 left out)          0.0010 fC
+nor3_1 C fall, A = B = 0, 0.01 ns, 0.5 fF          0 (0.8058 left out)          0
+xnor2_1 B rise, A = 1, 0.01 ns, 0.5 fF             a_47_47#: 0                  a_47_47#: 0
+                                                   Y: 0.1668 fC                 Y: 0
+xnor2_1 A rise, B = 1, 1.5 ns, 0.5 fF              a_47_47#: 0.5095 fC          a_47_47#: 0.5095 fC
+                                                   Y: 0.0063 fC                 Y: 0.00004 fC
+mux2i_1 S rise, A0 = 0, A1 = 1, 0.1538 ns, 0.5 fF  a_283_205#: 0.0511 fC        a_283_205#: 0.0081 fC
+                                                   Y: 0.1243 fC                 Y: 0.0001 fC
+=================================================  ===========================  =====================
+
+At the nor3_1 points of the second simulation the flow equals the plain minimum of the stage's
+two supply currents, and the old rule left out the charge that the nodes between the pfets gave to
+Y, because those nodes belong to one network. In xnor2_1
+with B rising at 10 ps the whole old figure of Y's stage was a coupling kick on Y that the nfets
+carried to VGND. In mux2i_1 VPWR charges a_204_297# through X5 while X2 is off, and Y discharges
+through X3 and X8, so the supply currents coincide with no path between them (0.7792 fC by their
+minimum). Q_w and the energy of every point in the table are the same under both definitions to
+the last digit, because the flow changes only how the event's charge is split between crowbar and
+Miller return.
+
+Filing by stage keeps one stage's crowbar apart from another stage's Miller return at the same
+instant. In xnor2_1 with A rising and B high, at 1.5 ns into 0.5 fF, the first stage carries
+0.5095 fC of crowbar while the second returns 1.22 fC of Miller charge to the supplies. The stages meet only at the
+supplies, so one flow network over the whole cell would give the same sum, but it would file the
+second stage's crowbar under the first, and the cross-current model takes each stage apart.
 
 Q_w splits exactly by stage, Q_w = sum of 1/2 * (channel charge out of VDD + into VSS through s -
-sum over k in s of |dq_k|), so Q_state and E = VDD * (Q_state + Q_xc - Q_m) are unchanged. The
-inverters are one stage, and their records did not move by one bit: ``uvix characterize`` of
-commit b19be63, the last without stages, against ``make`` with stages gives the same 7265 numbers
-of inv_1's record and 7277 of clkinv_8's, every Q_xc among them.
+sum over k in s of |dq_k|), so Q_state and E = VDD * (Q_state + Q_xc - Q_m) do not depend on how
+the crowbar is taken. The inverters are one stage. Their records made by ``make`` at commit
+640d50d against those of commit 50171f9 hold the same energy, Q_w, Q_state, delay and
+output slew at every one of the 288 points of each cell, bit for bit, and Q_xc moved by at most
+0.00003 fC (inv_1) and 0.00015 fC (clkinv_8).
 
-The two points of the design review (second round), before stages (b19be63) and after, each one
-``uvix point`` run at 0.5 fF:
+Each record holds, under ``stages``, every stage's output, nodes, devices, ``q_xc``, ``q_w`` and
+``q_m``. A stage whose output switches also gets ``timing``: the output's crossing of half swing,
+and its input, the gate node of the conducting path from its supply into its output in the after
+state that crosses half swing last, at 20, 50 and 80% of VDD (``t20``, ``t50``, ``t80``, by level,
+so a falling input has t20 last). For xnor2_1's second stage with A rising and B high that input is
+a_47_47#, the first stage's output.
 
-===================================  ===========  ================================
-event and slew                       Q_xc before  after, by stage
-===================================  ===========  ================================
-nor3_1 C fall, A = B = 0, 0.01 ns    0.8058 fC    Y: 0 (0.8058 on pfet-only nodes)
-nor3_1 C fall, A = B = 0, 0.1538 ns  0.7626 fC    Y: 0 (0.7626 on pfet-only nodes)
-nor3_1 C fall, A = B = 0, 1.5 ns     0.7794 fC    Y: 0.5619 (0.2175 left out)
-xnor2_1 A rise, B = 1, 1.5 ns        0.5277 fC    a_47_47#: 0.5095, Y: 0.0063
-===================================  ===========  ================================
-
-Q_w, Q_state and the energy of all four are the same before and after to the last digit.
-
-Each record holds, under ``stages``, every stage's output, nodes, devices, ``q_xc``, ``q_w``,
-``q_m``, ``q_instant``, ``q_glitch`` and ``q_glitch_one_network``. A stage whose output switches
-also gets ``timing``: the output's crossing of half swing, and its input, the gate node of the
-conducting path from its supply into its output in the after state that crosses half swing last,
-at 20, 50 and 80% of VDD (``t20``, ``t50``, ``t80``, by level, so a falling input has t20 last).
-For xnor2_1's second stage with A rising and B high that input is a_47_47#, the first stage's
-output.
-
-Two planted faults guard the rule. glitch_one_network counts the glitch on every node again and is
-caught by ``CellStages.Nor3PfetNodesLeftOutOfTheCrowbar``, which refiles nor3_1's node integrals
-by hand; whole_cell_clamp files every channel in the first stage and is caught by
-``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` (section Second simulation).
+Three planted faults guard the definition, each caught by the second simulation (section Second
+simulation): supply_minimum takes min(p_s, n_s) for the flow and fails at the mux2i_1 point,
+channel_magnitude lets each channel carry its current either way and fails at the xnor2_1
+coupling-kick point, and whole_cell_network files every channel in the first stage and fails on
+xnor2_1's second stage.
 
 Nominal runs
 ------------
@@ -321,24 +342,34 @@ corners of inv_1's table, both edges, and UVIX's Q_xc and internal energy must a
 falling output the pull-up's forward charge is all crowbar, which checks the sign and the edge by
 hand.
 
-Its sibling, decks/xc_stage_check.sp, takes the stages as the test files them by hand from the
-netlist (xnor2_1: X1, X2, X5 and X6 in the first stage, the rest in the second) and builds each
-stage's crossing current, each node's current and the whole cell's single clamp from ``let``
-vectors. ``SecondSimulation.Xnor2StagesAgreeWithBatchNgspice`` runs xnor2_1 with A rising and B high
-at 1.5 ns into 0.5 fF on the very analysis of UVIX's point:
+Its sibling, decks/xc_stage_check.sp, runs a cell's event on the very analysis of UVIX's point (the
+same ``tran`` line and options) and writes every channel's drain-to-source current at every time
+point with ``wrdata``. The test files the stages by hand from the netlist (xnor2_1: X1, X2, X5 and
+X6 in the first stage, the rest in the second) and takes each stage's flow at each time point as
+its smallest cut, trying every split of the stage's inner nodes between the supply and the ground
+side. That is the maximum flow by the max-flow min-cut theorem, and it shares no code with UVIX's
+Edmonds-Karp. The test also forms each stage's Q_w from the same currents and, to show that each
+point tells the definitions apart, min(p_s, n_s) and the flow with every channel taken by
+magnitude. UVIX must agree within 2% or 0.02 fC on every stage's Q_xc and Q_w:
 
-=====================================  ==============  ==============
-figure                                 UVIX            batch deck
-=====================================  ==============  ==============
-first stage, instant crossing          0.50949 fC      0.50948 fC
-first stage, Q_xc                      0.50952 fC      0.50951 fC
-second stage, Q_xc                     0.00632 fC      0.00633 fC
-second stage, one-network glitch       0.46983 fC      0.46983 fC
-one clamp over the whole cell          (none)          0.05149 fC
-=====================================  ==============  ==============
+=================================================  ==========  ==========  ==========
+point                                              stage       UVIX Q_xc   batch flow
+=================================================  ==========  ==========  ==========
+nor3_1 C fall, A = B = 0, 1.5 ns, 0.5 fF           Y           0.75638 fC  0.75639 fC
+nor3_1 C fall, A = B = 0, 1.5 ns, 10 fF            Y           0.46225 fC  0.46225 fC
+xnor2_1 A rise, B = 1, 1.5 ns, 0.5 fF              a_47_47#    0.50949 fC  0.50949 fC
+                                                   Y           0.00004 fC  0.00004 fC
+xnor2_1 B rise, A = 1, 0.01 ns, 0.5 fF             a_47_47#    0           0
+                                                   Y           0           0
+mux2i_1 S rise, A0 = 0, A1 = 1, 0.1538 ns, 0.5 fF  a_283_205#  0.00813 fC  0.00813 fC
+                                                   Y           0.00012 fC  0.00012 fC
+=================================================  ==========  ==========  ==========
 
-Each stage must agree within 2%, and the whole cell's single clamp must lie at least five times
-under the stages' sum.
+At the coupling-kick point Y's stage by magnitude gives 0.0718 fC, and at the mux2i_1 point
+min(p_s, n_s) gives 0.7792 fC, each far past the 0.02 fC allowed. At the mux2i_1 point stage Y's
+flow also has a closed form, the smaller of the pull-up and pull-down branch sums, each branch the
+smaller of its two forward currents, and the test holds the smallest cut to it within 1e-6 fC at
+every time point's integral.
 
 Worked example
 --------------
@@ -359,7 +390,7 @@ channel charge out of supply side    10.6737 fC    Q_P - dq_P, dq_P = 0.1468 fC
 channel charge into ground side      -0.3000 fC    Q_N + dq_N, dq_N = 0.2248 fC
 dq_Y                                 10.9737 fC    the only node of the cell
 Q_w                                  -0.3000 fC    1/2 * (10.6737 - 0.3000 - 10.9737)
-Q_xc                                 0.1868 fC     resolved in time, G = 0
+Q_xc                                 0.1868 fC     the flow, min(i_pull_up, i_pull_down)
 Q_m                                  0.4868 fC     Q_xc - Q_w
 Q_state                              4.1365 fC     Q_P - Q_w - C_L * VDD
 E                                    6.906 fJ      1.8 * 10.8205 - 3.88 * 1.8^2
@@ -370,7 +401,7 @@ source residual                      0.00014 fC    Q_P + Q_pin - Q_N - C_L * dV_
 
 Q_w is negative here, although the output rises. As A falls, its edge couples onto Y through the
 nfet's gate-drain capacitance and pulls Y below ground, and the nfet, still on, pulls that charge
-back from VGND (0.30 fC into Y through the ground side). The crowbar resolved in time, 0.19 fC, is
+back from VGND (0.30 fC into Y through the ground side). The crowbar flow, 0.19 fC, is
 under half of that Miller return.
 
 The figures come from
