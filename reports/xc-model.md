@@ -1,6 +1,6 @@
 # Cross-current model: the reference's form as the baseline, tt_025C_1v80
 
-Made by `make report` at commit 2f4a78c.
+Made by `make report` at commit ce785f1.
 
 The baseline is the reference's form fitted exactly as written, one coefficient set for each output edge, by least squares on the crowbar charge of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__clkinv_8 over every point of their tables:
 
