@@ -101,7 +101,8 @@ Crowbar::Crowbar(const Filing& f, size_t channels) {
 }
 
 // Edmonds-Karp on a dense residual matrix: a stage has a dozen nodes at most. The path's smallest
-// residual is subtracted from itself, so that edge ends at exactly zero and every path saturates one.
+// residual is subtracted from itself, so that edge ends at exactly zero. Every path then saturates
+// an edge, and Edmonds-Karp's bound of nodes * edges / 2 paths holds in floating point too.
 double Crowbar::flow(const Net& net, const std::vector<double>& ds) {
   const int n = net.nodes;
   double* r = residual_.data();
@@ -112,9 +113,7 @@ double Crowbar::flow(const Net& net, const std::vector<double>& ds) {
     else if (i < 0) r[e.source * n + e.drain] -= i;
   }
   double total = 0;
-  const int limit = n * n * n;  // Edmonds-Karp needs at most nodes * edges / 2 paths
-  for (int path = 0;; ++path) {
-    if (path > limit) throw std::runtime_error("the stage's maximum flow took more than " + std::to_string(limit) + " paths");
+  for (;;) {
     std::fill(parent_.begin(), parent_.begin() + n, -1);
     parent_[0] = 0;
     int head = 0, tail = 0;

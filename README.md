@@ -93,7 +93,7 @@ a comment. A failed point prints the cell, the point and the reason, and the cel
 | src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
 | src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures |
 | src/cli | the `uvix` tool and its reports |
-| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp (the batch second simulation) |
+| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage) |
 | extract | Magic Tcl for extraction |
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
 | signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the own benches' rows), pending and its check, from-status |
