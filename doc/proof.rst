@@ -299,3 +299,82 @@ mux2i_1's 312 s alone. Running the flow's workers two at a time (``make -j 2 all
 would take about 530 s off it, and the issue that adds those cells should do so if its measured time
 comes out above the forecast. The four other cells can join CI as they are.
 
+
+Since the crowbar became each stage's maximum flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since commit 640d50d the probe computes each stage's maximum flow at every time point that ngspice
+sends (Measurement method, section Stages), where it computed a clamped sum and integrated |i| on
+every node before. CPU time on this machine varies more between runs of one binary than the 10%
+that the flow may add: ``uvix characterize`` of inv_1 and xnor2_1 pinned to one core, the same
+binary run against itself in turn, gave ratios of 0.85 to 1.09 run by run. So the cost is counted
+in instructions under callgrind, which repeat to 1e-4 from run to run, for the same
+``uvix characterize`` from an empty cache with the binary of commit 50171f9 and that of commit
+640d50d:
+
+=======  =======  ====  =====================  =====================  ======  ==============  =============
+cell     grid     runs  instructions, 50171f9  instructions, 640d50d  change  probe, 640d50d  flow, 640d50d
+=======  =======  ====  =====================  =====================  ======  ==============  =============
+inv_1    3 x 3    38    3,792,491,191          3,788,729,601          -0.10%  3.4%            0.23%
+inv_1    12 x 12  312   20,454,751,293         20,420,391,866         -0.17%  5.1%            0.33%
+xnor2_1  3 x 3    187   85,729,708,250         85,754,381,795         +0.03%  4.5%            0.31%
+=======  =======  ====  =====================  =====================  ======  ==============  =============
+
+The 3 x 3 grid is 0.01577, 0.1538 and 1.5 ns at three loads, the 12 x 12 grid the table's own. The
+probe and the flow columns are shares of the whole run's instructions, the flow being
+``Crowbar::operator()``. The same cells timed on one core (inv_1 on both grids, xnor2_1 on the 3 x 3
+grid and on every other slew at six loads), each binary in turn three times, gave ratios of after
+over before of 0.97 to 1.03 in their medians.
+
+The whole probe, which also keeps every other integral and crossing, is 3 to 5% of a run's
+instructions, and the flow within it about 0.3%. It replaced work of about the same size, so a run
+costs what it cost before within 0.2%, and the characterisation times measured above stand. The
+commands were ``valgrind --tool=callgrind uvix characterize`` with each binary, an empty cache and
+``--slews`` and ``--loads`` as given, and ``callgrind_annotate --inclusive=yes`` for the shares.
+
+CI on 2 cores was timed again at commit 5b5b139 on a clean clone (``taskset -c 0,1 bash .ci/run``,
+empty HOME, so the first compile misses ccache on all 68 sources). The machine ran other work on its
+other cores at the time, and the spread above applies to these seconds too:
+
+=======================================  ===========  ===========
+part, 2 cores                            88c32e1 (s)  5b5b139 (s)
+=======================================  ===========  ===========
+compile, flow, unit tests, round trip,   383         604
+fuzz run
+  of which the unit tests (ctest)        57          99
+signoff's checks but faults, summed      11.1        12
+signoff's faults                         196 (7)     645 (10)
+whole ``.ci/run``                        583         1,265
+=======================================  ===========  ===========
+
+Of the 604 s, the compile took 291 s, the flow of the two cells 77 s, the round trip 20 s and the
+fuzz run 116 s.
+
+The faults, two at a time, each in its own copy:
+
+=====================  ================  ===============  =============================
+fault                  build (s)         whole (s)        compiles from ccache
+=====================  ================  ===============  =============================
+slew_thresholds_10_90  37                42               67 of 68
+supply_side_sign       57                76               63 of 68
+supply_minimum         56                58               63 of 68
+channel_magnitude      57                59               63 of 68
+whole_cell_network     62                64               63 of 68
+plots_kept             68                84               64 of 68
+writer_unquoted        17                27               66 of 68
+power_edges_swapped    27                28               66 of 68
+energy_scale_1000      17                18               67 of 68
+step_follows_window    342               362              45 of 68
+=====================  ================  ===============  =============================
+
+A fault in the measurement code changes the measurement version, which every source that includes
+the generated version header compiles again, and step_follows_window's patch touches run.h, where
+23 of the 68 compiles missed. The forecast above, made again from today's 1,265 s: characterisation of the
+four other cells at tt and of the sample at ss and ff (1,065 s), their gate-step benches (about
+430 s) and nominal runs (about 90 s), signoff's checks of six cells at three corners (about 100 s),
+three more faults (the model's two and the extraction's device check) at about 65 s each as today,
+and writer faults remaking ten (cell, corner)s from the cache (about 40 s). That adds about 1,920 s,
+for 3,185 s or 53 minutes, past the 50 minutes that call for a cut. Running the flow's workers two
+at a time (``make -j 2 all`` in the unit step) takes about half of the 1,585 s of characterisation,
+benches and nominal runs off, for about 2,400 s or 40 minutes, so the issue that adds the four
+cells must do so. The next cut would be step_follows_window's copy, the longest fault.
