@@ -235,28 +235,27 @@ mux2i_1 S rise, A0 = 0, A1 = 1, 0.1538 ns, 0.5 fF  a_283_205#: 0.0511 fC        
                                                    Y: 0.1243 fC                 Y: 0.0001 fC
 =================================================  ===========================  =====================
 
-At the nor3_1 points of the second simulation the flow equals the plain minimum of the stage's
-two supply currents, and the old rule left out the charge that the nodes between the pfets gave to
-Y, because those nodes belong to one network. In xnor2_1
-with B rising at 10 ps the whole old figure of Y's stage was a coupling kick on Y that the nfets
-carried to VGND. In mux2i_1 VPWR charges a_204_297# through X5 while X2 is off, and Y discharges
-through X3 and X8, so the supply currents coincide with no path between them (0.7792 fC by their
-minimum). Q_w and the energy of every point in the table are the same under both definitions to
-the last digit, because the flow changes only how the event's charge is split between crowbar and
-Miller return.
+At the nor3_1 points of the second simulation the flow equals the plain minimum of the stage's two
+supply currents, and the old rule left out the charge that the nodes between the pfets gave to Y,
+because those nodes belong to one network. In xnor2_1 with B rising at 10 ps the whole old figure of
+Y's stage was a coupling kick on Y that the nfets carried to VGND. In mux2i_1 VPWR charges
+a_204_297# through X5 while X2 is off, and Y discharges through X3 and X8, so the supply currents
+coincide with no path between them (0.7792 fC by their minimum). Q_w and the energy of every point
+in the table are the same under both definitions to the last digit, because the flow changes only
+how the event's charge is split between crowbar and Miller return.
 
 Filing by stage keeps one stage's crowbar apart from another stage's Miller return at the same
-instant. In xnor2_1 with A rising and B high, at 1.5 ns into 0.5 fF, the first stage carries
-0.5095 fC of crowbar while the second returns 1.22 fC of Miller charge to the supplies. The stages meet only at the
-supplies, so one flow network over the whole cell would give the same sum, but it would file the
-second stage's crowbar under the first, and the cross-current model takes each stage apart.
+instant. In xnor2_1 with A rising and B high, at 1.5 ns into 0.5 fF, the first stage carries 0.5095
+fC of crowbar while the second returns 1.22 fC of Miller charge to the supplies. The stages meet
+only at the supplies, so one flow network over the whole cell would give the same sum, but it would
+file the second stage's crowbar under the first, and the cross-current model takes each stage apart.
 
 Q_w splits exactly by stage, Q_w = sum of 1/2 * (channel charge out of VDD + into VSS through s -
-sum over k in s of |dq_k|), so Q_state and E = VDD * (Q_state + Q_xc - Q_m) do not depend on how
-the crowbar is taken. The inverters are one stage. Their records made by ``make`` at commit
-640d50d against those of commit 50171f9 hold the same energy, Q_w, Q_state, delay and
-output slew at every one of the 288 points of each cell, bit for bit, and Q_xc moved by at most
-0.00003 fC (inv_1) and 0.00015 fC (clkinv_8).
+sum over k in s of |dq_k|), so Q_state and E = VDD * (Q_state + Q_xc - Q_m) do not depend on how the
+crowbar is taken. The inverters are one stage. Their records made by ``make`` at commit 640d50d
+against those of commit 50171f9 hold the same energy, Q_w, Q_state, delay and output slew at every
+one of the 288 points of each cell, bit for bit, and Q_xc moved by at most 0.00003 fC (inv_1) and
+0.00015 fC (clkinv_8).
 
 Each record holds, under ``stages``, every stage's output, nodes, devices, ``q_xc``, ``q_w`` and
 ``q_m``. A stage whose output switches also gets ``timing``: the output's crossing of half swing,
