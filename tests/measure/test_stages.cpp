@@ -406,24 +406,22 @@ TEST(CrowbarFlow, EachStageItsOwn) {
 
 TEST(CrowbarFlow, GarbledFilingFails) {
   // A channel of stage 0 on stage 1's node, and one on a driven pin, by name
+  auto refused = [](const Filing& f, const std::string& says) {
+    try {
+      Crowbar(f, 4);
+      ADD_FAILURE() << "a filing passed that should say: " << says;
+    } catch (const std::runtime_error& e) {
+      EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+    }
+  };
   Filing f = two_inverters();
   f.drain[0] = 1;
-  try {
-    Crowbar(f, 4);
-    ADD_FAILURE() << "a channel across stages passed";
-  } catch (const std::runtime_error& e) {
-    EXPECT_NE(std::string(e.what()).find("touches Y of stage 1"), std::string::npos) << e.what();
-  }
+  refused(f, "touches Y of stage 1");
   f = two_inverters();
   f.names.push_back("A");
   f.node_stage.push_back(-1);
   f.source[1] = 2;
-  try {
-    Crowbar(f, 4);
-    ADD_FAILURE() << "a channel on a driven pin passed";
-  } catch (const std::runtime_error& e) {
-    EXPECT_NE(std::string(e.what()).find("touches A, a driven pin"), std::string::npos) << e.what();
-  }
+  refused(f, "touches A, a driven pin");
   EXPECT_THROW(Crowbar(two_inverters(), 3), std::runtime_error);  // a slot pair short
 }
 
