@@ -13,6 +13,7 @@ using nlohmann::json;
 
 json to_json(const NominalPlan& plan) {
   return {{"s_fast", plan.s_fast},
+          {"s_mid", plan.s_mid},
           {"s_slow", plan.s_slow},
           {"s_nom", plan.s_nom},
           {"drive_loads", plan.drive_loads},
@@ -22,14 +23,16 @@ json to_json(const NominalPlan& plan) {
 
 std::vector<NominalRun> plan_runs(const NominalPlan& plan, double ds) {
   // The two drive runs measure the drive that scales every other load, so they cannot be relative
-  // to it: their loads are the same absolute ones for every cell, and the other four runs sit at
-  // loads relative to the output edge's DS.
+  // to it: their loads are the same absolute ones for every cell, and the other five runs sit at
+  // loads relative to the output edge's DS. The mid run gives Miller return its slew profile
+  // (Cross-current model, section Miller return).
   return {{"drive", plan.s_nom, plan.drive_loads[0]},
           {"drive", plan.s_nom, plan.drive_loads[1]},
           {"fast", plan.s_fast, plan.relative_loads[0] * ds},
           {"fast", plan.s_fast, plan.relative_loads[1] * ds},
           {"nominal", plan.s_nom, plan.l_nom_1 * ds},
-          {"slow", plan.s_slow, plan.relative_loads[1] * ds}};
+          {"slow", plan.s_slow, plan.relative_loads[1] * ds},
+          {"mid", plan.s_mid, plan.l_nom_1 * ds}};
 }
 
 void check_off_index(const std::vector<NominalRun>& runs, const std::vector<double>& index_slews,

@@ -17,6 +17,7 @@ namespace uvix::characterize {
 // Library constants, SI units
 struct NominalPlan {
   double s_fast = 12.5e-12;
+  double s_mid = 0.2e-9;
   double s_slow = 1.2e-9;
   double s_nom = 1.2e-9;  // s_slow
   std::array<double, 2> drive_loads = {3e-15, 25e-15};
@@ -37,11 +38,11 @@ struct OnIndexError : NominalInputError {
 };
 
 struct NominalRun {
-  std::string role;  // drive, fast, nominal or slow
+  std::string role;  // drive, fast, nominal, slow or mid
   double slew = 0, load = 0;
 };
 
-// One event's six runs in order, at its output edge's DS
+// One event's seven runs in order, at its output edge's DS
 std::vector<NominalRun> plan_runs(const NominalPlan& plan, double ds);
 
 // Throws OnIndexError when a run's slew or load lies within 0.1% of an index value, and
@@ -79,7 +80,7 @@ struct ReferenceSlopes {
 ReferenceSlopes reference_slopes(const nlohmann::json& reference, const std::string& corner,
                                  const NominalPlan& plan);
 
-// Every event's six runs in one worker session. The reference cell takes no reference record and
+// Every event's seven runs in one worker session. The reference cell takes no reference record and
 // every other cell needs one. Throws CharacterizeError on a failed run, with nothing returned.
 nlohmann::json nominal_runs(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
                             const Options& opt, const std::vector<double>& index_slews,

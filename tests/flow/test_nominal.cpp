@@ -31,7 +31,7 @@ json nominal(const Flow& f, const json* reference) {
 }
 
 void expect_runs_in_order(const json& record) {
-  const std::vector<std::string> roles = {"drive", "drive", "fast", "fast", "nominal", "slow"};
+  const std::vector<std::string> roles = {"drive", "drive", "fast", "fast", "nominal", "slow", "mid"};
   for (const auto& e : record.at("events")) {
     ASSERT_EQ(e.at("runs").size(), roles.size()) << record.at("cell") << " " << e.at("id");
     for (size_t i = 0; i < roles.size(); ++i)

@@ -22,12 +22,12 @@ json reference_record(double slope_rise, double slope_fall) {
 
 }  // namespace
 
-TEST(NominalPlan, SixRunsInOrderAtADriveOfTwo) {
+TEST(NominalPlan, SevenRunsInOrderAtADriveOfTwo) {
   auto runs = plan_runs(NominalPlan(), 2.0);
-  ASSERT_EQ(runs.size(), 6u);
-  const char* roles[] = {"drive", "drive", "fast", "fast", "nominal", "slow"};
-  const double slews[] = {1.2e-9, 1.2e-9, 12.5e-12, 12.5e-12, 1.2e-9, 1.2e-9};
-  const double loads[] = {3e-15, 25e-15, 6e-15, 50e-15, 6e-15, 50e-15};
+  ASSERT_EQ(runs.size(), 7u);
+  const char* roles[] = {"drive", "drive", "fast", "fast", "nominal", "slow", "mid"};
+  const double slews[] = {1.2e-9, 1.2e-9, 12.5e-12, 12.5e-12, 1.2e-9, 1.2e-9, 0.2e-9};
+  const double loads[] = {3e-15, 25e-15, 6e-15, 50e-15, 6e-15, 50e-15, 6e-15};
   for (size_t i = 0; i < runs.size(); ++i) {
     EXPECT_EQ(runs[i].role, roles[i]) << "run " << i;
     EXPECT_DOUBLE_EQ(runs[i].slew, slews[i]) << "run " << i;
@@ -38,12 +38,13 @@ TEST(NominalPlan, SixRunsInOrderAtADriveOfTwo) {
 TEST(NominalPlan, DriveLoadsStayAbsolute) {
   auto one = plan_runs(NominalPlan(), 1.0), five = plan_runs(NominalPlan(), 5.0);
   for (size_t i = 0; i < 2; ++i) EXPECT_EQ(one[i].load, five[i].load);
-  for (size_t i = 2; i < 6; ++i) EXPECT_DOUBLE_EQ(five[i].load, 5 * one[i].load);
+  for (size_t i = 2; i < 7; ++i) EXPECT_DOUBLE_EQ(five[i].load, 5 * one[i].load);
 }
 
 TEST(NominalPlan, WrittenWithItsConstants) {
   json j = to_json(NominalPlan());
   EXPECT_EQ(j.at("s_fast"), 12.5e-12);
+  EXPECT_EQ(j.at("s_mid"), 0.2e-9);
   EXPECT_EQ(j.at("s_slow"), 1.2e-9);
   EXPECT_EQ(j.at("s_nom"), j.at("s_slow"));
   EXPECT_EQ(j.at("drive_loads"), json({3e-15, 25e-15}));
