@@ -58,6 +58,29 @@ Node table(const std::string& name, const std::string& tmpl, const std::vector<c
 
 }  // namespace
 
+Node model_table(const std::string& name, const std::string& template_name, PowerModel& power,
+                 const std::vector<const model::EventModel*>& events, const std::vector<double>& slews,
+                 const std::vector<double>& loads, const liberty::HeaderFacts& h) {
+  if (events.empty()) throw std::runtime_error(name + ": no event to model");
+  for (const auto* e : events) model::check_grid(power.shapes.range, slews, loads, e->ds);
+  std::vector<std::vector<double>> rows(slews.size(), std::vector<double>(loads.size(), 0.0));
+  for (size_t i = 0; i < slews.size(); ++i)
+    for (size_t j = 0; j < loads.size(); ++j) {
+      for (size_t k = 0; k < events.size(); ++k) {
+        double e = model::internal_energy(*events[k], model::predict(power.shapes, *events[k], slews[i], loads[j]),
+                                          &power.clipped) / h.energy_scale();
+        if (!std::isfinite(e)) throw model::ModelError(name + ": the model gives no finite energy at a point of the grid");
+        rows[i][j] = k ? std::max(rows[i][j], e) : e;
+      }
+      rows[i][j] = fig(rows[i][j]);
+    }
+  Node g = Node::group(name, {Value::string(template_name)});
+  g.add(liberty::index_attr("index_1", scaled(json(slews), h.time_scale)));
+  g.add(liberty::index_attr("index_2", scaled(json(loads), h.cap_scale)));
+  g.add(liberty::table_attr("values", rows));
+  return g;
+}
+
 std::string library_name(const liberty::HeaderFacts& h) { return "uvix_sky130_fd_sc_hd__" + h.corner; }
 std::string delay_template(size_t s, size_t l) { return "del_" + std::to_string(s) + "x" + std::to_string(l); }
 std::string power_template(size_t s, size_t l) { return "pwr_" + std::to_string(s) + "x" + std::to_string(l); }
@@ -95,6 +118,7 @@ Node header_group(const liberty::HeaderFacts& h, size_t ns, size_t nl) {
   lib.add(Node::simple("slew_upper_threshold_pct_fall", Value::num(t.upper_fall)));
   lib.add(Node::simple("slew_derate_from_library", Value::num(t.derate)));
   lib.add(Node::simple("default_max_transition", Value::num(h.default_max_transition)));
+  for (auto& d : model::attribute_defines()) lib.add(std::move(d));
   std::vector<double> is, il;
   for (size_t i = 1; i <= ns; ++i) is.push_back(double(i));
   for (size_t i = 1; i <= nl; ++i) il.push_back(double(i));
@@ -111,7 +135,7 @@ Node header_group(const liberty::HeaderFacts& h, size_t ns, size_t nl) {
   return lib;
 }
 
-Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m, double area) {
+Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m, double area, PowerModel* power) {
   size_t ns = m.at("slews").size(), nl = m.at("loads").size();
   // Index values in the library's units.
   json mm = m;
@@ -178,8 +202,33 @@ Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m
       ip.add(Node::simple("related_pin", Value::string(arc.related_pin)));
       if (!pin.related_power_pin.empty()) ip.add(Node::simple("related_pg_pin", Value::string(pin.related_power_pin)));
       std::string pt = power_template(ns, nl), dt = delay_template(ns, nl);
-      ip.add(table("rise_power", pt, rise, "energy", energy_scale, mm));
-      ip.add(table("fall_power", pt, fall, "energy", energy_scale, mm));
+      if (power) {
+        auto modelled = [&](const std::vector<const json*>& events) {
+          std::vector<const model::EventModel*> out;
+          for (const json* e : events) {
+            const model::EventModel* found = nullptr;
+            for (const auto& em : power->events)
+              if (em.id == e->at("id").get<std::string>()) found = &em;
+            if (!found) throw std::runtime_error("the model holds no event " + e->at("id").get<std::string>() + " of " + cell.name);
+            out.push_back(found);
+          }
+          return out;
+        };
+        auto rise_models = modelled(rise), fall_models = modelled(fall);
+        // One event an edge until the groups are split by `when` (design review, T2).
+        if (rise_models.size() != 1 || fall_models.size() != 1)
+          throw std::runtime_error("arc " + arc.related_pin + " to " + pin.name +
+                                   " holds several side states, and the model's attributes take one event an edge");
+        model::Units units{h.time_scale, h.cap_scale, h.nom_voltage};
+        for (auto& a : model::attributes(power->shapes, *rise_models[0], *fall_models[0], units)) ip.add(std::move(a));
+        ip.add(model_table("rise_power", pt, *power, rise_models, m.at("slews").get<std::vector<double>>(),
+                               m.at("loads").get<std::vector<double>>(), h));
+        ip.add(model_table("fall_power", pt, *power, fall_models, m.at("slews").get<std::vector<double>>(),
+                               m.at("loads").get<std::vector<double>>(), h));
+      } else {
+        ip.add(table("rise_power", pt, rise, "energy", energy_scale, mm));
+        ip.add(table("fall_power", pt, fall, "energy", energy_scale, mm));
+      }
       Node& t = p.add(Node::group("timing", {}));
       t.add(Node::simple("related_pin", Value::string(arc.related_pin)));
       t.add(Node::simple("timing_sense", Value::bare(arc.timing_sense)));
@@ -191,6 +240,74 @@ Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m
     }
   }
   return lib;
+}
+
+int regrid(Node& library, const liberty::HeaderFacts& h, const std::vector<double>& slews,
+           const std::vector<double>& loads) {
+  // Every group read and its grid checked before anything is written, so that a refused grid leaves
+  // the library as it was.
+  struct Group {
+    Node* node;
+    PowerModel power;
+    model::EventModel rise, fall;
+  };
+  model::Units units{h.time_scale, h.cap_scale, h.nom_voltage};
+  std::vector<Group> groups;
+  for (Node& cell : library.children) {
+    if (!cell.is_group() || cell.name != "cell") continue;
+    for (Node& pin : cell.children) {
+      if (!pin.is_group() || pin.name != "pin") continue;
+      for (Node& ip : pin.children) {
+        if (!ip.is_group() || ip.name != "internal_power") continue;
+        std::string where = "cell " + cell.group_name() + " pin " + pin.group_name() + " internal_power of " +
+                            ip.attr_text("related_pin", "no related_pin");
+        try {
+          auto [rise_shapes, rise] = model::read_attributes(ip, true, units);
+          auto [fall_shapes, fall] = model::read_attributes(ip, false, units);
+          Group g{&ip, PowerModel{rise_shapes, {}, 0}, rise, fall};
+          g.power.shapes.miller_fall = fall_shapes.miller_fall;
+          for (const auto* e : {&g.rise, &g.fall}) model::check_grid(g.power.shapes.range, slews, loads, e->ds);
+          groups.push_back(std::move(g));
+        } catch (const model::RangeError& e) {
+          throw model::RangeError(where + ": " + e.what());
+        } catch (const model::ModelError& e) {
+          throw model::ModelError(where + ": " + e.what());
+        }
+      }
+    }
+  }
+  if (groups.empty()) throw model::ModelError("the library holds no internal_power group to regrid");
+
+  // New tables in copies, then the template and the swap
+  std::string name = power_template(slews.size(), loads.size());
+  std::vector<std::pair<Node*, Node>> replaced;
+  int clipped = 0;
+  for (Group& g : groups) {
+    for (Node& table : g.node->children) {
+      if (!table.is_group() || (table.name != "rise_power" && table.name != "fall_power")) continue;
+      const model::EventModel& e = table.name == "rise_power" ? g.rise : g.fall;
+      replaced.emplace_back(&table, model_table(table.name, name, g.power, {&e}, slews, loads, h));
+    }
+    clipped += g.power.clipped;
+  }
+  if (!library.find_group("power_lut_template", name)) {
+    std::vector<double> is, il;
+    for (size_t i = 1; i <= slews.size(); ++i) is.push_back(double(i));
+    for (size_t i = 1; i <= loads.size(); ++i) il.push_back(double(i));
+    Node p = Node::group("power_lut_template", {Value::string(name)});
+    p.add(Node::simple("variable_1", Value::bare("input_transition_time")));
+    p.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
+    p.add(liberty::index_attr("index_1", is));
+    p.add(liberty::index_attr("index_2", il));
+    // Templates stay ahead of the cells; the insertion moves the cells, so the tables are swapped first.
+    for (auto& [at, table] : replaced) *at = std::move(table);
+    replaced.clear();
+    auto at = std::find_if(library.children.begin(), library.children.end(),
+                           [](const Node& n) { return n.is_group() && n.name == "cell"; });
+    library.children.insert(at, std::move(p));
+  }
+  for (auto& [at, table] : replaced) *at = std::move(table);
+  return clipped;
 }
 
 double read_area(const std::string& path) {
