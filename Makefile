@@ -86,18 +86,21 @@ build/nominal/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/
 	  --run-dir build/run/$(CORNER)/nominal/$* --cache build/cache --slews $(SLEWS) \
 	  --measure build/measure/$(CORNER)/$*.json -o $@ $(if $(filter-out $@,$(NOMINAL_REFERENCE)),--reference $(NOMINAL_REFERENCE))
 
-# The reference's form, fitted on the two inverters (UVIX architecture, section The cross-current model).
-$(MODEL): $(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json) $(FIT_CELLS:%=build/nominal/tt_025C_1v80/%.json) $(UVIX)
+# The reference's form as the baseline and the model of record, both fitted on the two inverters'
+# records alone; every cell's nominal runs give the model of record its events (Cross-current model).
+MODEL_NOMINAL := $(CELLS:%=build/nominal/tt_025C_1v80/%.json)
+$(MODEL): $(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json) $(MODEL_NOMINAL) $(UVIX)
 	@mkdir -p build/model
 	$(UVIX) fit --measure $(subst $(space),$(comma),$(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json)) \
-	  --nominal $(subst $(space),$(comma),$(FIT_CELLS:%=build/nominal/tt_025C_1v80/%.json)) -o $@
+	  --nominal $(subst $(space),$(comma),$(MODEL_NOMINAL)) -o $@
 
 # One candidate file a cell; the gate step below copies the written ones into $(CELLDIR), `make lib`
 # copies those into lib/ for a commit, and signoff compares the committed ones with them.
+# Internal power comes from the model of record (Cross-current model, section Regeneration).
 $(CANDDIR)/%.lib: $$(call own,$$*,build/measure/$(CORNER)/$$*.json build/arcs/$$*.json \
-  build/header/$(CORNER).json build/extracted/$$*.bbox $(UVIX))
+  build/header/$(CORNER).json build/extracted/$$*.bbox $(MODEL) $(UVIX))
 	$(UVIX) write --header build/header/$(CORNER).json --arcs build/arcs/$*.json --measure build/measure/$(CORNER)/$*.json \
-	  --bbox build/extracted/$*.bbox -o $@
+	  --bbox build/extracted/$*.bbox --model $(MODEL) -o $@
 
 $(CELLDIR)/header.lib: build/header/$(CORNER).json $(UVIX)
 	$(UVIX) write-header --header $< --slews $(words $(subst $(comma), ,$(SLEWS))) --loads $(LOADS) -o $@
@@ -110,14 +113,14 @@ BENCHDIR := build/bench/$(CORNER)
 STATUS   := build/status/$(CORNER).tsv
 UNSEEN   := $(UVIX) bench unseen --corner $(CORNER) --arcs-dir build/arcs --netlist-dir build/extracted \
             --deck decks/cell.sp --models $(MODELS) --run-dir build/run/$(CORNER)/unseen --cache build/cache \
-            --seed $(UNSEEN_SEED) --count $(UNSEEN_COUNT)
+            --seed $(UNSEEN_SEED) --count $(UNSEEN_COUNT) --measure-dir build/measure/$(CORNER)
 TAB      := $(shell printf '\t')
 
 $(BENCHDIR)/%.status: $$(call own,$$*,$(CANDDIR)/$$*.lib build/arcs/$$*.json build/extracted/$$*.spice \
-  decks/cell.sp $(UVIX))
+  build/measure/$(CORNER)/$$*.json decks/cell.sp $(UVIX))
 	@mkdir -p $(BENCHDIR)
 	$(UNSEEN) --lib $(CANDDIR)/$*.lib --cells $* --csv $(BENCHDIR)/$*.csv --runs-csv $(BENCHDIR)/$*.runs.csv \
-	  --status-rows $@ >$(BENCHDIR)/$*.txt \
+	  --ratio-csv $(BENCHDIR)/$*.ratio.csv --status-rows $@ >$(BENCHDIR)/$*.txt \
 	  || { cat $(BENCHDIR)/$*.txt; exit 1; }
 
 # The corner's rows, the written cells in $(CELLDIR) (a stale one removed), and the whole status table
@@ -180,9 +183,12 @@ report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/kit/$(CORNER)/%.csv)
 	gnuplot -e "hist='build/reports/kit-timing-histogram.csv'; png='build/reports/kit-timing-histogram.png'" reports/kit-timing-histogram.gp
 	$(UVIX) report-model --model $(MODEL) --runs $(subst $(space),$(comma),$(FIT_CELLS:%=$(BENCHDIR)/%.runs.csv)) \
-	  --measure $(subst $(space),$(comma),$(FIT_CELLS:%=build/measure/$(CORNER)/%.json)) --md reports/xc-model.md \
+	  --measure $(subst $(space),$(comma),$(FIT_CELLS:%=build/measure/$(CORNER)/%.json)) \
+	  --ratio $(subst $(space),$(comma),$(FIT_CELLS:%=$(BENCHDIR)/%.ratio.csv)) \
+	  --unseen $(subst $(space),$(comma),$(FIT_CELLS:%=$(BENCHDIR)/%.csv)) --md reports/xc-model.md \
 	  --csv build/reports/xc-model.csv --hist build/reports/xc-model-histogram.csv --command "make report" --commit $(COMMIT)
-	gnuplot -e "hist='build/reports/xc-model-histogram.csv'; png='build/reports/xc-model-histogram.png'" reports/xc-model-histogram.gp
+	gnuplot -e "hist='build/reports/xc-model-histogram.csv'; share='build/reports/xc-model-histogram-share.csv'; \
+	  png='build/reports/xc-model-histogram.png'" reports/xc-model-histogram.gp
 
 # ---- Liberty fuzzing (reports/liberty-fuzz.md)
 # A clang build of the reader in build/fuzz, seeds cut from the kit, a fixed seed and input count,

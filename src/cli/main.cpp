@@ -21,6 +21,7 @@
 #include "liberty/header.h"
 #include "liberty/ops.h"
 #include "model/reference.h"
+#include "model/record.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
@@ -100,11 +101,15 @@ std::vector<double> number_list(const std::string& s, double scale) {
   std::stringstream ss(s);
   std::string t;
   while (std::getline(ss, t, ',')) {
+    size_t used = 0;
+    double x = 0;
     try {
-      v.push_back(std::stod(t) * scale);
+      x = std::stod(t, &used);
     } catch (const std::exception&) {
       throw UsageError("not a number: " + t);
     }
+    if (used != t.size() || !std::isfinite(x)) throw UsageError("not a number: " + t);
+    v.push_back(x * scale);
   }
   return v;
 }
@@ -138,6 +143,11 @@ const char* kUsage =
     "      the circuit text that characterize sends to ngspice\n"
     "  uvix write --header H.json --arcs A.json --measure M.json --bbox CELL.bbox -o CELL.lib\n"
     "      one library file for one cell, every number from M.json\n"
+    "  uvix write ... --model xc_model.json\n"
+    "      the same, with internal power from the model of record and its attributes\n"
+    "  uvix regrid CELL.lib --slews S1,S2,... --loads L1,L2,... -o OUT.lib\n"
+    "      internal power on another grid (library units) from the model's attributes, no ngspice run;\n"
+    "      a grid outside the fit's range is refused (exit 2)\n"
     "  uvix write-header --header H.json --slews COUNT --loads COUNT -o header.lib\n"
     "  uvix merge -o OUT.lib HEADER.lib CELL.lib...\n"
     "      header plus per-cell files (none when the gate left every cell out); a duplicate cell or a\n"
@@ -153,17 +163,20 @@ const char* kUsage =
     "  uvix scale IN.lib -o OUT.lib --unit capacitive_load_unit=1ff|time_unit=1ps|leakage_power_unit=1pW|current_unit=1uA\n"
     "      a factor on named tables and attributes, or a unit change that rescales every number in that unit\n"
     "  uvix bench unseen --lib LIB.lib --corner CORNER --arcs-dir DIR --netlist-dir DIR --deck decks/cell.sp\n"
-    "                   --models LIB --run-dir DIR --cache DIR --seed N --count N\n"
+    "                   --models LIB --run-dir DIR --cache DIR --seed N --count N [--measure-dir DIR]\n"
     "                   [--cells A,B | --status lib/status.tsv --candidates DIR] [--csv OUT.csv] [--status-rows OUT]\n"
-    "                   [--runs-csv OUT.csv]\n"
+    "                   [--runs-csv OUT.csv] [--ratio-csv OUT.csv]\n"
     "      the written tables against direct ngspice runs at points off every grid and at the table\n"
     "      corners, edge by edge; prints its figures as name = number; --runs-csv keeps each direct\n"
-    "      run's charges (q_xc, q_xc_window, q_m, q_state, energy) for the models judged at those points\n"
+    "      run's charges (q_xc, q_xc_window, q_m, q_state, energy) for the models judged at those points;\n"
+    "      the model's crowbar from the attributes at the same points, and the crowbar and Miller ratio\n"
+    "      gates at fixed points around each event's peak in its measurement record (--measure-dir)\n"
     "  uvix fit --measure M1.json,M2.json --nominal N1.json,N2.json [--ds output_edge] -o xc_model.json\n"
     "      the reference's Ceff form fitted on the inverters' records, with what it saw and never saw\n"
     "  uvix report-model --model xc_model.json --runs R.runs.csv,... --measure M.json,... --md OUT.md\n"
-    "                    --csv OUT.csv --hist OUT.csv\n"
-    "      the fitted form against direct ngspice at the unseen-point bench's points and over its training grid\n"
+    "                    --csv OUT.csv --hist OUT.csv [--ratio R.ratio.csv,... --unseen U.csv,...]\n"
+    "      the fitted forms against direct ngspice at the unseen-point bench's points and over the training\n"
+    "      grid; with --ratio and --unseen the model of record beside the baseline, its choice and its gates\n"
     "  uvix report-xc --csv OUT.csv --md OUT.md M.json...\n"
     "      crowbar share of internal energy over the grid, per edge, with its histogram\n"
     "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS UNSEEN.csv...\n"
@@ -305,8 +318,32 @@ int cmd_write(const Args& a) {
     throw UsageError("measurement record is of " + m.at("cell").get<std::string>() + " at " +
                      m.at("corner").get<std::string>());
   liberty::Document d;
-  d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox"))));
+  if (a.has("model")) {
+    json record = model::read_json(a.need("model")).at("record");
+    characterize::PowerModel power{model::read_shapes(record), model::read_events(record, cell.name)};
+    d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox")), &power));
+    std::cout << "uvix write: " << cell.name << ": internal power from the model of record, " << power.clipped
+              << " contributor values below zero written as zero\n";
+  } else {
+    d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox"))));
+  }
   write_text(a.need("o"), "/* Generated by uvix write from UVIX's own ngspice runs; do not edit. */\n" + liberty::write(d));
+  return 0;
+}
+
+int cmd_regrid(const Args& a) {
+  if (a.pos.size() != 1) throw UsageError("regrid wants one library file");
+  liberty::Document d = liberty::parse_file(a.pos[0]);
+  liberty::Node& library = d.library();
+  std::string lib_name = library.group_name(), prefix = "uvix_sky130_fd_sc_hd__";
+  if (lib_name.rfind(prefix, 0) != 0) throw UsageError(a.pos[0] + " is not a library UVIX wrote: " + lib_name);
+  auto h = liberty::read_header(library, lib_name.substr(prefix.size()));
+  std::vector<double> slews = number_list(a.need("slews"), h.time_scale), loads = number_list(a.need("loads"), h.cap_scale);
+  int clipped = characterize::regrid(library, h, slews, loads);
+  write_text(a.need("o"), "/* Generated by uvix regrid from the model of record's attributes in " + a.pos[0] +
+                              "; do not edit. */\n" + liberty::write(d));
+  std::cout << "uvix regrid: " << slews.size() << " x " << loads.size() << " internal power tables, " << clipped
+            << " contributor values below zero written as zero\n";
   return 0;
 }
 
@@ -343,10 +380,14 @@ int cmd_fit(const Args& a) {
   for (const auto& path : comma_list(a.need("measure"))) measures.push_back(model::read_json(path));
   for (const auto& path : comma_list(a.need("nominal"))) nominals.push_back(model::read_json(path));
   json fit = model::reference_model(measures, nominals, a.get("ds", "output_edge"));
+  fit["record"] = model::record_model(measures, nominals);
   write_json(a.need("o"), fit);
   for (const char* edge : {"rise", "fall"})
-    std::cout << "uvix fit: output " << edge << ": " << fit["edges"][edge]["samples"] << " samples, residual RMS "
-              << fit["edges"][edge]["residual_rms"].get<double>() * 1e15 << " fF\n";
+    std::cout << "uvix fit: baseline, output " << edge << ": " << fit["edges"][edge]["samples"]
+              << " samples, residual RMS " << fit["edges"][edge]["residual_rms"].get<double>() * 1e15 << " fF\n";
+  const json& choice = fit["record"]["choice"];
+  std::cout << "uvix fit: model of record, DS " << choice["ds_choice"].get<std::string>() << ", crowbar "
+            << choice["crowbar_name"].get<std::string>() << ", Miller return " << choice["miller_name"].get<std::string>() << "\n";
   return 0;
 }
 
@@ -426,6 +467,7 @@ int cmd_bench(const Args& a) {
 
   const std::string deck = spice::read_text(a.need("deck"));
   std::vector<validate::Comparison> all;
+  std::vector<validate::RatioGate> all_gates;
   std::ostringstream status, runs_csv;
   int runs = 0, cached = 0, points = 0;
   for (const auto& name : cells) {
@@ -458,8 +500,8 @@ int cmd_bench(const Args& a) {
     o.cache_dir = a.need("cache");
 
     characterize::NominalPlan nominal;
-    std::vector<double> nominal_slews = {nominal.s_fast / units.time_scale, nominal.s_slow / units.time_scale,
-                                         nominal.s_nom / units.time_scale};
+    std::vector<double> nominal_slews = {nominal.s_fast / units.time_scale, nominal.s_mid / units.time_scale,
+                                         nominal.s_slow / units.time_scale, nominal.s_nom / units.time_scale};
     auto cases =
         validate::plan_cell(library, *library.find_group("cell", name), structure, seed, count, nominal_slews);
     int cell_runs = 0, cell_cached = 0;
@@ -469,23 +511,48 @@ int cmd_bench(const Args& a) {
     runs += cell_runs;
     cached += cell_cached;
     for (const auto& c : cases) points += static_cast<int>(c.points.size());
+
+    // Ratio gates on the event's own measured table; without --measure-dir there are none, and the
+    // rows that judge them fail for want of their figures.
+    std::vector<validate::RatioGate> gates;
+    if (a.has("measure-dir")) {
+      gates = validate::plan_ratio(cases, read_json(a.need("measure-dir") + "/" + name + ".json"), units);
+      validate::run_ratio(gates, cases, structure, units, net, o, &cell_runs, &cell_cached);
+      runs += cell_runs;
+      cached += cell_cached;
+    }
+    for (const auto& g : gates) points += static_cast<int>(g.simulated.size());
+
     for (const char* edge : {"rise", "fall"}) {
       std::vector<validate::Comparison> mine;
       for (const auto& c : got)
         if (c.edge == edge) mine.push_back(c);
       if (!mine.empty()) validate::print_figures(std::cout, mine, bar, "_" + name + "_" + edge);
     }
+    if (!gates.empty()) validate::print_ratio(std::cout, gates, "_" + name);
+    for (const auto& g : gates)
+      std::cout << "# " << g.name() << ": " << validate::ratio_status_name(g.verdict.status)
+                << (g.verdict.ratio > 0 ? ", ratio " + std::to_string(g.verdict.ratio) : std::string())
+                << ", table greatest " << g.table_greatest * 1e15 << " fC"
+                << (g.verdict.reason.empty() ? std::string() : ": " + g.verdict.reason) << "\n";
 
-    status << validate::status_row(corner, name, got, unit_name(units.time_unit), units.cap_unit_name);
+    status << validate::status_row(corner, name, got, gates, unit_name(units.time_unit), units.cap_unit_name);
     all.insert(all.end(), got.begin(), got.end());
+    all_gates.insert(all_gates.end(), gates.begin(), gates.end());
   }
 
   validate::print_figures(std::cout, all, bar);
+  if (!all_gates.empty()) validate::print_ratio(std::cout, all_gates);
   std::cout << "points = " << points << "\nngspice_runs = " << runs << "\nfrom_cache = " << cached << "\n";
   if (a.has("csv")) {
     std::ostringstream c;
     validate::write_csv(c, all);
     write_text(a.need("csv"), c.str());
+  }
+  if (a.has("ratio-csv")) {
+    std::ostringstream c;
+    validate::write_ratio_csv(c, all_gates);
+    write_text(a.need("ratio-csv"), c.str());
   }
   if (a.has("status-rows")) write_text(a.need("status-rows"), status.str());
   if (a.has("runs-csv")) write_text(a.need("runs-csv"), runs_csv.str());
@@ -653,13 +720,20 @@ int main(int argc, char** argv) {
     if (cmd == "point") return cmd_point(a);
     if (cmd == "nominal") return cmd_nominal(a);
     if (cmd == "fit") return cmd_fit(a);
-    if (cmd == "report-model")
+    if (cmd == "report-model") {
+      if (a.has("ratio") || a.has("unseen"))
+        return cli::report_model_record(a.need("model"), comma_list(a.need("runs")), comma_list(a.need("measure")),
+                                        comma_list(a.need("ratio")), comma_list(a.need("unseen")), a.need("md"),
+                                        a.need("csv"), a.need("hist"), a.get("command", "uvix report-model"),
+                                        a.get("commit", "unknown"));
       return cli::report_model(a.need("model"), comma_list(a.need("runs")), comma_list(a.need("measure")),
                                a.need("md"), a.need("csv"), a.need("hist"),
                                a.get("command", "uvix report-model"), a.get("commit", "unknown"));
+    }
     if (cmd == "circuit") return cmd_circuit(a);
     if (cmd == "write") return cmd_write(a);
     if (cmd == "write-header") return cmd_write_header(a);
+    if (cmd == "regrid") return cmd_regrid(a);
     if (cmd == "merge") return cmd_merge(a);
     if (cmd == "compare") return cmd_compare(a);
     if (cmd == "roundtrip") return cmd_roundtrip(a);

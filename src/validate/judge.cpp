@@ -1,5 +1,6 @@
 #include "validate/judge.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ostream>
@@ -14,12 +15,15 @@ const char* figure_name(Figure f) {
     case Figure::Energy: return "energy";
     case Figure::Delay: return "delay";
     case Figure::Slew: return "slew";
+    case Figure::Crowbar: return "crowbar";
   }
   return "?";
 }
 
+bool is_energy(Figure f) { return f == Figure::Energy || f == Figure::Crowbar; }
+
 double allowance(Figure f, double simulated, const Bar& bar) {
-  if (f == Figure::Energy) return std::max(bar.energy_pct / 100 * std::fabs(simulated), bar.energy_fj * 1e-15);
+  if (is_energy(f)) return std::max(bar.energy_pct / 100 * std::fabs(simulated), bar.energy_fj * 1e-15);
   return std::max(bar.timing_pct / 100 * std::fabs(simulated), bar.timing_ps * 1e-12);
 }
 
@@ -82,7 +86,11 @@ std::string status_row(const std::string& corner, const std::string& cell, const
 }
 
 void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix) {
-  for (Figure f : {Figure::Energy, Figure::Delay, Figure::Slew}) {
+  for (Figure f : {Figure::Energy, Figure::Delay, Figure::Slew, Figure::Crowbar}) {
+    // A library without the model's attributes has no crowbar figure, and the rows that judge it
+    // then fail for want of it.
+    if (f == Figure::Crowbar && std::none_of(all.begin(), all.end(), [](const Comparison& c) { return c.figure == Figure::Crowbar; }))
+      continue;
     Worst w = worst(all, f);
     std::string n = figure_name(f);
     out << n << "_misses" << suffix << " = " << w.misses << "\n";
@@ -92,6 +100,8 @@ void print_figures(std::ostream& out, const std::vector<Comparison>& all, const 
   if (suffix.empty()) {
     out << "energy_bar_pct = " << bar.energy_pct << "\n";
     out << "energy_bar_fj = " << bar.energy_fj << "\n";
+    out << "crowbar_bar_pct = " << bar.energy_pct << "\n";
+    out << "crowbar_bar_fj = " << bar.energy_fj << "\n";
     out << "timing_bar_pct = " << bar.timing_pct << "\n";
     out << "timing_bar_ps = " << bar.timing_ps << "\n";
   }

@@ -13,8 +13,11 @@ struct Bar {
   double timing_pct = 5, timing_ps = 2;
 };
 
-enum class Figure { Energy, Delay, Slew };
-const char* figure_name(Figure f);  // energy, delay, slew
+// Crowbar: the model's VDD * Q_xc, read from the library's attributes, against the direct run's,
+// on the energy bar (Proof, section Model of record).
+enum class Figure { Energy, Delay, Slew, Crowbar };
+const char* figure_name(Figure f);  // energy, delay, slew, crowbar
+bool is_energy(Figure f);           // energy and crowbar, in fJ
 
 // One table entry against its direct run, in SI units.
 struct Comparison {
@@ -49,8 +52,9 @@ Worst worst(const std::vector<Comparison>& all);
 std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
                        const std::string& time_unit, const std::string& cap_unit);
 
-// energy_misses, delay_misses, slew_misses, their _worst and _points as "name = number" lines, with
-// `suffix` appended to each name; the bar's constants follow only in the total (no suffix).
+// energy_misses, delay_misses, slew_misses, crowbar_misses, their _worst and _points as "name = number"
+// lines, with `suffix` appended to each name; the bar's constants follow only in the total (no suffix).
+// Energy, delay or slew with no comparison throws; crowbar is left out when none was compared.
 void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix = "");
 
 }  // namespace uvix::validate

@@ -1,5 +1,7 @@
 #include "validate/unseen.h"
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -112,6 +114,7 @@ std::vector<Case> plan_cell(const Node& library, const Node& cell_group, const c
         c.delay = read_table(table_group(timing, "cell_" + e, where), library);
         c.transition = read_table(table_group(timing, e + "_transition", where), library);
         c.energy = read_table(table_group(power, e + "_power", where), library);
+        c.power = power;
 
         // Points inside every table of the case.
         double s0 = std::max({c.delay.slews.front(), c.transition.slews.front(), c.energy.slews.front()});
@@ -164,13 +167,37 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
     add(Figure::Delay, c.delay, units.time_scale, "delay");
     add(Figure::Slew, c.transition, units.time_scale, "transition");
   }
+
+  // The model's crowbar, read back from the library
+  if (!c.power.find("uvix_ds_choice")) return out;
+  auto [shapes, event] = case_model(c, units);
+  for (size_t k = 0; k < runs.size(); ++k) {
+    const Point& p = c.points[k];
+    double modelled = model::predict(shapes, event, p.slew * units.time_scale, p.load * units.cap_scale).q_xc;
+    Comparison x = compare(Figure::Crowbar, event.vdd * modelled, event.vdd * need(runs[k], "q_xc"), bar);
+    x.cell = c.cell;
+    x.arc = c.arc();
+    x.when = c.when;
+    x.edge = c.edge();
+    x.slew = p.slew;
+    x.load = p.load;
+    x.kind = p.kind;
+    out.push_back(x);
+  }
   return out;
 }
 
-std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
-                                 const liberty::HeaderFacts& units, const spice::Netlist& net,
-                                 const characterize::Options& run, const Bar& bar, int* runs, int* cached,
-                                 std::vector<json>* direct) {
+std::pair<model::Shapes, model::EventModel> case_model(const Case& c, const liberty::HeaderFacts& units) {
+  try {
+    return model::read_attributes(c.power, c.output_rise, {units.time_scale, units.cap_scale, units.nom_voltage});
+  } catch (const model::ModelError& e) {
+    throw BenchError(c.cell + " " + c.arc() + " " + c.edge() + ": the model's attributes: " + e.what());
+  }
+}
+
+std::vector<json> direct_runs(const std::vector<Case>& cases, const characterize::Cell& structure,
+                              const liberty::HeaderFacts& units, const spice::Netlist& net,
+                              const characterize::Options& run, int* runs, int* cached) {
   std::vector<characterize::PointRequest> requests;
   for (const auto& c : cases)
     for (const auto& p : c.points) {
@@ -195,6 +222,14 @@ std::vector<Comparison> run_cell(const std::vector<Case>& cases, const character
   }
   if (runs && !results.empty()) *runs = results.back().value("runs", 0);
   if (cached && !results.empty()) *cached = results.back().value("cached", 0);
+  return results;
+}
+
+std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
+                                 const liberty::HeaderFacts& units, const spice::Netlist& net,
+                                 const characterize::Options& run, const Bar& bar, int* runs, int* cached,
+                                 std::vector<json>* direct) {
+  std::vector<json> results = direct_runs(cases, structure, units, net, run, runs, cached);
   if (direct) *direct = results;
 
   std::vector<Comparison> out;
@@ -208,11 +243,229 @@ std::vector<Comparison> run_cell(const std::vector<Case>& cases, const character
   return out;
 }
 
+// ---- Ratio gates
+
+std::string RatioGate::name() const {
+  return std::string(model::contributor_name(contributor)) + " " + cell + " " + arc + (when.empty() ? "" : " when " + when) +
+         " " + edge;
+}
+
+std::vector<RatioGate> plan_ratio(const std::vector<Case>& cases, const json& measure, const liberty::HeaderFacts& units) {
+  auto field = [](const json& j, const char* key, const std::string& where) -> const json& {
+    auto it = j.find(key);
+    if (it == j.end()) throw BenchError(where + " has no " + key);
+    return *it;
+  };
+  std::vector<double> slews, loads;
+  try {
+    slews = field(measure, "slews", "the measurement record").get<std::vector<double>>();
+    loads = field(measure, "loads", "the measurement record").get<std::vector<double>>();
+  } catch (const json::exception&) {
+    throw BenchError("the measurement record's slews or loads are not numbers");
+  }
+
+  std::vector<RatioGate> gates;
+  for (const Case& c : cases) {
+    std::string where = c.cell + " " + c.arc() + (c.when.empty() ? "" : " when " + c.when) + " " + c.edge();
+    if (measure.value("cell", "") != c.cell) throw BenchError(where + ": the measurement record is of another cell");
+    const json* event = nullptr;
+    for (const json& e : field(measure, "events", "the measurement record")) {
+      if (e.value("input", "") != c.input || e.value("output", "") != c.output || e.value("when", "") != c.when ||
+          e.value("input_rise", !c.input_rise) != c.input_rise)
+        continue;
+      if (event) throw BenchError(where + ": the measurement record holds the event twice");
+      event = &e;
+    }
+    if (!event) throw BenchError(where + ": the measurement record has no such event");
+
+    for (model::Contributor contributor : {model::Contributor::Crowbar, model::Contributor::Miller}) {
+      const char* key = contributor == model::Contributor::Crowbar ? "q_xc" : "q_m";
+      std::vector<std::vector<double>> values;
+      const json& points = field(*event, "points", where);
+      for (const json& row : points) {
+        std::vector<double> r;
+        for (const json& p : row) {
+          auto it = p.find(key);
+          if (it == p.end() || !it->is_number()) throw BenchError(where + ": a measured point has no " + key);
+          r.push_back(it->get<double>());
+        }
+        values.push_back(std::move(r));
+      }
+      RatioGate g;
+      g.cell = c.cell;
+      g.arc = c.arc();
+      g.when = c.when;
+      g.edge = c.edge();
+      g.contributor = contributor;
+      g.table_greatest = table_greatest(values);
+      for (const RatioPoint& p : ratio_points(slews, loads, values))
+        g.points.push_back({round4(p.slew / units.time_scale), round4(p.load / units.cap_scale), "ratio"});
+      gates.push_back(std::move(g));
+    }
+  }
+  return gates;
+}
+
+void run_ratio(std::vector<RatioGate>& gates, const std::vector<Case>& cases, const characterize::Cell& structure,
+               const liberty::HeaderFacts& units, const spice::Netlist& net, const characterize::Options& run,
+               int* runs, int* cached) {
+  // The applicable gates' points as cases of their own, so that each run has its case's guesses.
+  std::vector<Case> planned;
+  std::vector<RatioGate*> owners;
+  for (RatioGate& g : gates) {
+    if (g.table_greatest < kRatioApplicable) {
+      g.verdict.status = RatioStatus::NotApplicable;
+      g.verdict.table_greatest = g.table_greatest;
+      g.verdict.reason = "the table's greatest charge is under " + fmt(kRatioApplicable * 1e15) + " fC";
+      continue;
+    }
+    const Case* c = nullptr;
+    for (const Case& x : cases)
+      if (x.cell == g.cell && x.arc() == g.arc && x.when == g.when && x.edge() == g.edge) c = &x;
+    if (!c) throw BenchError(g.name() + ": no case");
+    Case copy = *c;
+    copy.points = g.points;
+    planned.push_back(std::move(copy));
+    owners.push_back(&g);
+  }
+  if (planned.empty()) return;
+
+  std::vector<json> results = direct_runs(planned, structure, units, net, run, runs, cached);
+  size_t k = 0;
+  for (size_t i = 0; i < planned.size(); ++i) {
+    RatioGate& g = *owners[i];
+    auto [shapes, event] = case_model(planned[i], units);
+    for (const Point& p : g.points) {
+      const json& r = results.at(k++);
+      model::Charges q = model::predict(shapes, event, p.slew * units.time_scale, p.load * units.cap_scale);
+      bool crowbar = g.contributor == model::Contributor::Crowbar;
+      g.simulated.push_back(need(r, crowbar ? "q_xc" : "q_m"));
+      g.modelled.push_back(crowbar ? q.q_xc : q.q_m);
+    }
+    g.verdict = judge_ratio(g.table_greatest, g.simulated, g.modelled);
+  }
+}
+
+namespace {
+
+std::string figure_key(const std::string& text) {
+  std::string out;
+  for (char ch : text) out += std::isalnum(static_cast<unsigned char>(ch)) ? ch : '_';
+  return out;
+}
+
+}  // namespace
+
+void print_ratio(std::ostream& out, const std::vector<RatioGate>& gates, const std::string& suffix) {
+  for (model::Contributor contributor : {model::Contributor::Crowbar, model::Contributor::Miller}) {
+    std::string name = std::string(model::contributor_name(contributor)) + "_ratio";
+    int fails = 0, judged = 0, not_applicable = 0;
+    double low = HUGE_VAL, high = -HUGE_VAL;
+    for (const RatioGate& g : gates) {
+      if (g.contributor != contributor) continue;
+      if (g.verdict.status == RatioStatus::NotApplicable) {
+        ++not_applicable;
+        if (suffix.empty())
+          out << name << "_greatest_fc_" << figure_key(g.cell + "_" + g.arc + "_" + g.when + "_" + g.edge) << " = "
+              << fmt(g.table_greatest * 1e15) << "\n";
+        continue;
+      }
+      ++judged;
+      if (g.verdict.status == RatioStatus::Fail) ++fails;
+      if (g.verdict.ratio > 0) {
+        low = std::min(low, g.verdict.ratio);
+        high = std::max(high, g.verdict.ratio);
+      }
+    }
+    out << name << "_fails" << suffix << " = " << fails << "\n";
+    out << name << "_judged" << suffix << " = " << judged << "\n";
+    out << name << "_not_applicable" << suffix << " = " << not_applicable << "\n";
+    if (low <= high) {
+      out << name << "_low" << suffix << " = " << fmt(low) << "\n";
+      out << name << "_high" << suffix << " = " << fmt(high) << "\n";
+    }
+  }
+  if (suffix.empty()) {
+    out << "ratio_bar_low = " << kRatioLow << "\n";
+    out << "ratio_bar_high = " << kRatioHigh << "\n";
+    out << "ratio_peak_share = " << kRatioPeakShare << "\n";
+    out << "ratio_applicable_fc = " << kRatioApplicable * 1e15 << "\n";
+    out << "ratio_min_points = " << kRatioMinPoints << "\n";
+  }
+}
+
+std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
+                       const std::vector<RatioGate>& gates, const std::string& time_unit, const std::string& cap_unit) {
+  std::string row = status_row(corner, cell, got, time_unit, cap_unit);
+  row.pop_back();
+  std::vector<std::string> f;
+  size_t start = 0;
+  for (size_t tab; (tab = row.find('\t', start)) != std::string::npos; start = tab + 1) f.push_back(row.substr(start, tab - start));
+  f.push_back(row.substr(start));
+  if (f.size() != 6) throw BenchError("a status row of " + std::to_string(f.size()) + " fields");
+
+  int misses = std::stoi(f[4]);
+  std::string detail = f[5];
+  for (const RatioGate& g : gates) {
+    if (g.cell != cell) continue;
+    if (g.verdict.status == RatioStatus::Fail) {
+      ++misses;
+      f[2] = "left-out";
+      detail += "; " + g.name() + " ratio gate fails: " + g.verdict.reason;
+    } else if (g.verdict.status == RatioStatus::NotApplicable) {
+      detail += "; " + g.name() + " ratio not applicable, table greatest " + fmt(g.table_greatest * 1e15) + " fC";
+    }
+  }
+  return f[0] + "\t" + f[1] + "\t" + f[2] + "\t" + f[3] + "\t" + std::to_string(misses) + "\t" + detail + "\n";
+}
+
+void write_ratio_csv(std::ostream& out, const std::vector<RatioGate>& gates, bool header) {
+  if (header) out << "cell,arc,when,edge,contributor,status,ratio,table_greatest_fc,set_greatest_fc,points,reason\n";
+  for (const RatioGate& g : gates) {
+    std::string reason = g.verdict.reason;
+    for (char& ch : reason)
+      if (ch == ',') ch = ';';
+    out << g.cell << "," << g.arc << "," << g.when << "," << g.edge << "," << model::contributor_name(g.contributor)
+        << "," << ratio_status_name(g.verdict.status) << "," << fmt(g.verdict.ratio) << "," << fmt(g.table_greatest * 1e15)
+        << "," << fmt(g.verdict.set_greatest * 1e15) << "," << g.points.size() << "," << reason << "\n";
+  }
+}
+
+std::vector<RatioRow> read_ratio_csv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw BenchError("cannot read " + path);
+  std::string line;
+  if (!read_csv_line(f, line) ||
+      line != "cell,arc,when,edge,contributor,status,ratio,table_greatest_fc,set_greatest_fc,points,reason")
+    throw BenchError(path + ": not a ratio-gate CSV");
+  std::vector<RatioRow> out;
+  int n = 1;
+  while (read_csv_line(f, line)) {
+    ++n;
+    std::vector<std::string> v = csv_fields(line);
+    std::string at = path + ":" + std::to_string(n);
+    if (v.size() != 11) throw BenchError(at + ": " + std::to_string(v.size()) + " fields, not 11");
+    RatioRow r{v[0], v[1], v[2], v[3], v[4], v[5], v[10]};
+    if (r.edge != "rise" && r.edge != "fall") throw BenchError(at + ": edge " + r.edge);
+    if (r.contributor != "crowbar" && r.contributor != "miller") throw BenchError(at + ": contributor " + r.contributor);
+    if (r.status != "pass" && r.status != "fail" && r.status != "n/a") throw BenchError(at + ": status " + r.status);
+    r.ratio = csv_number(v[6], at + ": ");
+    r.table_greatest = csv_number(v[7], at + ": ") * 1e-15;
+    r.set_greatest = csv_number(v[8], at + ": ") * 1e-15;
+    double points = csv_number(v[9], at + ": ");
+    if (points < 0 || points != std::floor(points)) throw BenchError(at + ": points " + v[9]);
+    r.points = static_cast<int>(points);
+    out.push_back(r);
+  }
+  if (out.empty()) throw BenchError(path + ": no gate");
+  return out;
+}
+
 // Energies in fJ, times in ps: the units of the bar.
 void write_csv(std::ostream& out, const std::vector<Comparison>& all) {
   out << "cell,arc,when,edge,figure,kind,slew,load,table,simulated,allowed,unit,share\n";
   for (const auto& c : all) {
-    bool energy = c.figure == Figure::Energy;
+    bool energy = is_energy(c.figure);
     double scale = energy ? 1e15 : 1e12;
     out << c.cell << "," << c.arc << "," << c.when << "," << c.edge << "," << figure_name(c.figure) << "," << c.kind
         << "," << fmt(c.slew) << "," << fmt(c.load) << "," << fmt(c.table * scale) << "," << fmt(c.simulated * scale)
@@ -283,10 +536,11 @@ std::vector<Comparison> read_csv(const std::string& path) {
     if (v[4] == "energy") c.figure = Figure::Energy;
     else if (v[4] == "delay") c.figure = Figure::Delay;
     else if (v[4] == "slew") c.figure = Figure::Slew;
+    else if (v[4] == "crowbar") c.figure = Figure::Crowbar;
     else throw BenchError(at + ": no figure " + v[4]);
     c.kind = v[5];
-    double scale = c.figure == Figure::Energy ? 1e-15 : 1e-12;
-    if (v[11] != (c.figure == Figure::Energy ? "fJ" : "ps")) throw BenchError(at + ": unit " + v[11]);
+    double scale = is_energy(c.figure) ? 1e-15 : 1e-12;
+    if (v[11] != (is_energy(c.figure) ? "fJ" : "ps")) throw BenchError(at + ": unit " + v[11]);
     std::string field = at + ": ";
     c.slew = csv_number(v[6], field);
     c.load = csv_number(v[7], field);

@@ -155,7 +155,8 @@ TEST(UnseenFigures, NamesAndValues) {
   std::vector<Comparison> all = {with_share(Figure::Energy, 0.5),  with_share(Figure::Energy, 1.5),
                                  with_share(Figure::Delay, 0.25),  with_share(Figure::Slew, 2.5),
                                  with_share(Figure::Slew, 1.25),   with_share(Figure::Slew, 0.75),
-                                 with_share(Figure::Energy, 0.125)};
+                                 with_share(Figure::Energy, 0.125), with_share(Figure::Crowbar, 0.5),
+                                 with_share(Figure::Crowbar, 1.75),  with_share(Figure::Crowbar, 1.25)};
   std::ostringstream out;
   print_figures(out, all, kBar);
 
@@ -175,12 +176,23 @@ TEST(UnseenFigures, NamesAndValues) {
       {"energy_misses", 1}, {"energy_worst", 1.5},   {"energy_points", 3},  {"delay_misses", 0},
       {"delay_worst", 0.25}, {"delay_points", 1},    {"slew_misses", 2},    {"slew_worst", 2.5},
       {"slew_points", 3},    {"energy_bar_pct", 5},  {"energy_bar_fj", 2},  {"timing_bar_pct", 5},
-      {"timing_bar_ps", 2}};
+      {"timing_bar_ps", 2},  {"crowbar_misses", 2},  {"crowbar_worst", 1.75}, {"crowbar_points", 3},
+      {"crowbar_bar_pct", 5}, {"crowbar_bar_fj", 2}};
   EXPECT_EQ(figures.size(), expected.size()) << out.str();
   for (const auto& [name, value] : expected) {
     ASSERT_EQ(figures.count(name), 1u) << name << " missing from\n" << out.str();
     EXPECT_DOUBLE_EQ(figures[name], value) << name;
   }
+}
+
+// A library without the model's attributes gives no crowbar figure, so its rows fail for want of it.
+TEST(UnseenFigures, NoCrowbarFigureWithoutTheModel) {
+  std::vector<Comparison> all = {with_share(Figure::Energy, 0.5), with_share(Figure::Delay, 0.5),
+                                 with_share(Figure::Slew, 0.5)};
+  std::ostringstream out;
+  print_figures(out, all, kBar);
+  EXPECT_EQ(out.str().find("crowbar_misses"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("energy_misses = 0"), std::string::npos) << out.str();
 }
 
 namespace {

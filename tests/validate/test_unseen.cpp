@@ -490,3 +490,182 @@ TEST(UnseenPlan, NoPointAtANominalSlew) {
   // Just past the 0.1% band the value may be drawn again
   EXPECT_EQ(validate::plan_cell(doc.library(), cell, structure, 1, kCount, {taken * 1.0011})[0].points[4].slew, taken);
 }
+
+// ---- Ratio gates on the bench
+
+namespace {
+
+// A measurement record of the small inverter's two events: every point the same charges but one,
+// the peak, on a 3 x 3 grid (s, F)
+json measure_record(double crowbar_peak, double miller_peak) {
+  json m = {{"cell", kCell}, {"slews", {1e-11, 1e-10, 1e-9}}, {"loads", {1e-15, 1e-14, 1e-13}}};
+  json events = json::array();
+  for (bool input_rise : {true, false}) {
+    json rows = json::array();
+    for (int i = 0; i < 3; ++i) {
+      json row = json::array();
+      for (int j = 0; j < 3; ++j) {
+        double xc = (i == 2 && j == 0) ? crowbar_peak : 1e-18 * (1 + i + 3 * j);
+        double qm = (i == 1 && j == 1) ? miller_peak : 2e-18 * (1 + i + 3 * j);
+        row.push_back({{"q_xc", xc}, {"q_m", qm}});
+      }
+      rows.push_back(row);
+    }
+    events.push_back({{"id", std::string("A:") + (input_rise ? "rise" : "fall")}, {"input", "A"}, {"output", "Y"},
+                      {"when", ""}, {"input_rise", input_rise}, {"points", rows}});
+  }
+  m["events"] = events;
+  return m;
+}
+
+liberty::HeaderFacts units_of(liberty::Document& doc) { return liberty::read_header(doc.library(), "tt_025C_1v80"); }
+
+}  // namespace
+
+TEST(UnseenRatio, TwoGatesACaseAtTheTablePeak) {
+  auto doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  auto gates = validate::plan_ratio(cases, measure_record(2e-15, 3e-15), units_of(doc));
+  ASSERT_EQ(gates.size(), 2 * cases.size());
+  for (const auto& g : gates) {
+    EXPECT_GE(g.points.size(), 3u) << g.name();
+    bool crowbar = g.contributor == model::Contributor::Crowbar;
+    EXPECT_DOUBLE_EQ(g.table_greatest, crowbar ? 2e-15 : 3e-15) << g.name();
+    // Crowbar peak in the corner (1 ns, 1 fF): every point inside the corner cell, library units
+    for (const auto& p : g.points) {
+      EXPECT_EQ(p.kind, "ratio");
+      if (crowbar) {
+        EXPECT_GT(p.slew, 0.1);
+        EXPECT_LT(p.slew, 1.0);
+        EXPECT_GT(p.load, 0.001);
+        EXPECT_LT(p.load, 0.01);
+      }
+    }
+  }
+}
+
+TEST(UnseenRatio, UnderHalfAFemtocoulombRunsNothing) {
+  auto doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  auto gates = validate::plan_ratio(cases, measure_record(4.99e-16, 4.99e-16), units_of(doc));
+  characterize::Cell structure = characterize::read_cell(inverter(doc));
+  // No netlist and no options: a gate that ran would throw
+  validate::run_ratio(gates, cases, structure, units_of(doc), spice::Netlist{}, characterize::Options{});
+  for (const auto& g : gates) {
+    EXPECT_EQ(g.verdict.status, validate::RatioStatus::NotApplicable) << g.name();
+    EXPECT_TRUE(g.simulated.empty());
+  }
+  std::ostringstream out;
+  validate::print_ratio(out, gates);
+  EXPECT_NE(out.str().find("crowbar_ratio_not_applicable = 2"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("crowbar_ratio_greatest_fc_sky130_fd_sc_hd__inv_1_A__Y__rise = 0.499"), std::string::npos)
+      << out.str();
+  EXPECT_EQ(out.str().find("crowbar_ratio_low"), std::string::npos) << out.str();
+}
+
+TEST(UnseenRatio, RecordWithoutTheEventOrOfAnotherCellThrows) {
+  auto doc = read("inv_small.lib");
+  auto cases = plan(doc);
+  json other = measure_record(2e-15, 3e-15);
+  other["cell"] = "nokit_inv_1";
+  EXPECT_THROW(validate::plan_ratio(cases, other, units_of(doc)), BenchError);
+  json missing = measure_record(2e-15, 3e-15);
+  missing["events"].erase(0);
+  EXPECT_THROW(validate::plan_ratio(cases, missing, units_of(doc)), BenchError);
+  json twice = measure_record(2e-15, 3e-15);
+  twice["events"].push_back(twice["events"][0]);
+  EXPECT_THROW(validate::plan_ratio(cases, twice, units_of(doc)), BenchError);
+  json garbled = measure_record(2e-15, 3e-15);
+  garbled["events"][0]["points"][1][1].erase("q_m");
+  EXPECT_THROW(validate::plan_ratio(cases, garbled, units_of(doc)), BenchError);
+}
+
+namespace {
+
+validate::RatioGate gate(model::Contributor c, validate::RatioStatus status, double ratio, double greatest) {
+  validate::RatioGate g;
+  g.cell = kCell;
+  g.arc = "A->Y";
+  g.edge = "rise";
+  g.contributor = c;
+  g.table_greatest = greatest;
+  g.verdict.status = status;
+  g.verdict.ratio = ratio;
+  g.verdict.reason = status == validate::RatioStatus::Fail ? "ratio outside 0.8 to 1.25" : "";
+  return g;
+}
+
+}  // namespace
+
+TEST(UnseenRatio, FailedGateLeavesTheCellOutAndNotApplicableIsNamed) {
+  Comparison c;
+  c.cell = kCell;
+  c.arc = "A->Y";
+  c.edge = "rise";
+  c.table = 0.5e-15;
+  c.simulated = 0;
+  c.allowed = 2e-15;
+  auto pass = gate(model::Contributor::Crowbar, validate::RatioStatus::Pass, 1.01, 2e-15);
+  auto fail = gate(model::Contributor::Miller, validate::RatioStatus::Fail, 0.5, 2e-15);
+  auto na = gate(model::Contributor::Miller, validate::RatioStatus::NotApplicable, 0, 0.3e-15);
+
+  std::string written = validate::status_row("tt_025C_1v80", kCell, {c}, {pass, na}, "ns", "pf");
+  EXPECT_NE(written.find("\twritten\t0.25\t0\t"), std::string::npos) << written;
+  EXPECT_NE(written.find("miller " + kCell + " A->Y rise ratio not applicable, table greatest 0.3 fC"), std::string::npos)
+      << written;
+
+  // Either order of the gates
+  for (auto gates : {std::vector<validate::RatioGate>{pass, fail}, std::vector<validate::RatioGate>{fail, pass}}) {
+    std::string left = validate::status_row("tt_025C_1v80", kCell, {c}, gates, "ns", "pf");
+    EXPECT_NE(left.find("\tleft-out\t0.25\t1\t"), std::string::npos) << left;
+    EXPECT_NE(left.find("ratio gate fails"), std::string::npos) << left;
+  }
+}
+
+TEST(UnseenRatio, PrintedLowAndHighInEitherOrder) {
+  auto a = gate(model::Contributor::Crowbar, validate::RatioStatus::Pass, 0.9, 2e-15);
+  auto b = gate(model::Contributor::Crowbar, validate::RatioStatus::Pass, 1.2, 2e-15);
+  for (auto gates : {std::vector<validate::RatioGate>{a, b}, std::vector<validate::RatioGate>{b, a}}) {
+    std::ostringstream out;
+    validate::print_ratio(out, gates);
+    EXPECT_NE(out.str().find("crowbar_ratio_low = 0.9\n"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("crowbar_ratio_high = 1.2\n"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("crowbar_ratio_fails = 0\n"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("miller_ratio_judged = 0\n"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("ratio_bar_low = 0.8\n"), std::string::npos) << out.str();
+  }
+}
+
+TEST(UnseenRatio, CsvReadBackAndGarbledLinesThrow) {
+  auto pass = gate(model::Contributor::Crowbar, validate::RatioStatus::Pass, 1.01, 2e-15);
+  auto fail = gate(model::Contributor::Miller, validate::RatioStatus::Fail, 0.5, 2e-15);
+  std::ostringstream out;
+  validate::write_ratio_csv(out, {pass, fail});
+  std::string path = testing::TempDir() + "ratio.csv";
+  {
+    std::ofstream f(path);
+    f << out.str();
+  }
+  auto rows = validate::read_ratio_csv(path);
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].status, "pass");
+  EXPECT_DOUBLE_EQ(rows[0].ratio, 1.01);
+  EXPECT_NEAR(rows[1].table_greatest, 2e-15, 1e-24);
+  EXPECT_EQ(rows[1].contributor, "miller");
+
+  auto spoiled = [&](const std::string& from, const std::string& to) {
+    std::string text = out.str();
+    size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+    std::ofstream f(path);
+    f << text;
+    return path;
+  };
+  EXPECT_THROW(validate::read_ratio_csv(spoiled(",pass,", ",maybe,")), BenchError);
+  EXPECT_THROW(validate::read_ratio_csv(spoiled(",crowbar,", ",glitch,")), BenchError);
+  EXPECT_THROW(validate::read_ratio_csv(spoiled(",1.01,", ",1.01x,")), BenchError);
+  EXPECT_THROW(validate::read_ratio_csv(spoiled(",rise,", ",up,")), BenchError);
+  EXPECT_THROW(validate::read_ratio_csv(testing::TempDir() + "no-such.csv"), BenchError);
+  std::remove(path.c_str());
+}
