@@ -13,6 +13,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "model/record.h"
 #include "model/reference.h"
 #include "validate/kit_timing.h"
 #include "validate/unseen.h"
@@ -172,8 +173,8 @@ using validate::Figure;
 
 const Figure kFigures[] = {Figure::Energy, Figure::Delay, Figure::Slew};
 
-const char* unit_of(Figure f) { return f == Figure::Energy ? "fJ" : "ps"; }
-double shown(Figure f, double si) { return si * (f == Figure::Energy ? 1e15 : 1e12); }
+const char* unit_of(Figure f) { return validate::is_energy(f) ? "fJ" : "ps"; }
+double shown(Figure f, double si) { return si * (validate::is_energy(f) ? 1e15 : 1e12); }
 
 std::string arc_of(const Comparison& c) { return c.when.empty() ? c.arc : c.arc + " when " + c.when; }
 
@@ -239,7 +240,8 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
        << bar.energy_pct << "% of the simulated value or " << bar.energy_fj << " fJ for energy, " << bar.timing_pct
        << "% or " << bar.timing_ps << " ps for delay and slew, whichever is larger. The share is the table's "
        "error over that allowance, so a share over 1 is a miss. These are the figures that signoff's "
-       "unseen-point rows judge.\n\n";
+       "unseen-point rows judge. The crowbar figure is the model of record's VDD * Q_xc, read from the attributes "
+       "beside each internal_power group, against the direct run's, on the energy bar.\n\n";
 
   // Table of rows
   m << "| cell | output edge | figure | points | misses | worst share | worst point | median share |\n"
@@ -271,7 +273,8 @@ int report_unseen(const std::vector<std::string>& csvs, const std::string& md, c
   }
   std::sort(missed.begin(), missed.end(), [](const Comparison* a, const Comparison* b) { return worse(*a, *b); });
   m << "\nThe " << all.size() << " comparisons (" << shares[Figure::Energy].size() << " energy, "
-    << shares[Figure::Delay].size() << " delay, " << shares[Figure::Slew].size() << " slew) hold "
+    << shares[Figure::Delay].size() << " delay, " << shares[Figure::Slew].size() << " slew, "
+    << shares[Figure::Crowbar].size() << " crowbar) hold "
     << (missed.empty() ? std::string("no miss")
         : missed.size() == 1 ? std::string("one miss")
                              : std::to_string(missed.size()) + " misses")
@@ -605,6 +608,622 @@ int report_model(const std::string& model_path, const std::vector<std::string>& 
   write_text(hist, bucket_csv({{"rise_crowbar", crowbar["rise"]}, {"rise_total", total["rise"]},
                                {"fall_crowbar", crowbar["fall"]}, {"fall_total", total["fall"]}},
                               kLo, kHi, kBuckets, true));
+  return 0;
+}
+
+// ---- The model of record beside the baseline
+
+namespace {
+
+using model::Contributor;
+
+const json& member_of(const json& object, const char* key, const std::string& where) {
+  if (!object.is_object()) throw std::runtime_error(where + " is not an object");
+  auto it = object.find(key);
+  if (it == object.end()) throw std::runtime_error(where + " has no \"" + key + "\"");
+  return *it;
+}
+
+double number_of(const json& object, const char* key, const std::string& where) {
+  const json& value = member_of(object, key, where);
+  if (!value.is_number() || !std::isfinite(value.get<double>()))
+    throw std::runtime_error(where + ": \"" + key + "\" is not a finite number");
+  return value.get<double>();
+}
+
+std::string text_of(const json& object, const char* key, const std::string& where) {
+  const json& value = member_of(object, key, where);
+  if (!value.is_string()) throw std::runtime_error(where + ": \"" + key + "\" is not text");
+  return value.get<std::string>();
+}
+
+// Form::name() read back, e.g. "u3 w3 t4, offset 1 fF"
+model::Form form_named(const std::string& name) {
+  model::Form f;
+  double offset = 0;
+  char tail = 0;
+  if (std::sscanf(name.c_str(), "u%d w%d t%d, offset %lf fF%c", &f.slew_degree, &f.load_degree, &f.total_degree,
+                  &offset, &tail) != 4)
+    throw model::ModelError("\"" + name + "\" is not a form's name");
+  f.load_offset = offset * 1e-15;
+  if (f.name() != name) throw model::ModelError("\"" + name + "\" is not a form's name");
+  return f;
+}
+
+std::vector<model::CrossScore> scores_of(const json& choice) {
+  std::vector<model::CrossScore> out;
+  const json& scores = member_of(choice, "scores", "the record's choice");
+  if (!scores.is_array() || scores.empty()) throw model::ModelError("the record's choice holds no score");
+  for (const json& j : scores) {
+    const std::string where = "a score of the record's choice";
+    model::CrossScore s;
+    std::string c = text_of(j, "contributor", where);
+    if (c != "crowbar" && c != "miller") throw model::ModelError(where + ": contributor " + c);
+    s.contributor = c == "crowbar" ? Contributor::Crowbar : Contributor::Miller;
+    s.form = form_named(text_of(j, "form", where));
+    s.ds_choice = text_of(j, "ds_choice", where);
+    s.train = text_of(j, "train", where);
+    s.test = text_of(j, "test", where);
+    s.event = text_of(j, "event", where);
+    const json& rise = member_of(j, "output_rise", where);
+    if (!rise.is_boolean()) throw model::ModelError(where + ": output_rise is not true or false");
+    s.output_rise = rise.get<bool>();
+    s.points = static_cast<int>(number_of(j, "points", where));
+    s.median = number_of(j, "median", where);
+    s.p90 = number_of(j, "p90", where);
+    s.worst = number_of(j, "worst", where);
+    out.push_back(s);
+  }
+  return out;
+}
+
+// A point against its direct run. Each share is |modelled - simulated| over the energy bar's
+// allowance on the simulated figure; the baseline's total is its crowbar error on the event's energy.
+struct RecordPoint {
+  std::string set, cell, event, edge, kind;
+  double slew = 0, load = 0, vdd = 0;                 // SI
+  double q_xc = 0, q_m = 0, q_state = 0, energy = 0;  // simulated
+  double baseline_xc = 0;                             // C
+  model::Charges record;
+  double record_energy = 0;  // J
+  double baseline_crowbar = 0, baseline_total = 0, crowbar = 0, miller = 0, total = 0;
+};
+
+double share_of(double modelled, double simulated, const validate::Bar& bar) {
+  return std::fabs(modelled - simulated) / validate::allowance(Figure::Energy, simulated, bar);
+}
+
+// Both models at every point, each cell's events read once
+class Models {
+ public:
+  explicit Models(const json& model)
+      : model_(model), fit_(model::read_reference_model(model)), record_(member_of(model, "record", "the model")),
+        shapes_(model::read_shapes(record_)) {}
+
+  const json& record() const { return record_; }
+  const json& baseline() const { return model_; }
+  const model::ReferenceFit& fit() const { return fit_; }
+
+  const model::EventModel& event(const std::string& cell, const std::string& id, bool output_rise) {
+    auto it = events_.find(cell);
+    if (it == events_.end()) it = events_.emplace(cell, model::read_events(record_, cell)).first;
+    for (const auto& e : it->second)
+      if (e.id == id) {
+        if (e.output_rise != output_rise) throw model::ModelError(cell + " " + id + " is of the other output edge");
+        return e;
+      }
+    throw model::ModelError("the record holds no event " + id + " of " + cell);
+  }
+
+  void judge(RecordPoint& p, const validate::Bar& bar) {
+    bool rise = p.edge == "rise";
+    const model::EventModel& e = event(p.cell, p.event, rise);
+    if (std::fabs(e.vdd - p.vdd) > 1e-9 * e.vdd)
+      throw std::runtime_error(p.cell + " " + p.event + ": the run's VDD is not the model's");
+    p.baseline_xc = p.vdd * modelled(fit_, model_, p.cell, p.event, rise, p.slew, p.load);
+    p.record = model::predict(shapes_, e, p.slew, p.load);
+    p.record_energy = model::internal_energy(e, p.record);
+    double v = p.vdd;
+    p.baseline_crowbar = share_of(v * p.baseline_xc, v * p.q_xc, bar);
+    p.baseline_total = std::fabs(v * (p.baseline_xc - p.q_xc)) / validate::allowance(Figure::Energy, p.energy, bar);
+    p.crowbar = share_of(v * p.record.q_xc, v * p.q_xc, bar);
+    p.miller = share_of(v * p.record.q_m, v * p.q_m, bar);
+    p.total = share_of(p.record_energy, p.energy, bar);
+  }
+
+ private:
+  const json& model_;
+  model::ReferenceFit fit_;
+  const json& record_;
+  model::Shapes shapes_;
+  std::map<std::string, std::vector<model::EventModel>> events_;
+};
+
+std::string percent(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.1f%%", 100 * x);
+  return b;
+}
+
+// Misses and the greatest share, e.g. "1 (1.005)"
+std::string misses_worst(const std::vector<double>& shares) {
+  int misses = 0;
+  double worst = 0;
+  for (double s : shares) {
+    misses += s > 1;
+    worst = std::max(worst, s);
+  }
+  return std::to_string(misses) + " (" + fixed(worst, 3) + ")";
+}
+
+std::string counted(size_t n, const std::string& one, const std::string& many) {
+  return n == 0 ? "no " + one : n == 1 ? "one " + one : std::to_string(n) + " " + many;
+}
+
+std::string edge_rank(const std::string& edge) { return edge == "rise" ? "0" : "1"; }
+
+}  // namespace
+
+std::string share_hist_path(const std::string& hist) {
+  std::filesystem::path p(hist);
+  return (p.parent_path() / (p.stem().string() + "-share" + p.extension().string())).string();
+}
+
+int report_model_record(const std::string& model_path, const std::vector<std::string>& runs_csvs,
+                        const std::vector<std::string>& measures, const std::vector<std::string>& ratio_csvs,
+                        const std::vector<std::string>& unseen_csvs, const std::string& md, const std::string& csv,
+                        const std::string& hist, const std::string& command, const std::string& commit) {
+  if (runs_csvs.empty()) throw std::runtime_error("report-model wants the bench's runs CSVs");
+  if (measures.empty()) throw std::runtime_error("report-model wants the training records");
+  if (ratio_csvs.empty()) throw std::runtime_error("report-model wants the bench's ratio CSVs");
+  if (unseen_csvs.empty()) throw std::runtime_error("report-model wants the bench's comparison CSVs");
+  json m = model::read_json(model_path);
+  Models models(m);
+  const json& record = models.record();
+  validate::Bar bar;
+
+  // Every input is read before anything is written.
+  std::vector<RecordPoint> points;
+  for (const auto& path : runs_csvs)
+    for (const auto& r : validate::read_runs_csv(path)) {
+      RecordPoint p;
+      p.set = "unseen";
+      p.cell = r.cell;
+      p.event = r.event;
+      p.edge = r.edge;
+      p.kind = r.kind;
+      p.slew = r.slew;
+      p.load = r.load;
+      p.vdd = r.vdd;
+      p.q_xc = r.q_xc;
+      p.q_m = r.q_m;
+      p.q_state = r.q_state;
+      p.energy = r.energy;
+      models.judge(p, bar);
+      points.push_back(p);
+    }
+
+  // Grid: both models over the training grid, and each contributor's share of the gross charge
+  struct GridShares {
+    std::vector<double> crowbar, miller, q_xc;
+  };
+  std::map<std::pair<std::string, std::string>, GridShares> grid;  // (cell, edge rank)
+  for (const auto& path : measures) {
+    json rec = model::read_json(path);
+    std::string cell = text_of(rec, "cell", path);
+    double vdd = number_of(rec, "vdd", path);
+    for (const auto& e : member_of(rec, "events", path)) {
+      std::string id = text_of(e, "id", path + " event");
+      std::string where = path + " " + id;
+      const json& rise = member_of(e, "output_rise", where);
+      if (!rise.is_boolean()) throw std::runtime_error(where + ": output_rise is not true or false");
+      std::string edge = rise.get<bool>() ? "rise" : "fall";
+      const json& rows = member_of(e, "points", where);
+      if (!rows.is_array() || rows.empty()) throw std::runtime_error(where + " holds no point");
+      for (const auto& row : rows)
+        for (const auto& q : row) {
+          if (q.is_null()) throw std::runtime_error(where + ": a point is missing");
+          RecordPoint p;
+          p.set = "grid";
+          p.cell = cell;
+          p.event = id;
+          p.edge = edge;
+          p.kind = "table";
+          p.slew = number_of(q, "slew", where + " point");
+          p.load = number_of(q, "load", where + " point");
+          p.vdd = vdd;
+          p.q_xc = number_of(q, "q_xc", where + " point");
+          p.q_m = number_of(q, "q_m", where + " point");
+          p.q_state = number_of(q, "q_state", where + " point");
+          p.energy = number_of(q, "energy", where + " point");
+          models.judge(p, bar);
+          points.push_back(p);
+          double gross = std::fabs(p.q_state) + std::fabs(p.q_xc) + std::fabs(p.q_m);
+          if (!(gross > 0)) throw std::runtime_error(where + ": a point holds no internal charge");
+          GridShares& g = grid[{cell, edge_rank(edge)}];
+          g.crowbar.push_back(p.q_xc / gross);
+          g.miller.push_back(p.q_m / gross);
+          g.q_xc.push_back(p.q_xc);
+        }
+    }
+  }
+
+  std::vector<validate::RatioRow> gates;
+  for (const auto& path : ratio_csvs) {
+    auto got = validate::read_ratio_csv(path);
+    gates.insert(gates.end(), got.begin(), got.end());
+  }
+  std::vector<Comparison> crowbar_figure;
+  for (const auto& path : unseen_csvs)
+    for (const auto& c : validate::read_csv(path))
+      if (c.figure == Figure::Crowbar) crowbar_figure.push_back(c);
+  if (crowbar_figure.empty())
+    throw std::runtime_error("the bench's comparison CSVs hold no crowbar figure, so the library was written "
+                             "without the model of record");
+
+  const json& choice = member_of(record, "choice", "the record");
+  std::vector<model::CrossScore> scores = scores_of(choice);
+  std::string chosen_crowbar = text_of(choice, "crowbar_name", "the record's choice");
+  std::string chosen_miller = text_of(choice, "miller_name", "the record's choice");
+  std::string chosen_ds = text_of(choice, "ds_choice", "the record's choice");
+  model::Shapes shapes = model::read_shapes(record);
+  std::string corner = text_of(m, "corner", "the model");
+
+  std::ostringstream o;
+  o << "# Cross-current model: the model of record beside the baseline, " << corner << "\n\n"
+    << "Made by `" << command << "` at commit " << commit << ".\n\n";
+
+  // Design, with the profile's slews of the first event
+  const json& cells = member_of(record, "cells", "the record");
+  if (!cells.is_object() || cells.empty()) throw model::ModelError("the record holds no cell");
+  std::vector<model::EventModel> first = model::read_events(record, cells.begin().key());
+  if (first.empty()) throw model::ModelError("the record holds no event of " + cells.begin().key());
+  const model::MillerModel profile = first.front().miller;
+  const std::string profile_load = figures4(profile.profile_load / first.front().ds * 1e15) + " fF * DS";
+  o << "The model of record gives each event (arc, side state and output edge) of a cell its internal energy as\n\n"
+    << "    E = VDD * (Q_state + Q_xc - Q_m)\n\n"
+    << "Q_state depends only on the two settled states, so it is one number an event, taken from the cell's "
+       "nominal run (Measurement method, section Separating the cross current). The crowbar Q_xc is filed by "
+       "channel-connected stage. Each stage gives amplitude * exp(shape(s_in, L / DS, ln lambda)), where the shape "
+       "is the inverters' for the stage's own output edge, s_in is the stage's input slew and lambda shifts the "
+       "load, held to |ln lambda| <= "
+    << figures4(model::kShiftBound)
+    << ". The amplitude and the shift come from the cell's nominal and slow runs (Measurement method, section "
+       "Nominal runs). A stage that does not drive the pin is read at "
+    << figures4(model::kInnerLoad * 1e15)
+    << " fF a unit of DS. The Miller return Q_m is taken for the event as a whole. The cell's own runs at "
+    << figures4(profile.slews[0] * 1e12) << " ps, " << figures4(profile.slews[1] * 1e9) << " ns and "
+    << figures4(profile.slews[2] * 1e9)
+    << " ns, all at " << profile_load << ", give its slew profile, the inverters' Miller shape carries that to other loads, "
+       "and the fast run at 25 fF * DS gives a floor:\n\n"
+    << "    Q_m = floor + (profile(s) - floor) * shape_m(s, L) / shape_m(s, " << profile_load << ")\n\n"
+    << "Each shape is ln Q as a polynomial in u = ln(s / 1 ns) and w = ln(L / (DS * lambda) / 1 fF + offset), "
+       "one for each contributor and output edge (Cross-current model, section Model of record). A contributor "
+       "that comes out below zero is taken as zero in E, as in the written tables.\n\n"
+    << "The baseline is the reference's form, one coefficient set for each output edge, fitted by least squares "
+       "on the crowbar of the same two inverters:\n\n"
+    << "    " << text_of(m, "form", "the model") << "\n\n"
+    << "| output edge | M_slew fF/ns | K1 1/ns^2 | K2 1/ns | K0 | residual RMS fF | samples |\n"
+    << "|---|---|---|---|---|---|---|\n";
+  for (const auto& [name, e] :
+       {std::pair<const char*, const model::EdgeFit*>{"rise", &models.fit().rise}, {"fall", &models.fit().fall}}) {
+    const auto& k = e->coefficients;
+    o << "| " << name << " | " << figures4(k.m_slew * 1e6) << " | " << figures4(k.k1 * 1e-18) << " | "
+      << figures4(k.k2 * 1e-9) << " | " << figures4(k.k0) << " | " << figures4(e->residual_rms * 1e15) << " | "
+      << e->samples << " |\n";
+  }
+
+  // 1. The choice
+  std::vector<std::string> fitted_on, never_saw;
+  for (const auto& f : member_of(record, "fitted_on", "the record")) fitted_on.push_back(f.get<std::string>());
+  for (const auto& f : member_of(record, "never_saw", "the record")) never_saw.push_back(f.get<std::string>());
+  o << "\n## The choice of form and DS\n\n"
+    << "Each candidate form and DS choice is fitted on one inverter's grid, calibrated on the other inverter's "
+       "nominal runs and judged over that other inverter's grid, in both directions, at the points that hold at "
+       "least 5% of their table's greatest charge. A candidate's score is the greatest p90 of |modelled / "
+       "simulated - 1| over both directions and both output edges. DS and the crowbar form are chosen together "
+       "on the crowbar score, then the Miller form with that DS, and of candidates that tie the earlier in the table is taken. The record's shapes are then fitted on both "
+       "inverters' grids ("
+    << listed(fitted_on)
+    << "). No cell's grid data enters another cell's amplitudes, which come from its nominal runs alone, and the "
+       "unseen points were never in any fit."
+    << (never_saw.empty() ? std::string() : " The record's events of " + listed(never_saw) +
+                                                " come from cells whose grid the fit never saw.")
+    << "\n\n| form | DS choice | crowbar score | Miller score | chosen |\n|---|---|---|---|---|\n";
+  std::vector<std::pair<std::string, model::Form>> candidates;
+  for (const auto& s : scores) {
+    bool seen = false;
+    for (const auto& [ds, form] : candidates) seen = seen || (ds == s.ds_choice && form == s.form);
+    if (!seen) candidates.emplace_back(s.ds_choice, s.form);
+  }
+  auto ds_rank = [](const std::string& ds) {
+    auto it = std::find(model::kDriveChoices.begin(), model::kDriveChoices.end(), ds);
+    return static_cast<int>(it - model::kDriveChoices.begin());
+  };
+  std::sort(candidates.begin(), candidates.end(), [&](const auto& a, const auto& b) {
+    return std::make_tuple(ds_rank(a.first), a.first, a.second.slew_degree, a.second.load_degree,
+                           a.second.total_degree, a.second.load_offset) <
+           std::make_tuple(ds_rank(b.first), b.first, b.second.slew_degree, b.second.load_degree,
+                           b.second.total_degree, b.second.load_offset);
+  });
+  bool found_crowbar = false, found_miller = false;
+  for (const auto& [ds, form] : candidates) {
+    bool crowbar = ds == chosen_ds && form.name() == chosen_crowbar;
+    bool miller = ds == chosen_ds && form.name() == chosen_miller;
+    found_crowbar = found_crowbar || crowbar;
+    found_miller = found_miller || miller;
+    o << "| " << form.name() << " | " << ds << " | "
+      << percent(model::candidate_score(scores, Contributor::Crowbar, form, ds)) << " | "
+      << percent(model::candidate_score(scores, Contributor::Miller, form, ds)) << " | "
+      << (crowbar && miller ? "crowbar and Miller" : crowbar ? "crowbar" : miller ? "Miller" : "") << " |\n";
+  }
+  if (!found_crowbar || !found_miller) throw model::ModelError("the record's chosen forms hold no score");
+
+  o << "\nThe chosen forms, a row for each direction and output edge:\n\n"
+    << "| contributor | fitted on → predicted | event | output edge | points | median | p90 | worst |\n"
+    << "|---|---|---|---|---|---|---|---|\n";
+  std::vector<const model::CrossScore*> chosen;
+  for (const auto& s : scores)
+    if (s.ds_choice == chosen_ds &&
+        s.form.name() == (s.contributor == Contributor::Crowbar ? chosen_crowbar : chosen_miller))
+      chosen.push_back(&s);
+  std::sort(chosen.begin(), chosen.end(), [](const model::CrossScore* a, const model::CrossScore* b) {
+    return std::make_tuple(static_cast<int>(a->contributor), a->train, a->test, !a->output_rise, a->event) <
+           std::make_tuple(static_cast<int>(b->contributor), b->train, b->test, !b->output_rise, b->event);
+  });
+  for (const auto* s : chosen)
+    o << "| " << (s->contributor == Contributor::Crowbar ? "crowbar" : "Miller") << " (" << s->form.name() << ") | "
+      << s->train << " → " << s->test << " | " << s->event << " | " << (s->output_rise ? "rise" : "fall") << " | "
+      << s->points << " | " << percent(s->median) << " | " << percent(s->p90) << " | " << percent(s->worst) << " |\n";
+
+  // 2. Numbers a cell gives the model
+  o << "\n## Numbers each cell gives the model\n\n"
+    << "For each event the model of record takes from the cell's own nominal runs Q_state (one number), an "
+       "amplitude and a load shift for each stage (two), and for a stage that does not see the pin's input its "
+       "input slew at the three profile runs (three). The Miller return takes the profile (three), the floor and "
+       "its load shift (two), and the event has its DS (one). The baseline takes Ceff_nom and DS, and L_nom = DS * "
+    << figures4(number_of(m, "l_nom_1", "the model") * 1e15)
+    << " fF follows from DS. Everything else is the inverters' shapes and coefficients.\n\n"
+    << "| cell | event | output edge | stages | model of record | baseline | DS | Q_state fC | ln lambda, crowbar | "
+       "ln lambda, Miller | Ceff_nom fF |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+  std::vector<std::string> at_bound;
+  const json& nominal = member_of(m, "nominal", "the model");
+  for (const auto& item : cells.items()) {
+    const std::string cell = item.key();
+    for (const auto& e : model::read_events(record, cell)) {
+      int numbers = 1 + 5 + 1;
+      std::vector<std::string> shifts;
+      for (const auto& s : e.stages) {
+        numbers += 2 + static_cast<int>(s.input_slews.size());
+        shifts.push_back(fixed(s.log_shift, 3));
+        if (s.at_bound) at_bound.push_back(cell + " " + e.id + " stage " + s.output + " (crowbar, ln lambda " +
+                                           fixed(s.log_shift, 3) + ")");
+      }
+      if (e.miller.at_bound)
+        at_bound.push_back(cell + " " + e.id + " (Miller, ln lambda " + fixed(e.miller.log_shift, 3) + ")");
+      std::string ceff = "none";
+      if (nominal.contains(cell) && nominal[cell].contains(e.id))
+        ceff = figures4(number_of(nominal[cell][e.id], "ceff_nom", cell + " " + e.id) * 1e15);
+      std::string stage_shifts;
+      for (size_t k = 0; k < shifts.size(); ++k) stage_shifts += (k ? ", " : "") + shifts[k];
+      o << "| " << cell << " | " << e.id << " | " << (e.output_rise ? "rise" : "fall") << " | " << e.stages.size()
+        << " | " << numbers << " | " << (ceff == "none" ? 1 : 2) << " | " << figures4(e.ds) << " | "
+        << fixed(e.q_state * 1e15, 4) << " | " << stage_shifts << " | " << fixed(e.miller.log_shift, 3) << " | "
+        << ceff << " |\n";
+    }
+  }
+  o << "\n"
+    << (at_bound.empty() ? std::string("No load shift sits at the bound.")
+                         : "The nominal runs asked for a load shift past the bound at " + listed(at_bound) +
+                               ", which is held at the bound.")
+    << "\n";
+
+  // 3. Both models against the direct runs
+  o << "\n## Against direct ngspice\n\n"
+    << "Each point's modelled figure is compared with the direct run's on the energy bar, " << bar.energy_pct
+    << "% of the simulated value or " << bar.energy_fj
+    << " fJ, whichever is larger, and a share of that allowance over 1 misses. The crowbar is VDD * Q_xc, "
+       "the Miller return VDD * Q_m and the total the internal energy E with both contributors modelled. The "
+       "baseline models the crowbar alone, so its total puts its crowbar in place of the simulated one. The "
+       "model of record is read from the record at each run's own slew and load. The unseen points are the "
+       "unseen-point bench's own, drawn off every grid with a fixed seed and run at the convergence test's "
+       "settings (Proof, section Unseen points). The grid is the inverters' training grid, on which the shapes "
+       "were fitted. Each entry gives the misses and, in parentheses, the worst share.\n\n"
+    << "| set | cell | output edge | points | crowbar | Miller | total | baseline crowbar | baseline total |\n"
+    << "|---|---|---|---|---|---|---|---|---|\n";
+  std::map<std::tuple<int, std::string, std::string>, std::vector<const RecordPoint*>> rows;
+  for (const auto& p : points) rows[{p.set == "unseen" ? 0 : 1, p.cell, edge_rank(p.edge)}].push_back(&p);
+  for (const auto& [key, row] : rows) {
+    std::vector<double> xc, mi, to, bx, bt;
+    for (const RecordPoint* p : row) {
+      xc.push_back(p->crowbar);
+      mi.push_back(p->miller);
+      to.push_back(p->total);
+      bx.push_back(p->baseline_crowbar);
+      bt.push_back(p->baseline_total);
+    }
+    const RecordPoint& f = *row.front();
+    o << "| " << f.set << " | " << f.cell << " | " << f.edge << " | " << row.size() << " | " << misses_worst(xc)
+      << " | " << misses_worst(mi) << " | " << misses_worst(to) << " | " << misses_worst(bx) << " | "
+      << misses_worst(bt) << " |\n";
+  }
+
+  // The model of record's misses at the unseen points, by name
+  struct Miss {
+    const RecordPoint* point;
+    const char* contributor;
+    double modelled, simulated, share;  // J
+  };
+  std::vector<Miss> misses;
+  for (const auto& p : points) {
+    if (p.set != "unseen") continue;
+    if (p.crowbar > 1) misses.push_back({&p, "crowbar", p.vdd * p.record.q_xc, p.vdd * p.q_xc, p.crowbar});
+    if (p.miller > 1) misses.push_back({&p, "Miller", p.vdd * p.record.q_m, p.vdd * p.q_m, p.miller});
+    if (p.total > 1) misses.push_back({&p, "total", p.record_energy, p.energy, p.total});
+  }
+  std::sort(misses.begin(), misses.end(), [](const Miss& a, const Miss& b) {
+    if (a.share != b.share) return a.share > b.share;
+    return std::make_tuple(a.point->cell, a.point->event, a.point->slew, a.point->load, std::string(a.contributor)) <
+           std::make_tuple(b.point->cell, b.point->event, b.point->slew, b.point->load, std::string(b.contributor));
+  });
+  size_t unseen_points = 0;
+  for (const auto& p : points) unseen_points += p.set == "unseen";
+  o << "\nAt the " << unseen_points << " unseen points the model of record holds "
+    << counted(misses.size(), "miss", "misses") << (misses.empty() ? ".\n" : ":\n\n");
+  if (!misses.empty()) {
+    o << "| cell | event | output edge | kind | slew ns | load fF | figure | modelled fJ | simulated fJ | share |\n"
+      << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& x : misses)
+      o << "| " << x.point->cell << " | " << x.point->event << " | " << x.point->edge << " | " << x.point->kind
+        << " | " << figures4(x.point->slew * 1e9) << " | " << figures4(x.point->load * 1e15) << " | "
+        << x.contributor << " | " << fixed(x.modelled * 1e15, 3) << " | " << fixed(x.simulated * 1e15, 3) << " | "
+        << fixed(x.share, 3) << " |\n";
+  }
+
+  const double kLo = 0.0, kHi = 1.2;  // share of the allowance: 6 buckets of 0.2, the bar at 1
+  const int kBuckets = 6;
+  std::map<std::string, std::vector<double>> unseen_share;  // "rise_crowbar" and so on
+  for (const auto& p : points)
+    if (p.set == "unseen") {
+      unseen_share[p.edge + "_crowbar"].push_back(p.crowbar);
+      unseen_share[p.edge + "_miller"].push_back(p.miller);
+      unseen_share[p.edge + "_total"].push_back(p.total);
+      unseen_share[p.edge + "_baseline_crowbar"].push_back(p.baseline_crowbar);
+      unseen_share[p.edge + "_baseline_total"].push_back(p.baseline_total);
+    }
+  for (const char* edge : {"rise", "fall"})
+    for (const auto& [key, name] : {std::pair<std::string, std::string>{"_crowbar", "crowbar"},
+                                    {"_miller", "Miller return"},
+                                    {"_total", "total"}}) {
+      const auto& v = unseen_share[edge + key];
+      o << "\nModel of record, " << name << ", output " << edge << ", unseen points of both cells (" << v.size()
+        << "), share of the allowance:\n\n```\n"
+        << histogram(v, kLo, kHi, kBuckets, "") << "```\n";
+    }
+
+  // 4. The bench's figures
+  o << "\n## The bench's figures\n\n"
+    << "The ratio gates hold the model to the peak of each contributor, where the 2 fJ floor cannot hide a "
+       "wrong model. Each gate's points lie around the greatest entry of the event's measured table, and the "
+       "sum of modelled over the sum of simulated charge there must lie within "
+    << validate::kRatioLow << " and " << validate::kRatioHigh << ". A gate whose table's greatest charge is under "
+    << figures4(validate::kRatioApplicable * 1e15)
+    << " fC does not apply (Proof, section Ratio gates).\n\n"
+    << "| cell | arc | output edge | contributor | status | ratio | table greatest fC | set greatest fC | points |\n"
+    << "|---|---|---|---|---|---|---|---|---|\n";
+  std::sort(gates.begin(), gates.end(), [](const validate::RatioRow& a, const validate::RatioRow& b) {
+    return std::make_tuple(a.cell, a.arc, a.when, edge_rank(a.edge), a.contributor) <
+           std::make_tuple(b.cell, b.arc, b.when, edge_rank(b.edge), b.contributor);
+  });
+  std::vector<std::string> failed, not_applicable;
+  for (const auto& g : gates) {
+    std::string arc = g.when.empty() ? g.arc : g.arc + " when " + g.when;
+    std::string contributor = g.contributor == "miller" ? "Miller" : g.contributor;
+    o << "| " << g.cell << " | " << arc << " | " << g.edge << " | " << contributor << " | " << g.status << " | "
+      << (g.status == "n/a" ? std::string("none") : fixed(g.ratio, 3)) << " | "
+      << fixed(g.table_greatest * 1e15, 3) << " | " << fixed(g.set_greatest * 1e15, 3) << " | " << g.points
+      << " |\n";
+    std::string name = g.contributor + " " + g.cell + " " + arc + " " + g.edge;
+    if (g.status == "fail") failed.push_back(name + (g.reason.empty() ? "" : " (" + g.reason + ")"));
+    if (g.status == "n/a") not_applicable.push_back(name);
+  }
+  o << "\nThe " << gates.size() << " gates hold " << counted(failed.size(), "miss", "misses")
+    << (failed.empty() ? "." : ": " + listed(failed) + ".");
+  if (!not_applicable.empty()) o << " Not applicable: " << listed(not_applicable) << ".";
+  o << "\n\nThe crowbar figure is the model's VDD * Q_xc, read back from the attributes beside each "
+       "internal_power group of the written library, against the direct run's at the unseen points, on the "
+       "energy bar (Proof, section Model of record).\n\n"
+    << "| cell | output edge | points | misses | worst share | worst point |\n|---|---|---|---|---|---|\n";
+  std::map<std::pair<std::string, std::string>, std::vector<const Comparison*>> figure_rows;
+  for (const auto& c : crowbar_figure) figure_rows[{c.cell, edge_rank(c.edge)}].push_back(&c);
+  std::vector<const Comparison*> figure_misses;
+  for (const auto& [key, row] : figure_rows) {
+    const Comparison* w = row.front();
+    int n = 0;
+    for (const Comparison* c : row) {
+      if (worse(*c, *w)) w = c;
+      if (c->miss()) {
+        ++n;
+        figure_misses.push_back(c);
+      }
+    }
+    o << "| " << w->cell << " | " << w->edge << " | " << row.size() << " | " << n << " | " << fixed(w->share(), 3)
+      << " | " << arc_of(*w) << ", " << w->kind << " at " << figures4(w->slew) << " ns, " << figures4(w->load)
+      << " pF: " << fixed(w->table * 1e15, 3) << " against " << fixed(w->simulated * 1e15, 3) << " fJ |\n";
+  }
+  std::sort(figure_misses.begin(), figure_misses.end(),
+            [](const Comparison* a, const Comparison* b) { return worse(*a, *b); });
+  o << "\nThe " << crowbar_figure.size() << " crowbar comparisons hold "
+    << counted(figure_misses.size(), "miss", "misses");
+  if (figure_misses.empty()) {
+    o << ".\n";
+  } else {
+    std::vector<std::string> names;
+    for (const Comparison* c : figure_misses)
+      names.push_back(c->cell + " " + arc_of(*c) + " " + c->edge + " " + c->kind + " at " + figures4(c->slew) +
+                      " ns, " + figures4(c->load) + " pF (share " + fixed(c->share(), 3) + ")");
+    o << ": " << listed(names) << ".\n";
+  }
+
+  // 5. Shares over the grid
+  const double kShareLo = 0.0, kShareHi = 0.7;  // 7 buckets of 10%
+  const int kShareBuckets = 7;
+  const double kNoCrowbar = 1e-18;  // C
+  o << "\n## Crowbar and Miller return in the internal energy\n\n"
+    << "Over every point of each cell's grid, a contributor's share of the gross internal charge is Q_c / "
+       "(|Q_state| + |Q_xc| + |Q_m|), with Q_c its own charge and its sign kept, from the measurement records.\n\n"
+    << "| cell | output edge | points | crowbar median | crowbar greatest | Miller median | Miller greatest |\n"
+    << "|---|---|---|---|---|---|---|\n";
+  std::map<std::string, std::vector<double>> crowbar_share;
+  std::map<std::string, int> no_crowbar;
+  for (const auto& [key, g] : grid) {
+    std::string edge = key.second == "0" ? "rise" : "fall";
+    o << "| " << key.first << " | " << edge << " | " << g.crowbar.size() << " | "
+      << percent(validate::median(g.crowbar)) << " | "
+      << percent(*std::max_element(g.crowbar.begin(), g.crowbar.end())) << " | "
+      << percent(validate::median(g.miller)) << " | " << percent(*std::max_element(g.miller.begin(), g.miller.end()))
+      << " |\n";
+    for (size_t k = 0; k < g.crowbar.size(); ++k) {
+      if (std::fabs(g.q_xc[k]) < kNoCrowbar) ++no_crowbar[edge];
+      else crowbar_share[edge].push_back(g.crowbar[k]);
+    }
+  }
+  for (const char* edge : {"rise", "fall"}) {
+    const auto& v = crowbar_share[edge];
+    o << "\nCrowbar share, output " << edge << ", every cell: " << no_crowbar[edge]
+      << " grid points carry no crowbar beyond leakage (|Q_xc| under 0.001 fC), and the other " << v.size()
+      << " hold:\n\n```\n" << histogram(v, kShareLo, kShareHi, kShareBuckets, "") << "```\n";
+  }
+
+  std::string picture = std::filesystem::path(hist).replace_extension(".png").string();
+  o << "\nThe CSV behind this report is " << csv << " (every point, both models), and the picture " << picture
+    << " holds the unseen points' histograms beside the baseline's and the crowbar share over the grid.\n";
+
+  // Per point
+  std::ostringstream c;
+  c << "set,cell,event,edge,kind,slew_ns,load_pf,q_xc_fc,q_m_fc,q_state_fc,energy_fj,baseline_q_xc_fc,"
+       "record_q_xc_fc,record_q_m_fc,record_energy_fj,baseline_share_crowbar,baseline_share_total,"
+       "record_share_crowbar,record_share_miller,record_share_total\n";
+  for (const auto& p : points) {
+    char line[600];
+    std::snprintf(line, sizeof line,
+                  "%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g\n",
+                  p.set.c_str(), p.cell.c_str(), p.event.c_str(), p.edge.c_str(), p.kind.c_str(), p.slew * 1e9,
+                  p.load * 1e12, p.q_xc * 1e15, p.q_m * 1e15, p.q_state * 1e15, p.energy * 1e15, p.baseline_xc * 1e15,
+                  p.record.q_xc * 1e15, p.record.q_m * 1e15, p.record_energy * 1e15, p.baseline_crowbar,
+                  p.baseline_total, p.crowbar, p.miller, p.total);
+    c << line;
+  }
+
+  std::vector<std::pair<std::string, std::vector<double>>> columns;
+  for (const char* edge : {"rise", "fall"})
+    for (const char* key : {"_crowbar", "_miller", "_total", "_baseline_crowbar", "_baseline_total"})
+      columns.emplace_back(edge + std::string(key), unseen_share[edge + std::string(key)]);
+  write_text(csv, c.str());
+  write_text(hist, bucket_csv(columns, kLo, kHi, kBuckets, true));
+  write_text(share_hist_path(hist), bucket_csv({{"rise", crowbar_share["rise"]}, {"fall", crowbar_share["fall"]}},
+                                               kShareLo, kShareHi, kShareBuckets, false));
+  write_text(md, o.str());
   return 0;
 }
 

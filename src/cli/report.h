@@ -34,6 +34,20 @@ int report_model(const std::string& model, const std::vector<std::string>& runs_
                  const std::vector<std::string>& measures, const std::string& md, const std::string& csv, const std::string& hist, const std::string& command,
                  const std::string& commit);
 
+// The model of record beside the baseline: the choice of form and DS, the numbers each cell gives
+// the model, both models against the direct runs at the unseen points and over the training grid, the
+// bench's ratio gates and crowbar figure (its ratio and comparison CSVs, which must hold the crowbar
+// figure), and the contributors' shares of the gross internal charge over the grid. `model` must hold
+// the record. `hist` takes the unseen points' counts for the picture, and the file named as `hist`
+// with -share before its extension the grid's crowbar share. Returns the exit status.
+int report_model_record(const std::string& model, const std::vector<std::string>& runs_csvs,
+                        const std::vector<std::string>& measures, const std::vector<std::string>& ratio_csvs,
+                        const std::vector<std::string>& unseen_csvs, const std::string& md, const std::string& csv,
+                        const std::string& hist, const std::string& command, const std::string& commit);
+
+// The grid's crowbar share counts beside `hist`: build/reports/h.csv gives build/reports/h-share.csv.
+std::string share_hist_path(const std::string& hist);
+
 // A histogram's counts for its picture: bucket_from,bucket_to and a column each, one row a bucket
 // of [lo, hi), and with open_last a last row from hi to inf.
 std::string bucket_csv(const std::vector<std::pair<std::string, std::vector<double>>>& columns, double lo, double hi,

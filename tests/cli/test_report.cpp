@@ -1,6 +1,7 @@
 // The text histogram of the reports, and the unseen-point report.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -135,7 +136,7 @@ TEST(UnseenReport, NamesTheMissAndItsShare) {
   std::string md = slurp(make(kOneMiss, scratch("miss")).md);
   EXPECT_NE(md.find("# Unseen points: written tables against direct ngspice, tt_025C_1v80\n"), std::string::npos);
   EXPECT_NE(md.find("Made by `uvix report-unseen` at commit abc1234."), std::string::npos);
-  EXPECT_NE(md.find("The 15 comparisons (8 energy, 4 delay, 3 slew) hold one miss."), std::string::npos);
+  EXPECT_NE(md.find("The 15 comparisons (8 energy, 4 delay, 3 slew, 0 crowbar) hold one miss."), std::string::npos);
   EXPECT_NE(md.find("One point misses:"), std::string::npos);
   EXPECT_NE(md.find("| sky130_fd_sc_hd__nand2_1 | A->Y when B | fall | energy | corner | 1.5 | 0.2 | 45.00 fJ | "
                     "42.00 fJ | 2.10 fJ | 1.429 |"),
@@ -390,5 +391,166 @@ TEST(ModelReport, TrainingPointWithoutEnergyFails) {
   EXPECT_ANY_THROW(uvix::cli::report_model(model, {kCases + "/report/model-runs.csv"},
                                            {kCases + "/model/measure_inv_1.json"}, dir + "/r.md", dir + "/r.csv",
                                            dir + "/h.csv", "test", "none"));
+  std::filesystem::remove_all(dir);
+}
+
+// ---- The model of record beside the baseline
+
+namespace {
+
+// The baseline of test_model with the hand-made record: flat shapes, so inv_1's rising output models
+// Q_xc = 2 fC and Q_m = 1 fC (E = 19.8 fJ), its falling output 1 fC and 0.5 fC.
+std::string record_model(const std::string& dir) {
+  nlohmann::json m = uvix::model::read_json(test_model(dir));
+  m["record"] = uvix::model::read_json(kCases + "/report/record.json");
+  std::ofstream(dir + "/record-model.json") << m.dump(1);
+  return dir + "/record-model.json";
+}
+
+struct RecordInputs {
+  std::string model, runs = kCases + "/report/record-runs.csv", measure = kCases + "/report/record-measure.json",
+                     ratio = kCases + "/report/record-ratio.csv", unseen = kCases + "/report/record-unseen.csv";
+};
+
+std::string record_report(const RecordInputs& in, const std::string& dir) {
+  EXPECT_EQ(uvix::cli::report_model_record(in.model, {in.runs}, {in.measure}, {in.ratio}, {in.unseen}, dir + "/r.md",
+                                           dir + "/r.csv", dir + "/h.csv", "make report", "abc1234"),
+            0);
+  return slurp(dir + "/r.md");
+}
+
+std::string reversed(const std::string& path, const std::string& to) {
+  auto lines = lines_of(slurp(path));
+  std::ofstream out(to);
+  out << lines.front() << "\n";
+  for (size_t k = lines.size() - 1; k > 0; --k) out << lines[k] << "\n";
+  return to;
+}
+
+}  // namespace
+
+// Rising output: 3.6 fJ of crowbar modelled against 1.61 and 1.59 fJ simulated, 1.99 and 2.01 fJ off
+// a 2 fJ allowance; the total is off by the same.
+TEST(RecordReport, NamesTheMissJustPastTheBar) {
+  std::string dir = scratch("record-miss");
+  RecordInputs in;
+  in.model = record_model(dir);
+  std::string md = record_report(in, dir);
+  EXPECT_NE(md.find("Made by `make report` at commit abc1234."), std::string::npos);
+  EXPECT_NE(md.find("| unseen | sky130_fd_sc_hd__inv_1 | rise | 2 | 1 (1.005) | 0 (0.000) | 1 (1.005) |"),
+            std::string::npos) << md;
+  EXPECT_NE(md.find("| unseen | sky130_fd_sc_hd__inv_1 | fall | 1 | 0 (0.000) | 0 (0.000) | 0 (0.000) |"),
+            std::string::npos) << md;
+  EXPECT_NE(md.find("At the 3 unseen points the model of record holds 2 misses:"), std::string::npos) << md;
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__inv_1 | A:fall | rise | drawn | 0.6 | 5 | crowbar | 3.600 | 1.590 | 1.005 |"),
+            std::string::npos) << md;
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__inv_1 | A:fall | rise | drawn | 0.6 | 5 | total | 19.800 | 17.790 | 1.005 |"),
+            std::string::npos) << md;
+  EXPECT_EQ(md.find("| drawn | 0.5 | 4 |"), std::string::npos) << md;  // 0.995 passes
+  EXPECT_NE(md.find("The 4 gates hold one miss: crowbar sky130_fd_sc_hd__inv_1 A->Y rise (ratio 1.31 is outside "
+                    "0.8 to 1.25). Not applicable: miller sky130_fd_sc_hd__inv_1 A->Y fall."),
+            std::string::npos) << md;
+  EXPECT_NE(md.find("The 3 crowbar comparisons hold one miss: sky130_fd_sc_hd__inv_1 A->Y rise drawn at 0.6 ns, "
+                    "0.005 pF (share 1.005)."),
+            std::string::npos) << md;
+  EXPECT_NE(md.find("The nominal runs asked for a load shift past the bound at sky130_fd_sc_hd__inv_1 A:rise stage "
+                    "Y (crowbar, ln lambda -2.000)"),
+            std::string::npos) << md;
+  std::filesystem::remove_all(dir);
+}
+
+// Scores and shares worked by hand from the case files
+TEST(RecordReport, ChoiceAndGridSharesByHand) {
+  std::string dir = scratch("record-hand");
+  RecordInputs in;
+  in.model = record_model(dir);
+  std::string md = record_report(in, dir);
+  // A candidate's score is its greatest p90: 12% over 10%, 15% over 9%.
+  EXPECT_NE(md.find("| u0 w0 t0, offset 1 fF | output_edge | 12.0% | 30.0% | crowbar |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| u0 w0 t0, offset 3 fF | output_edge | 15.0% | 25.0% | Miller |"), std::string::npos) << md;
+  // Q_state 1, one stage 2, Miller 5, DS 1
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__inv_1 | A:fall | rise | 1 | 9 | 2 | 1 | 10.0000 |"), std::string::npos) << md;
+  // Crowbar shares 2/13, 2/10, 2/5 and 0: median 17.7%, greatest 40%; Miller 1/13, 1/10, 1/5 and 1/11.
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__inv_1 | rise | 4 | 17.7% | 40.0% | 9.5% | 20.0% |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| sky130_fd_sc_hd__inv_1 | fall | 4 | 40.0% | 40.0% | 20.0% | 20.0% |"), std::string::npos) << md;
+  EXPECT_NE(md.find("Crowbar share, output rise, every cell: 1 grid points carry no crowbar beyond leakage"),
+            std::string::npos) << md;
+  auto share = lines_of(slurp(dir + "/h-share.csv"));
+  ASSERT_EQ(share.size(), 8u);
+  EXPECT_EQ(share[0], "bucket_from,bucket_to,rise,fall");
+  EXPECT_EQ(share[2], "0.1,0.2,1,0");  // 2/13
+  EXPECT_EQ(share[5], "0.4,0.5,1,4");  // 2/5, and every falling point
+  std::filesystem::remove_all(dir);
+}
+
+TEST(RecordReport, WorstIsTheGreatestInEitherOrder) {
+  std::string dir = scratch("record-order");
+  RecordInputs forward;
+  forward.model = record_model(dir);
+  RecordInputs backward = forward;
+  backward.runs = reversed(forward.runs, dir + "/runs.csv");
+  backward.ratio = reversed(forward.ratio, dir + "/ratio.csv");
+  backward.unseen = reversed(forward.unseen, dir + "/unseen.csv");
+  nlohmann::json m = uvix::model::read_json(forward.model);
+  auto& scores = m["record"]["choice"]["scores"];
+  std::reverse(scores.begin(), scores.end());
+  backward.model = dir + "/reversed-model.json";
+  std::ofstream(backward.model) << m.dump(1);
+
+  std::string a = record_report(forward, scratch("record-order-a"));
+  std::string b = record_report(backward, scratch("record-order-b"));
+  auto body = [](const std::string& md) { return md.substr(0, md.find("The CSV behind")); };
+  EXPECT_EQ(body(a), body(b));
+  EXPECT_NE(a.find("| sky130_fd_sc_hd__inv_1 | rise | 2 | 1 | 1.005 | A->Y, drawn at 0.6 ns, 0.005 pF: 3.600 against "
+                   "1.590 fJ |"),
+            std::string::npos) << a;
+  EXPECT_NE(a.find("| u0 w0 t0, offset 1 fF | output_edge | 12.0% |"), std::string::npos) << a;
+  std::filesystem::remove_all(dir);
+}
+
+TEST(RecordReport, MissingOrGarbledInputFails) {
+  std::string dir = scratch("record-bad");
+  RecordInputs good;
+  good.model = record_model(dir);
+  auto fails = [&](const RecordInputs& in) {
+    EXPECT_ANY_THROW(uvix::cli::report_model_record(in.model, {in.runs}, {in.measure}, {in.ratio}, {in.unseen},
+                                                    dir + "/r.md", dir + "/r.csv", dir + "/h.csv", "c", "x"));
+  };
+  RecordInputs in = good;
+  in.ratio = dir + "/none.csv";
+  fails(in);
+  in = good;
+  in.ratio = kCases + "/report/unseen-garbled.csv";
+  fails(in);
+  in = good;
+  in.unseen = kCases + "/report/record-ratio.csv";
+  fails(in);
+  in = good;
+  in.unseen = kCases + "/report/unseen-one-miss.csv";  // no crowbar figure
+  fails(in);
+  in = good;
+  in.runs = kCases + "/report/unseen-garbled.csv";
+  fails(in);
+  in = good;
+  in.measure = kCases + "/report/model-measure.json";  // no q_m or q_state
+  fails(in);
+  in = good;
+  in.model = test_model(dir);  // the baseline alone
+  fails(in);
+
+  nlohmann::json m = uvix::model::read_json(good.model);
+  m["record"]["cells"]["sky130_fd_sc_hd__inv_1"][0].erase("q_state");
+  std::ofstream(dir + "/garbled.json") << m.dump(1);
+  in = good;
+  in.model = dir + "/garbled.json";
+  fails(in);
+  m = uvix::model::read_json(good.model);
+  m["record"]["choice"]["scores"][0]["form"] = "u0 w0, offset 1 fF";
+  std::ofstream(dir + "/garbled-form.json") << m.dump(1);
+  in.model = dir + "/garbled-form.json";
+  fails(in);
+
+  for (const char* name : {"r.md", "r.csv", "h.csv", "h-share.csv"})
+    EXPECT_FALSE(std::filesystem::exists(dir + "/" + name)) << name;
   std::filesystem::remove_all(dir);
 }
