@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
-V5 and W1 to W3 of the fifth. The faults are F1 to F7, and cases 1 and 2 follow the table with
+V5 and W1 to W3 of the fifth. The faults are F1 to F10, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -33,12 +33,14 @@ low for cost or wording with no wrong result.
        against .meas integrals in batch ngspice.
    * - O2 drive strength of the wrong network
      - high
-     - handled in part
+     - handled
      - Each event's nominal runs give its output edge's DS, and from the arc's two edges the weaker
-       network's and their geometric mean (Measurement method, section Nominal runs). The choice
-       among them, made on the inverters alone before any other cell is run, is not made yet.
-     - ``DriveCandidates.*`` (tests/measure/test_nominal.cpp) and ``NominalRuns.InverterThenClkinv8``
-       (tests/flow/test_nominal.cpp). Pending row plan:model:drive-strength.
+       network's and their geometric mean (Measurement method, section Nominal runs). The choice was
+       made on the inverters alone, fitting on one and predicting the other: the three candidates
+       score exactly alike, because each cell's load shift absorbs a constant factor on L / DS, and
+       the tie goes to the output edge's DS (Cross-current model, section Choice).
+     - ``DriveCandidates.*`` (tests/measure/test_nominal.cpp), ``NominalRuns.InverterThenClkinv8``
+       (tests/flow/test_nominal.cpp), and the choice's table in reports/xc-model.md.
    * - O3 no ``when`` in the kit's power groups
      - high
      - not built yet
@@ -58,11 +60,12 @@ low for cost or wording with no wrong result.
      - handled
      - The unseen-point bench reads the merged library back and interpolates each rise_power and
        fall_power table bilinearly, as OpenSTA does, against the direct run of the same output edge
-       (Proof, section Unseen points). It reads no model attributes yet, because none are written.
+       (Proof, section Unseen points), and it reads the model's attributes back to judge the crowbar
+       itself (Proof, section Model of record).
      - ``UnseenJudge.SwappedPowerTablesMissOnEnergy`` (tests/validate/test_unseen.cpp),
        ``UnseenBench.ThroughTheCommittedStatus`` (tests/flow/unseen_cli.sh), and signoff item faults
        with power_edges_swapped and energy_scale_1000, each caught by spec row
-       unseen_energy_misses. Pending row plan:model:attributes for the attributes.
+       unseen_energy_misses; the rows model_crowbar_misses and model_crowbar_worst.
    * - L1 a cell that misses is still merged
      - high
      - handled
@@ -92,11 +95,13 @@ low for cost or wording with no wrong result.
        doubled and still agrees with batch ngspice at the table's four corners.
    * - L4 linear load term extrapolates below zero
      - high
-     - not built yet
-     - Grids reaching past the fit's range are to be refused, and a negative Ceff_xc written as
-       zero and counted. The unseen-point bench includes the four table corners of every case.
-     - ``DrawPoints.CornersLastIntervalsAndDrawnPoints`` (tests/validate/test_points.cpp). Pending
-       row plan:model:of-record.
+     - handled
+     - A grid reaching past the fit's range by more than 0.1% is refused, and a contributor below
+       zero is written as zero and counted (Cross-current model, section Regeneration). The
+       unseen-point bench includes the four table corners of every case.
+     - ``DrawPoints.CornersLastIntervalsAndDrawnPoints`` (tests/validate/test_points.cpp),
+       ``Record.GridPastRange``, ``Regrid.OutsideRangeLeavesLibrary`` and
+       ``Record.EnergyClipsBelowZero`` (tests/model).
    * - L5 measurement faults and the cache
      - medium
      - handled
@@ -145,11 +150,12 @@ low for cost or wording with no wrong result.
        reports/liberty-roundtrip.md.
    * - S1 the internal charge moves with slew and load
      - high
-     - handled in part
-     - Every record holds q_p, q_xc and q_xc_window, from which Q_state = Q_P - Q_w and
-       Q_m = Q_xc - Q_w follow. The model that carries Q_xc and Q_m as two contributors is not
-       built yet.
-     - Pending row plan:model:of-record.
+     - handled
+     - The model of record carries Q_state as one number an event and Q_xc and Q_m as two
+       contributors, E = VDD * (Q_state + Q_xc - Q_m), and the written internal_power tables come
+       from it (Cross-current model).
+     - ``WrittenModel.Inverter1ByHandAtTheCrowbarPeak`` (tests/model/test_written.cpp), the
+       unseen points' energy rows and reports/xc-model.md.
    * - S2 the time step follows the window
      - high
      - handled
@@ -169,23 +175,32 @@ low for cost or wording with no wrong result.
      - Pending row plan:arcs:when-groups.
    * - R1 one drive strength cannot carry both contributors
      - high
-     - not built yet
-     - Each contributor is to take its amplitude and load scale from the cell's own nominal runs,
-       with only the shape fitted on the inverters. The choice is judged in both directions by
-       relative error with no floor.
-     - Pending rows plan:model:of-record and plan:model:drive-strength.
+     - handled
+     - Each contributor takes its amplitude and load shift from the cell's own nominal runs, and
+       only the shapes are fitted on the inverters; Miller return takes its slew profile from the
+       cell's runs as well. The choice was judged in both directions by relative error with no floor
+       (Cross-current model, sections Calibration and Choice). This departs from the reference's
+       single nominal value: an inverter event gives the model eight numbers (Q_state, a stage's
+       amplitude and shift, three profile charges, the floor and the Miller shift) and its DS,
+       against the reference's Ceff_nom and DS, because one nominal point cannot carry both
+       contributors. reports/xc-model.md counts them for every cell.
+     - ``Record.Calibrate*`` (tests/model/test_record.cpp) and the choice's table in
+       reports/xc-model.md.
    * - R2 no gate on the Miller contributor of drive-1 cells
      - high
-     - not built yet
-     - A ratio gate with no floor is to judge the Miller contributor as case 1's gate judges the
-       crowbar, with a planted fault that sets it to zero.
-     - Pending row plan:bench:miller-ratio.
+     - handled
+     - A ratio gate with no floor judges Miller return for every event (Proof, section Ratio gates),
+       and the planted fault miller_zero sets it to zero.
+     - ``RatioGate.*`` (tests/validate/test_ratio.cpp), ``UnseenRatio.*``, the row
+       miller_ratio_fails and the fault miller_zero.
    * - R3 the crowbar ratio rests on where random points fall
      - high
-     - not built yet
-     - The gate is to take at least three fixed off-grid points an arc edge in the peak region, and
-       it fails when the set's greatest charge is under 0.5 fC.
-     - Pending row plan:bench:crowbar-ratio.
+     - handled
+     - The gate takes at least three fixed off-grid points around the peak of each event's own
+       table; V5 and W1 replaced the 0.5 fC rule by "under half the table's peak fails" and "a table
+       under 0.5 fC is not applicable". The planted fault load_term_sign is caught by it.
+     - ``RatioPoints.*`` (tests/validate/test_ratio.cpp), ``UnseenRatio.*``, the row
+       crowbar_ratio_fails and the fault load_term_sign.
    * - R4 the gates file can be dropped with the lock passing
      - high
      - handled
@@ -233,7 +248,7 @@ low for cost or wording with no wrong result.
    * - P4 nominal runs on the table's own rows
      - high
      - handled
-     - Six nominal runs an event at 12.5 ps and 1.2 ns, on no table index; a run within 0.1% of an
+     - Seven nominal runs an event at 12.5 ps, 0.2 ns and 1.2 ns, on no table index; a run within 0.1% of an
        index value is refused, and the bench draws no slew within 0.1% of a nominal slew. UVIX
        departs from the reference, which has one nominal value an arc, because one nominal point
        cannot carry both contributors (R1). The reference's form is fitted and reported as the
@@ -354,29 +369,33 @@ low for cost or wording with no wrong result.
        ``CrowbarFlow.IdleMiddleChannelGivesNothing``; planted fault supply_minimum.
    * - V4 the inverters give no shape for the glitch term
      - high
-     - not built yet
-     - With the flow the term is gone. The model of record, each contributor's load shift bounded
-       (\|ln lambda\| <= 2) and a cell that needs the bound reported, is built with the model.
-     - Pending row plan:model:of-record.
+     - handled
+     - With the flow the term is gone. Each contributor's load shift is bounded, \|ln lambda\| <= 2,
+       and an event that needs the bound is flagged at_bound in xc_model.json and the library's
+       attributes and named in reports/xc-model.md; the inverters need at most 0.54.
+     - ``Record.CalibrateHoldsShiftAtBound`` (tests/model/test_record.cpp).
    * - V5 a ratio gate cannot be formed on a cell whose crowbar stays small
      - high
-     - not built yet
+     - handled
      - The gate's points sit at the peak of the event's own measured table; a set under half that
-       peak fails, and a table whose greatest charge is under 0.5 fC stands as not applicable with
-       that figure printed. Built with the ratio gates.
-     - Pending rows plan:bench:crowbar-ratio and plan:bench:miller-ratio.
+       peak fails, and a table whose greatest charge is under 0.5 fC stands as not applicable, runs
+       no point, and has that figure printed in the bench, the status row and reports/xc-model.md.
+     - ``RatioGate.UnderHalfThePeakFails``, ``RatioGate.UnderHalfAFemtocoulombNotApplicable``,
+       ``UnseenRatio.UnderHalfAFemtocoulombRunsNothing`` and
+       ``UnseenRatio.FailedGateLeavesTheCellOutAndNotApplicableIsNamed``.
    * - W1 the two ratio-gate rules worked on different sets
      - high
-     - not built yet
-     - Both rules work on the event's own table, (arc, side state, edge). Built with the ratio gates.
-     - Pending rows plan:bench:crowbar-ratio and plan:bench:miller-ratio.
+     - handled
+     - Both rules work on the event's own table, (arc, side state, edge), one gate a contributor.
+     - ``UnseenRatio.TwoGatesACaseAtTheTablePeak``.
    * - W2 Miller return peaks at 0.1 to 1.5 ns, and the model took it from the fastest runs
      - high
-     - not built yet
+     - handled
      - Miller return takes its slew profile from the cell's own runs at 12.5 ps, 0.2 ns and 1.2 ns
-       (a seventh nominal run), for the event as a whole, and the Miller gate's points sit at the
-       table's measured peak. Built with the model.
-     - Pending rows plan:model:of-record and plan:bench:miller-ratio.
+       (the seventh nominal run, 0.2 ns at 3 fF * DS), for the event as a whole, and the Miller
+       gate's points sit at the table's measured peak.
+     - ``NominalPlan.SevenRunsInOrderAtADriveOfTwo`` (tests/measure/test_nominal.cpp),
+       ``Record.PredictByHand`` and the Miller gates in reports/xc-model.md.
    * - W3 no second simulation told the flow from the minimum of the supply currents
      - high
      - handled
@@ -448,11 +467,36 @@ low for cost or wording with no wrong result.
        ``make report`` on a clean tree drew nothing. The folders are made first, and a file that
        cannot be written stops the report.
      - ``make report`` on a tree with no build/reports.
+   * - F8 a refused grid left a half-regridded library
+     - medium
+     - handled
+     - ``regrid`` added the new template and rewrote rise_power before it checked fall_power, whose
+       DS may differ, so a grid refused on one edge or cell left the others rewritten. Every group
+       is now read and its grid checked before any table or template is written.
+     - ``Regrid.OutsideRangeAddsNoTemplate`` and ``Regrid.OutsideForOneEdgeLeavesLibrary``
+       (tests/model/test_regrid.cpp).
+   * - F9 the attributes' reader took what the record refuses
+     - high
+     - handled
+     - A DS or profile load of zero, a reversed range, descending slews or a repeated profile slew
+       read from a library wrote non-finite or wrong tables. The reader now applies the record's own
+       checks (model::check_event, model::check_range), and a table entry that is not finite stops
+       the writer.
+     - ``Regrid.RefusesWhatJsonRefuses`` (tests/model/test_regrid.cpp).
+   * - F10 a load shift on a scan point was solved to the next one
+     - low
+     - handled
+     - When the shift's equation was zero exactly on a scan point, the bisection of the next
+       interval started from that zero and could return its far end. A zero on a scan point is now
+       the root itself.
+     - ``Record.CalibrateShiftOnScanPoint`` (tests/model/test_record.cpp).
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
-     - not built yet
-     - A gate with no absolute floor is to stand beside the bar of 5% or 2 fJ (see case 1 below).
-     - Pending row plan:bench:crowbar-ratio.
+     - handled
+     - A gate with no absolute floor stands beside the bar of 5% or 2 fJ for each contributor (see
+       case 1 below, and Proof, section Ratio gates).
+     - The rows crowbar_ratio_fails and miller_ratio_fails, and the faults load_term_sign and
+       miller_zero.
    * - Case 2 one power table stands for several side states
      - high
      - not built yet

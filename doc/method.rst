@@ -273,24 +273,28 @@ xnor2_1's second stage.
 Nominal runs
 ------------
 
-Every event (arc, side state and output edge) also gets six nominal runs, at the same slews and
+Every event (arc, side state and output edge) also gets seven nominal runs, at the same slews and
 the same loads relative to drive in every cell. They give the cross-current model what it takes
-from each cell, and the model never sees a cell's cross-current data over its grid.
+from each cell, and the model never sees a cell's cross-current data over its grid (Cross-current
+model, section Calibration).
 
 =========  ===============  ========================  ========================================
 role       slew             load                      gives
 =========  ===============  ========================  ========================================
 drive      1.2 ns (s_nom)   3 fF                      the delay slope
 drive      1.2 ns           25 fF                     the delay slope
-fast       12.5 ps          3 fF * DS                 Miller return where it peaks
-fast       12.5 ps          25 fF * DS                its load scale
-nominal    1.2 ns           3 fF * DS (L_nom)         Ceff_nom and Q_state of the reference's form
-slow       1.2 ns           25 fF * DS                the crowbar's load scale
+fast       12.5 ps          3 fF * DS                 the Miller profile's fast end
+fast       12.5 ps          25 fF * DS                the Miller floor
+nominal    1.2 ns           3 fF * DS (L_nom)         Ceff_nom, Q_state, each stage's crowbar
+                                                      amplitude and the Miller profile's slow end
+slow       1.2 ns           25 fF * DS                each stage's crowbar load shift and the
+                                                      Miller load shift
+mid        0.2 ns           3 fF * DS                 the Miller profile's middle
 =========  ===============  ========================  ========================================
 
 The delay slope is the drive runs' delay difference over 22 fF, and DS, the drive strength of the
 event's output edge, is inv_1's slope for the same output edge over the cell's own. inv_1 is the
-reference, so its DS is 1 and its last two runs are its drive runs again. The drive runs cannot be
+reference, so its DS is 1 and its nominal and slow runs are its drive runs again. The drive runs cannot be
 relative to the drive they measure, so their loads are the same for every cell. The other
 candidates for DS (design review O2) are the weaker network's, the smaller DS of the arc's two
 output edges in the same side state, and the geometric mean of the event's own DS and the weaker

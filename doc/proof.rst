@@ -85,6 +85,60 @@ signoff runs the bench as the ``[[bench]]`` named unseen, and the rows of signof
 hold the corner's misses at 0, its worst shares at 1 or less, and each constant at its value. Those
 rows join the lock unchanged at the next review.
 
+Model of record
+---------------
+
+The written internal_power tables come from the model of record, and each internal_power group
+carries the model beside its tables as ``define``'d attributes (Cross-current model, section
+Attributes). At every unseen point the bench also reads those attributes back, evaluates the
+model's crowbar charge Q_xc there, and compares VDD * Q_xc with the direct run's on the energy
+bar, 5% or 2 fJ. The figures are ``crowbar_misses``, ``crowbar_worst`` and ``crowbar_points``, per
+cell and edge and over the corner, with the bar's constants ``crowbar_bar_pct`` and
+``crowbar_bar_fj``. A library without the attributes gives no crowbar figure, and the rows of
+signoff/model.gates.toml that judge it then fail for want of it. The energy figures above judge the
+model's tables as a whole, Miller return and Q_state included.
+
+Ratio gates
+-----------
+
+The 2 fJ floor carries any crowbar model on a drive-1 cell, and Miller return of inv_1 never
+reaches it at all (design review, case 1 and R2). Two gates with no floor therefore judge the
+contributors themselves, one for the crowbar Q_xc and one for Miller return Q_m, for every (arc,
+side state, output edge) and each contributor on the event's own measured table in the measurement
+record (build/measure/CORNER/CELL.json).
+
+The gate's points are fixed. The grid point holding the table's greatest charge is found (the
+first in row-major order on a tie), and every grid cell touching it gives its midpoint in ln slew
+and ln load. A peak on an edge touches two cells and one in a corner touches one, so points at the
+ln-fractions (0.25, 0.25), (0.75, 0.25) and (0.25, 0.75) of those cells, counted from the peak's
+side, are added until there are three. Each coordinate is rounded to four figures and none lies
+within 0.1% of an index value. Crowbar peaks at the slowest slew and smallest load, so its points
+sit in the corner cell. Miller return peaks at 0.1 to 1.5 ns (design review W2), wherever its own
+table puts it.
+
+Each point is a direct run at the bench's settings, and the model is read from the library's
+attributes as above. The verdict for each gate is:
+
+==============================================  ===============
+case                                            verdict
+==============================================  ===============
+the table's greatest charge under 0.5 fC        not applicable
+the set's greatest simulated charge under half  fail
+the table's greatest
+sum of modelled over sum of simulated charge    pass
+within 0.8 to 1.25
+otherwise, or a simulated sum not above zero    fail
+==============================================  ===============
+
+A gate that is not applicable is run at no point, and its table's greatest charge is printed in the
+bench (``crowbar_ratio_greatest_fc_...``), in the status row's detail and in reports/xc-model.md;
+the point bar alone then judges that contributor (design review V5, W1). The bench prints, for each
+contributor, ``_fails``, ``_judged`` and ``_not_applicable``, and ``_low`` and ``_high`` over the
+judged gates, per cell and over the corner, and the constants ``ratio_bar_low``,
+``ratio_bar_high``, ``ratio_peak_share``, ``ratio_applicable_fc`` and ``ratio_min_points``. The rows
+of signoff/model.gates.toml hold both counts of failed gates at 0 and pin every constant. A failed
+gate leaves the cell out at the gate step like a point that misses.
+
 The gate step
 -------------
 
@@ -96,10 +150,11 @@ column   holds
 =======  ====================================================================
 corner   the corner
 cell     the cell
-status   ``written`` when no point misses, else ``left-out``
-worst    the greatest share over energy, delay and slew
-misses   the points outside their bar
-detail   the figure, arc, edge, side state (its ``when``), slew and load of the worst point
+status   ``written`` when no point misses and no ratio gate fails, else ``left-out``
+worst    the greatest share over energy, delay, slew and the model's crowbar
+misses   the points outside their bar and the ratio gates that fail
+detail   the figure, arc, edge, side state (its ``when``), slew and load of the worst point, then
+         each failed ratio gate and each one not applicable with its table's greatest charge
 =======  ====================================================================
 
 A cell with one side state has no ``when``, so its detail names none. The Makefile prints the detail
@@ -131,6 +186,9 @@ power_edges_swapped    the writer files output-rise energy under fall_power  spe
                        and output-fall energy under rise_power
 energy_scale_1000      the writer's energy scale is 1000 times too small,    spec:unseen_energy_misses
                        so every power entry is 1000 times too large
+load_term_sign         every load term of the model's shapes is taken with   spec:crowbar_ratio_fails
+                       its sign flipped in the prediction
+miller_zero            the model's prediction sets Miller return to zero     spec:miller_ratio_fails
 =====================  ====================================================  ==========================
 
 The swap passes every check that adds the two edges: signoff's rise-plus-fall energy, a comparison

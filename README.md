@@ -36,23 +36,29 @@ Each arrow is a make rule, each box a file:
     kit Liberty header --uvix header-->  build/header/CORNER.json   thresholds, derate, units, conditions
     kit Liberty cell   --uvix arcs---->  build/arcs/CELL.json       pins, function, arcs, side states; no numbers
     all three          --uvix characterize (libngspice, decks/cell.sp, build/cache)-->  build/measure/CORNER/CELL.json
-    all three + record --uvix nominal-->  build/nominal/CORNER/CELL.json   six nominal runs an arc edge, DS
-    inverters' records --uvix fit------>  build/model/xc_model.json        the reference's form (the baseline)
-    measurement        --uvix write-->   build/lib/CORNER/candidates/CELL.lib   one file a cell
+    all three + record --uvix nominal-->  build/nominal/CORNER/CELL.json   seven nominal runs an arc edge, DS
+    inverters' records --uvix fit------>  build/model/xc_model.json        the model of record and the baseline
+    measurement + model --uvix write-->  build/lib/CORNER/candidates/CELL.lib   one file a cell
     candidate          --uvix bench unseen (the gate step)-->  build/status/CORNER.tsv, build/lib/CORNER/cells/CELL.lib
     header facts       --uvix write-header-->  build/lib/CORNER/cells/header.lib
     cells/*.lib        --uvix merge-->   build/lib/CORNER/uvix_sky130_fd_sc_hd__CORNER.lib
     merged library     --signoff run signoff/uvix.toml
 
-The gate step runs each candidate file against direct ngspice at points off every grid of its
-tables. A cell with a point outside the bar (5% or 2 fJ for energy, 5% or 2 ps for delay and slew)
-is left out: only written cells reach build/lib/CORNER/cells and the merged library.
+Timing comes from the cell's own grid. Internal power comes from the model of record, whose shapes
+are fitted on the two inverters and whose other numbers come from the cell's nominal runs; each
+internal_power group carries the model as `define`'d attributes beside its tables, and `uvix regrid
+CELL.lib --slews ... --loads ...` writes those tables on another grid inside the fit's range with
+no ngspice run (doc/model.rst, Cross-current model). The gate step runs each candidate file against
+direct ngspice at points off every grid of its tables, and the model's crowbar and Miller return at
+fixed points around each event's peak (the ratio gates). A cell with a point outside the bar (5% or
+2 fJ for energy and the model's crowbar, 5% or 2 ps for delay and slew) or a failed ratio gate is
+left out: only written cells reach build/lib/CORNER/cells and the merged library.
 `make lib` copies the header and the written cell files into lib/CORNER/ for a commit, removes any
 other file there, writes lib/status.tsv (each cell written or left out, with its worst error) and
 renews from it the cells of signoff/uvix.toml and the left-out rows of signoff/pending. `signoff
 run` compares the committed files with the ones it finds built, so a stale committed file fails
 sign-off, and runs the unseen-point bench again as its `[[bench]]` unseen, whose rows are in
-signoff/uvix.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md,
+signoff/uvix.gates.toml and, for the model of record and its ratio gates, signoff/model.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md,
 reports/kit-timing.md and reports/xc-model.md (with their CSVs and pictures in build/reports).
 reports/kit-timing.md reads signoff's own comparison with the kit's timing tables, so `make signoff`
 runs before it, and it runs the kit's netlist of each cell beside the extracted one at a few of the
@@ -79,6 +85,7 @@ The same tree serves these operations, each printing what it changed:
 `make fuzz` runs the reader under libFuzzer (clang-19, ASan and UBSan) on the kit's header and single
 cells, with a fixed seed and count; reports/liberty-fuzz.md holds its last run and
 reports/liberty-roundtrip.md the round trip's times and memory beside OpenSTA's and Yosys's reads.
+`uvix scale` does not yet convert the model's attributes (signoff/pending, plan:liberty:scale-model-attributes).
 `uvix --help` lists every subcommand. Input that cannot be read stops with file:line:col and exit
 status 2, and so does a table entry of values or index_N that is not a number or a NUL byte outside
 a comment. A failed point prints the cell, the point and the reason, and the cell is not written.
@@ -91,13 +98,14 @@ a comment. A failed point prints the cell, the point and the reason, and the cel
 | src/spice | libngspice session (dlopen), deck templates, extracted-netlist reader, the result cache |
 | src/measure | crossings, delay and slew, window integrals, cross-current separation and its balance |
 | src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
-| src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures |
+| src/model | the reference's form (the baseline) and the model of record: shapes, calibration from the nominal runs, the choice, and the Liberty attributes |
+| src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures, the ratio gates |
 | src/cli | the `uvix` tool and its reports |
 | decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage) |
 | extract | Magic Tcl for extraction |
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
-| signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the own benches' rows), pending and its check, from-status |
+| signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the unseen points' rows), model.gates.toml (the model's and ratio gates' rows), pending and its check, from-status |
 | sta | Tcl for OpenSTA |
 | tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target; paths.cpp, the only object that names the tree's folder |
 | reports | short reports, each naming the command and commit that made it |
-| doc | method.rst, the measurement method with a worked point; proof.rst, the unseen-point bench, the gate step and what CI costs on 2 cores; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
+| doc | method.rst, the measurement method with a worked point; model.rst, the cross-current model of record; proof.rst, the unseen-point bench, the gate step and what CI costs on 2 cores; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
