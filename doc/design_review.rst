@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
-V5 and W1 to W3 of the fifth. The faults are F1 to F10, and cases 1 and 2 follow the table with
+V5 and W1 to W3 of the fifth. The faults are F1 to F11, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -490,6 +490,15 @@ low for cost or wording with no wrong result.
        interval started from that zero and could return its far end. A zero on a scan point is now
        the root itself.
      - ``Record.CalibrateShiftOnScanPoint`` (tests/model/test_record.cpp).
+   * - F11 the slew-threshold fault left the library instead of failing arcs
+     - medium
+     - handled
+     - With internal power from the model, the shapes refitted on the faulty inv_1 grid and the
+       kept clkinv_8 grid no longer carry inv_1's crowbar, so its ratio gates fail (1.60 and 1.54)
+       and the gate step leaves inv_1 out. signoff's arcs check then has no inv_1 to simulate and
+       passes. The fault is now held by the row crowbar_ratio_fails, which the bench fails on
+       inv_1's candidate file; the arcs check still judges every cell the library holds.
+     - signoff item faults, slew_thresholds_10_90.
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
      - handled
