@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# uvix regrid on the committed inv_1 file: its own grid gives its own tables back, another grid inside
+# the fit's range is written, and a grid outside, a garbled number or a file without the model's
+# attributes is refused with exit 2.
+set -u
+uvix="$1"; root="$2"
+source "$(dirname "$0")/expect.sh"
+lib="$root/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
+work="$(mktemp -d)"
+trap 'rm -rf "$work"' EXIT
+
+slews="0.01,0.01577,0.02487,0.03922,0.06185,0.09753,0.1538,0.2425,0.3825,0.6032,0.9512,1.5"
+loads="$(sed -n '/rise_power/,/values/{s/.*index_2("\(.*\)");/\1/p}' "$lib" | head -1 | tr -d ' ')"
+[ -n "$loads" ] || { echo "regrid: no load index in $lib"; exit 1; }
+expect 0 "12 x 12 internal power tables" "$uvix" regrid "$lib" --slews "$slews" --loads "$loads" -o "$work/same.lib"
+expect 0 "0 differences" "$uvix" compare "$lib" "$work/same.lib"
+
+expect 0 "4 x 3 internal power tables" "$uvix" regrid "$lib" --slews 0.02,0.1,0.5,1.4 --loads 0.001,0.01,0.1 -o "$work/new.lib"
+grep -q 'rise_power ("pwr_4x3")' "$work/new.lib" || { echo "regrid: no 4 x 3 rise_power in new.lib"; fail=1; }
+grep -q 'power_lut_template ("pwr_4x3")' "$work/new.lib" || { echo "regrid: no pwr_4x3 template in new.lib"; fail=1; }
+
+expect 2 "the slew 0.005 ns lies outside the fit's" "$uvix" regrid "$lib" --slews 0.005,0.1 --loads 0.001 -o "$work/x.lib"
+expect 2 "lies outside the fit's" "$uvix" regrid "$lib" --slews 0.1 --loads 0.001,0.6 -o "$work/x.lib"
+expect 2 "not a number: 0.1x" "$uvix" regrid "$lib" --slews 0.02,0.1x --loads 0.001 -o "$work/x.lib"
+expect 2 "internal_power of A" "$uvix" regrid "$root/tests/cases/validate/inv_small.lib" --slews 0.1 --loads 0.001 -o "$work/x.lib"
+[ ! -e "$work/x.lib" ] || { echo "regrid: a refused grid left x.lib"; fail=1; }
+exit $fail
