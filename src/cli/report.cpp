@@ -882,7 +882,7 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
   const std::string profile_load = figures4(profile.profile_load / first.front().ds * 1e15) + " fF * DS";
   o << "The model of record gives each event (arc, side state and output edge) of a cell its internal energy as\n\n"
     << "    E = VDD * (Q_state + Q_xc - Q_m)\n\n"
-    << "Q_state depends only on the two settled states, so it is one number an event, taken from the cell's "
+    << "Q_state moves by about 2% over a table (design review S1), so it is one number an event, taken from the cell's "
        "nominal run (Measurement method, section Separating the cross current). The crowbar Q_xc is filed by "
        "channel-connected stage. Each stage gives amplitude * exp(shape(s_in, L / DS, ln lambda)), where the shape "
        "is the inverters' for the stage's own output edge, s_in is the stage's input slew and lambda shifts the "

@@ -1,12 +1,12 @@
 # Cross-current model: the model of record beside the baseline, tt_025C_1v80
 
-Made by `make report` at commit 62809d3.
+Made by `make report` at commit 83c417e-dirty.
 
 The model of record gives each event (arc, side state and output edge) of a cell its internal energy as
 
     E = VDD * (Q_state + Q_xc - Q_m)
 
-Q_state depends only on the two settled states, so it is one number an event, taken from the cell's nominal run (Measurement method, section Separating the cross current). The crowbar Q_xc is filed by channel-connected stage. Each stage gives amplitude * exp(shape(s_in, L / DS, ln lambda)), where the shape is the inverters' for the stage's own output edge, s_in is the stage's input slew and lambda shifts the load, held to |ln lambda| <= 2. The amplitude and the shift come from the cell's nominal and slow runs (Measurement method, section Nominal runs). A stage that does not drive the pin is read at 3 fF a unit of DS. The Miller return Q_m is taken for the event as a whole. The cell's own runs at 12.5 ps, 0.2 ns and 1.2 ns, all at 3 fF * DS, give its slew profile, the inverters' Miller shape carries that to other loads, and the fast run at 25 fF * DS gives a floor:
+Q_state moves by about 2% over a table (design review S1), so it is one number an event, taken from the cell's nominal run (Measurement method, section Separating the cross current). The crowbar Q_xc is filed by channel-connected stage. Each stage gives amplitude * exp(shape(s_in, L / DS, ln lambda)), where the shape is the inverters' for the stage's own output edge, s_in is the stage's input slew and lambda shifts the load, held to |ln lambda| <= 2. The amplitude and the shift come from the cell's nominal and slow runs (Measurement method, section Nominal runs). A stage that does not drive the pin is read at 3 fF a unit of DS. The Miller return Q_m is taken for the event as a whole. The cell's own runs at 12.5 ps, 0.2 ns and 1.2 ns, all at 3 fF * DS, give its slew profile, the inverters' Miller shape carries that to other loads, and the fast run at 25 fF * DS gives a floor:
 
     Q_m = floor + (profile(s) - floor) * shape_m(s, L) / shape_m(s, 3 fF * DS)
 
