@@ -1,6 +1,6 @@
 # Kit timing: UVIX's delays and slews against the kit's tables
 
-Made by `make report` at commit 83c417e-dirty, from build/signoff/uvix/models/reference.tt_025C_1v80.csv.
+Made by `make report` at commit d8cc280, from build/signoff/uvix/models/reference.tt_025C_1v80.csv.
 
 signoff's reference check compares the delay and slew tables of the written library with the kit's tables of the same cell and arc, entry by entry, and judges the median of |error| over all of them (at most 10% for extracted netlists). The error is UVIX's value less the kit's, over the kit's, so a positive error is a slower or longer edge than the kit's. The same 1104 entries are split here by cell and table, signed, because the pooled median can pass while one table lies far off. The bar stays signoff's.
 

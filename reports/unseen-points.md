@@ -1,6 +1,6 @@
 # Unseen points: written tables against direct ngspice, tt_025C_1v80
 
-Made by `make report` at commit 83c417e-dirty.
+Made by `make report` at commit d8cc280.
 
 Each arc, side state and output edge of a cell is run at points that lie off every index grid of the cell's written tables, drawn log-uniform on both axes with a fixed seed. Two of them lie in the last slew interval and two in the last load interval, and the four corners of the table are added. Each point is one direct ngspice run at the convergence test's settings (Measurement method, section Step control), compared with the table read back from the written library and interpolated there. A figure is allowed 5% of the simulated value or 2 fJ for energy, 5% or 2 ps for delay and slew, whichever is larger. The share is the table's error over that allowance, so a share over 1 is a miss. These are the figures that signoff's unseen-point rows judge. The crowbar figure is the model of record's VDD * Q_xc, read from the attributes beside each internal_power group, against the direct run's, on the energy bar.
 

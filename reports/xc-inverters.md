@@ -1,6 +1,6 @@
 # Crowbar share of internal energy: inverters at tt_025C_1v80
 
-Made by `make report` at commit 83c417e-dirty.
+Made by `make report` at commit d8cc280.
 
 Each table point of each cell has a rising and a falling output event. Crowbar energy of an edge is VDD * Q_xc, with Q_xc separated from the channel currents (Measurement method, section Separating the cross current). The share of an edge is its crowbar energy over the cycle's internal energy, rise_power plus fall_power at the same slew and load (Measurement method, section Energy of each edge), so the two edges' shares add up to the cycle's crowbar share. The CSV behind this table is build/reports/xc-inverters.csv, the picture build/reports/xc-inverters.png.
 

@@ -1,6 +1,6 @@
 # Cross-current model: the model of record beside the baseline, tt_025C_1v80
 
-Made by `make report` at commit 83c417e-dirty.
+Made by `make report` at commit d8cc280.
 
 The model of record gives each event (arc, side state and output edge) of a cell its internal energy as
 
