@@ -436,3 +436,50 @@ for 3,185 s or 53 minutes, past the 50 minutes that call for a cut. Running the 
 at a time (``make -j 2 all`` in the unit step) takes about half of the 1,585 s of characterisation,
 benches and nominal runs off, for about 2,400 s or 40 minutes, so the issue that adds the four
 cells must do so. The next cut would be step_follows_window's copy, the longest fault.
+
+With the model of record
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on 2 cores was timed again at commit 496f5f9, the same way (``taskset -c 0,1 bash .ci/run`` on a
+clean clone, empty HOME). The model of record adds the seventh nominal run, the ratio gates' direct
+runs (3 points a gate, 8 gates), the model's fit and choice in ``uvix fit`` (about 3 s), and two
+faults that build the whole flow in their copies:
+
+=======================================  ===========  ===========
+part, 2 cores                            5b5b139 (s)  496f5f9 (s)
+=======================================  ===========  ===========
+compile, flow, unit tests, round trip,   604          766
+fuzz run
+  of which the unit tests (ctest)        99           148
+signoff's checks but faults, summed      12           14
+signoff's faults                         645 (10)     714 (12)
+whole ``.ci/run``                        1,265        1,495
+=======================================  ===========  ===========
+
+Of the 766 s, the compile took 312 s (76 sources), the flow of the two cells with their gate step
+122 s, the round trip 25 s and the fuzz run 152 s. The faults, two at a time, from the times of each
+fault's logs:
+
+=====================  ================  ===============  =============================
+fault                  build (s)         whole (s)        compiles from ccache
+=====================  ================  ===============  =============================
+slew_thresholds_10_90  45                72               75 of 76
+supply_side_sign       65                90               71 of 76
+supply_minimum         69                70               71 of 76
+channel_magnitude      68                71               71 of 76
+whole_cell_network     73                75               71 of 76
+plots_kept             67                83               72 of 76
+writer_unquoted        18                31               74 of 76
+power_edges_swapped    36                39               74 of 76
+energy_scale_1000      23                25               75 of 76
+load_term_sign         53                54               74 of 76
+miller_zero            49                51               74 of 76
+step_follows_window    369               392              53 of 76
+=====================  ================  ===============  =============================
+
+The forecast above counted the model's two faults at about 65 s each; they took 54 and 51 s. Made
+again from today's 1,495 s, with the rest of that forecast unchanged (about 1,790 s), CI with the
+four other cells would take about 3,285 s or 55 minutes with the flow's workers one at a time, and
+about 2,490 s or 41 minutes two at a time, which the issue that adds the four cells must therefore
+do. Each of their events adds two gates of three or four direct runs, about 250 runs at tt, which
+the gate-step benches' estimate already covers within its margin.
