@@ -319,7 +319,12 @@ int cmd_write(const Args& a) {
                      m.at("corner").get<std::string>());
   liberty::Document d;
   if (a.has("model")) {
-    json record = model::read_json(a.need("model")).at("record");
+    json fit = model::read_json(a.need("model"));
+    // The model is calibrated at one corner; another needs its scaled model (signoff/pending, plan:corners).
+    if (fit.value("corner", "") != h.corner)
+      throw UsageError(a.need("model") + ": the model of record is at " + fit.value("corner", "no corner") + ", not " + h.corner);
+    if (!fit.contains("record")) throw UsageError(a.need("model") + " holds no model of record");
+    const json& record = fit.at("record");
     characterize::PowerModel power{model::read_shapes(record), model::read_events(record, cell.name)};
     d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox")), &power));
     std::cout << "uvix write: " << cell.name << ": internal power from the model of record, " << power.clipped

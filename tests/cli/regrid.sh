@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # uvix regrid on the committed inv_1 file: its own grid gives its own tables back, another grid inside
 # the fit's range is written, and a grid outside, a garbled number or a file without the model's
-# attributes is refused with exit 2.
+# attributes is refused with exit 2. uvix write takes the model of its own corner only.
 set -u
 uvix="$1"; root="$2"
 source "$(dirname "$0")/expect.sh"
@@ -24,4 +24,14 @@ expect 2 "lies outside the fit's" "$uvix" regrid "$lib" --slews 0.1 --loads 0.00
 expect 2 "not a number: 0.1x" "$uvix" regrid "$lib" --slews 0.02,0.1x --loads 0.001 -o "$work/x.lib"
 expect 2 "internal_power of A" "$uvix" regrid "$root/tests/cases/validate/inv_small.lib" --slews 0.1 --loads 0.001 -o "$work/x.lib"
 [ ! -e "$work/x.lib" ] || { echo "regrid: a refused grid left x.lib"; fail=1; }
+
+# The writer takes the model of its own corner only
+inv=sky130_fd_sc_hd__inv_1
+write=("$uvix" write --header "$root/build/header/tt_025C_1v80.json" --arcs "$root/build/arcs/$inv.json"
+       --measure "$root/build/measure/tt_025C_1v80/$inv.json" --bbox "$root/build/extracted/$inv.bbox")
+sed 's/"corner": "tt_025C_1v80"/"corner": "nokit_025C_1v80"/' "$root/build/model/xc_model.json" >"$work/nokit.json"
+grep -q '"corner": "nokit_025C_1v80"' "$work/nokit.json" || { echo "regrid: no corner to change in xc_model.json"; fail=1; }
+expect 2 "the model of record is at nokit_025C_1v80, not tt_025C_1v80" "${write[@]}" --model "$work/nokit.json" -o "$work/x.lib"
+expect 0 "internal power from the model of record" "${write[@]}" --model "$root/build/model/xc_model.json" -o "$work/inv.lib"
+expect 0 "0 differences" "$uvix" compare "$lib" "$work/inv.lib"
 exit $fail
