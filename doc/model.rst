@@ -98,9 +98,10 @@ Miller form with that DS; a tie goes to the earlier candidate.
 The three DS candidates score exactly alike: every cell's load shift absorbs a constant factor on
 L / DS, so DS changes lambda and not the fit. The tie goes to the output edge's DS, which also
 places the nominal runs. The shapes of the record are then fitted on both inverters' grids at once,
-each table with its own constant. Crowbar points under 1e-4 of their table's greatest are left out
-and every point is weighted by the square root of its share of that greatest, so the onset at fast
-slews holds the fit without ruling it.
+each table with its own constant. Points under 1e-4 of their table's greatest are left out (on the
+inverters only crowbar has such points, at the fastest slews) and every point is weighted by the
+square root of its share of that greatest, so the onset at fast slews holds the fit without ruling
+it.
 
 The choice's table, its scores and the model at the unseen points beside the baseline are in
 reports/xc-model.md, made by ``make report``.

@@ -125,9 +125,10 @@ std::vector<TrainingTable> training_tables(const std::vector<nlohmann::json>& me
                                            const std::vector<nlohmann::json>& nominals, Contributor contributor,
                                            const std::string& ds_choice);
 
-// Least squares on ln Q of the tables of one output edge, each table with its own constant. Crowbar
-// points under 1e-4 of their table's greatest are left out, and every point is weighted by the
-// square root of its share of that greatest. Throws FitError when the tables cannot fix the form.
+// Least squares on ln Q of the tables of one output edge, each table with its own constant. Points
+// under 1e-4 of their table's greatest are left out (on the inverters only crowbar has such points),
+// and every point is weighted by the square root of its share of that greatest. Throws FitError when
+// the tables cannot fix the form.
 Shape fit_shape(const std::vector<TrainingTable>& tables, bool output_rise, const Form& form, Contributor contributor);
 
 // Amplitudes, shifts, profile and floor of every event of one cell from its nominal record alone.
