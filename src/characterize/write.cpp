@@ -56,6 +56,19 @@ Node table(const std::string& name, const std::string& tmpl, const std::vector<c
   return g;
 }
 
+// A template of ns slews by nl loads, its indexes 1 to n as the tables give their own
+Node table_template(const std::string& type, const std::string& name, const char* slew_variable, size_t ns, size_t nl) {
+  std::vector<double> is, il;
+  for (size_t i = 1; i <= ns; ++i) is.push_back(double(i));
+  for (size_t i = 1; i <= nl; ++i) il.push_back(double(i));
+  Node t = Node::group(type, {Value::string(name)});
+  t.add(Node::simple("variable_1", Value::bare(slew_variable)));
+  t.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
+  t.add(liberty::index_attr("index_1", is));
+  t.add(liberty::index_attr("index_2", il));
+  return t;
+}
+
 }  // namespace
 
 Node model_table(const std::string& name, const std::string& template_name, PowerModel& power,
@@ -119,24 +132,14 @@ Node header_group(const liberty::HeaderFacts& h, size_t ns, size_t nl) {
   lib.add(Node::simple("slew_derate_from_library", Value::num(t.derate)));
   lib.add(Node::simple("default_max_transition", Value::num(h.default_max_transition)));
   for (auto& d : model::attribute_defines()) lib.add(std::move(d));
-  std::vector<double> is, il;
-  for (size_t i = 1; i <= ns; ++i) is.push_back(double(i));
-  for (size_t i = 1; i <= nl; ++i) il.push_back(double(i));
-  Node& d = lib.add(Node::group("lu_table_template", {Value::string(delay_template(ns, nl))}));
-  d.add(Node::simple("variable_1", Value::bare("input_net_transition")));
-  d.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
-  d.add(liberty::index_attr("index_1", is));
-  d.add(liberty::index_attr("index_2", il));
-  Node& p = lib.add(Node::group("power_lut_template", {Value::string(power_template(ns, nl))}));
-  p.add(Node::simple("variable_1", Value::bare("input_transition_time")));
-  p.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
-  p.add(liberty::index_attr("index_1", is));
-  p.add(liberty::index_attr("index_2", il));
+  lib.add(table_template("lu_table_template", delay_template(ns, nl), "input_net_transition", ns, nl));
+  lib.add(table_template("power_lut_template", power_template(ns, nl), "input_transition_time", ns, nl));
   return lib;
 }
 
 Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m, double area, PowerModel* power) {
   size_t ns = m.at("slews").size(), nl = m.at("loads").size();
+  const auto grid_slews = m.at("slews").get<std::vector<double>>(), grid_loads = m.at("loads").get<std::vector<double>>();
   // Index values in the library's units.
   json mm = m;
   for (auto& s : mm["slews"]) s = s.get<double>() / h.time_scale;
@@ -221,10 +224,8 @@ Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m
                                    " holds several side states, and the model's attributes take one event an edge");
         model::Units units{h.time_scale, h.cap_scale, h.nom_voltage};
         for (auto& a : model::attributes(power->shapes, *rise_models[0], *fall_models[0], units)) ip.add(std::move(a));
-        ip.add(model_table("rise_power", pt, *power, rise_models, m.at("slews").get<std::vector<double>>(),
-                               m.at("loads").get<std::vector<double>>(), h));
-        ip.add(model_table("fall_power", pt, *power, fall_models, m.at("slews").get<std::vector<double>>(),
-                               m.at("loads").get<std::vector<double>>(), h));
+        ip.add(model_table("rise_power", pt, *power, rise_models, grid_slews, grid_loads, h));
+        ip.add(model_table("fall_power", pt, *power, fall_models, grid_slews, grid_loads, h));
       } else {
         ip.add(table("rise_power", pt, rise, "energy", energy_scale, mm));
         ip.add(table("fall_power", pt, fall, "energy", energy_scale, mm));
@@ -278,7 +279,7 @@ int regrid(Node& library, const liberty::HeaderFacts& h, const std::vector<doubl
   }
   if (groups.empty()) throw model::ModelError("the library holds no internal_power group to regrid");
 
-  // New tables in copies, then the template and the swap
+  // New tables in copies, then the swap
   std::string name = power_template(slews.size(), loads.size());
   std::vector<std::pair<Node*, Node>> replaced;
   int clipped = 0;
@@ -290,23 +291,14 @@ int regrid(Node& library, const liberty::HeaderFacts& h, const std::vector<doubl
     }
     clipped += g.power.clipped;
   }
+  for (auto& [at, table] : replaced) *at = std::move(table);
+
+  // The template goes ahead of the cells; inserting it moves them, so the tables are in place first.
   if (!library.find_group("power_lut_template", name)) {
-    std::vector<double> is, il;
-    for (size_t i = 1; i <= slews.size(); ++i) is.push_back(double(i));
-    for (size_t i = 1; i <= loads.size(); ++i) il.push_back(double(i));
-    Node p = Node::group("power_lut_template", {Value::string(name)});
-    p.add(Node::simple("variable_1", Value::bare("input_transition_time")));
-    p.add(Node::simple("variable_2", Value::bare("total_output_net_capacitance")));
-    p.add(liberty::index_attr("index_1", is));
-    p.add(liberty::index_attr("index_2", il));
-    // Templates stay ahead of the cells; the insertion moves the cells, so the tables are swapped first.
-    for (auto& [at, table] : replaced) *at = std::move(table);
-    replaced.clear();
     auto at = std::find_if(library.children.begin(), library.children.end(),
                            [](const Node& n) { return n.is_group() && n.name == "cell"; });
-    library.children.insert(at, std::move(p));
+    library.children.insert(at, table_template("power_lut_template", name, "input_transition_time", slews.size(), loads.size()));
   }
-  for (auto& [at, table] : replaced) *at = std::move(table);
   return clipped;
 }
 

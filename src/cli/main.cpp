@@ -521,6 +521,7 @@ int cmd_bench(const Args& a) {
     // rows that judge them fail for want of their figures.
     std::vector<validate::RatioGate> gates;
     if (a.has("measure-dir")) {
+      cell_runs = cell_cached = 0;  // no gate may apply, and run_ratio then counts nothing
       gates = validate::plan_ratio(cases, read_json(a.need("measure-dir") + "/" + name + ".json"), units);
       validate::run_ratio(gates, cases, structure, units, net, o, &cell_runs, &cell_cached);
       runs += cell_runs;

@@ -690,7 +690,7 @@ struct RecordPoint {
 };
 
 double share_of(double modelled, double simulated, const validate::Bar& bar) {
-  return std::fabs(modelled - simulated) / validate::allowance(Figure::Energy, simulated, bar);
+  return validate::compare(Figure::Energy, modelled, simulated, bar).share();
 }
 
 // Both models at every point, each cell's events read once
@@ -866,7 +866,6 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
   std::string chosen_crowbar = text_of(choice, "crowbar_name", "the record's choice");
   std::string chosen_miller = text_of(choice, "miller_name", "the record's choice");
   std::string chosen_ds = text_of(choice, "ds_choice", "the record's choice");
-  model::Shapes shapes = model::read_shapes(record);
   std::string corner = text_of(m, "corner", "the model");
 
   std::ostringstream o;

@@ -9,9 +9,12 @@
 #include <set>
 #include <sstream>
 
+#include "model/access.h"
+
 namespace uvix::model {
 
 using nlohmann::json;
+using namespace access;
 
 namespace {
 
@@ -27,51 +30,10 @@ constexpr double kJudgedShare = 0.05;
 // Scan of ln lambda over the bound before the root is refined
 constexpr int kShiftSteps = 4000;
 
-std::string format(double x) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", x);
-  return b;
-}
-
-// Record access
-
-const json& member(const json& object, const std::string& key, const std::string& where) {
-  if (!object.is_object()) throw ModelError(where + " is not an object");
-  auto it = object.find(key);
-  if (it == object.end()) throw ModelError(where + " has no \"" + key + "\"");
-  return *it;
-}
-
-double number(const json& object, const std::string& key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_number()) throw ModelError(where + ": \"" + key + "\" is not a number");
-  double x = value.get<double>();
-  if (!std::isfinite(x)) throw ModelError(where + ": \"" + key + "\" is not finite");
-  return x;
-}
-
-double positive(const json& object, const std::string& key, const std::string& where) {
-  double x = number(object, key, where);
-  if (!(x > 0)) throw ModelError(where + ": \"" + key + "\" is " + format(x) + ", not above zero");
-  return x;
-}
-
-std::string text(const json& object, const std::string& key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_string()) throw ModelError(where + ": \"" + key + "\" is not a string");
-  return value.get<std::string>();
-}
-
-bool flag(const json& object, const std::string& key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_boolean()) throw ModelError(where + ": \"" + key + "\" is not true or false");
-  return value.get<bool>();
-}
-
-const json& array(const json& object, const std::string& key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_array()) throw ModelError(where + ": \"" + key + "\" is not an array");
-  return value;
+// The shape's variables (Cross-current model, section Model of record), for the fit and the shape alike
+double slew_variable(double slew) { return std::log(slew / kNanosecond); }
+double load_variable(const Form& form, double load_per_ds, double log_shift) {
+  return std::log(load_per_ds / std::exp(log_shift) / kFemtofarad + form.load_offset / kFemtofarad);
 }
 
 std::vector<double> numbers(const json& object, const std::string& key, const std::string& where) {
@@ -254,14 +216,21 @@ std::vector<std::pair<int, int>> monomials(const Form& form) {
 }
 
 double Shape::operator()(double slew, double load_per_ds, double log_shift) const {
-  auto terms = monomials(form);
-  if (terms.size() != coefficients.size())
-    throw ModelError("the shape holds " + std::to_string(coefficients.size()) + " coefficients, its form " +
-                     std::to_string(terms.size()));
-  double u = std::log(slew / kNanosecond);
-  double w = std::log(load_per_ds / std::exp(log_shift) / kFemtofarad + form.load_offset / kFemtofarad);
+  double u = slew_variable(slew), w = load_variable(form, load_per_ds, log_shift);
   double sum = 0;
-  for (size_t k = 0; k < terms.size(); ++k) sum += coefficients[k] * std::pow(u, terms[k].first) * std::pow(w, terms[k].second);
+  size_t terms = 0;
+  double u_power = 1;
+  for (int i = 0; i <= form.slew_degree; ++i, u_power *= u) {
+    double term = u_power;
+    for (int j = 0; j <= form.load_degree; ++j, term *= w) {
+      if ((!i && !j) || i + j > form.total_degree) continue;
+      if (terms < coefficients.size()) sum += coefficients[terms] * term;
+      ++terms;
+    }
+  }
+  if (terms != coefficients.size())
+    throw ModelError("the shape holds " + std::to_string(coefficients.size()) + " coefficients, its form " +
+                     std::to_string(terms));
   return sum;
 }
 
@@ -384,8 +353,7 @@ Shape fit_shape(const std::vector<TrainingTable>& tables, bool output_rise, cons
         double weight = std::pow(q / peak, 0.25);  // the square root of the share, on squared residuals
         std::vector<double> row(used.size() + terms.size(), 0.0);
         row[k] = weight;
-        double u = std::log(t.slews[i] / kNanosecond);
-        double w = std::log(t.loads[j] / t.ds / kFemtofarad + form.load_offset / kFemtofarad);
+        double u = slew_variable(t.slews[i]), w = load_variable(form, t.loads[j] / t.ds, 0);
         for (size_t m = 0; m < terms.size(); ++m)
           row[used.size() + m] = weight * std::pow(u, terms[m].first) * std::pow(w, terms[m].second);
         rows.push_back(std::move(row));

@@ -8,6 +8,8 @@
 #include <set>
 #include <sstream>
 
+#include "model/access.h"
+
 namespace uvix::model {
 
 using nlohmann::json;
@@ -16,6 +18,8 @@ const char* const kReferenceForm =
     "Ceff_xc(s, L) = Ceff_nom + DS * M_slew * (s - s_nom) - (K1 * s^2 + K2 * s + K0) * (L - L_nom)";
 
 const std::vector<std::string> kTrainingCells = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkinv_8"};
+
+using namespace access;
 
 namespace {
 
@@ -30,53 +34,6 @@ constexpr double kFemtofarad = 1e-15;
 constexpr double kRankTolerance = 1e-9;
 
 const char* edge_name(bool output_rise) { return output_rise ? "rising output" : "falling output"; }
-
-std::string format(double x) {
-  std::ostringstream out;
-  out << x;
-  return out.str();
-}
-
-// Record access
-
-const json& member(const json& object, const char* key, const std::string& where) {
-  if (!object.is_object()) throw ModelError(where + " is not an object");
-  auto it = object.find(key);
-  if (it == object.end()) throw ModelError(where + " has no \"" + key + "\"");
-  return *it;
-}
-
-double number(const json& object, const char* key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_number()) throw ModelError(where + ": \"" + key + "\" is not a number");
-  double x = value.get<double>();
-  if (!std::isfinite(x)) throw ModelError(where + ": \"" + key + "\" is not finite");
-  return x;
-}
-
-double positive(const json& object, const char* key, const std::string& where) {
-  double x = number(object, key, where);
-  if (!(x > 0)) throw ModelError(where + ": \"" + key + "\" is " + format(x) + ", not above zero");
-  return x;
-}
-
-std::string text(const json& object, const char* key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_string()) throw ModelError(where + ": \"" + key + "\" is not a string");
-  return value.get<std::string>();
-}
-
-bool flag(const json& object, const char* key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_boolean()) throw ModelError(where + ": \"" + key + "\" is not true or false");
-  return value.get<bool>();
-}
-
-const json& array(const json& object, const char* key, const std::string& where) {
-  const json& value = member(object, key, where);
-  if (!value.is_array()) throw ModelError(where + ": \"" + key + "\" is not an array");
-  return value;
-}
 
 // Nominal record
 

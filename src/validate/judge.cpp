@@ -72,8 +72,10 @@ Worst worst(const std::vector<Comparison>& all) {
 }
 
 std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
-                       const std::string& time_unit, const std::string& cap_unit) {
+                       const std::string& time_unit, const std::string& cap_unit, int other_misses,
+                       const std::string& notes) {
   Worst verdict = worst(got);
+  verdict.misses += other_misses;
   const Comparison& w = got[verdict.index];
   std::string where = w.arc + " " + w.edge + (w.when.empty() ? "" : " when " + w.when);
   char detail[512];
@@ -82,7 +84,7 @@ std::string status_row(const std::string& corner, const std::string& cell, const
   char share[32];
   std::snprintf(share, sizeof share, "%.3g", w.share());
   return corner + "\t" + cell + "\t" + (verdict.misses ? "left-out" : "written") + "\t" + share + "\t" +
-         std::to_string(verdict.misses) + "\t" + detail + "\n";
+         std::to_string(verdict.misses) + "\t" + detail + notes + "\n";
 }
 
 void print_figures(std::ostream& out, const std::vector<Comparison>& all, const Bar& bar, const std::string& suffix) {

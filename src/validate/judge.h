@@ -48,9 +48,11 @@ Worst worst(const std::vector<Comparison>& all);
 
 // The gate step's row of one cell, tab-separated: corner, cell, written or left-out, the worst share,
 // the misses, and where the worst point lies (figure, arc, edge, its side state's `when`, slew and
-// load in the library's units). Throws when the list is empty.
+// load in the library's units). Misses found elsewhere (other_misses) count and leave the cell out
+// too, and `notes` follow the detail. Throws when the list is empty.
 std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
-                       const std::string& time_unit, const std::string& cap_unit);
+                       const std::string& time_unit, const std::string& cap_unit, int other_misses = 0,
+                       const std::string& notes = "");
 
 // energy_misses, delay_misses, slew_misses, crowbar_misses, their _worst and _points as "name = number"
 // lines, with `suffix` appended to each name; the bar's constants follow only in the total (no suffix).

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <optional>
 #include <ostream>
 #include <sstream>
 
@@ -143,6 +144,9 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
   if (runs.size() != c.points.size())
     throw BenchError(c.cell + " " + c.arc() + " " + c.edge() + ": " + std::to_string(runs.size()) + " runs for " +
                      std::to_string(c.points.size()) + " points");
+  std::optional<std::pair<model::Shapes, model::EventModel>> record;
+  if (c.power.find("uvix_ds_choice")) record = case_model(c, units);
+
   std::vector<Comparison> out;
   for (size_t k = 0; k < runs.size(); ++k) {
     const Point& p = c.points[k];
@@ -152,8 +156,7 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
     if (rise->get<bool>() != c.output_rise)
       throw BenchError(c.cell + " " + c.arc() + ": a run of the output " + (c.output_rise ? "fall" : "rise") +
                        " was offered for the " + c.edge() + " tables");
-    auto add = [&](Figure f, const Table& t, double scale, const char* field) {
-      Comparison x = compare(f, t.at(p.slew, p.load) * scale, need(r, field), bar);
+    auto keep = [&](Comparison x) {
       x.cell = c.cell;
       x.arc = c.arc();
       x.when = c.when;
@@ -163,26 +166,19 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
       x.kind = p.kind;
       out.push_back(x);
     };
+    auto add = [&](Figure f, const Table& t, double scale, const char* field) {
+      keep(compare(f, t.at(p.slew, p.load) * scale, need(r, field), bar));
+    };
     add(Figure::Energy, c.energy, units.energy_scale(), "energy");
     add(Figure::Delay, c.delay, units.time_scale, "delay");
     add(Figure::Slew, c.transition, units.time_scale, "transition");
-  }
 
-  // The model's crowbar, read back from the library
-  if (!c.power.find("uvix_ds_choice")) return out;
-  auto [shapes, event] = case_model(c, units);
-  for (size_t k = 0; k < runs.size(); ++k) {
-    const Point& p = c.points[k];
-    double modelled = model::predict(shapes, event, p.slew * units.time_scale, p.load * units.cap_scale).q_xc;
-    Comparison x = compare(Figure::Crowbar, event.vdd * modelled, event.vdd * need(runs[k], "q_xc"), bar);
-    x.cell = c.cell;
-    x.arc = c.arc();
-    x.when = c.when;
-    x.edge = c.edge();
-    x.slew = p.slew;
-    x.load = p.load;
-    x.kind = p.kind;
-    out.push_back(x);
+    // The model's crowbar, read back from the library
+    if (record) {
+      const auto& [shapes, event] = *record;
+      double modelled = model::predict(shapes, event, p.slew * units.time_scale, p.load * units.cap_scale).q_xc;
+      keep(compare(Figure::Crowbar, event.vdd * modelled, event.vdd * need(r, "q_xc"), bar));
+    }
   }
   return out;
 }
@@ -396,27 +392,18 @@ void print_ratio(std::ostream& out, const std::vector<RatioGate>& gates, const s
 
 std::string status_row(const std::string& corner, const std::string& cell, const std::vector<Comparison>& got,
                        const std::vector<RatioGate>& gates, const std::string& time_unit, const std::string& cap_unit) {
-  std::string row = status_row(corner, cell, got, time_unit, cap_unit);
-  row.pop_back();
-  std::vector<std::string> f;
-  size_t start = 0;
-  for (size_t tab; (tab = row.find('\t', start)) != std::string::npos; start = tab + 1) f.push_back(row.substr(start, tab - start));
-  f.push_back(row.substr(start));
-  if (f.size() != 6) throw BenchError("a status row of " + std::to_string(f.size()) + " fields");
-
-  int misses = std::stoi(f[4]);
-  std::string detail = f[5];
+  int fails = 0;
+  std::string notes;
   for (const RatioGate& g : gates) {
     if (g.cell != cell) continue;
     if (g.verdict.status == RatioStatus::Fail) {
-      ++misses;
-      f[2] = "left-out";
-      detail += "; " + g.name() + " ratio gate fails: " + g.verdict.reason;
+      ++fails;
+      notes += "; " + g.name() + " ratio gate fails: " + g.verdict.reason;
     } else if (g.verdict.status == RatioStatus::NotApplicable) {
-      detail += "; " + g.name() + " ratio not applicable, table greatest " + fmt(g.table_greatest * 1e15) + " fC";
+      notes += "; " + g.name() + " ratio not applicable, table greatest " + fmt(g.table_greatest * 1e15) + " fC";
     }
   }
-  return f[0] + "\t" + f[1] + "\t" + f[2] + "\t" + f[3] + "\t" + std::to_string(misses) + "\t" + detail + "\n";
+  return status_row(corner, cell, got, time_unit, cap_unit, fails, notes);
 }
 
 void write_ratio_csv(std::ostream& out, const std::vector<RatioGate>& gates, bool header) {
