@@ -442,8 +442,9 @@ With the model of record
 
 CI on 2 cores was timed again at commit 496f5f9, the same way (``taskset -c 0,1 bash .ci/run`` on a
 clean clone, empty HOME). The model of record adds the seventh nominal run, the ratio gates' direct
-runs (3 points a gate, 8 gates), the model's fit and choice in ``uvix fit`` (about 3 s), and two
-faults that build the whole flow in their copies:
+runs (3 points a gate, 8 gates), the model's fit and choice in ``uvix fit`` (2.9 s at 496f5f9, 0.7 s
+at 4ba2412, where a shape stopped building its term list at every point), and two faults that build
+the whole flow in their copies:
 
 =======================================  ===========  ===========
 part, 2 cores                            5b5b139 (s)  496f5f9 (s)
