@@ -93,10 +93,11 @@ holding at least 5% of its table's greatest charge; a candidate's score is the g
 percentile of that error over both directions and both output edges. The candidates are three sets
 of degrees (u2 w2 t3, u3 w2 t3, u3 w3 t4) with c0 of 1 or 3 fF, each with the three DS candidates
 of the nominal runs. DS and the crowbar form are chosen together on the crowbar's score, then the
-Miller form with that DS; a tie goes to the earlier candidate.
+Miller form with that DS; a tie goes to the earlier candidate. Scores within 1e-9 of each other
+are a tie, since the fit's last digits follow the machine's libm.
 
-The three DS candidates score exactly alike: every cell's load shift absorbs a constant factor on
-L / DS, so DS changes lambda and not the fit. The tie goes to the output edge's DS, which also
+The three DS candidates score alike but for their last digits: every cell's load shift absorbs a
+constant factor on L / DS, so DS changes lambda and not the fit. The tie goes to the output edge's DS, which also
 places the nominal runs. The shapes of the record are then fitted on both inverters' grids at once,
 each table with its own constant. Points under 1e-4 of their table's greatest are left out (on the
 inverters only crowbar has such points, at the fastest slews) and every point is weighted by the

@@ -152,8 +152,9 @@ const char* kUsage =
     "  uvix merge -o OUT.lib HEADER.lib CELL.lib...\n"
     "      header plus per-cell files (none when the gate left every cell out); a duplicate cell or a\n"
     "      header that differs is an error\n"
-    "  uvix compare A.lib B.lib\n"
-    "      semantic compare; exit 1 when any difference, 2 when a file cannot be read\n"
+    "  uvix compare A.lib B.lib [--rel R]\n"
+    "      semantic compare; exit 1 when any difference, 2 when a file cannot be read; --rel lets numbers,\n"
+    "      in tables and in strings of numbers alike, differ by R of the larger\n"
     "  uvix roundtrip [--dir DIR] FILE.lib...\n"
     "      read, write, read again and compare each file; counts, times and differences a file\n"
     "  uvix edit IN.lib -o OUT.lib [--set PATH=VALUE]... [--delete PATH]...\n"
@@ -699,7 +700,14 @@ int cmd_compare(const Args& a) {
   auto x = liberty::parse_file(a.pos[0]);
   auto y = liberty::parse_file(a.pos[1]);
   liberty::CompareCounts counts;
-  auto diffs = liberty::compare(x, y, &counts);
+  double rel = 0;
+  if (a.has("rel")) {
+    const std::string& t = a.need("rel");
+    auto v = number_list(t, 1.0);
+    if (v.size() != 1 || v[0] < 0 || v[0] >= 1) throw UsageError("--rel wants one number from 0 to below 1: " + t);
+    rel = v[0];
+  }
+  auto diffs = liberty::compare(x, y, &counts, rel);
   for (const auto& d : diffs) std::cout << d.path << ": " << d.what << "\n";
   std::cout << "compared " << counts.groups << " groups, " << counts.attributes << " attributes, "
             << counts.table_entries << " table entries: " << diffs.size() << " differences\n";

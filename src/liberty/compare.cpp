@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <sstream>
 #include <string_view>
 #include <unordered_map>
 
@@ -175,8 +176,24 @@ bool as_table(const Node& n, std::vector<std::vector<double>>& rows) {
   return true;
 }
 
+// A string of numbers (the model's attributes) under a tolerance: word by word, numbers within it, other
+// words exactly.
+bool same_words(const Ctx& cx, const std::string& a, const std::string& b) {
+  std::istringstream sa(a), sb(b);
+  std::string wa, wb;
+  while (true) {
+    bool ga = static_cast<bool>(sa >> wa), gb = static_cast<bool>(sb >> wb);
+    if (!ga || !gb) return ga == gb;
+    if (wa == wb) continue;
+    double xa = 0, xb = 0;
+    if (!detail::parse_number(wa, xa) || !detail::parse_number(wb, xb) || !cx.same(xa, xb)) return false;
+  }
+}
+
 void compare_value(Ctx& cx, const std::string& path, const Value& a, const Value& b) {
-  bool equal = (a.is_number && b.is_number) ? cx.same(a.number, b.number) : a.text == b.text;
+  bool equal = (a.is_number && b.is_number) ? cx.same(a.number, b.number)
+               : cx.tol > 0                   ? same_words(cx, a.text, b.text)
+                                              : a.text == b.text;
   if (!equal) cx.diff(path, "a=" + a.text + " b=" + b.text);
 }
 

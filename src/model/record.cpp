@@ -477,6 +477,10 @@ std::vector<Form> candidate_forms() {
   return out;
 }
 
+bool scores_better(double score, double best) {
+  return std::isinf(best) ? score < best : score < best - kScoreTie * std::fabs(best);
+}
+
 double candidate_score(const std::vector<CrossScore>& scores, Contributor c, const Form& form, const std::string& ds_choice) {
   double worst = -1;
   for (const auto& s : scores)
@@ -567,12 +571,12 @@ Choice choose(const std::vector<json>& measures, const std::vector<json>& nomina
         }
   }
 
-  // DS and the crowbar form together, then the Miller form with that DS; ties go to the earlier candidate.
+  // DS and the crowbar form together, then the Miller form with that DS
   double best = HUGE_VAL;
   for (const std::string& ds : kDriveChoices)
     for (const Form& form : candidate_forms()) {
       double score = candidate_score(choice.scores, Contributor::Crowbar, form, ds);
-      if (score < best) {
+      if (scores_better(score, best)) {
         best = score;
         choice.crowbar = form;
         choice.ds_choice = ds;
@@ -581,7 +585,7 @@ Choice choose(const std::vector<json>& measures, const std::vector<json>& nomina
   best = HUGE_VAL;
   for (const Form& form : candidate_forms()) {
     double score = candidate_score(choice.scores, Contributor::Miller, form, choice.ds_choice);
-    if (score < best) {
+    if (scores_better(score, best)) {
       best = score;
       choice.miller = form;
     }

@@ -162,6 +162,12 @@ struct Choice {
 double candidate_score(const std::vector<CrossScore>& scores, Contributor c, const Form& form,
                        const std::string& ds_choice);
 
+// A candidate displaces the best so far only when its score is lower by more than kScoreTie of the
+// best: scores that differ in their last digits, as the DS candidates' do since each cell's load shift
+// absorbs a constant factor, are a tie, which goes to the earlier candidate on every machine.
+constexpr double kScoreTie = 1e-9;
+bool scores_better(double score, double best);
+
 // DS and the crowbar form together on the crowbar scores, then the Miller form with that DS
 Choice choose(const std::vector<nlohmann::json>& measures, const std::vector<nlohmann::json>& nominals);
 

@@ -13,7 +13,7 @@ slews="0.01,0.01577,0.02487,0.03922,0.06185,0.09753,0.1538,0.2425,0.3825,0.6032,
 loads="$(sed -n '/rise_power/,/values/{s/.*index_2("\(.*\)");/\1/p}' "$lib" | head -1 | tr -d ' ')"
 [ -n "$loads" ] || { echo "regrid: no load index in $lib"; exit 1; }
 expect 0 "12 x 12 internal power tables" "$uvix" regrid "$lib" --slews "$slews" --loads "$loads" -o "$work/same.lib"
-expect 0 "0 differences" "$uvix" compare "$lib" "$work/same.lib"
+expect 0 "0 differences" "$uvix" compare --rel 1e-6 "$lib" "$work/same.lib"
 
 expect 0 "4 x 3 internal power tables" "$uvix" regrid "$lib" --slews 0.02,0.1,0.5,1.4 --loads 0.001,0.01,0.1 -o "$work/new.lib"
 grep -q 'rise_power ("pwr_4x3")' "$work/new.lib" || { echo "regrid: no 4 x 3 rise_power in new.lib"; fail=1; }
@@ -32,6 +32,14 @@ write=("$uvix" write --header "$root/build/header/tt_025C_1v80.json" --arcs "$ro
 sed 's/"corner": "tt_025C_1v80"/"corner": "nokit_025C_1v80"/' "$root/build/model/xc_model.json" >"$work/nokit.json"
 grep -q '"corner": "nokit_025C_1v80"' "$work/nokit.json" || { echo "regrid: no corner to change in xc_model.json"; fail=1; }
 expect 2 "the model of record is at nokit_025C_1v80, not tt_025C_1v80" "${write[@]}" --model "$work/nokit.json" -o "$work/x.lib"
+# The fit's last digits follow the machine's libm (exp and log), so the file written from this
+# machine's model equals the committed one to 1e-6, not bit for bit.
 expect 0 "internal power from the model of record" "${write[@]}" --model "$root/build/model/xc_model.json" -o "$work/inv.lib"
-expect 0 "0 differences" "$uvix" compare "$lib" "$work/inv.lib"
+expect 0 "0 differences" "$uvix" compare --rel 1e-6 "$lib" "$work/inv.lib"
+# the fit range's last load moved by 2e-6 of itself is a difference
+awk '/uvix_fit_range :/ { n = split($0, w, " "); w[n] = sprintf("%.17g\";", w[n] * (1 + 2e-6)); $0 = "               "; for (i = 1; i <= n; i++) $0 = $0 " " w[i] } { print }' \
+  "$work/inv.lib" >"$work/moved.lib"
+expect 1 "1 differences" "$uvix" compare --rel 1e-6 "$lib" "$work/moved.lib"
+expect 2 "not a number: 1e-6x" "$uvix" compare --rel 1e-6x "$lib" "$work/inv.lib"
+expect 2 "--rel wants one number from 0 to below 1: 1" "$uvix" compare --rel 1 "$lib" "$work/inv.lib"
 exit $fail

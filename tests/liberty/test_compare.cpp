@@ -70,6 +70,24 @@ TEST(LibertyCompare, Tolerance) {
   EXPECT_EQ(d[1].path, "values[1][1]");
 }
 
+// A string of numbers under a tolerance: word by word, each number just inside or just past it, in both
+// orders; a word that is not a number, or a missing word, is a difference whatever the tolerance.
+TEST(LibertyCompare, ToleranceInAStringOfNumbers) {
+  auto lib = [](const std::string& s) { return parse_string("library(l) { u : \"" + s + "\"; }"); };
+  Document a = lib("Y rise drives 1.0 -2.0");
+  Document inside = lib("Y rise drives 1.0000009 -2.0000019");
+  Document past = lib("Y rise drives 1.0000011 -2.0");
+  for (bool swap : {false, true}) {
+    auto cmp = [&](const Document& x, const Document& y, double t) { return swap ? compare(y, x, nullptr, t) : compare(x, y, nullptr, t); };
+    EXPECT_EQ(cmp(a, inside, 0).size(), 1u);
+    EXPECT_TRUE(cmp(a, inside, 1e-6).empty());
+    EXPECT_EQ(cmp(a, past, 1e-6).size(), 1u);
+    EXPECT_EQ(cmp(a, lib("Y fall drives 1.0 -2.0"), 1e-6).size(), 1u);
+    EXPECT_EQ(cmp(a, lib("Y rise drives 1.0"), 1e-6).size(), 1u);
+    EXPECT_EQ(cmp(a, lib("Y rise drives 1.0 -2.0x"), 1e-6).size(), 1u);
+  }
+}
+
 TEST(LibertyCompare, UnnamedGroupKeys) {
   // Two timing arcs from A differ only in timing_type, so the key takes it in as well.
   Document a = parse_string(

@@ -671,3 +671,14 @@ TEST(Record, CandidateScoreTakesGreatest) {
   EXPECT_THROW(candidate_score(scores, Contributor::Miller, other, "output_edge"), ModelError);
   EXPECT_THROW(candidate_score(scores, Contributor::Crowbar, form, "geometric_mean"), ModelError);
 }
+
+// Scores within kScoreTie of the best are a tie, kept by the earlier candidate; just past it, the later
+// one wins; in both orders.
+TEST(Record, ScoresTieWithinLastDigits) {
+  EXPECT_TRUE(scores_better(0.177, HUGE_VAL));
+  EXPECT_FALSE(scores_better(0.177 * (1 - 0.5e-9), 0.177));
+  EXPECT_FALSE(scores_better(0.177, 0.177 * (1 - 0.5e-9)));
+  EXPECT_TRUE(scores_better(0.177 * (1 - 2e-9), 0.177));
+  EXPECT_FALSE(scores_better(0.177, 0.177 * (1 - 2e-9)));
+  EXPECT_FALSE(scores_better(0.177, 0.177));
+}
