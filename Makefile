@@ -50,6 +50,7 @@ tool:
 	  rm -rf build/cmake; fi
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	@rm -f build/ccache.log
+	@echo "compile: cmake --build build/cmake -j $(shell nproc), log in build/cmake.log"
 	@CCACHE_STATSLOG=$(CURDIR)/build/ccache.log cmake --build build/cmake -j $(shell nproc) >build/cmake.log 2>&1 \
 	  || { tail -40 build/cmake.log; exit 1; }
 	@if [ -s build/ccache.log ]; then CCACHE_STATSLOG=$(CURDIR)/build/ccache.log ccache --show-log-stats 2>/dev/null \

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <sstream>
 
 #include "characterize/worker.h"
 #include "measure/edges.h"
@@ -51,8 +52,9 @@ std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& h, const 
 }
 
 std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net,
-                                 const Options& opt, const std::vector<PointRequest>& points) {
+                                 const Options& opt, const std::vector<PointRequest>& points, Progress* progress) {
   Worker w(cell, h, net, opt);
+  if (progress) progress->next_worker();
   std::vector<json> out;
   for (const auto& r : points) {
     Event e = w.event(r.input, r.input_rise, r.side);
@@ -66,6 +68,7 @@ std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h
     p["event"] = e.id;
     p["output_rise"] = e.out_rise;
     out.push_back(p);
+    if (progress) progress->point(w.runs(), w.cached());
   }
   if (!out.empty()) {
     out.back()["runs"] = w.runs();
@@ -74,7 +77,8 @@ std::vector<json> measure_points(const Cell& cell, const liberty::HeaderFacts& h
   return out;
 }
 
-json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt) {
+json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::Netlist& net, const Options& opt,
+                  std::ostream* progress_out) {
   Worker w(cell, h, net, opt);
   std::vector<PointFailure> failures;
   auto fail = [&](const std::string& point, const std::string& why) {
@@ -143,6 +147,9 @@ json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::
   loads.back() = l_max;
   out["loads"] = loads;
 
+  std::ostringstream quiet;
+  Progress progress(progress_out ? *progress_out : quiet, cell.name + " " + h.corner,
+                    static_cast<long>(events.size() * opt.slews.size() * loads.size()));
   json evs = json::array();
   for (const auto& e : events) {
     json je = {{"id", e.id},       {"input", e.input}, {"output", e.output},  {"input_rise", e.in_rise},
@@ -176,6 +183,7 @@ json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::
           fail(pid, err.what());
           row.push_back(nullptr);
         }
+        progress.point(w.runs(), w.cached());
       }
       rows.push_back(row);
     }

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterize/cell.h"
+#include "characterize/progress.h"
 #include "liberty/header.h"
 #include "spice/netlist.h"
 
@@ -55,7 +56,7 @@ class CharacterizeError : public std::runtime_error {
 // Runs every point of the cell and returns the measurement record (SI units). Throws CharacterizeError listing the
 // failed points, or spice::FatalExit when ngspice asked to exit.
 nlohmann::json characterize(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,
-                            const Options& opt);
+                            const Options& opt, std::ostream* progress = nullptr);
 
 // Events at single points, for benches and tests, in one session: the figures that
 // characterize() stores for each.
@@ -69,7 +70,7 @@ struct PointRequest {
 };
 std::vector<nlohmann::json> measure_points(const Cell& cell, const liberty::HeaderFacts& header,
                                            const spice::Netlist& net, const Options& opt,
-                                           const std::vector<PointRequest>& points);
+                                           const std::vector<PointRequest>& points, Progress* progress = nullptr);
 
 // The circuit text that characterize() sends, for the batch second simulation.
 std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,

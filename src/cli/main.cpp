@@ -245,7 +245,7 @@ Inputs load_inputs(const Args& a) {
 int cmd_characterize(const Args& a) {
   Inputs in = load_inputs(a);
   auto o = char_options(a);
-  json m = characterize::characterize(in.cell, in.h, in.net, o);
+  json m = characterize::characterize(in.cell, in.h, in.net, o, &std::cerr);
   write_json(a.need("o"), m);
   std::cout << "uvix: " << in.cell.name << " " << in.h.corner << ": " << m["runs"] << " ngspice runs, " << m["cached"]
             << " from the cache\n";
@@ -512,7 +512,7 @@ int cmd_bench(const Args& a) {
         validate::plan_cell(library, *library.find_group("cell", name), structure, seed, count, nominal_slews);
     int cell_runs = 0, cell_cached = 0;
     std::vector<json> direct;
-    auto got = validate::run_cell(cases, structure, units, net, o, bar, &cell_runs, &cell_cached, &direct);
+    auto got = validate::run_cell(cases, structure, units, net, o, bar, &cell_runs, &cell_cached, &direct, &std::cerr);
     validate::write_runs_csv(runs_csv, cases, direct, runs_csv.tellp() == 0);
     runs += cell_runs;
     cached += cell_cached;
@@ -524,7 +524,7 @@ int cmd_bench(const Args& a) {
     if (a.has("measure-dir")) {
       cell_runs = cell_cached = 0;  // no gate may apply, and run_ratio then counts nothing
       gates = validate::plan_ratio(cases, read_json(a.need("measure-dir") + "/" + name + ".json"), units);
-      validate::run_ratio(gates, cases, structure, units, net, o, &cell_runs, &cell_cached);
+      validate::run_ratio(gates, cases, structure, units, net, o, &cell_runs, &cell_cached, &std::cerr);
       runs += cell_runs;
       cached += cell_cached;
     }
@@ -689,7 +689,7 @@ int cmd_kit_runs(const Args& a) {
   kit.run_dir = run_dir + "/kit";
 
   auto doc = liberty::parse_file(a.need("kit"));
-  auto runs = validate::kit_runs(doc.library(), in.cell, in.h, kit_net, kit, in.net, extracted);
+  auto runs = validate::kit_runs(doc.library(), in.cell, in.h, kit_net, kit, in.net, extracted, &std::cerr);
   write_text(a.need("o"), validate::kit_runs_csv(runs));
   std::cout << "uvix kit-runs: " << in.cell.name << ": " << runs.size() << " table points, both netlists\n";
   return 0;

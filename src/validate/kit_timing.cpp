@@ -38,30 +38,39 @@ std::vector<size_t> picked_indices(size_t size) {
 std::vector<KitRun> kit_runs(const liberty::Node& kit_library, const characterize::Cell& cell,
                              const liberty::HeaderFacts& header, const spice::Netlist& kit_net,
                              const characterize::Options& kit_options, const spice::Netlist& extracted,
-                             const characterize::Options& extracted_options) {
+                             const characterize::Options& extracted_options, std::ostream* progress_out) {
   const liberty::Node* kit_cell = kit_library.find_group("cell", cell.name);
   if (!kit_cell) throw BenchError("the kit's library has no cell " + cell.name);
   const double time = header.time_scale, cap = header.cap_scale;
 
-  std::vector<KitRun> out;
+  // The plan: each combinational arc's output edge at the kit's picked index points
+  struct Batch {
+    std::string arc, delay_name, slew_name;
+    Table delay, slew;
+    std::vector<characterize::PointRequest> requests;
+    std::vector<std::pair<size_t, size_t>> at;
+  };
+  std::vector<Batch> batches;
+  long total = 0;
   for (const auto& arc : cell.arcs) {
     if (arc.timing_type != "combinational") continue;
     const liberty::Node& timing = kit_timing(*kit_cell, arc);
     for (bool out_rise : {true, false}) {
-      std::string delay_name = out_rise ? "cell_rise" : "cell_fall";
-      std::string slew_name = out_rise ? "rise_transition" : "fall_transition";
-      const liberty::Node* delay_group = timing.find(delay_name);
-      const liberty::Node* slew_group = timing.find(slew_name);
-      if (!delay_group || !slew_group) throw BenchError(cell.name + ": the kit's timing lacks " + delay_name);
-      Table delay = read_table(*delay_group, kit_library), slew = read_table(*slew_group, kit_library);
-      if (slew.slews != delay.slews || slew.loads != delay.loads)
-        throw BenchError(cell.name + ": the kit's " + slew_name + " has another index than its " + delay_name);
+      Batch b;
+      b.arc = arc.related_pin + "->" + arc.output;
+      b.delay_name = out_rise ? "cell_rise" : "cell_fall";
+      b.slew_name = out_rise ? "rise_transition" : "fall_transition";
+      const liberty::Node* delay_group = timing.find(b.delay_name);
+      const liberty::Node* slew_group = timing.find(b.slew_name);
+      if (!delay_group || !slew_group) throw BenchError(cell.name + ": the kit's timing lacks " + b.delay_name);
+      b.delay = read_table(*delay_group, kit_library);
+      b.slew = read_table(*slew_group, kit_library);
+      if (b.slew.slews != b.delay.slews || b.slew.loads != b.delay.loads)
+        throw BenchError(cell.name + ": the kit's " + b.slew_name + " has another index than its " + b.delay_name);
 
       // The input edges that give this output edge, in every side state
-      std::vector<characterize::PointRequest> requests;
-      std::vector<std::pair<size_t, size_t>> at;
-      for (size_t i : picked_indices(delay.slews.size()))
-        for (size_t j : picked_indices(delay.loads.size()))
+      for (size_t i : picked_indices(b.delay.slews.size()))
+        for (size_t j : picked_indices(b.delay.loads.size()))
           for (const auto& state : arc.states)
             for (bool in_rise : {true, false}) {
               auto before = state.values, after = state.values;
@@ -69,41 +78,49 @@ std::vector<KitRun> kit_runs(const liberty::Node& kit_library, const characteriz
               after[arc.related_pin] = in_rise;
               bool was = cell.output_value(arc.output, before), is = cell.output_value(arc.output, after);
               if (was == is || is != out_rise) continue;
-              requests.push_back({arc.related_pin, in_rise, state.values, delay.slews[i] * time, delay.loads[j] * cap});
-              at.emplace_back(i, j);
+              b.requests.push_back({arc.related_pin, in_rise, state.values, b.delay.slews[i] * time, b.delay.loads[j] * cap});
+              b.at.emplace_back(i, j);
             }
-      if (requests.empty()) continue;
-
-      auto kit_points = characterize::measure_points(cell, header, kit_net, kit_options, requests);
-      auto own_points = characterize::measure_points(cell, header, extracted, extracted_options, requests);
-      std::map<std::pair<size_t, size_t>, KitRun> delays, slews;
-      for (size_t k = 0; k < requests.size(); ++k) {
-        auto [i, j] = at[k];
-        for (auto* runs : {&delays, &slews}) {
-          bool is_delay = runs == &delays;
-          KitRun& r = (*runs)[{i, j}];
-          bool first = r.cell.empty();
-          if (first) {
-            r.cell = cell.name;
-            r.arc = arc.related_pin + "->" + arc.output;
-            r.table = is_delay ? delay_name : slew_name;
-            r.slew_ns = delay.slews[i] * time * 1e9;
-            r.load_pf = delay.loads[j] * cap * 1e12;
-            r.kit_ps = (is_delay ? delay : slew).values[i][j] * time * 1e12;
-          }
-          // The first side state sets the value, since a delay can be negative
-          const char* figure = is_delay ? "delay" : "transition";
-          double kit_value = kit_points.at(k).at(figure).get<double>() * 1e12;
-          double own_value = own_points.at(k).at(figure).get<double>() * 1e12;
-          r.kit_netlist_ps = first ? kit_value : std::max(r.kit_netlist_ps, kit_value);
-          r.extracted_ps = first ? own_value : std::max(r.extracted_ps, own_value);
-        }
-      }
-      for (auto* runs : {&delays, &slews})
-        for (auto& [key, r] : *runs) out.push_back(r);
+      if (b.requests.empty()) continue;
+      total += 2 * static_cast<long>(b.requests.size());
+      batches.push_back(std::move(b));
     }
   }
-  if (out.empty()) throw BenchError(cell.name + ": no combinational arc to run");
+  if (batches.empty()) throw BenchError(cell.name + ": no combinational arc to run");
+
+  // Both netlists at every planned point
+  std::ostringstream quiet;
+  characterize::Progress progress(progress_out ? *progress_out : quiet, cell.name + " " + header.corner + " kit runs", total);
+  std::vector<KitRun> out;
+  for (const Batch& b : batches) {
+    auto kit_points = characterize::measure_points(cell, header, kit_net, kit_options, b.requests, &progress);
+    auto own_points = characterize::measure_points(cell, header, extracted, extracted_options, b.requests, &progress);
+    std::map<std::pair<size_t, size_t>, KitRun> delays, slews;
+    for (size_t k = 0; k < b.requests.size(); ++k) {
+      auto [i, j] = b.at[k];
+      for (auto* runs : {&delays, &slews}) {
+        bool is_delay = runs == &delays;
+        KitRun& r = (*runs)[{i, j}];
+        bool first = r.cell.empty();
+        if (first) {
+          r.cell = cell.name;
+          r.arc = b.arc;
+          r.table = is_delay ? b.delay_name : b.slew_name;
+          r.slew_ns = b.delay.slews[i] * time * 1e9;
+          r.load_pf = b.delay.loads[j] * cap * 1e12;
+          r.kit_ps = (is_delay ? b.delay : b.slew).values[i][j] * time * 1e12;
+        }
+        // The first side state sets the value, since a delay can be negative
+        const char* figure = is_delay ? "delay" : "transition";
+        double kit_value = kit_points.at(k).at(figure).get<double>() * 1e12;
+        double own_value = own_points.at(k).at(figure).get<double>() * 1e12;
+        r.kit_netlist_ps = first ? kit_value : std::max(r.kit_netlist_ps, kit_value);
+        r.extracted_ps = first ? own_value : std::max(r.extracted_ps, own_value);
+      }
+    }
+    for (auto* runs : {&delays, &slews})
+      for (auto& [key, r] : *runs) out.push_back(r);
+  }
   return out;
 }
 

@@ -29,7 +29,7 @@ std::vector<size_t> picked_indices(size_t size);
 std::vector<KitRun> kit_runs(const liberty::Node& kit_library, const characterize::Cell& cell,
                              const liberty::HeaderFacts& header, const spice::Netlist& kit_net,
                              const characterize::Options& kit_options, const spice::Netlist& extracted,
-                             const characterize::Options& extracted_options);
+                             const characterize::Options& extracted_options, std::ostream* progress = nullptr);
 
 // One entry of signoff's comparison with the kit (build/signoff/NAME/models/reference.CORNER.csv):
 // a delay or slew of the written library and the kit's table at the same slew and load.

@@ -193,7 +193,8 @@ std::pair<model::Shapes, model::EventModel> case_model(const Case& c, const libe
 
 std::vector<json> direct_runs(const std::vector<Case>& cases, const characterize::Cell& structure,
                               const liberty::HeaderFacts& units, const spice::Netlist& net,
-                              const characterize::Options& run, int* runs, int* cached) {
+                              const characterize::Options& run, int* runs, int* cached, const std::string& what,
+                              std::ostream* progress_out) {
   std::vector<characterize::PointRequest> requests;
   for (const auto& c : cases)
     for (const auto& p : c.points) {
@@ -209,9 +210,12 @@ std::vector<json> direct_runs(const std::vector<Case>& cases, const characterize
       r.settle_guess = c.delay.at(p.slew, p.load) * units.time_scale + 8 * transition;
       requests.push_back(r);
     }
+  std::ostringstream quiet;
+  characterize::Progress progress(progress_out ? *progress_out : quiet, structure.name + " " + units.corner + " " + what,
+                                  static_cast<long>(requests.size()));
   std::vector<json> results;
   try {
-    results = characterize::measure_points(structure, units, net, characterize::converged(run), requests);
+    results = characterize::measure_points(structure, units, net, characterize::converged(run), requests, &progress);
   } catch (const characterize::CharacterizeError& e) {
     std::string why = e.failures.empty() ? e.what() : e.failures[0].point + ": " + e.failures[0].reason;
     throw BenchError(structure.name + ": a direct run failed (" + why + ")");
@@ -224,8 +228,8 @@ std::vector<json> direct_runs(const std::vector<Case>& cases, const characterize
 std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
                                  const liberty::HeaderFacts& units, const spice::Netlist& net,
                                  const characterize::Options& run, const Bar& bar, int* runs, int* cached,
-                                 std::vector<json>* direct) {
-  std::vector<json> results = direct_runs(cases, structure, units, net, run, runs, cached);
+                                 std::vector<json>* direct, std::ostream* progress) {
+  std::vector<json> results = direct_runs(cases, structure, units, net, run, runs, cached, "unseen points", progress);
   if (direct) *direct = results;
 
   std::vector<Comparison> out;
@@ -304,7 +308,7 @@ std::vector<RatioGate> plan_ratio(const std::vector<Case>& cases, const json& me
 
 void run_ratio(std::vector<RatioGate>& gates, const std::vector<Case>& cases, const characterize::Cell& structure,
                const liberty::HeaderFacts& units, const spice::Netlist& net, const characterize::Options& run,
-               int* runs, int* cached) {
+               int* runs, int* cached, std::ostream* progress) {
   // The applicable gates' points as cases of their own, so that each run has its case's guesses.
   std::vector<Case> planned;
   std::vector<RatioGate*> owners;
@@ -326,7 +330,7 @@ void run_ratio(std::vector<RatioGate>& gates, const std::vector<Case>& cases, co
   }
   if (planned.empty()) return;
 
-  std::vector<json> results = direct_runs(planned, structure, units, net, run, runs, cached);
+  std::vector<json> results = direct_runs(planned, structure, units, net, run, runs, cached, "ratio-gate points", progress);
   size_t k = 0;
   for (size_t i = 0; i < planned.size(); ++i) {
     RatioGate& g = *owners[i];

@@ -54,12 +54,15 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
 std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
                                  const liberty::HeaderFacts& units, const spice::Netlist& net,
                                  const characterize::Options& run, const Bar& bar, int* runs = nullptr,
-                                 int* cached = nullptr, std::vector<nlohmann::json>* direct = nullptr);
+                                 int* cached = nullptr, std::vector<nlohmann::json>* direct = nullptr,
+                                 std::ostream* progress = nullptr);
 
 // The direct runs of the cases' points in order, at the converged settings of `run`; a failed run throws.
+// Progress, when asked for, names the cell, the corner and `what`.
 std::vector<nlohmann::json> direct_runs(const std::vector<Case>& cases, const characterize::Cell& structure,
                                         const liberty::HeaderFacts& units, const spice::Netlist& net,
-                                        const characterize::Options& run, int* runs = nullptr, int* cached = nullptr);
+                                        const characterize::Options& run, int* runs = nullptr, int* cached = nullptr,
+                                        const std::string& what = "points", std::ostream* progress = nullptr);
 
 // The model of record of a case's edge, read from its power group's attributes; BenchError when absent
 // or garbled.
@@ -86,7 +89,7 @@ std::vector<RatioGate> plan_ratio(const std::vector<Case>& cases, const nlohmann
 // a gate under kRatioApplicable is judged not applicable without a run.
 void run_ratio(std::vector<RatioGate>& gates, const std::vector<Case>& cases, const characterize::Cell& structure,
                const liberty::HeaderFacts& units, const spice::Netlist& net, const characterize::Options& run,
-               int* runs = nullptr, int* cached = nullptr);
+               int* runs = nullptr, int* cached = nullptr, std::ostream* progress = nullptr);
 
 // crowbar_ratio_fails, _judged, _not_applicable, _low and _high (only when some gate is judged), the same
 // for miller, and the gates' constants; with `suffix` only the counts.
