@@ -98,8 +98,96 @@ Static current
 
 Every integral over the window has its static part removed: the before state's DC current up to
 the output's delay-threshold crossing, and the after state's DC current from there to the stop
-time. What remains belongs to the event. Leakage itself is written from ``op`` runs at a gmin of
-1e-15 S, below the cell's own leakage.
+time. What remains belongs to the event. Leakage itself is written from ``op`` runs (section
+Leakage).
+
+Leakage
+-------
+
+A cell's leakage in one full input state is an ``op`` run of the fixture with every input held at
+its rail. Its power is the sum, over the supplies and the input sources, of each source's voltage
+times the current it gives. Each state is written as a ``leakage_power`` group with its ``when``,
+and ``cell_leakage_power`` is the mean of the states.
+
+ngspice puts gmin in parallel with each pn junction of the transistors. At its default of 1e-12 S
+a junction reverse-biased by 1.8 V passes 1.8 pA through it, seven times the current that the whole
+of clkinv_8 draws with A low, so the written figure would be the solver's. UVIX sets gmin to
+1e-15 S for the leakage runs and back to 1e-12 S after them. The transient runs and their DC states
+keep the default, since their static current is removed from every integral (section Static
+current).
+
+Batch ``op`` runs of the extracted netlists give (leakage in nW; at 1e-21 S no shunt is left):
+
+=========  =====  ========  =========  =========  =========  ===================
+cell       when   1e-12 S   1e-15 S    1e-18 S    1e-21 S    1e-15 S off 1e-21 S
+=========  =====  ========  =========  =========  =========  ===================
+inv_1      !A     0.003445  0.0002081  0.0002049  0.0002049  +1.57%
+inv_1      A      0.005948  0.002711   0.002708   0.002708   +0.12%
+clkinv_8   !A     0.02636   0.0004636  0.0004378  0.0004378  +5.91%
+clkinv_8   A      0.07136   0.03252    0.03248    0.03248    +0.12%
+=========  =====  ========  =========  =========  =========  ===================
+
+At the default gmin clkinv_8 with A low would be written 60 times its leakage. At 1e-15 S the shunt
+lies below each cell's leakage in every state but still adds to it: 5.9% to clkinv_8 and 1.6% to
+inv_1 with A low, the state that leaks least, and 0.12% with A high. The written figures are
+high by the last column. At 1e-18 S every state lies within 0.02% of the figure at 1e-21 S. The
+figures come from ``bash reports/kit-leakage.sh`` at commit d6a862e (Kit leakage, section By gmin).
+
+The test ``SecondSimulation.LeakageByState`` runs decks/leakage_check.sp, a plain batch deck at
+ngspice's own tolerances, on the extracted clkinv_8 at 1e-15 S, and holds the committed file's
+``leakage_power`` groups and ``cell_leakage_power`` within 1% of it. The test also asserts that the
+two states lie more than 10 times apart (they lie 70 times apart), so a swap of the states fails
+it as surely as a factor of 2 on either. ``ctest -R SecondSimulation.LeakageByState -V`` at commit
+d6a862e printed:
+
+==================  ============  ============  ======
+figure              written (nW)  batch (nW)    off
+==================  ============  ============  ======
+when !A             0.000463687   0.000463618   +0.01%
+when A              0.0325209     0.0325206     +0.00%
+cell_leakage_power  0.0164923     0.0164921     +0.00%
+==================  ============  ============  ======
+
+The kit's Liberty differs from UVIX's figures by far more than gmin can explain: UVIX's lie 0.11
+to 3.4 times the kit's, state by state. The kit's own schematic netlist of each cell, run through
+the same deck at the same gmin, lies within 1% of the extracted netlist with A high and 8%
+(inv_1) and 31% (clkinv_8) above it with A low. Its transistors carry w and l alone, where the
+extracted ones carry the layout's drain and source areas and perimeters. The kit's netlist lies
+0.14 to 3.5 times the kit's Liberty, as far as the extracted one, so the difference lies between
+the kit's tables and the models on this machine, not in the extraction or in UVIX's method. The
+kit's tables do not follow the transistors' width either: with A high, clkinv_8 has ten times
+inv_1's pull-up width and leaks 0.90 times as much as inv_1 in the kit's Liberty, and 12.0 times
+as much in both netlists. The report Kit leakage gives every figure.
+
+Pin capacitance
+---------------
+
+Pin capacitance is the charge that the pin's own source gives over the swing, divided by VDD, for
+the rising and the falling input apart. It is taken from the first point of each event (the
+smallest slew into the lightest load) and averaged over the events of that edge; ``capacitance`` is
+the mean of the two. The charge moves the pin between the same two DC states whatever the slew and
+the load, and the two edges move it in opposite directions, so rise and fall agree: clkinv_8's
+differ by under 0.005%. A swap of the two is therefore harmless, and no check can see it.
+
+The test ``SecondSimulation.PinCapacitance`` runs decks/pin_cap_check.sp, a plain batch transient
+of the extracted clkinv_8 at ngspice's own tolerances. A rises and, 1 ns later, falls, each ramp at
+the first table point's slew (0.01 ns, a 16.7 ps ramp) into the lightest load (0.5 fF), and the
+deck integrates A's source current over each swing. The test holds the committed file's three
+figures within 2% of it, a factor of 2 on either edge failing. It also asserts that the output
+has settled within 0.1% of VDD before each integral ends and that the batch's two edges agree
+within 0.1%. ``ctest -R SecondSimulation.PinCapacitance -V`` at commit d6a862e printed:
+
+================  ============  ============  ======
+figure            written (pF)  batch (pF)    off
+================  ============  ============  ======
+rise_capacitance  0.0221477     0.0221489     -0.01%
+fall_capacitance  0.0221467     0.0221464     +0.00%
+capacitance       0.0221472     0.0221477     -0.00%
+================  ============  ============  ======
+
+``SecondSimulation.BatchChecksAtTheirLimits`` runs both checks on a stand-in for ngspice that
+prints given figures: each limit holds at 0.99 of itself and fails at 1.01, and garbled output, a
+missing ngspice, netlist, library or model file and a garbled library each fail.
 
 Energy of each edge
 -------------------
@@ -143,9 +231,6 @@ UVIX's value moved to the kit's split is the rising edge plus 10.49 fJ and the f
 the kit's file, within 5%, so a factor of 2 on the moved half, a missing move or a move filed under
 the other edge fails it. The figures come from inv_1's record as ``make`` wrote it at commit
 697332c.
-
-Pin capacitance is the charge that the pin's own source gives over the swing, divided by VDD, for
-the rising and the falling input apart.
 
 Separating the cross current
 ----------------------------

@@ -62,7 +62,9 @@ signoff/uvix.gates.toml and, for the model of record and its ratio gates, signof
 reports/kit-timing.md and reports/xc-model.md (with their CSVs and pictures in build/reports).
 reports/kit-timing.md reads signoff's own comparison with the kit's timing tables, so `make signoff`
 runs before it, and it runs the kit's netlist of each cell beside the extracted one at a few of the
-kit's index points. How a point is simulated and measured is in
+kit's index points. `bash reports/kit-leakage.sh` writes reports/kit-leakage.md, the leakage of
+both inverters by state and gmin, extracted and the kit's netlist beside the kit's Liberty. How a
+point is simulated and measured is in
 doc/method.rst (Measurement method); how the tables are proven, in doc/proof.rst (Proof).
 
 ## Liberty
@@ -101,7 +103,7 @@ a comment. A failed point prints the cell, the point and the reason, and the cel
 | src/model | the reference's form (the baseline) and the model of record: shapes, calibration from the nominal runs, the choice, and the Liberty attributes |
 | src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures, the ratio gates |
 | src/cli | the `uvix` tool and its reports |
-| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage) |
+| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage); leakage_check.sp and pin_cap_check.sp (an inverter's operating points in both states, and its input's charge over a swing each way) |
 | extract | Magic Tcl for extraction |
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
 | signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the unseen points' rows), model.gates.toml (the model's and ratio gates' rows), pending and its check, from-status |
