@@ -112,7 +112,7 @@ and ``cell_leakage_power`` is the mean of the states.
 ngspice puts gmin in parallel with each pn junction of the transistors. At its default of 1e-12 S
 a junction reverse-biased by 1.8 V passes 1.8 pA through it, seven times the current that the whole
 of clkinv_8 draws with A low, so the written figure would be the solver's. UVIX sets gmin to
-1e-15 S for the leakage runs and back to 1e-12 S after them. The transient runs and their DC states
+1e-18 S for the leakage runs and back to 1e-12 S after them. The transient runs and their DC states
 keep the default, since their static current is removed from every integral (section Static
 current).
 
@@ -127,14 +127,15 @@ clkinv_8   !A     0.02636   0.0004636  0.0004378  0.0004378  +5.91%
 clkinv_8   A      0.07136   0.03252    0.03248    0.03248    +0.12%
 =========  =====  ========  =========  =========  =========  ===================
 
-At the default gmin clkinv_8 with A low would be written 60 times its leakage. At 1e-15 S the shunt
-lies below each cell's leakage in every state but still adds to it: 5.9% to clkinv_8 and 1.6% to
-inv_1 with A low, the state that leaks least, and 0.12% with A high. The written figures are
-high by the last column. At 1e-18 S every state lies within 0.02% of the figure at 1e-21 S. The
-figures come from ``bash reports/kit-leakage.sh`` at commit d6a862e (Kit leakage, section By gmin).
+At the default gmin clkinv_8 with A low would be written 60 times its leakage. At 1e-15 S, the
+leakage gmin up to commit d6a862e, the shunt lies below each cell's leakage in every state but still
+adds to it: 5.9% to clkinv_8 and 1.6% to inv_1 with A low, the state that leaks least, and 0.12%
+with A high. At 1e-18 S every state lies within 0.02% of the figure at 1e-21 S and every ``op``
+converges, so 1e-18 S is the leakage gmin. The figures come from ``bash
+reports/kit-leakage.sh`` at commit d6a862e (Kit leakage, section By gmin).
 
 The test ``SecondSimulation.LeakageByState`` runs decks/leakage_check.sp, a plain batch deck at
-ngspice's own tolerances, on the extracted clkinv_8 at 1e-15 S, and holds the committed file's
+ngspice's own tolerances, on the extracted clkinv_8 at 1e-18 S, and holds the committed file's
 ``leakage_power`` groups and ``cell_leakage_power`` within 1% of it. The test also asserts that the
 two states lie more than 10 times apart (they lie 70 times apart), so a swap of the states fails
 it as surely as a factor of 2 on either. ``ctest -R SecondSimulation.LeakageByState -V`` at commit

@@ -12,6 +12,7 @@ kit_lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner
 kit_netlist="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 cells="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8"
 gmins="1e-12 1e-15 1e-18 1e-21"
+written_gmin=1e-18
 md=reports/kit-leakage.md
 commit="$(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo -dirty)"
 work="$(mktemp -d)"
@@ -53,10 +54,10 @@ held at either rail, ngspice's own tolerances but gmin). The power is the sum ov
 each one's voltage times the current it gives, in nW. "extracted" is the netlist that UVIX
 characterises, "kit netlist" the kit's own schematic netlist of the cell (sky130_fd_sc_hd.spice:
 no parasitics, and its transistors carry w and l alone where the extracted ones carry the layout's
-drain and source areas and perimeters). UVIX writes the extracted figure at gmin 1e-15 S
+drain and source areas and perimeters). UVIX writes the extracted figure at gmin $written_gmin S
 (Measurement method, section Leakage).
 
-## By state, gmin 1e-15 S
+## By state, gmin $written_gmin S
 
 | cell | when | kit Liberty | kit netlist | extracted | UVIX written | extracted / kit netlist | kit netlist / kit Liberty |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +66,7 @@ EOF
     for when in '!A' A; do
       kit="$(liberty "$kit_lib" "cell($cell)/leakage_power()" value "$when")"
       written="$(liberty "lib/$corner/$cell.lib" "cell($cell)/leakage_power()" value "$when")"
-      k="${leak[$cell,kit,1e-15,$when]}"; e="${leak[$cell,extracted,1e-15,$when]}"
+      k="${leak[$cell,kit,$written_gmin,$when]}"; e="${leak[$cell,extracted,$written_gmin,$when]}"
       printf '| %s | %s | %s | %s | %s | %s | %s | %s |\n' "${cell#sky130_fd_sc_hd__}" "$when" "$(nw "$kit")" "$(nw "$k")" \
         "$(nw "$e")" "$(nw "$written")" "$(ratio "$e" "$k")" "$(ratio "$k" "$kit")"
     done
@@ -87,8 +88,8 @@ EOF
     printf '| %s | %s | %s | %s |\n' "$when" \
       "$(ratio "$(liberty "$kit_lib" "cell($big)/leakage_power()" value "$when")" \
                "$(liberty "$kit_lib" "cell($inv)/leakage_power()" value "$when")")" \
-      "$(ratio "${leak[$big,kit,1e-15,$when]}" "${leak[$inv,kit,1e-15,$when]}")" \
-      "$(ratio "${leak[$big,extracted,1e-15,$when]}" "${leak[$inv,extracted,1e-15,$when]}")"
+      "$(ratio "${leak[$big,kit,$written_gmin,$when]}" "${leak[$inv,kit,$written_gmin,$when]}")" \
+      "$(ratio "${leak[$big,extracted,$written_gmin,$when]}" "${leak[$inv,extracted,$written_gmin,$when]}")"
   done
   cat <<EOF
 

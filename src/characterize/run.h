@@ -27,7 +27,7 @@ struct Options {
   int max_doublings = 6;      // of the stop time, before a point that never settles fails
   double settle_volts = 1e-4;     // each node within this share of VDD of its DC after-state
   double settle_charge = 0.01e-15;  // and each supply's remaining tail charge under this (coulomb)
-  double leakage_gmin = 1e-15;  // leakage operating points: the solver's shunt stays below the cell's own leakage
+  double leakage_gmin = 1e-18;  // leakage operating points: the solver's shunt adds under 0.02% (Measurement method, section Leakage)
   // Step control: the largest step is the slower of the input ramp and the output edge (both
   // 0-100%) over edge_steps, never a share of the window.
   std::string method = "gear";

@@ -18,7 +18,7 @@ die() { echo "leakage_check: $*"; exit 1; }
 for f in "$netlist" "$lib" "$models"; do [ -s "$f" ] || die "missing $f"; done
 grep -q 'leakage_power_unit : "1nW";' "$lib" || die "$lib: leakage_power_unit is not 1nW"
 # Measurement method, section Leakage
-gmin=1e-15
+gmin=1e-18
 vdd="$(lib_voltage "$lib" VPWR)" && temp="$(liberty "$lib" "" nom_temperature)" || die "no header facts in $lib"
 
 fill "$root/decks/leakage_check.sp" models="$models" process="${corner%%_*}" corner="$corner" temp="$temp" \
