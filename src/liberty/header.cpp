@@ -1,8 +1,11 @@
 #include "liberty/header.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <map>
+#include <regex>
+#include <sstream>
 
 namespace uvix::liberty {
 
@@ -48,6 +51,43 @@ double unit_scale(const std::string& text, const std::string& base) {
   return mult * it->second;
 }
 
+void check_corner(const HeaderFacts& h) {
+  auto shown = [](const OperatingConditions& o) {
+    std::ostringstream s;
+    s << o.name << " (process " << o.process << ", " << o.voltage << " V, " << o.temperature << " C)";
+    return s.str();
+  };
+  const OperatingConditions* own = nullptr;
+  for (const auto& o : h.operating_conditions)
+    if (o.name == h.default_operating_conditions) own = &o;
+  std::string holds = own ? shown(*own) : h.default_operating_conditions + ", which it does not define";
+  if (h.corner != h.default_operating_conditions || !own)
+    throw SemanticError("corner " + h.corner + " is not library " + h.kit_library +
+                        "'s: its operating conditions are " + holds);
+
+  // tt_025C_1v80, ss_n40C_1v28: the process, the temperature (n for minus) and the voltage
+  static const std::regex name("([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)");
+  std::smatch m;
+  if (!std::regex_match(h.corner, m, name))
+    throw SemanticError("corner " + h.corner + " does not read as PROCESS_TEMPERATUREC_VOLTAGE, e.g. tt_025C_1v80");
+  double temperature = (m[2].length() ? -1 : 1) * std::stod(m[3]);
+  double voltage = std::stod(m[4].str() + "." + m[5].str());
+  auto same = [](double a, double b) { return std::abs(a - b) <= 1e-9 * std::max(1.0, std::abs(b)); };
+  if (!same(own->voltage, voltage) || !same(own->temperature, temperature))
+    throw SemanticError("corner " + h.corner + " names " + m[4].str() + "." + m[5].str() + " V and " +
+                        std::to_string(static_cast<int>(temperature)) + " C, and library " + h.kit_library +
+                        " gives it " + shown(*own));
+  if (!same(h.nom_voltage, own->voltage) || !same(h.nom_temperature, own->temperature) ||
+      !same(h.nom_process, own->process)) {
+    std::ostringstream s;
+    s << "library " << h.kit_library << " gives corner " << shown(*own) << ", and nominal process " << h.nom_process
+      << ", " << h.nom_voltage << " V, " << h.nom_temperature << " C";
+    throw SemanticError(s.str());
+  }
+  if (h.process != m[1].str())
+    throw SemanticError("corner " + h.corner + " is of process " + m[1].str() + ", not " + h.process);
+}
+
 double HeaderFacts::voltage_of(const std::string& name) const {
   for (const auto& [n, v] : voltage_map)
     if (n == name) return v;
@@ -59,8 +99,6 @@ HeaderFacts read_header(const Node& lib, const std::string& corner) {
   h.kit_library = lib.group_name();
   h.corner = corner;
   h.process = corner.substr(0, corner.find('_'));
-  if (h.process != "tt" && h.process != "ss" && h.process != "ff")
-    throw SemanticError("corner " + corner + " names no process tt, ss or ff");
   auto& t = h.thresholds;
   t.input_rise = number_of(lib, "input_threshold_pct_rise");
   t.input_fall = number_of(lib, "input_threshold_pct_fall");
@@ -103,6 +141,9 @@ HeaderFacts read_header(const Node& lib, const std::string& corner) {
       h.voltage_map.push_back({c.args[0].text, c.args[1].number});
     }
   if (h.voltage_map.empty()) throw SemanticError("the library header has no voltage_map");
+  check_corner(h);
+  if (h.process != "tt" && h.process != "ss" && h.process != "ff")
+    throw SemanticError("corner " + corner + " names no process tt, ss or ff");
   return h;
 }
 
@@ -170,6 +211,7 @@ HeaderFacts header_from_json(const nlohmann::json& j) {
     h.operating_conditions.push_back({o.at("name"), o.at("voltage"), o.at("process"), o.at("temperature"),
                                       o.at("tree_type")});
   for (const auto& v : j.at("voltage_map")) h.voltage_map.push_back({v.at(0), v.at(1)});
+  check_corner(h);
   return h;
 }
 

@@ -46,11 +46,17 @@ struct HeaderFacts {
   double voltage_of(const std::string& voltage_name) const;  // from voltage_map; throws when absent
 };
 
-// Throws SemanticError naming the attribute that is missing or unreadable.
+// The corner must be the library's own: its default_operating_conditions, an operating_conditions
+// group of that name whose voltage and temperature are the name's and the nominal ones, and the
+// process of that name. Throws SemanticError naming the corner and the library's conditions.
+void check_corner(const HeaderFacts& h);
+
+// Throws SemanticError naming the attribute that is missing or unreadable, or the corner that
+// check_corner refuses.
 HeaderFacts read_header(const Node& library, const std::string& corner);
 double unit_scale(const std::string& text, const std::string& base);  // "1ns","s" -> 1e-9
 
 nlohmann::json to_json(const HeaderFacts& h);
-HeaderFacts header_from_json(const nlohmann::json& j);
+HeaderFacts header_from_json(const nlohmann::json& j);  // check_corner too
 
 }  // namespace uvix::liberty

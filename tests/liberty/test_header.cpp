@@ -77,3 +77,75 @@ TEST(HeaderFacts, Units) {
   EXPECT_THROW(unit_scale("1nW", "s"), SemanticError);
   EXPECT_THROW(unit_scale("1xs", "s"), SemanticError);
 }
+
+namespace {
+// The header with one attribute's line replaced.
+Document with(const std::string& line, const std::string& replacement) {
+  std::string t = kHeader;
+  auto at = t.find(line);
+  EXPECT_NE(at, std::string::npos) << line;
+  t.replace(at, line.size(), replacement);
+  return parse_string(t, "header.lib");
+}
+
+std::string refusal(const Document& d, const std::string& corner) {
+  try {
+    read_header(d.library(), corner);
+  } catch (const SemanticError& e) {
+    return e.what();
+  }
+  return "";
+}
+}  // namespace
+
+TEST(HeaderFacts, AnotherCornerIsRefusedNamingBoth) {
+  Document d = parse_string(kHeader, "header.lib");
+  for (const char* corner : {"ss_100C_1v60", "nokit_025C_1v80"}) {
+    std::string why = refusal(d, corner);
+    EXPECT_NE(why.find(std::string("corner ") + corner + " is not library nokit__ss_n40C_1v60's"), std::string::npos)
+        << why;
+    EXPECT_NE(why.find("ss_n40C_1v60 (process 1, 1.6 V, -40 C)"), std::string::npos) << why;
+  }
+}
+
+TEST(HeaderFacts, TheConditionsMustBeTheNamesAndTheNominalOnes) {
+  const std::string voltage = "        voltage : 1.6;\n", temperature = "        temperature : -40;\n";
+  const std::string nominal = "    nom_voltage : 1.6;\n";
+  // just inside the rule, and just past it
+  EXPECT_EQ(refusal(with(voltage, "        voltage : 1.6000000001;\n"), "ss_n40C_1v60"), "");
+  EXPECT_NE(refusal(with(voltage, "        voltage : 1.60001;\n"), "ss_n40C_1v60"), "");
+  EXPECT_EQ(refusal(with(temperature, "        temperature : -40.00000001;\n"), "ss_n40C_1v60"), "");
+  EXPECT_NE(refusal(with(temperature, "        temperature : -39.999;\n"), "ss_n40C_1v60"), "");
+  EXPECT_EQ(refusal(with(nominal, "    nom_voltage : 1.6000000001;\n"), "ss_n40C_1v60"), "");
+  EXPECT_NE(refusal(with(nominal, "    nom_voltage : 1.60001;\n"), "ss_n40C_1v60"), "");
+  EXPECT_NE(refusal(with("    nom_process : 1.0;\n", "    nom_process : 1.1;\n"), "ss_n40C_1v60"), "");
+  std::string why = refusal(with(voltage, "        voltage : 1.8;\n"), "ss_n40C_1v60");
+  EXPECT_NE(why.find("corner ss_n40C_1v60 names 1.60 V and -40 C"), std::string::npos) << why;
+  EXPECT_NE(why.find("ss_n40C_1v60 (process 1, 1.8 V, -40 C)"), std::string::npos) << why;
+}
+
+TEST(HeaderFacts, TheDefaultConditionsMustBeDefinedAndBeTheCorner) {
+  const std::string line = "    default_operating_conditions : \"ss_n40C_1v60\";\n";
+  std::string why = refusal(with(line, "    default_operating_conditions : \"nokit_025C_1v80\";\n"), "ss_n40C_1v60");
+  EXPECT_NE(why.find("nokit_025C_1v80, which it does not define"), std::string::npos) << why;
+  why = refusal(with(line, "    default_operating_conditions : \"nokit_025C_1v80\";\n"), "nokit_025C_1v80");
+  EXPECT_NE(why.find("corner nokit_025C_1v80 is not library"), std::string::npos) << why;
+}
+
+TEST(HeaderFacts, AHeaderRecordOfAnotherCornerIsRefused) {
+  Document d = parse_string(kHeader, "header.lib");
+  auto j = to_json(read_header(d.library(), "ss_n40C_1v60"));
+  EXPECT_NO_THROW(header_from_json(j));
+  auto other = j;
+  other["corner"] = "ss_100C_1v60";
+  EXPECT_THROW(header_from_json(other), SemanticError);
+  other = j;
+  other["corner"] = "nokit_025C_1v80";
+  EXPECT_THROW(header_from_json(other), SemanticError);
+  other = j;
+  other["process"] = "tt";
+  EXPECT_THROW(header_from_json(other), SemanticError);
+  other = j;
+  other["nom_temperature"] = 25;
+  EXPECT_THROW(header_from_json(other), SemanticError);
+}
