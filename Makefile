@@ -63,14 +63,18 @@ build/extracted/%.spice build/extracted/%.bbox: extract/extract.tcl
 	  || { tail -5 build/extracted/$*.log; exit 1; }
 	@test -s build/extracted/$*.spice && test -s build/extracted/$*.bbox || { echo "extract: no netlist for $*"; exit 1; }
 
+# uvix makes no folder for what it writes, so each rule makes its target's own.
 build/header/$(CORNER).json: $(UVIX) $(KIT_LIB)
+	@mkdir -p $(@D)
 	$(UVIX) header --kit $(KIT_LIB) --corner $(CORNER) -o $@
 
 build/arcs/%.json: $$(call own,$$*,$(UVIX) $(KIT_LIB))
+	@mkdir -p $(@D)
 	$(UVIX) arcs --kit $(KIT_LIB) --cell $* -o $@
 
 build/measure/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/arcs/$$*.json \
   build/header/$(CORNER).json decks/cell.sp $(UVIX))
+	@mkdir -p $(@D)
 	$(UVIX) characterize --header build/header/$(CORNER).json --arcs build/arcs/$*.json \
 	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/$* --cache build/cache --slews $(SLEWS) --loads $(LOADS) -o $@
@@ -81,6 +85,7 @@ NOMINAL_REFERENCE := build/nominal/$(CORNER)/sky130_fd_sc_hd__inv_1.json
 build/nominal/$(CORNER)/%.json: $$(call own,$$*,build/extracted/$$*.spice build/arcs/$$*.json \
   build/header/$(CORNER).json build/measure/$(CORNER)/$$*.json decks/cell.sp $(UVIX) \
   $$(filter-out $$@,$(NOMINAL_REFERENCE)))
+	@mkdir -p $(@D)
 	$(UVIX) nominal --header build/header/$(CORNER).json --arcs build/arcs/$*.json \
 	  --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/nominal/$* --cache build/cache --slews $(SLEWS) \
@@ -99,10 +104,12 @@ $(MODEL): $(FIT_CELLS:%=build/measure/tt_025C_1v80/%.json) $(MODEL_NOMINAL) $(UV
 # Internal power comes from the model of record (Cross-current model, section Regeneration).
 $(CANDDIR)/%.lib: $$(call own,$$*,build/measure/$(CORNER)/$$*.json build/arcs/$$*.json \
   build/header/$(CORNER).json build/extracted/$$*.bbox $(MODEL) $(UVIX))
+	@mkdir -p $(@D)
 	$(UVIX) write --header build/header/$(CORNER).json --arcs build/arcs/$*.json --measure build/measure/$(CORNER)/$*.json \
 	  --bbox build/extracted/$*.bbox --model $(MODEL) -o $@
 
 $(CELLDIR)/header.lib: build/header/$(CORNER).json $(UVIX)
+	@mkdir -p $(@D)
 	$(UVIX) write-header --header $< --slews $(words $(subst $(comma), ,$(SLEWS))) --loads $(LOADS) -o $@
 
 # ---- The gate step (Proof, section The gate step): each candidate file against direct ngspice at
@@ -173,6 +180,7 @@ build/kit/$(CORNER)/%.csv: build/extracted/%.spice build/arcs/%.json build/heade
 # tables (from signoff's own comparison, so `make signoff` runs first): committed reports, CSVs and
 # pictures in build/reports.
 report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv) $(MODEL)
+	@mkdir -p build/reports
 	$(UVIX) report-xc --csv build/reports/xc-inverters.csv --md reports/xc-inverters.md \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/measure/$(CORNER)/%.json)
 	gnuplot -e "hist='build/reports/xc-inverters.csv.hist'; png='build/reports/xc-inverters.png'" reports/histogram.gp

@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
-V5 and W1 to W3 of the fifth. The faults are F1 to F11, and cases 1 and 2 follow the table with
+V5 and W1 to W3 of the fifth. The faults are F1 to F13, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -83,7 +83,7 @@ low for cost or wording with no wrong result.
      - medium
      - handled
      - libngspice is opened with dlopen. After ControlledExit every later command throws, and the
-       worker prints the point and exits with status 3.
+       worker prints the point and exits with status 1, a failed point.
      - ``Ngspice.ControlledExitEndsTheSession`` (tests/flow/test_ngspice.cpp).
    * - L3 the window ends before the output settles
      - high
@@ -464,8 +464,8 @@ low for cost or wording with no wrong result.
      - low
      - handled
      - ``uvix report-xc`` wrote the histogram's counts before it made their folder, so the first
-       ``make report`` on a clean tree drew nothing. The folders are made first, and a file that
-       cannot be written stops the report.
+       ``make report`` on a clean tree drew nothing. ``make report`` now makes build/reports first,
+       and an output whose folder is missing stops the report before it writes anything (F13).
      - ``make report`` on a tree with no build/reports.
    * - F8 a refused grid left a half-regridded library
      - medium
@@ -499,6 +499,32 @@ low for cost or wording with no wrong result.
        passes. The fault is now held by the row crowbar_ratio_fails, which the bench fails on
        inv_1's candidate file; the arcs check still judges every cell the library holds.
      - signoff item faults, slew_thresholds_10_90.
+   * - F12 a corner that is not the kit file's was taken
+     - high
+     - handled
+     - ``uvix header`` with the tt kit file and ``--corner ss_100C_1v60`` wrote process ss with tt's
+       1.8 V and 25 C, ``write-header`` named the library for ss under tt's operating conditions,
+       and ``bench unseen`` with that corner ran the ss models on the tt library. The corner must
+       now be the file's own: its default_operating_conditions, an operating_conditions group of
+       that name whose voltage and temperature are the name's and the nominal ones, and the process
+       of the name. The kit file, a header record and a library are each checked, and a refusal
+       names both corners and exits 2.
+     - ``HeaderFacts.AnotherCornerIsRefusedNamingBoth``,
+       ``HeaderFacts.TheConditionsMustBeTheNamesAndTheNominalOnes``,
+       ``HeaderFacts.TheDefaultConditionsMustBeDefinedAndBeTheCorner`` and
+       ``HeaderFacts.AHeaderRecordOfAnotherCornerIsRefused`` (tests/liberty/test_header.cpp);
+       ``Tool.Corner`` (tests/cli/corner.sh).
+   * - F13 paths, numbers and exit statuses that broke the tool's rule
+     - medium
+     - handled
+     - A folder given as input stopped with a library error, ``-o`` naming a folder left NAME.tmp,
+       ``-o`` under a missing folder made it, ``--count 4x`` ran as 4, ``--slews -3`` ran out of
+       memory, a missing deck, model file or bbox exited 1, and ``CMD -h`` printed every usage.
+       Inputs and outputs are now checked before any work and numbers read whole, all in one place
+       (src/cli/tool.cpp); a command takes only the options its usage names; and every command
+       keeps one exit rule: 0 done, 1 a difference or a miss found, 2 bad input or usage.
+     - ``ToolArgs``, ``ToolNumbers`` and ``ToolFiles`` (tests/cli/test_tool.cpp); ``Tool.Paths``,
+       ``Tool.Numbers`` and ``Tool.ExitCodes`` (tests/cli).
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
      - handled

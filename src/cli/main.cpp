@@ -1,12 +1,13 @@
 // uvix: the command-line tool. Each subcommand is one arrow of the flow; make drives them.
 #include <sys/resource.h>
 
-#include <cmath>
+#include <climits>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <string>
@@ -17,12 +18,14 @@
 #include "characterize/run.h"
 #include "characterize/write.h"
 #include "cli/report.h"
+#include "cli/tool.h"
 #include "liberty/ast.h"
 #include "liberty/header.h"
 #include "liberty/ops.h"
 #include "model/reference.h"
 #include "model/record.h"
 #include "spice/deck.h"
+#include "spice/models.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
 #include "validate/kit_timing.h"
@@ -31,60 +34,45 @@
 namespace fs = std::filesystem;
 using nlohmann::json;
 using namespace uvix;
+using cli::Args;
+using cli::Range;
+using cli::readable;
+using cli::UsageError;
+using cli::writable;
+using cli::write_text;
 
 namespace {
 
-// Exit status 2: input that cannot be read or used. 1: a check found a difference or a failure.
-struct UsageError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
+const unsigned long long kMostCount = INT_MAX;
 
-struct Args {
-  std::map<std::string, std::string> opt;
-  std::vector<std::pair<std::string, std::string>> seq;  // every option in order, repeats kept
-  std::vector<std::string> pos;
-  std::string need(const std::string& k) const {
-    auto it = opt.find(k);
-    if (it == opt.end() || it->second.empty()) throw UsageError("missing --" + k);
-    return it->second;
-  }
-  std::string get(const std::string& k, const std::string& d) const {
-    auto it = opt.find(k);
-    return it == opt.end() ? d : it->second;
-  }
-  bool has(const std::string& k) const { return opt.count(k) > 0; }
-};
-
-Args parse_args(int argc, char** argv, int first, const std::set<std::string>& flags) {
-  Args a;
-  for (int i = first; i < argc; ++i) {
-    std::string s = argv[i];
-    if (s == "-o") s = "--o";  // the output file, as compilers spell it
-    if (s.rfind("--", 0) == 0) {
-      std::string k = s.substr(2);
-      auto eq = k.find('=');
-      std::string v;
-      if (eq != std::string::npos) {
-        v = k.substr(eq + 1);
-        k = k.substr(0, eq);
-      } else if (flags.count(k)) {
-        v = "1";
-      } else {
-        if (i + 1 >= argc) throw UsageError("--" + k + " needs a value");
-        v = argv[++i];
-      }
-      a.opt[k] = v;
-      a.seq.emplace_back(k, v);
-    } else {
-      a.pos.push_back(s);
-    }
-  }
-  return a;
+// Option readers
+unsigned long long whole(const Args& a, const std::string& name, unsigned long long least,
+                         unsigned long long most = kMostCount) {
+  return cli::whole_number(name, a.need(name), least, most);
 }
 
+double decimal(const Args& a, const std::string& name, Range range) {
+  return cli::decimal_number(name, a.need(name), range);
+}
+
+std::vector<double> decimals(const Args& a, const std::string& name, double scale) {
+  std::vector<double> v = cli::decimal_list(name, a.need(name), Range::Positive);
+  for (double& x : v) x *= scale;
+  return v;
+}
+
+std::vector<std::string> comma_list(const std::string& s) {
+  std::vector<std::string> out;
+  std::stringstream ss(s);
+  std::string t;
+  while (std::getline(ss, t, ','))
+    if (!t.empty()) out.push_back(t);
+  return out;
+}
+
+// Inputs, each checked before it is read
 json read_json(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw UsageError("cannot read " + path);
+  std::ifstream f(readable(path));
   try {
     return json::parse(f);
   } catch (const json::exception& e) {
@@ -92,27 +80,58 @@ json read_json(const std::string& path) {
   }
 }
 
-using cli::write_text;
+liberty::Document read_liberty(const std::string& path) { return liberty::parse_file(readable(path)); }
 
-void write_json(const std::string& path, const json& j) { write_text(path, j.dump(1) + "\n"); }
-
-std::vector<double> number_list(const std::string& s, double scale) {
-  std::vector<double> v;
-  std::stringstream ss(s);
-  std::string t;
-  while (std::getline(ss, t, ',')) {
-    size_t used = 0;
-    double x = 0;
-    try {
-      x = std::stod(t, &used);
-    } catch (const std::exception&) {
-      throw UsageError("not a number: " + t);
-    }
-    if (used != t.size() || !std::isfinite(x)) throw UsageError("not a number: " + t);
-    v.push_back(x * scale);
+liberty::HeaderFacts read_header_json(const std::string& path) {
+  json j = read_json(path);
+  try {
+    return liberty::header_from_json(j);
+  } catch (const json::exception& e) {
+    throw UsageError(path + ": " + e.what());
+  } catch (const liberty::SemanticError& e) {
+    throw UsageError(path + ": " + e.what());
   }
-  return v;
 }
+
+// The header's facts at the corner, which must be the library's own.
+liberty::HeaderFacts header_at(const liberty::Document& d, const std::string& corner) {
+  try {
+    return liberty::read_header(d.library(), corner);
+  } catch (const liberty::SemanticError& e) {
+    throw UsageError(d.file + ": " + e.what());
+  }
+}
+
+characterize::Cell read_arcs(const std::string& path) {
+  json j = read_json(path);
+  try {
+    return characterize::cell_from_json(j);
+  } catch (const json::exception& e) {
+    throw UsageError(path + ": " + e.what());
+  }
+}
+
+spice::Netlist read_netlist(const std::string& path) {
+  try {
+    return spice::read_netlist(readable(path));
+  } catch (const UsageError&) {
+    throw;
+  } catch (const std::runtime_error& e) {
+    throw UsageError(e.what());
+  }
+}
+
+double read_area(const std::string& path) {
+  try {
+    return characterize::read_area(readable(path));
+  } catch (const UsageError&) {
+    throw;
+  } catch (const std::runtime_error& e) {
+    throw UsageError(e.what());
+  }
+}
+
+json read_model(const std::string& path) { return model::read_json(readable(path)); }
 
 const liberty::Node& find_cell(const liberty::Document& d, const std::string& name) {
   const liberty::Node* c = d.library().find_group("cell", name);
@@ -120,107 +139,39 @@ const liberty::Node& find_cell(const liberty::Document& d, const std::string& na
   return *c;
 }
 
-const char* kUsage =
-    "uvix: cross-current power for sky130_fd_sc_hd cells, and Liberty that OpenSTA and Yosys read\n"
-    "\n"
-    "  uvix header --kit KIT.lib --corner CORNER -o HEADER.json\n"
-    "      corner facts of the kit's Liberty header: thresholds, derate, units, conditions, voltage_map\n"
-    "  uvix arcs --kit KIT.lib --cell CELL -o CELL.json\n"
-    "      the kit cell's structure: pins, function, arcs and their side states; no numbers\n"
-    "  uvix characterize --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp\n"
-    "                    --models sky130.lib.spice --run-dir DIR --cache DIR --slews NS,... --loads COUNT -o M.json\n"
-    "      one worker: every table point of one cell at one corner through libngspice and the cache\n"
-    "  uvix point ... --input PIN --edge rise|fall [--side B=1,...] --slew NS --load PF [--edge-guess NS]\n"
-    "      one event at one point, printed as JSON (benches and tests)\n"
-    "  uvix nominal --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
-    "               --run-dir DIR --cache DIR --slews NS,... --measure M.json [--reference REF.json] -o OUT.json\n"
-    "      six runs of every arc edge at slews and loads relative to drive, on no index of --slews or of\n"
-    "      M.json's loads; every cell but sky130_fd_sc_hd__inv_1 needs that cell's record as --reference\n"
-    "  characterize, point and nominal take the step control: --method gear|trap --reltol R --edge-steps N\n"
-    "      (the largest step is the slower 0-100% edge of input and output over N), and --converged\n"
-    "      for the convergence test's settings (reltol a tenth, a quarter of the step)\n"
-    "  uvix circuit --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
-    "      the circuit text that characterize sends to ngspice\n"
-    "  uvix write --header H.json --arcs A.json --measure M.json --bbox CELL.bbox -o CELL.lib\n"
-    "      one library file for one cell, every number from M.json\n"
-    "  uvix write ... --model xc_model.json\n"
-    "      the same, with internal power from the model of record and its attributes\n"
-    "  uvix regrid CELL.lib --slews S1,S2,... --loads L1,L2,... -o OUT.lib\n"
-    "      internal power on another grid (library units) from the model's attributes, no ngspice run;\n"
-    "      a grid outside the fit's range is refused (exit 2)\n"
-    "  uvix write-header --header H.json --slews COUNT --loads COUNT -o header.lib\n"
-    "  uvix merge -o OUT.lib HEADER.lib CELL.lib...\n"
-    "      header plus per-cell files (none when the gate left every cell out); a duplicate cell or a\n"
-    "      header that differs is an error\n"
-    "  uvix compare A.lib B.lib [--rel R]\n"
-    "      semantic compare; exit 1 when any difference, 2 when a file cannot be read; --rel lets numbers,\n"
-    "      in tables and in strings of numbers alike, differ by R of the larger\n"
-    "  uvix roundtrip [--dir DIR] FILE.lib...\n"
-    "      read, write, read again and compare each file; counts, times and differences a file\n"
-    "  uvix edit IN.lib -o OUT.lib [--set PATH=VALUE]... [--delete PATH]...\n"
-    "      PATH as compare prints it: cell(X)/pin(Y)/timing[related_pin=A]/cell_rise/values[3][4]\n"
-    "  uvix subset IN.lib -o OUT.lib --cells NAME|PATTERN,... [--cells-only] | --header-only\n"
-    "  uvix scale IN.lib -o OUT.lib --factor F [--tables TYPE,...] [--attributes NAME,...]\n"
-    "  uvix scale IN.lib -o OUT.lib --unit capacitive_load_unit=1ff|time_unit=1ps|leakage_power_unit=1pW|current_unit=1uA\n"
-    "      a factor on named tables and attributes, or a unit change that rescales every number in that unit\n"
-    "  uvix bench unseen --lib LIB.lib --corner CORNER --arcs-dir DIR --netlist-dir DIR --deck decks/cell.sp\n"
-    "                   --models LIB --run-dir DIR --cache DIR --seed N --count N [--measure-dir DIR]\n"
-    "                   [--cells A,B | --status lib/status.tsv --candidates DIR] [--csv OUT.csv] [--status-rows OUT]\n"
-    "                   [--runs-csv OUT.csv] [--ratio-csv OUT.csv]\n"
-    "      the written tables against direct ngspice runs at points off every grid and at the table\n"
-    "      corners, edge by edge; prints its figures as name = number; --runs-csv keeps each direct\n"
-    "      run's charges (q_xc, q_xc_window, q_m, q_state, energy) for the models judged at those points;\n"
-    "      the model's crowbar from the attributes at the same points, and the crowbar and Miller ratio\n"
-    "      gates at fixed points around each event's peak in its measurement record (--measure-dir)\n"
-    "  uvix fit --measure M1.json,M2.json --nominal N1.json,N2.json [--ds output_edge] -o xc_model.json\n"
-    "      the reference's Ceff form fitted on the inverters' records, with what it saw and never saw\n"
-    "  uvix report-model --model xc_model.json --runs R.runs.csv,... --measure M.json,... --md OUT.md\n"
-    "                    --csv OUT.csv --hist OUT.csv [--ratio R.ratio.csv,... --unseen U.csv,...]\n"
-    "      the fitted forms against direct ngspice at the unseen-point bench's points and over the training\n"
-    "      grid; with --ratio and --unseen the model of record beside the baseline, its choice and its gates\n"
-    "  uvix report-xc --csv OUT.csv --md OUT.md M.json...\n"
-    "      crowbar share of internal energy over the grid, per edge, with its histogram\n"
-    "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS UNSEEN.csv...\n"
-    "      written tables against direct ngspice per cell, edge and figure, with the share's histogram\n"
-    "  uvix kit-runs --kit KIT.lib --kit-netlist sky130_fd_sc_hd.spice --header H.json --arcs A.json\n"
-    "                --netlist N.spice --deck decks/cell.sp --models LIB --run-dir DIR --cache DIR -o OUT.csv\n"
-    "      the kit's own netlist of the cell and the extracted one through the same fixture at the first,\n"
-    "      middle and last index points of the kit's timing tables\n"
-    "  uvix report-kit-timing --reference reference.CORNER.csv --md OUT.md --hist OUT.csv KIT_RUNS.csv...\n"
-    "      signoff's comparison of delays and slews with the kit's tables, per cell and table, signed,\n"
-    "      with the kit netlist's runs beside each table over 10%\n"
-    "\n"
-    "Exit status: 0 done, 1 a difference or a failed point, 2 input that cannot be read (file:line:col).\n";
+void write_json(const std::string& path, const json& j) { write_text(path, j.dump(1) + "\n"); }
+
+// What an operation wrote says so on its first line.
+void write_library(const std::string& path, const liberty::Document& d, const std::string& made_by) {
+  write_text(path, "/* Written by " + made_by + "; do not edit. */\n" + liberty::write(d));
+}
+
+std::string one_input(const Args& a, const char* cmd) {
+  if (a.pos.size() != 1) throw UsageError(std::string(cmd) + " wants one input file");
+  return a.pos[0];
+}
+
+// ---- Circuits: the step control, the deck and the models
 
 characterize::Options char_options(const Args& a) {
   characterize::Options o;
-  o.deck_template = spice::read_text(a.need("deck"));
-  o.model_lib = a.need("models");
+  o.deck_template = spice::read_text(readable(a.need("deck")));
+  o.model_lib = readable(a.need("models"));
   o.netlist_path = fs::absolute(a.need("netlist")).string();
   o.run_dir = a.get("run-dir", "build/run");
   o.cache_dir = a.get("cache", "build/cache");
-  if (a.has("slews")) o.slews = number_list(a.need("slews"), 1e-9);
-  if (a.has("loads")) o.load_count = std::stoi(a.need("loads"));
-  if (a.has("load-min")) o.load_min = std::stod(a.need("load-min")) * 1e-12;
+  if (a.has("slews")) {
+    o.slews = decimals(a, "slews", 1e-9);
+    if (o.slews.size() < 2) throw UsageError("--slews wants at least two slews");
+  }
+  if (a.has("loads")) o.load_count = static_cast<int>(whole(a, "loads", 2));
+  if (a.has("load-min")) o.load_min = decimal(a, "load-min", Range::Positive) * 1e-12;
   if (a.has("method")) o.method = a.need("method");
-  if (a.has("reltol")) o.reltol = std::stod(a.need("reltol"));
-  if (a.has("edge-steps")) o.edge_steps = std::stod(a.need("edge-steps"));
+  if (o.method != "gear" && o.method != "trap") throw UsageError("--method is gear or trap, not " + o.method);
+  if (a.has("reltol")) o.reltol = decimal(a, "reltol", Range::Positive);
+  if (a.has("edge-steps")) o.edge_steps = decimal(a, "edge-steps", Range::Positive);
   if (a.has("converged")) o = characterize::converged(o);
   return o;
-}
-
-int cmd_header(const Args& a) {
-  auto doc = liberty::parse_file(a.need("kit"));
-  auto h = liberty::read_header(doc.library(), a.need("corner"));
-  write_json(a.need("o"), liberty::to_json(h));
-  return 0;
-}
-
-int cmd_arcs(const Args& a) {
-  auto doc = liberty::parse_file(a.need("kit"));
-  auto c = characterize::read_cell(find_cell(doc, a.need("cell")));
-  write_json(a.need("o"), characterize::to_json(c));
-  return 0;
 }
 
 struct Inputs {
@@ -231,20 +182,46 @@ struct Inputs {
 
 Inputs load_inputs(const Args& a) {
   Inputs in;
-  in.h = liberty::header_from_json(read_json(a.need("header")));
-  in.cell = characterize::cell_from_json(read_json(a.need("arcs")));
-  try {
-    in.net = spice::read_netlist(a.need("netlist"));
-  } catch (const std::runtime_error& e) {
-    throw UsageError(e.what());
-  }
+  in.h = read_header_json(a.need("header"));
+  in.cell = read_arcs(a.need("arcs"));
+  in.net = read_netlist(a.need("netlist"));
   if (in.net.subckt != in.cell.name) throw UsageError("netlist holds " + in.net.subckt + ", not " + in.cell.name);
   return in;
 }
 
+// The deck filled and the models' section of the corner read before any run, so that a garbled
+// deck or model file is refused as input rather than failing every point.
+std::string circuit_of(const Inputs& in, const characterize::Options& o) {
+  try {
+    return characterize::circuit_text(in.cell, in.h, in.net, o);
+  } catch (const std::runtime_error& e) {
+    throw UsageError(e.what());
+  }
+}
+
+// ---- The flow's steps
+
+int cmd_header(const Args& a) {
+  writable(a.need("o"));
+  auto doc = read_liberty(a.need("kit"));
+  auto h = header_at(doc, a.need("corner"));
+  write_json(a.need("o"), liberty::to_json(h));
+  return 0;
+}
+
+int cmd_arcs(const Args& a) {
+  writable(a.need("o"));
+  auto doc = read_liberty(a.need("kit"));
+  auto c = characterize::read_cell(find_cell(doc, a.need("cell")));
+  write_json(a.need("o"), characterize::to_json(c));
+  return 0;
+}
+
 int cmd_characterize(const Args& a) {
-  Inputs in = load_inputs(a);
+  writable(a.need("o"));
   auto o = char_options(a);
+  Inputs in = load_inputs(a);
+  circuit_of(in, o);
   json m = characterize::characterize(in.cell, in.h, in.net, o);
   write_json(a.need("o"), m);
   std::cout << "uvix: " << in.cell.name << " " << in.h.corner << ": " << m["runs"] << " ngspice runs, " << m["cached"]
@@ -253,32 +230,33 @@ int cmd_characterize(const Args& a) {
 }
 
 int cmd_point(const Args& a) {
-  Inputs in = load_inputs(a);
   auto o = char_options(a);
   std::map<std::string, bool> side;
   if (a.has("side")) {
-    std::stringstream ss(a.need("side"));
-    std::string t;
-    while (std::getline(ss, t, ',')) {
+    for (const auto& t : comma_list(a.need("side"))) {
       auto eq = t.find('=');
-      if (eq == std::string::npos) throw UsageError("--side wants PIN=0|1");
-      side[t.substr(0, eq)] = t.substr(eq + 1) == "1";
+      std::string level = eq == std::string::npos ? "" : t.substr(eq + 1);
+      if (level != "0" && level != "1") throw UsageError("--side wants PIN=0|1, not " + t);
+      side[t.substr(0, eq)] = level == "1";
     }
   }
   std::string edge = a.need("edge");
   if (edge != "rise" && edge != "fall") throw UsageError("--edge is rise or fall");
-  characterize::PointRequest r{a.need("input"), edge == "rise", side, std::stod(a.need("slew")) * 1e-9,
-                               std::stod(a.need("load")) * 1e-12};
-  if (a.has("edge-guess")) r.edge_guess = std::stod(a.need("edge-guess")) * 1e-9;
+  characterize::PointRequest r{a.need("input"), edge == "rise", side, decimal(a, "slew", Range::Positive) * 1e-9,
+                               decimal(a, "load", Range::NotNegative) * 1e-12};
+  if (a.has("edge-guess")) r.edge_guess = decimal(a, "edge-guess", Range::Positive) * 1e-9;
+  Inputs in = load_inputs(a);
+  circuit_of(in, o);
   auto p = characterize::measure_points(in.cell, in.h, in.net, o, {r});
   std::cout << p.at(0).dump(1) << "\n";
   return 0;
 }
 
 int cmd_nominal(const Args& a) {
-  Inputs in = load_inputs(a);
+  writable(a.need("o"));
   auto o = char_options(a);
-  std::vector<double> index_slews = number_list(a.need("slews"), 1e-9);
+  std::vector<double> index_slews = decimals(a, "slews", 1e-9);
+  Inputs in = load_inputs(a);
   std::string measure_path = a.need("measure");
   json m = read_json(measure_path);
   std::vector<double> table_loads;
@@ -292,6 +270,7 @@ int cmd_nominal(const Args& a) {
   }
   json reference;
   if (a.has("reference")) reference = read_json(a.need("reference"));
+  circuit_of(in, o);
   json r;
   try {
     r = characterize::nominal_runs(in.cell, in.h, in.net, o, index_slews, table_loads,
@@ -306,45 +285,47 @@ int cmd_nominal(const Args& a) {
 }
 
 int cmd_circuit(const Args& a) {
-  Inputs in = load_inputs(a);
-  std::cout << characterize::circuit_text(in.cell, in.h, in.net, char_options(a));
+  auto o = char_options(a);
+  std::cout << circuit_of(load_inputs(a), o);
   return 0;
 }
 
 int cmd_write(const Args& a) {
-  auto h = liberty::header_from_json(read_json(a.need("header")));
-  auto cell = characterize::cell_from_json(read_json(a.need("arcs")));
+  writable(a.need("o"));
+  auto h = read_header_json(a.need("header"));
+  auto cell = read_arcs(a.need("arcs"));
   json m = read_json(a.need("measure"));
-  if (m.at("cell") != cell.name || m.at("corner") != h.corner)
-    throw UsageError("measurement record is of " + m.at("cell").get<std::string>() + " at " +
-                     m.at("corner").get<std::string>());
+  if (m.value("cell", "") != cell.name || m.value("corner", "") != h.corner)
+    throw UsageError(a.need("measure") + " is of " + m.value("cell", "no cell") + " at " +
+                     m.value("corner", "no corner") + ", not " + cell.name + " at " + h.corner);
+  double area = read_area(a.need("bbox"));
   liberty::Document d;
   if (a.has("model")) {
-    json fit = model::read_json(a.need("model"));
+    json fit = read_model(a.need("model"));
     // The model is calibrated at one corner; another needs its scaled model (signoff/pending, plan:corners).
     if (fit.value("corner", "") != h.corner)
       throw UsageError(a.need("model") + ": the model of record is at " + fit.value("corner", "no corner") + ", not " + h.corner);
     if (!fit.contains("record")) throw UsageError(a.need("model") + " holds no model of record");
     const json& record = fit.at("record");
     characterize::PowerModel power{model::read_shapes(record), model::read_events(record, cell.name)};
-    d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox")), &power));
+    d.top.push_back(characterize::cell_library(cell, h, m, area, &power));
     std::cout << "uvix write: " << cell.name << ": internal power from the model of record, " << power.clipped
               << " contributor values below zero written as zero\n";
   } else {
-    d.top.push_back(characterize::cell_library(cell, h, m, characterize::read_area(a.need("bbox"))));
+    d.top.push_back(characterize::cell_library(cell, h, m, area));
   }
   write_text(a.need("o"), "/* Generated by uvix write from UVIX's own ngspice runs; do not edit. */\n" + liberty::write(d));
   return 0;
 }
 
 int cmd_regrid(const Args& a) {
-  if (a.pos.size() != 1) throw UsageError("regrid wants one library file");
-  liberty::Document d = liberty::parse_file(a.pos[0]);
+  writable(a.need("o"));
+  liberty::Document d = read_liberty(one_input(a, "regrid"));
   liberty::Node& library = d.library();
   std::string lib_name = library.group_name(), prefix = "uvix_sky130_fd_sc_hd__";
   if (lib_name.rfind(prefix, 0) != 0) throw UsageError(a.pos[0] + " is not a library UVIX wrote: " + lib_name);
-  auto h = liberty::read_header(library, lib_name.substr(prefix.size()));
-  std::vector<double> slews = number_list(a.need("slews"), h.time_scale), loads = number_list(a.need("loads"), h.cap_scale);
+  auto h = header_at(d, lib_name.substr(prefix.size()));
+  std::vector<double> slews = decimals(a, "slews", h.time_scale), loads = decimals(a, "loads", h.cap_scale);
   int clipped = characterize::regrid(library, h, slews, loads);
   write_text(a.need("o"), "/* Generated by uvix regrid from the model of record's attributes in " + a.pos[0] +
                               "; do not edit. */\n" + liberty::write(d));
@@ -354,37 +335,21 @@ int cmd_regrid(const Args& a) {
 }
 
 int cmd_write_header(const Args& a) {
-  auto h = liberty::header_from_json(read_json(a.need("header")));
+  writable(a.need("o"));
+  size_t slews = whole(a, "slews", 2), loads = whole(a, "loads", 2);
+  auto h = read_header_json(a.need("header"));
   liberty::Document d;
-  d.top.push_back(characterize::header_group(h, std::stoul(a.need("slews")), std::stoul(a.need("loads"))));
+  d.top.push_back(characterize::header_group(h, slews, loads));
   write_text(a.need("o"), "/* Generated by uvix write-header from the kit header's facts; do not edit. */\n" +
                               liberty::write(d));
   return 0;
 }
 
-std::vector<std::string> comma_list(const std::string& s) {
-  std::vector<std::string> out;
-  std::stringstream ss(s);
-  std::string t;
-  while (std::getline(ss, t, ','))
-    if (!t.empty()) out.push_back(t);
-  return out;
-}
-
-// What an operation wrote says so on its first line.
-void write_library(const std::string& path, const liberty::Document& d, const std::string& made_by) {
-  write_text(path, "/* Written by " + made_by + "; do not edit. */\n" + liberty::write(d));
-}
-
-std::string one_input(const Args& a, const char* cmd) {
-  if (a.pos.size() != 1) throw UsageError(std::string(cmd) + " wants one input file");
-  return a.pos[0];
-}
-
 int cmd_fit(const Args& a) {
+  writable(a.need("o"));
   std::vector<json> measures, nominals;
-  for (const auto& path : comma_list(a.need("measure"))) measures.push_back(model::read_json(path));
-  for (const auto& path : comma_list(a.need("nominal"))) nominals.push_back(model::read_json(path));
+  for (const auto& path : comma_list(a.need("measure"))) measures.push_back(read_model(path));
+  for (const auto& path : comma_list(a.need("nominal"))) nominals.push_back(read_model(path));
   json fit = model::reference_model(measures, nominals, a.get("ds", "output_edge"));
   fit["record"] = model::record_model(measures, nominals);
   write_json(a.need("o"), fit);
@@ -398,11 +363,12 @@ int cmd_fit(const Args& a) {
 }
 
 int cmd_merge(const Args& a) {
+  writable(a.need("o"));
   if (a.pos.empty()) throw UsageError("merge wants a header and its cell files");
-  liberty::Document header = liberty::parse_file(a.pos[0]);
+  liberty::Document header = read_liberty(a.pos[0]);
   std::vector<liberty::Document> files;
   files.reserve(a.pos.size() - 1);
-  for (size_t i = 1; i < a.pos.size(); ++i) files.push_back(liberty::parse_file(a.pos[i]));
+  for (size_t i = 1; i < a.pos.size(); ++i) files.push_back(read_liberty(a.pos[i]));
   std::vector<const liberty::Document*> ptrs;
   for (const auto& f : files) ptrs.push_back(&f);
   std::vector<std::string> log;
@@ -420,8 +386,7 @@ struct StatusRow {
 
 // The committed status table: corner, cell, written or left-out, then the error.
 std::vector<StatusRow> read_status(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw UsageError("cannot read " + path);
+  std::ifstream f(readable(path));
   std::vector<StatusRow> rows;
   std::string line;
   bool header = false;
@@ -452,10 +417,13 @@ std::string unit_name(const std::string& unit) {
 
 int cmd_bench(const Args& a) {
   if (a.pos.size() != 1 || a.pos[0] != "unseen") throw UsageError("bench takes one bench: unseen");
+  for (const char* out : {"csv", "ratio-csv", "status-rows", "runs-csv"})
+    if (a.has(out)) writable(a.need(out));
+  std::uint64_t seed = whole(a, "seed", 0, ULLONG_MAX);
+  int count = static_cast<int>(whole(a, "count", 1));
   std::string lib_path = a.need("lib"), corner = a.need("corner");
-  liberty::Document doc = liberty::parse_file(lib_path);
-  std::uint64_t seed = std::stoull(a.need("seed"));
-  int count = std::stoi(a.need("count"));
+  liberty::Document doc = read_liberty(lib_path);
+  header_at(doc, corner);
   validate::Bar bar;
 
   // Cells: those the committed status lists as written, else --cells, else every cell of the file.
@@ -471,7 +439,20 @@ int cmd_bench(const Args& a) {
     for (const auto* c : doc.library().groups("cell")) cells.push_back(c->group_name());
   }
 
-  const std::string deck = spice::read_text(a.need("deck"));
+  // Every cell's files, before the first run
+  const std::string deck = spice::read_text(readable(a.need("deck")));
+  const std::string models = readable(a.need("models"));
+  auto candidate_of = [&](const std::string& name) {
+    if (!a.has("candidates")) throw UsageError(lib_path + ": no cell " + name);
+    return a.need("candidates") + "/" + name + ".lib";
+  };
+  for (const auto& name : cells) {
+    readable(a.need("arcs-dir") + "/" + name + ".json");
+    readable(a.need("netlist-dir") + "/" + name + ".spice");
+    if (a.has("measure-dir")) readable(a.need("measure-dir") + "/" + name + ".json");
+    if (!doc.library().find_group("cell", name)) readable(candidate_of(name));
+  }
+
   std::vector<validate::Comparison> all;
   std::vector<validate::RatioGate> all_gates;
   std::ostringstream status, runs_csv;
@@ -482,28 +463,27 @@ int cmd_bench(const Args& a) {
     const liberty::Document* from = &doc;
     liberty::Document candidate;
     if (!doc.library().find_group("cell", name)) {
-      if (!a.has("candidates")) throw UsageError(lib_path + ": no cell " + name);
-      std::string path = a.need("candidates") + "/" + name + ".lib";
-      candidate = liberty::parse_file(path);
+      std::string path = candidate_of(name);
+      candidate = read_liberty(path);
       from = &candidate;
       std::cout << "# " << name << ": not in " << lib_path << ", judged from " << path << "\n";
     }
     const liberty::Node& library = from->library();
-    liberty::HeaderFacts units = liberty::read_header(library, corner);
-    auto structure = characterize::cell_from_json(read_json(a.need("arcs-dir") + "/" + name + ".json"));
-    spice::Netlist net;
+    liberty::HeaderFacts units = header_at(*from, corner);
+    auto structure = read_arcs(a.need("arcs-dir") + "/" + name + ".json");
     std::string netlist = a.need("netlist-dir") + "/" + name + ".spice";
-    try {
-      net = spice::read_netlist(netlist);
-    } catch (const std::runtime_error& e) {
-      throw UsageError(e.what());
-    }
+    spice::Netlist net = read_netlist(netlist);
     characterize::Options o;
     o.deck_template = deck;
-    o.model_lib = a.need("models");
+    o.model_lib = models;
     o.netlist_path = fs::absolute(netlist).string();
     o.run_dir = a.need("run-dir") + "/" + name;
     o.cache_dir = a.need("cache");
+    try {
+      characterize::circuit_text(structure, units, net, o);
+    } catch (const std::runtime_error& e) {
+      throw UsageError(e.what());
+    }
 
     characterize::NominalPlan nominal;
     std::vector<double> nominal_slews = {nominal.s_fast / units.time_scale, nominal.s_mid / units.time_scale,
@@ -566,9 +546,12 @@ int cmd_bench(const Args& a) {
   return 0;
 }
 
+// ---- Liberty operations
+
 int cmd_edit(const Args& a) {
+  writable(a.need("o"));
   std::string in = one_input(a, "edit");
-  liberty::Document d = liberty::parse_file(in);
+  liberty::Document d = read_liberty(in);
   int edits = 0;
   for (const auto& [k, v] : a.seq) {
     std::string line;
@@ -597,8 +580,9 @@ int cmd_edit(const Args& a) {
 }
 
 int cmd_subset(const Args& a) {
+  writable(a.need("o"));
   std::string in = one_input(a, "subset");
-  liberty::Document d = liberty::parse_file(in);
+  liberty::Document d = read_liberty(in);
   liberty::SubsetOptions o;
   o.patterns = comma_list(a.get("cells", ""));
   o.header_only = a.has("header-only");
@@ -612,26 +596,18 @@ int cmd_subset(const Args& a) {
 }
 
 int cmd_scale(const Args& a) {
+  writable(a.need("o"));
   std::string in = one_input(a, "scale");
-  liberty::Document d = liberty::parse_file(in);
-  std::vector<liberty::ScaleCount> counts;
-  if (a.has("unit")) {
-    if (a.has("factor")) throw UsageError("scale takes --unit or --factor, not both");
-    std::string u = a.need("unit");
-    auto eq = u.find('=');
-    if (eq == std::string::npos) throw UsageError("--unit wants NAME=UNIT, e.g. capacitive_load_unit=1ff");
-    counts = liberty::scale_unit(d, u.substr(0, eq), u.substr(eq + 1));
-  } else {
-    double f;
-    try {
-      size_t used = 0;
-      f = std::stod(a.need("factor"), &used);
-      if (used != a.need("factor").size()) throw std::invalid_argument("trailing text");
-    } catch (const std::exception&) {
-      throw UsageError("--factor is not a number: " + a.need("factor"));
-    }
-    counts = liberty::scale_factor(d, f, comma_list(a.get("tables", "")), comma_list(a.get("attributes", "")));
-  }
+  if (a.has("unit") && a.has("factor")) throw UsageError("scale takes --unit or --factor, not both");
+  std::string unit = a.get("unit", "");
+  auto eq = unit.find('=');
+  if (a.has("unit") && eq == std::string::npos)
+    throw UsageError("--unit wants NAME=UNIT, e.g. capacitive_load_unit=1ff");
+  double factor = a.has("unit") ? 1 : decimal(a, "factor", Range::Positive);
+  liberty::Document d = read_liberty(in);
+  auto counts = a.has("unit") ? liberty::scale_unit(d, unit.substr(0, eq), unit.substr(eq + 1))
+                              : liberty::scale_factor(d, factor, comma_list(a.get("tables", "")),
+                                                      comma_list(a.get("attributes", "")));
   for (const auto& c : counts) {
     std::cout << "uvix scale: " << c.what;
     if (c.numbers >= 0) std::cout << ": " << c.numbers << (c.numbers == 1 ? " number" : " numbers");
@@ -650,7 +626,9 @@ double peak_mb() {
 
 int cmd_roundtrip(const Args& a) {
   if (a.pos.empty()) throw UsageError("roundtrip wants at least one file");
+  for (const auto& path : a.pos) readable(path);
   std::string dir = a.get("dir", "build/roundtrip");
+  if (fs::exists(dir) && !fs::is_directory(dir)) throw UsageError("--dir " + dir + " is not a folder");
   fs::create_directories(dir);
   size_t failed = 0;
   for (const auto& path : a.pos) {
@@ -672,41 +650,12 @@ int cmd_roundtrip(const Args& a) {
   return failed ? 1 : 0;
 }
 
-int cmd_kit_runs(const Args& a) {
-  Inputs in = load_inputs(a);
-  auto extracted = char_options(a);
-  std::string run_dir = a.need("run-dir");
-  extracted.run_dir = run_dir + "/extracted";
-
-  // The kit's subckt goes to a file of its own, which the fixture includes as it does the extraction.
-  std::string kit_text = spice::subckt_text(spice::read_text(a.need("kit-netlist")), in.cell.name);
-  fs::create_directories(run_dir);
-  std::string kit_path = fs::absolute(run_dir + "/kit-netlist.spice").string();
-  write_text(kit_path, kit_text);
-  spice::Netlist kit_net = spice::read_netlist(kit_path);
-  auto kit = extracted;
-  kit.netlist_path = kit_path;
-  kit.run_dir = run_dir + "/kit";
-
-  auto doc = liberty::parse_file(a.need("kit"));
-  auto runs = validate::kit_runs(doc.library(), in.cell, in.h, kit_net, kit, in.net, extracted);
-  write_text(a.need("o"), validate::kit_runs_csv(runs));
-  std::cout << "uvix kit-runs: " << in.cell.name << ": " << runs.size() << " table points, both netlists\n";
-  return 0;
-}
-
 int cmd_compare(const Args& a) {
   if (a.pos.size() != 2) throw UsageError("compare wants two files");
-  auto x = liberty::parse_file(a.pos[0]);
-  auto y = liberty::parse_file(a.pos[1]);
+  double rel = a.has("rel") ? decimal(a, "rel", Range::Fraction) : 0;
+  auto x = read_liberty(a.pos[0]);
+  auto y = read_liberty(a.pos[1]);
   liberty::CompareCounts counts;
-  double rel = 0;
-  if (a.has("rel")) {
-    const std::string& t = a.need("rel");
-    auto v = number_list(t, 1.0);
-    if (v.size() != 1 || v[0] < 0 || v[0] >= 1) throw UsageError("--rel wants one number from 0 to below 1: " + t);
-    rel = v[0];
-  }
   auto diffs = liberty::compare(x, y, &counts, rel);
   for (const auto& d : diffs) std::cout << d.path << ": " << d.what << "\n";
   std::cout << "compared " << counts.groups << " groups, " << counts.attributes << " attributes, "
@@ -714,58 +663,285 @@ int cmd_compare(const Args& a) {
   return diffs.empty() ? 0 : 1;
 }
 
+// ---- The kit's netlist and the reports
+
+int cmd_kit_runs(const Args& a) {
+  writable(a.need("o"));
+  auto extracted = char_options(a);
+  Inputs in = load_inputs(a);
+  auto doc = read_liberty(a.need("kit"));
+  header_at(doc, in.h.corner);
+  std::string kit_spice = spice::read_text(readable(a.need("kit-netlist")));
+  circuit_of(in, extracted);
+  std::string run_dir = a.need("run-dir");
+  extracted.run_dir = run_dir + "/extracted";
+
+  // The kit's subckt goes to a file of its own, which the fixture includes as it does the extraction.
+  std::string kit_text;
+  try {
+    kit_text = spice::subckt_text(kit_spice, in.cell.name);
+  } catch (const std::runtime_error& e) {
+    throw UsageError(a.need("kit-netlist") + ": " + e.what());
+  }
+  fs::create_directories(run_dir);
+  std::string kit_path = fs::absolute(run_dir + "/kit-netlist.spice").string();
+  write_text(kit_path, kit_text);
+  spice::Netlist kit_net = read_netlist(kit_path);
+  auto kit = extracted;
+  kit.netlist_path = kit_path;
+  kit.run_dir = run_dir + "/kit";
+
+  auto runs = validate::kit_runs(doc.library(), in.cell, in.h, kit_net, kit, in.net, extracted);
+  write_text(a.need("o"), validate::kit_runs_csv(runs));
+  std::cout << "uvix kit-runs: " << in.cell.name << ": " << runs.size() << " table points, both netlists\n";
+  return 0;
+}
+
+std::vector<std::string> inputs(const std::vector<std::string>& paths) {
+  for (const auto& p : paths) readable(p);
+  return paths;
+}
+
+std::vector<std::string> input_list(const Args& a, const std::string& name) {
+  return inputs(comma_list(a.need(name)));
+}
+
+int cmd_report_model(const Args& a) {
+  for (const char* out : {"md", "csv", "hist"}) writable(a.need(out));
+  std::string model = readable(a.need("model"));
+  auto runs = input_list(a, "runs"), measures = input_list(a, "measure");
+  std::string command = a.get("command", "uvix report-model"), commit = a.get("commit", "unknown");
+  if (a.has("ratio") || a.has("unseen")) {
+    writable(cli::share_hist_path(a.need("hist")));
+    return cli::report_model_record(model, runs, measures, input_list(a, "ratio"), input_list(a, "unseen"),
+                                    a.need("md"), a.need("csv"), a.need("hist"), command, commit);
+  }
+  return cli::report_model(model, runs, measures, a.need("md"), a.need("csv"), a.need("hist"), command, commit);
+}
+
+int cmd_report_xc(const Args& a) {
+  for (const std::string& out : {a.need("csv"), a.need("csv") + ".hist", a.need("md")}) writable(out);
+  return cli::report_xc(a.need("csv"), a.need("md"), inputs(a.pos), a.get("command", "uvix report-xc"),
+                        a.get("commit", "unknown"));
+}
+
+int cmd_report_kit_timing(const Args& a) {
+  for (const char* out : {"md", "hist"}) writable(a.need(out));
+  return cli::report_kit_timing(readable(a.need("reference")), inputs(a.pos), a.need("md"), a.need("hist"),
+                                a.get("command", "uvix report-kit-timing"), a.get("commit", "unknown"));
+}
+
+int cmd_report_unseen(const Args& a) {
+  for (const char* out : {"md", "hist"}) writable(a.need(out));
+  return cli::report_unseen(inputs(a.pos), a.need("md"), a.need("hist"), a.need("corners"),
+                            a.get("command", "uvix report-unseen"), a.get("commit", "unknown"));
+}
+
+// ---- Commands and their usage
+
+const char* kIntro =
+    "uvix: cross-current power for sky130_fd_sc_hd cells, and Liberty that OpenSTA and Yosys read\n"
+    "\n";
+
+const char* kStepControl =
+    "  characterize, point, nominal, circuit and kit-runs take the step control: --method gear|trap\n"
+    "      --reltol R --edge-steps N (the largest step is the slower 0-100% edge of input and output over N),\n"
+    "      and --converged for the convergence test's settings (reltol a tenth, a quarter of the step)\n";
+
+const char* kExit =
+    "\n"
+    "Exit status: 0 done, 1 a difference or a miss found (a failed point included), 2 bad input or usage.\n"
+    "uvix CMD -h prints the usage of CMD alone.\n";
+
+struct Command {
+  const char* name;
+  int (*run)(const Args&);
+  const char* usage;
+  bool steps;  // takes the step control
+  bool files;  // takes files without an option
+};
+
+const Command kCommands[] = {
+    {"header", cmd_header,
+     "  uvix header --kit KIT.lib --corner CORNER -o HEADER.json\n"
+     "      corner facts of the kit's Liberty header: thresholds, derate, units, conditions, voltage_map;\n"
+     "      CORNER must be the kit file's own operating conditions\n",
+     false, false},
+    {"arcs", cmd_arcs,
+     "  uvix arcs --kit KIT.lib --cell CELL -o CELL.json\n"
+     "      the kit cell's structure: pins, function, arcs and their side states; no numbers\n",
+     false, false},
+    {"characterize", cmd_characterize,
+     "  uvix characterize --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp\n"
+     "                    --models sky130.lib.spice --run-dir DIR --cache DIR --slews NS,... --loads COUNT\n"
+     "                    [--load-min PF] -o M.json\n"
+     "      one worker: every table point of one cell at one corner through libngspice and the cache;\n"
+     "      at least two slews and two loads\n",
+     true, false},
+    {"point", cmd_point,
+     "  uvix point --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
+     "             [--run-dir DIR] [--cache DIR] --input PIN --edge rise|fall [--side B=1,...] --slew NS\n"
+     "             --load PF [--edge-guess NS]\n"
+     "      one event at one point, printed as JSON (benches and tests)\n",
+     true, false},
+    {"nominal", cmd_nominal,
+     "  uvix nominal --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
+     "               --run-dir DIR --cache DIR --slews NS,... --measure M.json [--reference REF.json] -o OUT.json\n"
+     "      six runs of every arc edge at slews and loads relative to drive, on no index of --slews or of\n"
+     "      M.json's loads; every cell but sky130_fd_sc_hd__inv_1 needs that cell's record as --reference\n",
+     true, false},
+    {"circuit", cmd_circuit,
+     "  uvix circuit --header H.json --arcs A.json --netlist N.spice --deck decks/cell.sp --models LIB\n"
+     "      the circuit text that characterize sends to ngspice\n",
+     true, false},
+    {"write", cmd_write,
+     "  uvix write --header H.json --arcs A.json --measure M.json --bbox CELL.bbox [--model xc_model.json]\n"
+     "             -o CELL.lib\n"
+     "      one library file for one cell, every number from M.json; with --model, internal power from\n"
+     "      the model of record and its attributes\n",
+     false, false},
+    {"regrid", cmd_regrid,
+     "  uvix regrid CELL.lib --slews S1,S2,... --loads L1,L2,... -o OUT.lib\n"
+     "      internal power on another grid (library units) from the model's attributes, no ngspice run;\n"
+     "      a grid outside the fit's range is refused (exit 2)\n",
+     false, true},
+    {"write-header", cmd_write_header,
+     "  uvix write-header --header H.json --slews COUNT --loads COUNT -o header.lib\n"
+     "      the library header from the kit header's facts, its templates COUNT slews by COUNT loads\n"
+     "      (two of each at least)\n",
+     false, false},
+    {"merge", cmd_merge,
+     "  uvix merge -o OUT.lib HEADER.lib CELL.lib...\n"
+     "      header plus per-cell files (none when the gate left every cell out); a duplicate cell or a\n"
+     "      header that differs is an error\n",
+     false, true},
+    {"compare", cmd_compare,
+     "  uvix compare A.lib B.lib [--rel R]\n"
+     "      semantic compare; exit 1 when any difference, 2 when a file cannot be read; --rel lets numbers,\n"
+     "      in tables and in strings of numbers alike, differ by R of the larger (0 <= R < 1)\n",
+     false, true},
+    {"roundtrip", cmd_roundtrip,
+     "  uvix roundtrip [--dir DIR] FILE.lib...\n"
+     "      read, write, read again and compare each file; counts, times and differences a file\n",
+     false, true},
+    {"edit", cmd_edit,
+     "  uvix edit IN.lib -o OUT.lib [--set PATH=VALUE]... [--delete PATH]...\n"
+     "      PATH as compare prints it: cell(X)/pin(Y)/timing[related_pin=A]/cell_rise/values[3][4]\n",
+     false, true},
+    {"subset", cmd_subset,
+     "  uvix subset IN.lib -o OUT.lib --cells NAME|PATTERN,... [--cells-only] | --header-only\n",
+     false, true},
+    {"scale", cmd_scale,
+     "  uvix scale IN.lib -o OUT.lib --factor F [--tables TYPE,...] [--attributes NAME,...]\n"
+     "  uvix scale IN.lib -o OUT.lib --unit capacitive_load_unit=1ff|time_unit=1ps|leakage_power_unit=1pW|current_unit=1uA\n"
+     "      a factor above 0 on named tables and attributes, or a unit change that rescales every number\n"
+     "      in that unit\n",
+     false, true},
+    {"bench", cmd_bench,
+     "  uvix bench unseen --lib LIB.lib --corner CORNER --arcs-dir DIR --netlist-dir DIR --deck decks/cell.sp\n"
+     "                   --models LIB --run-dir DIR --cache DIR --seed N --count N [--measure-dir DIR]\n"
+     "                   [--cells A,B | --status lib/status.tsv --candidates DIR] [--csv OUT.csv] [--status-rows OUT]\n"
+     "                   [--runs-csv OUT.csv] [--ratio-csv OUT.csv]\n"
+     "      the written tables against direct ngspice runs at points off every grid and at the table\n"
+     "      corners, edge by edge; prints its figures as name = number; --runs-csv keeps each direct\n"
+     "      run's charges (q_xc, q_xc_window, q_m, q_state, energy) for the models judged at those points;\n"
+     "      the model's crowbar from the attributes at the same points, and the crowbar and Miller ratio\n"
+     "      gates at fixed points around each event's peak in its measurement record (--measure-dir).\n"
+     "      CORNER must be the library's own. Misses are figures for the gate step and signoff to judge:\n"
+     "      the bench exits 1 only when a direct run fails\n",
+     false, true},
+    {"fit", cmd_fit,
+     "  uvix fit --measure M1.json,M2.json --nominal N1.json,N2.json [--ds output_edge] -o xc_model.json\n"
+     "      the reference's Ceff form fitted on the inverters' records, with what it saw and never saw\n",
+     false, false},
+    {"report-model", cmd_report_model,
+     "  uvix report-model --model xc_model.json --runs R.runs.csv,... --measure M.json,... --md OUT.md\n"
+     "                    --csv OUT.csv --hist OUT.csv [--ratio R.ratio.csv,... --unseen U.csv,...]\n"
+     "                    [--command TEXT] [--commit HASH]\n"
+     "      the fitted forms against direct ngspice at the unseen-point bench's points and over the training\n"
+     "      grid; with --ratio and --unseen the model of record beside the baseline, its choice and its gates\n",
+     false, false},
+    {"report-xc", cmd_report_xc,
+     "  uvix report-xc --csv OUT.csv --md OUT.md [--command TEXT] [--commit HASH] M.json...\n"
+     "      crowbar share of internal energy over the grid, per edge, with its histogram\n",
+     false, true},
+    {"report-unseen", cmd_report_unseen,
+     "  uvix report-unseen --md OUT.md --hist OUT.csv --corners CORNERS [--command TEXT] [--commit HASH]\n"
+     "                     UNSEEN.csv...\n"
+     "      written tables against direct ngspice per cell, edge and figure, with the share's histogram\n",
+     false, true},
+    {"kit-runs", cmd_kit_runs,
+     "  uvix kit-runs --kit KIT.lib --kit-netlist sky130_fd_sc_hd.spice --header H.json --arcs A.json\n"
+     "                --netlist N.spice --deck decks/cell.sp --models LIB --run-dir DIR --cache DIR -o OUT.csv\n"
+     "      the kit's own netlist of the cell and the extracted one through the same fixture at the first,\n"
+     "      middle and last index points of the kit's timing tables; KIT.lib must be of H.json's corner\n",
+     true, false},
+    {"report-kit-timing", cmd_report_kit_timing,
+     "  uvix report-kit-timing --reference reference.CORNER.csv --md OUT.md --hist OUT.csv [--command TEXT]\n"
+     "                         [--commit HASH] KIT_RUNS.csv...\n"
+     "      signoff's comparison of delays and slews with the kit's tables, per cell and table, signed,\n"
+     "      with the kit netlist's runs beside each table over 10%\n",
+     false, true},
+};
+
+const Command* find_command(const std::string& name) {
+  for (const auto& c : kCommands)
+    if (name == c.name) return &c;
+  return nullptr;
+}
+
+std::string usage_of(const Command& c) { return std::string(c.usage) + (c.steps ? kStepControl : ""); }
+
+std::string full_usage() {
+  std::string text = kIntro;
+  for (const auto& c : kCommands) {
+    text += c.usage;
+    if (std::string(c.name) == "circuit") text += kStepControl;
+  }
+  return text + kExit;
+}
+
+// A command takes the options its usage names, and no other.
+std::set<std::string> options_of(const Command& c) {
+  static const std::regex option("(^|[^-\\w])(--[a-z][a-z-]*|-o)\\b");
+  std::string usage = usage_of(c);
+  std::set<std::string> names;
+  for (std::sregex_iterator it(usage.begin(), usage.end(), option), end; it != end; ++it) {
+    std::string o = (*it)[2];
+    names.insert(o == "-o" ? "o" : o.substr(2));
+  }
+  return names;
+}
+
+int run(const Command& c, const Args& a) {
+  if (a.has("help")) {
+    std::cout << usage_of(c);
+    return 0;
+  }
+  auto known = options_of(c);
+  for (const auto& [name, value] : a.seq)
+    if (!known.count(name)) throw UsageError(c.name + std::string(" takes no ") + cli::option_name(name));
+  if (!c.files && !a.pos.empty())
+    throw UsageError(c.name + std::string(" takes no file without an option: ") + a.pos[0]);
+  return c.run(a);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc < 2 || std::string(argv[1]) == "--help" || std::string(argv[1]) == "help") {
-    std::cout << kUsage;
-    return argc < 2 ? 2 : 0;
+  std::string cmd = argc < 2 ? "" : argv[1];
+  if (cmd.empty() || cmd == "--help" || cmd == "-h" || cmd == "help") {
+    const Command* c = cmd == "help" && argc == 3 ? find_command(argv[2]) : nullptr;
+    std::cout << (c ? usage_of(*c) : full_usage());
+    return cmd.empty() ? 2 : 0;
   }
-  std::string cmd = argv[1];
-  try {
-    Args a = parse_args(argc, argv, 2, {"help", "header-only", "cells-only", "converged"});
-    if (a.has("help")) {
-      std::cout << kUsage;
-      return 0;
-    }
-    if (cmd == "header") return cmd_header(a);
-    if (cmd == "arcs") return cmd_arcs(a);
-    if (cmd == "characterize") return cmd_characterize(a);
-    if (cmd == "point") return cmd_point(a);
-    if (cmd == "nominal") return cmd_nominal(a);
-    if (cmd == "fit") return cmd_fit(a);
-    if (cmd == "report-model") {
-      if (a.has("ratio") || a.has("unseen"))
-        return cli::report_model_record(a.need("model"), comma_list(a.need("runs")), comma_list(a.need("measure")),
-                                        comma_list(a.need("ratio")), comma_list(a.need("unseen")), a.need("md"),
-                                        a.need("csv"), a.need("hist"), a.get("command", "uvix report-model"),
-                                        a.get("commit", "unknown"));
-      return cli::report_model(a.need("model"), comma_list(a.need("runs")), comma_list(a.need("measure")),
-                               a.need("md"), a.need("csv"), a.need("hist"),
-                               a.get("command", "uvix report-model"), a.get("commit", "unknown"));
-    }
-    if (cmd == "circuit") return cmd_circuit(a);
-    if (cmd == "write") return cmd_write(a);
-    if (cmd == "write-header") return cmd_write_header(a);
-    if (cmd == "regrid") return cmd_regrid(a);
-    if (cmd == "merge") return cmd_merge(a);
-    if (cmd == "compare") return cmd_compare(a);
-    if (cmd == "roundtrip") return cmd_roundtrip(a);
-    if (cmd == "edit") return cmd_edit(a);
-    if (cmd == "subset") return cmd_subset(a);
-    if (cmd == "scale") return cmd_scale(a);
-    if (cmd == "bench") return cmd_bench(a);
-    if (cmd == "report-xc")
-      return cli::report_xc(a.need("csv"), a.need("md"), a.pos, a.get("command", "uvix report-xc"), a.get("commit", "unknown"));
-    if (cmd == "kit-runs") return cmd_kit_runs(a);
-    if (cmd == "report-kit-timing")
-      return cli::report_kit_timing(a.need("reference"), a.pos, a.need("md"), a.need("hist"),
-                                    a.get("command", "uvix report-kit-timing"), a.get("commit", "unknown"));
-    if (cmd == "report-unseen")
-      return cli::report_unseen(a.pos, a.need("md"), a.need("hist"), a.need("corners"),
-                                a.get("command", "uvix report-unseen"), a.get("commit", "unknown"));
-    std::cerr << "uvix: unknown command " << cmd << "\n" << kUsage;
+  const Command* command = find_command(cmd);
+  if (!command) {
+    std::cerr << "uvix: unknown command " << cmd << "\n" << full_usage();
     return 2;
+  }
+  try {
+    return run(*command, cli::parse_args(argc, argv, 2, {"header-only", "cells-only", "converged"}));
   } catch (const liberty::ParseError& e) {
     std::cerr << e.what_line() << "\n";
     return 2;
@@ -781,12 +957,19 @@ int main(int argc, char** argv) {
   } catch (const model::ModelError& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 2;
+  } catch (const json::exception& e) {
+    // Every record the tool reads is its input, so a field it lacks is bad input.
+    std::cerr << "uvix " << cmd << ": a record lacks a field or holds one of another kind: " << e.what() << "\n";
+    return 2;
   } catch (const model::FitError& e) {
+    std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
+    return 1;
+  } catch (const validate::RunFailed& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 1;
   } catch (const validate::BenchError& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
-    return 1;
+    return 2;
   } catch (const characterize::CharacterizeError& e) {
     for (const auto& f : e.failures) std::cerr << "uvix: " << f.cell << " point " << f.point << ": " << f.reason << "\n";
     std::cerr << "uvix " << cmd << ": " << e.what() << "; the cell is not written at this corner\n";
@@ -794,7 +977,7 @@ int main(int argc, char** argv) {
   } catch (const spice::FatalExit& e) {
     // ngspice may not be used again: the session's destructor has closed the library.
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
-    return 3;
+    return 1;
   } catch (const std::exception& e) {
     std::cerr << "uvix " << cmd << ": " << e.what() << "\n";
     return 1;

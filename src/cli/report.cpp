@@ -13,6 +13,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "cli/tool.h"
 #include "model/record.h"
 #include "model/reference.h"
 #include "validate/kit_timing.h"
@@ -74,21 +75,9 @@ std::string bucket_csv(const std::vector<std::pair<std::string, std::vector<doub
   return o.str();
 }
 
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::path p(path);
-  if (p.has_parent_path()) std::filesystem::create_directories(p.parent_path());
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    f << text;
-    if (!f) throw std::runtime_error("cannot write " + tmp);
-  }
-  std::filesystem::rename(tmp, path);
-}
-
 int report_xc(const std::string& csv, const std::string& md, const std::vector<std::string>& measures,
               const std::string& command, const std::string& commit) {
-  if (measures.empty()) throw std::runtime_error("report-xc wants measurement records");
+  if (measures.empty()) throw UsageError("report-xc wants measurement records");
   std::ostringstream c, m;
   c << "cell,corner,event,output_edge,slew_ns,load_pf,q_xc_fc,e_xc_fj,e_event_fj,e_cycle_fj,share_of_cycle\n";
   m << "# Crowbar share of internal energy: inverters at tt_025C_1v80\n\n"
@@ -108,7 +97,7 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
   const int kBuckets = 12;
   for (const auto& path : measures) {
     std::ifstream f(path);
-    if (!f) throw std::runtime_error("cannot read " + path);
+    if (!f) throw UsageError("cannot read " + path);
     json j = json::parse(f);
     double vdd = j.at("vdd");
     const auto& ev = j.at("events");
@@ -118,17 +107,17 @@ int report_xc(const std::string& csv, const std::string& md, const std::vector<s
       for (const auto& o : ev)
         if (o.at("input") == e.at("input") && o.at("when") == e.at("when") && o.at("output_rise") != e.at("output_rise"))
           other = &o;
-      if (!other) throw std::runtime_error(path + ": event " + e.at("id").get<std::string>() + " has no opposite edge");
+      if (!other) throw UsageError(path + ": event " + e.at("id").get<std::string>() + " has no opposite edge");
       std::string edge = e.at("output_rise").get<bool>() ? "rise" : "fall";
       std::vector<double> ex, sh;
       for (size_t i = 0; i < e.at("points").size(); ++i)
         for (size_t k = 0; k < e.at("points")[i].size(); ++k) {
           const json& p = e["points"][i][k];
           const json& q = (*other)["points"][i][k];
-          if (p.is_null() || q.is_null()) throw std::runtime_error(path + ": a point is missing");
+          if (p.is_null() || q.is_null()) throw UsageError(path + ": a point is missing");
           double exc = vdd * p.at("q_xc").get<double>();
           double cyc = p.at("energy").get<double>() + q.at("energy").get<double>();
-          if (!(cyc > 0)) throw std::runtime_error(path + ": cycle internal energy not positive");
+          if (!(cyc > 0)) throw UsageError(path + ": cycle internal energy not positive");
           double share = exc / cyc;
           char line[256];
           std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g\n",
@@ -213,7 +202,7 @@ std::string listed(const std::vector<std::string>& names) {
 
 int report_unseen(const std::vector<std::string>& csvs, const std::string& md, const std::string& hist,
                   const std::string& corners, const std::string& command, const std::string& commit) {
-  if (csvs.empty()) throw std::runtime_error("report-unseen wants the bench's CSVs");
+  if (csvs.empty()) throw UsageError("report-unseen wants the bench's CSVs");
   std::vector<Comparison> all;
   for (const auto& path : csvs) {
     auto got = validate::read_csv(path);
@@ -469,8 +458,8 @@ double modelled(const model::ReferenceFit& fit, const json& model, const std::st
 int report_model(const std::string& model_path, const std::vector<std::string>& runs_csvs,
                  const std::vector<std::string>& measures, const std::string& md, const std::string& csv, const std::string& hist, const std::string& command,
                  const std::string& commit) {
-  if (runs_csvs.empty()) throw std::runtime_error("report-model wants the bench's runs CSVs");
-  if (measures.empty()) throw std::runtime_error("report-model wants the training records");
+  if (runs_csvs.empty()) throw UsageError("report-model wants the bench's runs CSVs");
+  if (measures.empty()) throw UsageError("report-model wants the training records");
   json m = model::read_json(model_path);
   model::ReferenceFit fit = model::read_reference_model(m);
   validate::Bar bar;
@@ -488,7 +477,7 @@ int report_model(const std::string& model_path, const std::vector<std::string>& 
     for (const auto& e : rec.at("events"))
       for (const auto& row : e.at("points"))
         for (const auto& q : row) {
-          if (q.is_null()) throw std::runtime_error(path + ": a point is missing");
+          if (q.is_null()) throw UsageError(path + ": a point is missing");
           bool rise = e.at("output_rise");
           ModelPoint p{"grid", rec.at("cell"), e.at("id"), rise ? "rise" : "fall", "table",
                        q.at("slew"), q.at("load"), vdd, q.at("q_xc"), 0, q.at("energy")};
@@ -618,22 +607,22 @@ namespace {
 using model::Contributor;
 
 const json& member_of(const json& object, const char* key, const std::string& where) {
-  if (!object.is_object()) throw std::runtime_error(where + " is not an object");
+  if (!object.is_object()) throw UsageError(where + " is not an object");
   auto it = object.find(key);
-  if (it == object.end()) throw std::runtime_error(where + " has no \"" + key + "\"");
+  if (it == object.end()) throw UsageError(where + " has no \"" + key + "\"");
   return *it;
 }
 
 double number_of(const json& object, const char* key, const std::string& where) {
   const json& value = member_of(object, key, where);
   if (!value.is_number() || !std::isfinite(value.get<double>()))
-    throw std::runtime_error(where + ": \"" + key + "\" is not a finite number");
+    throw UsageError(where + ": \"" + key + "\" is not a finite number");
   return value.get<double>();
 }
 
 std::string text_of(const json& object, const char* key, const std::string& where) {
   const json& value = member_of(object, key, where);
-  if (!value.is_string()) throw std::runtime_error(where + ": \"" + key + "\" is not text");
+  if (!value.is_string()) throw UsageError(where + ": \"" + key + "\" is not text");
   return value.get<std::string>();
 }
 
@@ -719,7 +708,7 @@ class Models {
     bool rise = p.edge == "rise";
     const model::EventModel& e = event(p.cell, p.event, rise);
     if (std::fabs(e.vdd - p.vdd) > 1e-9 * e.vdd)
-      throw std::runtime_error(p.cell + " " + p.event + ": the run's VDD is not the model's");
+      throw UsageError(p.cell + " " + p.event + ": the run's VDD is not the model's");
     p.baseline_xc = p.vdd * modelled(fit_, model_, p.cell, p.event, rise, p.slew, p.load);
     p.record = model::predict(shapes_, e, p.slew, p.load);
     p.record_energy = model::internal_energy(e, p.record);
@@ -773,10 +762,10 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
                         const std::vector<std::string>& measures, const std::vector<std::string>& ratio_csvs,
                         const std::vector<std::string>& unseen_csvs, const std::string& md, const std::string& csv,
                         const std::string& hist, const std::string& command, const std::string& commit) {
-  if (runs_csvs.empty()) throw std::runtime_error("report-model wants the bench's runs CSVs");
-  if (measures.empty()) throw std::runtime_error("report-model wants the training records");
-  if (ratio_csvs.empty()) throw std::runtime_error("report-model wants the bench's ratio CSVs");
-  if (unseen_csvs.empty()) throw std::runtime_error("report-model wants the bench's comparison CSVs");
+  if (runs_csvs.empty()) throw UsageError("report-model wants the bench's runs CSVs");
+  if (measures.empty()) throw UsageError("report-model wants the training records");
+  if (ratio_csvs.empty()) throw UsageError("report-model wants the bench's ratio CSVs");
+  if (unseen_csvs.empty()) throw UsageError("report-model wants the bench's comparison CSVs");
   json m = model::read_json(model_path);
   Models models(m);
   const json& record = models.record();
@@ -816,13 +805,13 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
       std::string id = text_of(e, "id", path + " event");
       std::string where = path + " " + id;
       const json& rise = member_of(e, "output_rise", where);
-      if (!rise.is_boolean()) throw std::runtime_error(where + ": output_rise is not true or false");
+      if (!rise.is_boolean()) throw UsageError(where + ": output_rise is not true or false");
       std::string edge = rise.get<bool>() ? "rise" : "fall";
       const json& rows = member_of(e, "points", where);
-      if (!rows.is_array() || rows.empty()) throw std::runtime_error(where + " holds no point");
+      if (!rows.is_array() || rows.empty()) throw UsageError(where + " holds no point");
       for (const auto& row : rows)
         for (const auto& q : row) {
-          if (q.is_null()) throw std::runtime_error(where + ": a point is missing");
+          if (q.is_null()) throw UsageError(where + ": a point is missing");
           RecordPoint p;
           p.set = "grid";
           p.cell = cell;
@@ -839,7 +828,7 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
           models.judge(p, bar);
           points.push_back(p);
           double gross = std::fabs(p.q_state) + std::fabs(p.q_xc) + std::fabs(p.q_m);
-          if (!(gross > 0)) throw std::runtime_error(where + ": a point holds no internal charge");
+          if (!(gross > 0)) throw UsageError(where + ": a point holds no internal charge");
           GridShares& g = grid[{cell, edge_rank(edge)}];
           g.crowbar.push_back(p.q_xc / gross);
           g.miller.push_back(p.q_m / gross);
@@ -858,7 +847,7 @@ int report_model_record(const std::string& model_path, const std::vector<std::st
     for (const auto& c : validate::read_csv(path))
       if (c.figure == Figure::Crowbar) crowbar_figure.push_back(c);
   if (crowbar_figure.empty())
-    throw std::runtime_error("the bench's comparison CSVs hold no crowbar figure, so the library was written "
+    throw UsageError("the bench's comparison CSVs hold no crowbar figure, so the library was written "
                              "without the model of record");
 
   const json& choice = member_of(record, "choice", "the record");

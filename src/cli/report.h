@@ -53,9 +53,6 @@ std::string share_hist_path(const std::string& hist);
 std::string bucket_csv(const std::vector<std::pair<std::string, std::vector<double>>>& columns, double lo, double hi,
                        int buckets, bool open_last);
 
-// The whole text, through a .tmp file beside it, folders made first; throws when it cannot be written.
-void write_text(const std::string& path, const std::string& text);
-
 // Counts of xs below lo, in each of the buckets of [lo, hi), and at or above hi: buckets + 2 numbers.
 std::vector<int> bucket_counts(const std::vector<double>& xs, double lo, double hi, int buckets);
 

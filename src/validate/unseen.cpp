@@ -214,7 +214,7 @@ std::vector<json> direct_runs(const std::vector<Case>& cases, const characterize
     results = characterize::measure_points(structure, units, net, characterize::converged(run), requests);
   } catch (const characterize::CharacterizeError& e) {
     std::string why = e.failures.empty() ? e.what() : e.failures[0].point + ": " + e.failures[0].reason;
-    throw BenchError(structure.name + ": a direct run failed (" + why + ")");
+    throw RunFailed(structure.name + ": a direct run failed (" + why + ")");
   }
   if (runs && !results.empty()) *runs = results.back().value("runs", 0);
   if (cached && !results.empty()) *cached = results.back().value("cached", 0);

@@ -21,6 +21,13 @@
 
 namespace uvix::validate {
 
+// A direct run that ngspice could not finish: a failed point, where any other BenchError is input
+// the bench cannot use.
+class RunFailed : public BenchError {
+ public:
+  using BenchError::BenchError;
+};
+
 // One (arc, side state, output edge) of a cell, with the written tables that hold it.
 struct Case {
   std::string cell, input, output, when;
@@ -49,14 +56,15 @@ std::vector<Comparison> judge_case(const Case& c, const liberty::HeaderFacts& un
                                    const std::vector<nlohmann::json>& runs, const Bar& bar);
 
 // The direct runs of every case of one cell, at the converged settings of `run`, through the
-// worker and its cache; a failed run throws. `direct`, when given, receives each run's figures,
+// worker and its cache; a failed run throws RunFailed. `direct`, when given, receives each run's figures,
 // case by case and point by point.
 std::vector<Comparison> run_cell(const std::vector<Case>& cases, const characterize::Cell& structure,
                                  const liberty::HeaderFacts& units, const spice::Netlist& net,
                                  const characterize::Options& run, const Bar& bar, int* runs = nullptr,
                                  int* cached = nullptr, std::vector<nlohmann::json>* direct = nullptr);
 
-// The direct runs of the cases' points in order, at the converged settings of `run`; a failed run throws.
+// The direct runs of the cases' points in order, at the converged settings of `run`; a failed run
+// throws RunFailed.
 std::vector<nlohmann::json> direct_runs(const std::vector<Case>& cases, const characterize::Cell& structure,
                                         const liberty::HeaderFacts& units, const spice::Netlist& net,
                                         const characterize::Options& run, int* runs = nullptr, int* cached = nullptr);

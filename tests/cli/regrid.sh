@@ -21,7 +21,7 @@ grep -q 'power_lut_template ("pwr_4x3")' "$work/new.lib" || { echo "regrid: no p
 
 expect 2 "the slew 0.005 ns lies outside the fit's" "$uvix" regrid "$lib" --slews 0.005,0.1 --loads 0.001 -o "$work/x.lib"
 expect 2 "lies outside the fit's" "$uvix" regrid "$lib" --slews 0.1 --loads 0.001,0.6 -o "$work/x.lib"
-expect 2 "not a number: 0.1x" "$uvix" regrid "$lib" --slews 0.02,0.1x --loads 0.001 -o "$work/x.lib"
+expect 2 '--slews: "0.1x" is not a number above 0' "$uvix" regrid "$lib" --slews 0.02,0.1x --loads 0.001 -o "$work/x.lib"
 expect 2 "internal_power of A" "$uvix" regrid "$root/tests/cases/validate/inv_small.lib" --slews 0.1 --loads 0.001 -o "$work/x.lib"
 [ ! -e "$work/x.lib" ] || { echo "regrid: a refused grid left x.lib"; fail=1; }
 
@@ -40,6 +40,6 @@ expect 0 "0 differences" "$uvix" compare --rel 1e-6 "$lib" "$work/inv.lib"
 awk '/uvix_fit_range :/ { n = split($0, w, " "); w[n] = sprintf("%.17g\";", w[n] * (1 + 2e-6)); $0 = "               "; for (i = 1; i <= n; i++) $0 = $0 " " w[i] } { print }' \
   "$work/inv.lib" >"$work/moved.lib"
 expect 1 "1 differences" "$uvix" compare --rel 1e-6 "$lib" "$work/moved.lib"
-expect 2 "not a number: 1e-6x" "$uvix" compare --rel 1e-6x "$lib" "$work/inv.lib"
-expect 2 "--rel wants one number from 0 to below 1: 1" "$uvix" compare --rel 1 "$lib" "$work/inv.lib"
+expect 2 '--rel: "1e-6x" is not a number from 0 to below 1' "$uvix" compare --rel 1e-6x "$lib" "$work/inv.lib"
+expect 2 '--rel: "1" is not a number from 0 to below 1' "$uvix" compare --rel 1 "$lib" "$work/inv.lib"
 exit $fail

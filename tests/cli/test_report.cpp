@@ -65,22 +65,6 @@ TEST(Histogram, BucketCsvRowsAndTheOpenLastRow) {
   EXPECT_THROW(uvix::cli::bucket_csv(cols, 0.3, 0.3, 3, false), std::runtime_error);
 }
 
-TEST(WriteText, FoldersMadeAndAFileThatCannotBeWrittenFails) {
-  std::string dir = std::filesystem::temp_directory_path() / ("uvix-write-" + std::to_string(getpid()));
-  std::filesystem::remove_all(dir);
-  uvix::cli::write_text(dir + "/a/b/c.txt", "x\n");
-  std::ifstream f(dir + "/a/b/c.txt");
-  std::string line;
-  std::getline(f, line);
-  EXPECT_EQ(line, "x");
-  EXPECT_FALSE(std::filesystem::exists(dir + "/a/b/c.txt.tmp"));
-  // A folder where the file should be, and a file where a folder should be
-  std::filesystem::create_directories(dir + "/d.txt.tmp");
-  EXPECT_ANY_THROW(uvix::cli::write_text(dir + "/d.txt", "x\n"));
-  EXPECT_ANY_THROW(uvix::cli::write_text(dir + "/a/b/c.txt/e.txt", "x\n"));
-  std::filesystem::remove_all(dir);
-}
-
 namespace {
 const std::string kCases = UVIX_CASES;
 const std::string kOneMiss = kCases + "/report/unseen-one-miss.csv";

@@ -10,6 +10,8 @@ extracted netlists: no table is copied from a shipped library.
     make          # the library at the typical corner: build/lib/tt_025C_1v80/uvix_sky130_fd_sc_hd__tt_025C_1v80.lib
     make test     # builds, runs the unit tests, the flow, the Liberty round trip and fuzz run, and `signoff run signoff/uvix.toml`
 
+`make` and `make tool` build the tool at build/cmake/src/cli/uvix; the flow and the tests run it from there.
+
 `.ci/run` installs what these need from Debian's packages (flex, bison, CMake, g++, ccache, Eigen 3,
 GoogleTest, nlohmann-json, OpenSSL's libcrypto, gnuplot, clang-19 with libFuzzer) and runs `make test`
 with an empty HOME.
@@ -86,9 +88,30 @@ The same tree serves these operations, each printing what it changed:
 cells, with a fixed seed and count; reports/liberty-fuzz.md holds its last run and
 reports/liberty-roundtrip.md the round trip's times and memory beside OpenSTA's and Yosys's reads.
 `uvix scale` does not yet convert the model's attributes (signoff/pending, plan:liberty:scale-model-attributes).
-`uvix --help` lists every subcommand. Input that cannot be read stops with file:line:col and exit
-status 2, and so does a table entry of values or index_N that is not a number or a NUL byte outside
-a comment. A failed point prints the cell, the point and the reason, and the cell is not written.
+Liberty that cannot be read stops with file:line:col and exit status 2, and so does a table entry of
+values or index_N that is not a number or a NUL byte outside a comment.
+
+## The tool
+
+`uvix --help` lists every command, and `uvix CMD -h` or `uvix CMD --help` prints that command's usage
+alone; a command takes the options its usage names and no other. Every command keeps one exit rule:
+
+| status | meaning |
+|---|---|
+| 0 | done: the output is written, and a check found no difference and no miss |
+| 1 | a difference or a miss found: `compare` or `roundtrip` found a difference, a point failed in ngspice, or a report found a figure its rule refuses |
+| 2 | bad input or usage: a file that is missing, unreadable, garbled or a folder; `-o` naming a folder or under a missing folder; an unknown option; a number not read whole or out of its range; a corner that is not the file's own |
+
+A number is read whole, so `--count 4x`, `--count abc`, `--slews -3` and an empty value each stop
+with the option's name. The corner is checked against the file that states it: the kit file's
+operating conditions for `header` (its name, process, voltage and temperature, and the nominal ones),
+the header record for the steps that read one, the library for `bench unseen` and `regrid`, and the
+kit file beside the record for `kit-runs`; a refusal names both corners. A refused command writes
+nothing. Each output goes through NAME.tmp beside it and is renamed into place, and no folder is made
+for it, so each make rule makes its target's folder first. A failed point prints the cell, the point
+and the reason, and the cell is not written. `uvix bench unseen` prints its misses as figures for the
+gate step and signoff to judge, and exits 1 only when a direct run fails, which is what signoff takes
+a non-zero status from a bench to mean.
 
 ## Folders
 
@@ -100,7 +123,7 @@ a comment. A failed point prints the cell, the point and the reason, and the cel
 | src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
 | src/model | the reference's form (the baseline) and the model of record: shapes, calibration from the nominal runs, the choice, and the Liberty attributes |
 | src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures, the ratio gates |
-| src/cli | the `uvix` tool and its reports |
+| src/cli | the `uvix` tool: its commands, its command line, numbers and files read one way (tool.cpp), and its reports |
 | decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage) |
 | extract | Magic Tcl for extraction |
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
