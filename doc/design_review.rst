@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
-V5 and W1 to W3 of the fifth. The faults are F1 to F13, and cases 1 and 2 follow the table with
+V5 and W1 to W3 of the fifth. The faults are F1 to F14, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -525,6 +525,13 @@ low for cost or wording with no wrong result.
        keeps one exit rule: 0 done, 1 a difference or a miss found, 2 bad input or usage.
      - ``ToolArgs``, ``ToolNumbers`` and ``ToolFiles`` (tests/cli/test_tool.cpp); ``Tool.Paths``,
        ``Tool.Numbers`` and ``Tool.ExitCodes`` (tests/cli).
+   * - F14 the leakage gmin added its own shunt to the least leaking state
+     - medium
+     - handled
+     - At 1e-15 S the shunt added 5.9% to clkinv_8 and 1.6% to inv_1 with A low. The leakage runs
+       now take 1e-18 S, where every state lies within 0.02% of 1e-21 S (Measurement method,
+       section Leakage).
+     - ``SecondSimulation.LeakageByState`` and the report Kit leakage.
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
      - handled

@@ -139,26 +139,26 @@ ngspice's own tolerances, on the extracted clkinv_8 at 1e-18 S, and holds the co
 ``leakage_power`` groups and ``cell_leakage_power`` within 1% of it. The test also asserts that the
 two states lie more than 10 times apart (they lie 70 times apart), so a swap of the states fails
 it as surely as a factor of 2 on either. ``ctest -R SecondSimulation.LeakageByState -V`` at commit
-d6a862e printed:
+52494ea printed:
 
 ==================  ============  ============  ======
 figure              written (nW)  batch (nW)    off
 ==================  ============  ============  ======
-when !A             0.000463687   0.000463618   +0.01%
-when A              0.0325209     0.0325206     +0.00%
-cell_leakage_power  0.0164923     0.0164921     +0.00%
+when !A             0.000438121   0.000437812   +0.07%
+when A              0.0324821     0.0324821     -0.00%
+cell_leakage_power  0.0164601     0.0164600     +0.00%
 ==================  ============  ============  ======
 
-The kit's Liberty differs from UVIX's figures by far more than gmin can explain: UVIX's lie 0.11
+The kit's Liberty differs from UVIX's figures by far more than gmin can explain: UVIX's lie 0.10
 to 3.4 times the kit's, state by state. The kit's own schematic netlist of each cell, run through
 the same deck at the same gmin, lies within 1% of the extracted netlist with A high and 8%
-(inv_1) and 31% (clkinv_8) above it with A low. Its transistors carry w and l alone, where the
+(inv_1) and 32% (clkinv_8) above it with A low. Its transistors carry w and l alone, where the
 extracted ones carry the layout's drain and source areas and perimeters. The kit's netlist lies
-0.14 to 3.5 times the kit's Liberty, as far as the extracted one, so the difference lies between
+0.13 to 3.5 times the kit's Liberty, as far as the extracted one, so the difference lies between
 the kit's tables and the models on this machine, not in the extraction or in UVIX's method. The
 kit's tables do not follow the transistors' width either: with A high, clkinv_8 has ten times
 inv_1's pull-up width and leaks 0.90 times as much as inv_1 in the kit's Liberty, and 12.0 times
-as much in both netlists. The report Kit leakage gives every figure.
+as much in both netlists. The report Kit leakage, made at commit 52494ea, gives every figure.
 
 Pin capacitance
 ---------------
