@@ -115,6 +115,12 @@ and the reason, and the cell is not written. `uvix bench unseen` prints its miss
 gate step and signoff to judge, and exits 1 only when a direct run fails, which is what signoff takes
 a non-zero status from a bench to mean.
 
+`characterize`, `bench unseen` and `kit-runs` print their progress on stderr, at most once each
+tenth of a cell's points: the points done of their total, the ngspice runs and the points taken from
+the cache (for example `uvix: sky130_fd_sc_hd__inv_1 tt_025C_1v80: 29 of 288 points, 44 ngspice
+runs, 0 from the cache`). `make tool` prints one line as the compile starts, and ccache's hits and
+misses at its end.
+
 ## Folders
 
 | folder | holds |
