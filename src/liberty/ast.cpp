@@ -32,47 +32,9 @@ bool parse_number(std::string_view t, double& value) {
   return true;
 }
 
-namespace {
-bool blank(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r'; }
-}  // namespace
-
-bool parse_number_list(std::string_view t, std::vector<double>& out) {
-  size_t i = 0, n = t.size();
-  while (true) {
-    while (i < n && blank(t[i])) ++i;
-    if (i == n) return true;
-    size_t j = i;
-    while (j < n && t[j] != ',' && !blank(t[j])) ++j;
-    double v;
-    if (!parse_number(t.substr(i, j - i), v)) return false;
-    out.push_back(v);
-    while (j < n && blank(t[j])) ++j;
-    if (j < n) {
-      if (t[j] != ',') return false;
-      ++j;
-    }
-    i = j;
-  }
-}
-
-bool first_bad_entry(std::string_view t, size_t& at, size_t& size) {
-  size_t i = 0, n = t.size();
-  while (i < n) {
-    if (t[i] == ',' || blank(t[i])) {
-      ++i;
-      continue;
-    }
-    size_t j = i;
-    while (j < n && t[j] != ',' && !blank(t[j])) ++j;
-    double v;
-    if (!parse_number(t.substr(i, j - i), v)) {
-      at = i;
-      size = j - i;
-      return true;
-    }
-    i = j;
-  }
-  return false;
+bool read_entries(std::string_view text, std::vector<double>& out) {
+  std::string_view bad;
+  return for_each_entry(text, [&](std::string_view, double x) { out.push_back(x); }, bad);
 }
 
 bool read_whole_file(const std::string& path, std::string& text) {
@@ -239,7 +201,7 @@ std::vector<std::vector<double>> table_rows(const Node& a) {
   rows.reserve(a.args.size());
   for (const Value& v : a.args) {
     rows.emplace_back();
-    if (!detail::parse_number_list(v.text, rows.back()))
+    if (!detail::read_entries(v.text, rows.back()))
       throw SemanticError(a.name + " at " + a.loc.file + ":" + std::to_string(a.loc.line) +
                           ": not a number list: " + v.text);
   }

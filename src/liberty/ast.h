@@ -19,6 +19,7 @@ struct Value {
   bool quoted = false;    // written as "..."
   bool is_number = false; // text parses whole as a number
   double number = 0.0;
+  int line = 0, column = 0;  // where the reader found it; 0 for a value made in memory
 
   static Value bare(const std::string& t);     // number detected from the text
   static Value string(const std::string& t);   // quoted
@@ -95,6 +96,17 @@ std::vector<std::vector<double>> table_rows(const Node& complex_attr);
 std::vector<double> table_list(const Node& complex_attr);  // all numbers flattened
 Node table_attr(const std::string& name, const std::vector<std::vector<double>>& rows);
 Node index_attr(const std::string& name, const std::vector<double>& xs);
+
+// tables.cpp: every table against its index, as the reader and each operation take it. A table
+// group holds values and names its template; index_N is its own or else the template's, and the
+// template's variable_N count the axes ("scalar" has none). Values hold one row for each
+// combination of the points of every index but the last, each row one entry for each point of the
+// last index; a table of one axis or none is one row. Each index_N has entries that rise strictly.
+// A table whose template is not in the library is held to equal rows only. Throws ParseError at
+// the first statement that breaks a rule.
+void check_tables(const Document& doc);
+// The tables in group and below it, against the templates of library.
+void check_tables(const Node& library, const Node& group);
 
 // compare.cpp: semantic compare. Groups matched by type and name, attributes
 // by name, tables as number arrays, strings exactly.

@@ -171,7 +171,7 @@ bool as_table(const Node& n, std::vector<std::vector<double>>& rows) {
   rows.clear();
   for (const Value& v : n.args) {
     rows.emplace_back();
-    if (!detail::parse_number_list(v.text, rows.back())) return false;
+    if (!detail::read_entries(v.text, rows.back())) return false;
   }
   return true;
 }

@@ -9,11 +9,48 @@ namespace uvix::liberty::detail {
 
 // True when text is one whole number (leading '+' allowed); value set then.
 bool parse_number(std::string_view text, double& value);
-// Numbers of a comma/space separated list; false when an item is not a number.
-bool parse_number_list(std::string_view text, std::vector<double>& out);
-// The first item of a table entry list, split at commas and blanks, that is not a number: true
-// with its offset and length, false when every item reads.
-bool first_bad_entry(std::string_view text, size_t& at, size_t& size);
+// The one rule for the entries of a values or index_N list, kept by the reader, table_rows and
+// every operation alike: the text splits at each run of commas and blanks, and each piece must read
+// whole as a number. "1, 2", "1 2" and "1,2," are the same two entries, as OpenSTA reads them; an
+// entry lost to a doubled comma shows as a table shorter than its index.
+inline bool entry_separator(char c) { return c == ',' || c == ' ' || c == '\t' || c == '\n' || c == '\r'; }
+
+// take(piece) for each piece in order, read or not.
+template <class Take>
+void for_each_piece(std::string_view text, Take&& take) {
+  size_t i = 0, n = text.size();
+  while (i < n) {
+    if (entry_separator(text[i])) {
+      ++i;
+      continue;
+    }
+    size_t j = i;
+    while (j < n && !entry_separator(text[j])) ++j;
+    take(text.substr(i, j - i));
+    i = j;
+  }
+}
+
+// take(piece, number) for each entry in order. False at the first piece that is not a number, with
+// bad set to it.
+template <class Take>
+bool for_each_entry(std::string_view text, Take&& take, std::string_view& bad) {
+  bool ok = true;
+  for_each_piece(text, [&](std::string_view piece) {
+    double value;
+    if (!ok) return;
+    if (parse_number(piece, value)) {
+      take(piece, value);
+    } else {
+      bad = piece;
+      ok = false;
+    }
+  });
+  return ok;
+}
+
+// The numbers of an entry list appended to out; false when a piece is not a number.
+bool read_entries(std::string_view text, std::vector<double>& out);
 // The whole file into text; false when it cannot be read.
 bool read_whole_file(const std::string& path, std::string& text);
 

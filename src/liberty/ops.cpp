@@ -179,18 +179,12 @@ Node read_statement(const std::string& name, const std::string& value, const std
   return lib.children.front();
 }
 
-std::vector<std::string> list_items(const std::string& text) {
+// A table row's entries as written, split by the reader's rule.
+std::vector<std::string> row_entries(const Node& attr, const Value& row) {
   std::vector<std::string> items;
-  std::string cur;
-  for (char c : text) {
-    if (c == ',') {
-      items.push_back(cur);
-      cur.clear();
-    } else if (c != ' ' && c != '\t' && c != '\n' && c != '\r') {
-      cur += c;
-    }
-  }
-  items.push_back(cur);
+  std::string_view bad;
+  if (!detail::for_each_entry(row.text, [&](std::string_view t, double) { items.emplace_back(t); }, bad))
+    throw OpError(where(attr) + ": table entry is not a number: '" + std::string(bad) + "'");
   return items;
 }
 
@@ -202,7 +196,7 @@ std::string join_items(const std::vector<std::string>& items) {
 
 bool is_number_list(const Value& v) {
   std::vector<double> xs;
-  return v.quoted && detail::parse_number_list(v.text, xs) && !xs.empty();
+  return v.quoted && detail::read_entries(v.text, xs) && !xs.empty();
 }
 
 std::string set_entry(Node& attr, const std::vector<size_t>& index, const std::string& value, const std::string& path) {
@@ -223,7 +217,7 @@ std::string set_entry(Node& attr, const std::vector<size_t>& index, const std::s
   if (row >= attr.args.size()) throw OpError("no " + path);
   double x;
   if (!detail::parse_number(value, x)) throw OpError("value of " + path + " is not a number: " + value);
-  auto items = list_items(attr.args[row].text);
+  auto items = row_entries(attr, attr.args[row]);
   if (col >= items.size()) throw OpError("no " + path);
   std::string old = items[col];
   items[col] = value;
@@ -416,7 +410,7 @@ struct Scaler {
   // Every number of a table attribute.
   void table(Node& attr, long& count) const {
     for (Value& row : attr.args) {
-      auto items = list_items(row.text);
+      auto items = row_entries(attr, row);
       for (auto& it : items) {
         it = apply(it, attr);
         ++count;
@@ -535,6 +529,19 @@ UnitText read_unit(const std::string& attr, const std::string& text, char base) 
 
 int exponent(const UnitText& u) { return u.mantissa_exp + u.prefix_exp; }
 
+// An edit in a table or a template is held to the table rules before anything is written; a
+// template reaches every table that names it.
+void check_edit(Document& doc, const Node& parent, const std::string& what) {
+  bool table = false;
+  for (const Node& c : parent.children) table = table || is_table_attr(c);
+  try {
+    if (is_template(parent)) check_tables(doc);
+    else if (table) check_tables(doc.library(), parent);
+  } catch (const ParseError& e) {
+    throw OpError(what + " leaves a bad table: " + e.what());
+  }
+}
+
 }  // namespace
 
 // ---- paths
@@ -558,13 +565,16 @@ std::string edit_set(Document& doc, const std::string& path, const std::string& 
     if (!plain) throw OpError("no " + path);
     Node n = read_statement(last.name, value, path);
     parent.add(n);
+    check_edit(doc, parent, "set " + path);
     return "added " + path + " = " + value;
   }
   Node& n = parent.children[static_cast<size_t>(i)];
   if (n.is_group()) throw OpError(path + " is a group; set its attributes");
   if (!last.index.empty()) {
     if (n.kind != Node::Kind::Complex) throw OpError(path + ": " + n.name + " has no entries");
-    return set_entry(n, last.index, value, path);
+    std::string line = set_entry(n, last.index, value, path);
+    check_edit(doc, parent, "set " + path);
+    return line;
   }
   Node nv = read_statement(n.name, value, path);
   if (nv.kind != n.kind)
@@ -573,6 +583,9 @@ std::string edit_set(Document& doc, const std::string& path, const std::string& 
   std::string old;
   for (size_t k = 0; k < n.args.size(); ++k) old += (k ? ", " : "") + n.args[k].text;
   n.args = nv.args;
+  // The new values' positions are in the edit's text; a table error then points at the statement.
+  for (Value& v : n.args) v.line = v.column = 0;
+  check_edit(doc, parent, "set " + path);
   return "set " + path + ": " + old + " -> " + value;
 }
 
@@ -583,7 +596,9 @@ std::string edit_delete(Document& doc, const std::string& path) {
   long i = resolve(parent, steps.back(), step_path(steps, steps.size() - 1));
   if (i < 0) throw OpError("no " + path);
   const char* kind = parent.children[static_cast<size_t>(i)].is_group() ? "group" : "attribute";
+  bool table_statement = is_table_attr(parent.children[static_cast<size_t>(i)]);
   parent.children.erase(parent.children.begin() + i);
+  if (table_statement || is_template(parent)) check_edit(doc, parent, "delete " + path);
   return std::string("deleted ") + kind + " " + path;
 }
 

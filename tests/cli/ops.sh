@@ -28,6 +28,11 @@ expect 2 "no cell(nokit_inv_1)/pin(Y)/timing[related_pin=A]/cell_rise/values[2][
   "$uvix" edit "$ops/in.lib" -o "$out/x.lib" --set 'cell(nokit_inv_1)/pin(Y)/timing[related_pin=A]/cell_rise/values[2][0]=1'
 expect 2 "2 statements match pin" "$uvix" edit "$ops/in.lib" -o "$out/x.lib" --delete 'cell(nokit_inv_1)/pin'
 expect 2 "edit wants --set or --delete" "$uvix" edit "$ops/in.lib" -o "$out/x.lib"
+rise='cell(nokit_inv_1)/pin(Y)/timing[related_pin=A]/cell_rise'
+expect 2 "set $rise/index_2 leaves a bad table: $ops/in.lib:74:28: values[0] has 3 entries; index_2 has 2" \
+  "$uvix" edit "$ops/in.lib" -o "$out/x.lib" --set "$rise/index_2=(\"0.0005, 0.005\")"
+expect 2 "index_1 does not rise strictly: index_1[1] = 0.01 follows index_1[0] = 0.0100000000" \
+  "$uvix" edit "$ops/in.lib" -o "$out/x.lib" --set "$rise/index_1[1]=0.01"
 [ -e "$out/x.lib" ] && { echo "ops: a refused edit wrote its output"; fail=1; }
 
 # subset
@@ -65,13 +70,20 @@ expect 2 "max_capacitance is not a number: VDD * 0.5" \
 # roundtrip
 expect 0 "differences=0" "$uvix" roundtrip --dir "$out/rt" "$ops/in.lib" "$cases/constructs.lib"
 
-# input that cannot be read: exit 2 with file:line:col, for every operation
-for bad in garbled_brace.lib:7:1 truncated.lib:6:1 empty.lib:1:1; do
+# input that cannot be read, a table at odds with its index among it: exit 2 with file:line:col, for
+# every operation
+for bad in garbled_brace.lib:7:1 truncated.lib:6:1 empty.lib:1:1 tables/short_row.lib:28:25 \
+  tables/missing_row.lib:27:21 tables/short_index.lib:27:28 tables/unsorted_index.lib:25:29 \
+  tables/template_row.lib:32:25; do
   f="$cases/${bad%%:*}"; at="${bad}"
   expect 2 "$at" "$uvix" roundtrip --dir "$out/rt" "$f"
-  expect 2 "$at" "$uvix" edit "$f" -o "$out/x.lib" --delete area
-  expect 2 "$at" "$uvix" subset "$f" -o "$out/x.lib" --cells x
+  expect 2 "$at" "$uvix" edit "$f" -o "$out/x.lib" --set area=1
+  expect 2 "$at" "$uvix" subset "$f" -o "$out/x.lib" --header-only
   expect 2 "$at" "$uvix" scale "$f" -o "$out/x.lib" --factor 2 --attributes area
+  expect 2 "$at" "$uvix" merge -o "$out/x.lib" "$out/header.lib" "$f"
+  expect 2 "$at" "$uvix" compare "$f" "$ops/in.lib"
 done
+expect 0 "differences=0" "$uvix" roundtrip --dir "$out/rt" "$cases/tables/inside_rule.lib"
 [ -e "$out/x.lib" ] && { echo "ops: a refused operation wrote its output"; fail=1; }
+[ -n "$(ls -A "$out/rt")" ] && { echo "ops: roundtrip left a file in its folder"; fail=1; }
 exit $fail

@@ -217,9 +217,9 @@ TEST(LibertyScale, NumbersOfUnknownUnitFail) {
   EXPECT_NO_THROW(scale_unit(s, "time_unit", "1ps"));
   EXPECT_EQ(find_path(s.library(), "cell(nokit_nand2_1)/pin(Y)/timing[related_pin=A]/sim_opt").args[0].text, "5");
 
-  Document t = ops_input();
-  edit_set(t, "cell(nokit_inv_1)/pin(Y)/timing[related_pin=A]/cell_rise/index_3", "(\"1, 2\")");
-  EXPECT_THROW(scale_unit(t, "time_unit", "1ps"), OpError);  // no variable_3
+  Document t = parse_string(
+      "library(l) { time_unit : 1ns; cell(c) { pin(Y) { timing() { cell_rise() { index_1(\"1\"); values(\"1\"); } } } } }");
+  EXPECT_THROW(scale_unit(t, "time_unit", "1ps"), OpError);  // no template, so no variable_1
 
   Document g = parse_string(
       "library(l) { capacitive_load_unit(1, pf); cell(c) { pin(Y) { nokit_table(\"scalar\") { values(\"1\"); } } } }");

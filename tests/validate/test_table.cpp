@@ -198,22 +198,40 @@ TEST(TableLookup, JustOutsideEitherAxisThrows) {
 }
 
 TEST(TableRead, GarbledTableThrows) {
+  // The reader refuses each of these faults as text, so the bench meets them in a tree changed in code.
+  const std::string good = table(kOwnIndex + kValues);
+  auto cell_rise_in = [](liberty::Document& d) -> liberty::Node& {
+    return *d.library().find_group("cell", "c")->find_group("pin", "Y")->find("timing")->find("cell_rise");
+  };
+
   // two rows for three slews
-  auto rows = library_with(kTemplate, table(kOwnIndex + R"(values("0.02, 0.035, 0.08, 0.26", "0.03, 0.047, 0.094, 0.276");)"));
+  EXPECT_THROW(library_with(kTemplate, table(kOwnIndex + R"(values("0.02, 0.035, 0.08, 0.26", "0.03, 0.047, 0.094, 0.276");)")),
+               liberty::ParseError);
+  auto rows = library_with(kTemplate, good);
+  cell_rise_in(rows).find("values")->args.pop_back();
   EXPECT_THROW(cell_rise_of(rows), BenchError);
 
   // a row of three loads
-  auto row = library_with(kTemplate, table(kOwnIndex + R"(values("0.02, 0.035, 0.08, 0.26", "0.03, 0.047, 0.094", "0.06, 0.081, 0.132, 0.32");)"));
+  EXPECT_THROW(library_with(kTemplate, table(kOwnIndex + R"(values("0.02, 0.035, 0.08, 0.26", "0.03, 0.047, 0.094", "0.06, 0.081, 0.132, 0.32");)")),
+               liberty::ParseError);
+  auto row = library_with(kTemplate, good);
+  cell_rise_in(row).find("values")->args[1] = liberty::Value::string("0.03, 0.047, 0.094");
   EXPECT_THROW(cell_rise_of(row), BenchError);
 
   // slews out of order
-  auto slews = library_with(kTemplate, table("index_1(\"0.01, 0.2, 0.05\");\nindex_2(\"0.001, 0.004, 0.016, 0.064\");\n" +
-                                             std::string(kValues)));
+  EXPECT_THROW(library_with(kTemplate, table("index_1(\"0.01, 0.2, 0.05\");\nindex_2(\"0.001, 0.004, 0.016, 0.064\");\n" +
+                                             std::string(kValues))),
+               liberty::ParseError);
+  auto slews = library_with(kTemplate, good);
+  *cell_rise_in(slews).find("index_1") = liberty::index_attr("index_1", {0.01, 0.2, 0.05});
   EXPECT_THROW(cell_rise_of(slews), BenchError);
 
   // loads repeated
-  auto loads = library_with(kTemplate, table("index_1(\"0.01, 0.05, 0.2\");\nindex_2(\"0.001, 0.004, 0.004, 0.064\");\n" +
-                                             std::string(kValues)));
+  EXPECT_THROW(library_with(kTemplate, table("index_1(\"0.01, 0.05, 0.2\");\nindex_2(\"0.001, 0.004, 0.004, 0.064\");\n" +
+                                             std::string(kValues))),
+               liberty::ParseError);
+  auto loads = library_with(kTemplate, good);
+  *cell_rise_in(loads).find("index_2") = liberty::index_attr("index_2", {0.001, 0.004, 0.004, 0.064});
   EXPECT_THROW(cell_rise_of(loads), BenchError);
 
   // no such template
