@@ -117,7 +117,7 @@ std::string circuit(const Cell& cell, const liberty::HeaderFacts& h, const spice
                                          {"loads", loads},
                                          {"options", opt.options_line()},
                                          {"saves", saves}},
-                     "decks/cell.sp");
+                     opt.deck_path);
 }
 
 }  // namespace uvix::characterize

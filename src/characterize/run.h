@@ -15,6 +15,7 @@ namespace uvix::characterize {
 
 struct Options {
   std::string deck_template;  // text of decks/cell.sp
+  std::string deck_path = "decks/cell.sp";  // its name in messages
   std::string model_lib;      // the kit's combined sky130.lib.spice
   std::string netlist_path;   // build/extracted/CELL.spice
   std::string run_dir;        // this worker's own folder

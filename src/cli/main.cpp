@@ -156,6 +156,7 @@ std::string one_input(const Args& a, const char* cmd) {
 characterize::Options char_options(const Args& a) {
   characterize::Options o;
   o.deck_template = spice::read_text(readable(a.need("deck")));
+  o.deck_path = a.need("deck");
   o.model_lib = readable(a.need("models"));
   o.netlist_path = fs::absolute(a.need("netlist")).string();
   o.run_dir = a.get("run-dir", "build/run");
@@ -475,6 +476,7 @@ int cmd_bench(const Args& a) {
     spice::Netlist net = read_netlist(netlist);
     characterize::Options o;
     o.deck_template = deck;
+    o.deck_path = a.need("deck");
     o.model_lib = models;
     o.netlist_path = fs::absolute(netlist).string();
     o.run_dir = a.need("run-dir") + "/" + name;

@@ -65,7 +65,7 @@ expect 2 "cannot read $work/none.sp: no such file" "${circuit[@]}" --netlist "$n
 expect 2 "cannot read $work/folder: it is a folder" "${circuit[@]}" --netlist "$netlist" --deck "$work/folder" --models "$models"
 expect 2 "cannot read $work/none.spice: no such file" "${circuit[@]}" --netlist "$netlist" --deck "$root/decks/cell.sp" --models "$work/none.spice"
 expect 2 "cannot read $work/none.spice: no such file" "${circuit[@]}" --netlist "$work/none.spice" --deck "$root/decks/cell.sp" --models "$models"
-expect 2 "the template has no" "${circuit[@]}" --netlist "$netlist" --deck "$work/garbled.txt" --models "$models"
+expect 2 "$work/garbled.txt: the template has no" "${circuit[@]}" --netlist "$netlist" --deck "$work/garbled.txt" --models "$models"
 expect 2 "$work/garbled.txt has no section tt" "${circuit[@]}" --netlist "$netlist" --deck "$root/decks/cell.sp" --models "$work/garbled.txt"
 expect 2 "cannot read $work/none.json: no such file" "$uvix" circuit --header "$work/none.json" --arcs "$work/arcs.json" \
   --netlist "$netlist" --deck "$root/decks/cell.sp" --models "$models"
