@@ -16,8 +16,8 @@ extracted netlists: no table is copied from a shipped library.
 GoogleTest, nlohmann-json, OpenSSL's libcrypto, gnuplot, clang-19 with libFuzzer) and runs `make test`
 with an empty HOME.
 
-Compiles go through ccache with its base folder at the tree's root, and the results cache keys each
-run by the netlist's text, never its path, so a copy of the tree in another folder (signoff plants
+Compiles go through ccache with its base folder at the tree's root and the locale kept out of its
+hash, and the results cache keys each run by the netlist's text, never its path, so a copy of the tree in another folder (signoff plants
 each fault in one) compiles and simulates little again. `make all KEEP="CELL ..."` takes the named
 cells' records, files and status as they stand, so that a planted fault in the measurement code
 remakes one cell.
