@@ -43,8 +43,12 @@ misses fill "$work/deck.sp" cell=inv
 misses fill "$work/none.sp" cell=inv
 
 # liberty: one group and a number, or nothing
-[ "$(liberty "$lib" "cell($cell)/leakage_power()" value '!A')" = 0.000463687 ] || { echo "liberty: no !A leakage"; fail=1; }
-sed 's/value : 0.000463687;/value : 0.00046x;/' "$lib" >"$work/garbled.lib"
+# the !A group's value read by hand beside the reader, then garbled
+low="$(awk '/leakage_power \(\) [{]/ { v = "" } /value :/ { v = $3 } /when : "!A";/ { sub(";", "", v); print v; exit }' "$lib")"
+[ -n "$low" ] || { echo "liberty: no !A leakage_power group in $lib"; exit 1; }
+[ "$(liberty "$lib" "cell($cell)/leakage_power()" value '!A')" = "$low" ] || { echo "liberty: no !A leakage"; fail=1; }
+sed "s/value : $low;/value : ${low}x;/" "$lib" >"$work/garbled.lib"
+cmp -s "$lib" "$work/garbled.lib" && { echo "liberty: the !A value was not garbled"; fail=1; }
 misses liberty "$work/garbled.lib" "cell($cell)/leakage_power()" value '!A'
 sed 's/when : "A";/when : "!A";/' "$lib" >"$work/twice.lib"
 misses liberty "$work/twice.lib" "cell($cell)/leakage_power()" value '!A'
@@ -99,7 +103,8 @@ for check in leakage pin_cap; do
   expect 1 "missing $work/none.lib.spice" env MODELS="$work/none.lib.spice" "${run[@]}"
   unset -n run
 done
-sed 's/rise_capacitance : 0.0221477;/rise_capacitance : 0.02x;/' "$lib" >"$work/garbled_pin.lib"
+sed 's/rise_capacitance : \([0-9.e-]*\);/rise_capacitance : \1x;/' "$lib" >"$work/garbled_pin.lib"
+cmp -s "$lib" "$work/garbled_pin.lib" && { echo "liberty: no rise_capacitance was garbled"; fail=1; }
 leakage_out 0 0 >"$work/out.txt"
 expect 1 "liberty: $work/garbled.lib" env LIB="$work/garbled.lib" "${leakage[@]}"
 pin_out 0 0 0 >"$work/out.txt"

@@ -6,15 +6,15 @@ The seeds are cut from the kit by `uvix subset` at every run and never committed
 
 ## Run
 
-Made by `make fuzz` (FUZZ_RUNS=30000, the default) at commit 78cfffd, the clang build up to date.
+Made by `make fuzz` (FUZZ_RUNS=30000, the default) at commit a3521e1, the clang build from scratch, on two cores (`taskset -c 4,5`):
 
 | seed | inputs | seeds used | corpus files | accepted | rejected with position | crashes | hangs | wall time |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 30000 | 11 | 372 | 126 | 246 | 0 | 0 | 65 s |
+| 1 | 30000 | 11 | 332 | 43 | 289 | 0 | 0 | 174 s |
 
-Since commit bf3c9d1 the reader refuses a table entry that is not a number, so most mutations of a values string are now refused where they were read as text before. The run at d178d94 kept 520 files, 325 of them accepted and 195 refused, in 108 s.
+Since commit cfeae07 the reader refuses a table whose rows do not fit its index or whose index does not rise strictly, so most mutations of a table's shape are now refused where they were read before. The run at 78cfffd kept 372 files, 126 of them accepted and 246 refused, in 65 s with the clang build up to date. Since commit bf3c9d1 the reader refuses a table entry that is not a number; the run at d178d94 kept 520 files, 325 of them accepted and 195 refused, in 108 s.
 
-53 s of the wall time is libFuzzer; the clang build from scratch adds about 20 s. libFuzzer stops at the first crash or hang (-timeout=10, for hang detection only), so either one fails the target. One seed first gave two corpora (507 and 495 files). The run is now a single process with -reload=0 (rereading the corpus folder once a second follows the machine's speed), without address randomisation (setarch -R, since addresses reach libFuzzer's compare tracing) and with the same command line and environment wherever the checkout lies. Three runs at d178d94 then gave the same 520 files, and two runs of one binary from different folders the same corpus. A binary built elsewhere may still differ in its layout, so the corpus is repeatable for a build, not promised across builds.
+85 s of the wall time at a3521e1 is libFuzzer and the rest the clang build from scratch on two cores. libFuzzer stops at the first crash or hang (-timeout=10, for hang detection only), so either one fails the target. One seed first gave two corpora (507 and 495 files). The run is now a single process with -reload=0 (rereading the corpus folder once a second follows the machine's speed), without address randomisation (setarch -R, since addresses reach libFuzzer's compare tracing) and with the same command line and environment wherever the checkout lies. Three runs at d178d94 then gave the same 520 files, and two runs of one binary from different folders the same corpus. A binary built elsewhere may still differ in its layout, so the corpus is repeatable for a build, not promised across builds.
 
 ## Choice of FUZZ_RUNS
 
