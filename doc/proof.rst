@@ -484,3 +484,64 @@ four other cells would take about 3,285 s or 55 minutes with the flow's workers 
 about 2,490 s or 41 minutes two at a time, which the issue that adds the four cells must therefore
 do. Each of their events adds two gates of three or four direct runs, about 250 runs at tt, which
 the gate-step benches' estimate already covers within its margin.
+
+ccache in a fresh clone
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The review of the separation by stage ran a clean clone at another path and found that it lent its
+fault copies almost none of its compiles: the first two copies hit 3 and 8 of 68 and compiled for
+about nine minutes each, and the later ones hit the first copies' entries. The cause is the locale.
+ccache hashes LANG and the LC_ variables, and signoff's children carry LC_CTYPE=C.UTF-8 where the
+caller has no LANG, so from a shell without LANG every hash of the clone's compile differs from the
+copies' while the copies' agree among themselves. The shell here has LANG=C.UTF-8, which signoff
+passes on unchanged, so the runs above never showed it; neither did clones at /root, /var/tmp or
+under a linked folder, all with LANG set. A clone compiled with no LANG
+and a copy compiled with LC_CTYPE=C.UTF-8 (``make tool`` on four cores, each with its own empty
+cache) gave 0 of 82 hits with the launcher as it was and 80 of 82 with ccache's sloppiness locale,
+which the launcher now sets. ``Build.CcacheKeepsLocaleOutOfTheHash`` compiles one source in a tree
+and in a copy under the two locales with the build's ccache settings and fails when the copy misses.
+
+CI on 2 cores was timed again at commit 373f2fd on a clean clone at another path (/srv/review),
+from a shell without LANG, LC_ALL or LC_CTYPE (``env -u LANG -u LC_ALL -u LC_CTYPE taskset -c 0,1
+bash .ci/run``, empty HOME). The parts come from the times of the files each one wrote last:
+
+=======================================  ===========  ===========
+part, 2 cores                            496f5f9 (s)  373f2fd (s)
+=======================================  ===========  ===========
+compile, flow, unit tests, round trip,   766          916
+fuzz run
+  of which the compile                   312          473
+  of which the flow of the two cells     122          100
+  of which the unit tests (ctest)        148          148
+signoff's checks but faults, summed      14           12
+signoff's faults                         714 (12)     676 (12)
+whole ``.ci/run``                        1,495        1,604
+=======================================  ===========  ===========
+
+The compile counts 82 sources against 76, with the tool's command line, the table checks and their
+tests added, and its seconds include the package step of ``.ci/run``. The round trip took 24 s and the
+fuzz run 165 s, of which 72 s were its clang build from scratch. The faults, two at a time, from the
+times of each fault's logs:
+
+=====================  ================  ===============  =============================
+fault                  build (s)         whole (s)        compiles from ccache
+=====================  ================  ===============  =============================
+slew_thresholds_10_90  41                65               81 of 82
+supply_side_sign       64                114              77 of 82
+supply_minimum         61                63               77 of 82
+channel_magnitude      60                63               77 of 82
+whole_cell_network     66                67               77 of 82
+plots_kept             67                79               78 of 82
+writer_unquoted        19                35               80 of 82
+power_edges_swapped    27                29               80 of 82
+step_follows_window    327               345              59 of 82
+energy_scale_1000      18                20               81 of 82
+load_term_sign         48                50               80 of 82
+miller_zero            43                45               80 of 82
+=====================  ================  ===============  =============================
+
+Every copy now takes the clone's own entries. A fault in the measurement code compiles again the
+sources that include the generated version header, and step_follows_window's patch touches run.h,
+which 23 of the 82 compiles include. Made again from today's 1,604 s with the rest of the forecast
+unchanged, CI with the four other cells would take about 3,395 s or 57 minutes with the flow's
+workers one at a time and about 2,600 s or 43 minutes two at a time.
