@@ -5,7 +5,15 @@
 #include <string_view>
 #include <vector>
 
+#include "liberty/ast.h"
+
 namespace uvix::liberty::detail {
+
+// lu_table_template, power_lut_template and every other *_template group
+inline bool is_template(const Node& group) {
+  const std::string& t = group.name;
+  return t.size() > 9 && t.compare(t.size() - 9, 9, "_template") == 0;
+}
 
 // True when text is one whole number (leading '+' allowed); value set then.
 bool parse_number(std::string_view text, double& value);

@@ -16,6 +16,8 @@ namespace uvix::liberty {
 
 namespace {
 
+using detail::is_template;
+
 std::string where(const Node& n) {
   return n.loc.file + ":" + std::to_string(n.loc.line) + ":" + std::to_string(n.loc.column);
 }
@@ -346,11 +348,6 @@ Unit values_unit(const std::string& type, const std::string& parent) {
   };
   auto it = m.find(type == "vector" ? parent : type);
   return it == m.end() ? Unit::Unknown : it->second;
-}
-
-bool is_template(const Node& g) {
-  const std::string& t = g.name;
-  return t.size() > 9 && t.compare(t.size() - 9, 9, "_template") == 0;
 }
 
 bool is_table_attr(const Node& n) {

@@ -9,6 +9,8 @@ namespace uvix::liberty {
 
 namespace {
 
+using detail::is_template;
+
 [[noreturn]] void fail(const Node& at, const Value* value, const std::string& msg) {
   Location l = at.loc;
   if (value && value->line > 0) {
@@ -16,11 +18,6 @@ namespace {
     l.column = value->column;
   }
   throw ParseError(l, msg);
-}
-
-bool is_template(const Node& g) {
-  const std::string& t = g.name;
-  return t.size() > 9 && t.compare(t.size() - 9, 9, "_template") == 0;
 }
 
 // N of index_N, or 0 for another name.

@@ -3,6 +3,16 @@
 
 number='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
 
+# check_inputs ROOT CELL CORNER: sets netlist, lib and models, each of which must exist. NETLIST,
+# LIB and MODELS name stand-ins for the refusal tests.
+check_inputs() {
+  netlist="${NETLIST:-$1/build/extracted/$2.spice}"
+  lib="${LIB:-$1/lib/$3/$2.lib}"
+  models="${MODELS:-${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice}"
+  local f
+  for f in "$netlist" "$lib" "$models"; do [ -s "$f" ] || { echo "missing $f"; return 1; }; done
+}
+
 # fill TEMPLATE KEY=VALUE...: the template with each {key} replaced; a placeholder without a value fails.
 fill() {
   local template="$1"; shift

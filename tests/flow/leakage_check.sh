@@ -6,16 +6,12 @@ set -u
 root="$1"; cell="${2:-sky130_fd_sc_hd__clkinv_8}"
 source "$root/tests/flow/batch.sh"
 corner=tt_025C_1v80
-# NGSPICE, NETLIST, LIB and MODELS name stand-ins for the refusal tests
-netlist="${NETLIST:-$root/build/extracted/$cell.spice}"
-lib="${LIB:-$root/lib/$corner/$cell.lib}"
-models="${MODELS:-${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice}"
 work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 fail=0
 die() { echo "leakage_check: $*"; exit 1; }
 
-for f in "$netlist" "$lib" "$models"; do [ -s "$f" ] || die "missing $f"; done
+check_inputs "$root" "$cell" "$corner" || die "an input is missing"
 grep -q 'leakage_power_unit : "1nW";' "$lib" || die "$lib: leakage_power_unit is not 1nW"
 # Measurement method, section Leakage
 gmin=1e-18

@@ -7,16 +7,12 @@ set -u
 root="$1"; cell="${2:-sky130_fd_sc_hd__clkinv_8}"
 source "$root/tests/flow/batch.sh"
 corner=tt_025C_1v80
-# NGSPICE, NETLIST, LIB and MODELS name stand-ins for the refusal tests
-netlist="${NETLIST:-$root/build/extracted/$cell.spice}"
-lib="${LIB:-$root/lib/$corner/$cell.lib}"
-models="${MODELS:-${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice}"
 work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 fail=0
 die() { echo "pin_cap_check: $*"; exit 1; }
 
-for f in "$netlist" "$lib" "$models"; do [ -s "$f" ] || die "missing $f"; done
+check_inputs "$root" "$cell" "$corner" || die "an input is missing"
 grep -q 'capacitive_load_unit(1, "pf");' "$lib" && grep -q 'time_unit : "1ns";' "$lib" \
   || die "$lib: the units are not pF and ns"
 vdd="$(lib_voltage "$lib" VPWR)" && temp="$(liberty "$lib" "" nom_temperature)" \
