@@ -167,6 +167,29 @@ unseen:
 	@mkdir -p build/reports
 	@$(UNSEEN) --lib $(MERGED) --status lib/status.tsv --candidates $(CANDDIR) --csv build/reports/unseen-$(CORNER).csv
 
+# ---- Timed paths (Proof, section Timed paths): each structural netlist in sta/paths with its
+# set_load, in ngspice on the extracted cells (one worker a path), and OpenSTA on the merged library.
+PATH_SLEWS ?= 0.02,0.3
+PATHS      := $(basename $(notdir $(wildcard sta/paths/*.v)))
+PATHDIR    := build/paths/$(CORNER)
+PATH_RUNS  := $(PATHS:%=$(PATHDIR)/%.json)
+
+$(PATHDIR)/%.json: sta/paths/%.v sta/paths/%.sdc decks/path.sp build/header/$(CORNER).json \
+  $(CELLS:%=build/extracted/%.spice) $(UVIX)
+	@mkdir -p $(@D)
+	$(UVIX) path-runs --header build/header/$(CORNER).json --netlist sta/paths/$*.v --sdc sta/paths/$*.sdc \
+	  --netlist-dir build/extracted --deck decks/path.sp --models $(MODELS) --slews $(PATH_SLEWS) \
+	  --run-dir build/run/$(CORNER)/paths/$* --cache build/cache -o $@
+
+.PHONY: path-runs paths
+path-runs: $(PATH_RUNS)
+
+# signoff's bench: the runs from the cache that `make signoff` filled, OpenSTA on the merged library.
+paths: $(PATH_RUNS) $(MERGED)
+	@mkdir -p build/reports
+	@$(UVIX) bench paths --lib $(MERGED) --corner $(CORNER) --tcl sta/paths.tcl --csv build/reports/paths-$(CORNER).csv \
+	  $(PATH_RUNS)
+
 # The kit's own netlist of each cell beside its extraction, at a few of the kit's index points.
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 REFERENCE := build/signoff/uvix/models/reference.$(CORNER).csv
@@ -268,6 +291,7 @@ unit: all $(TEST_INPUTS)
 # Only SIGNOFF PASS is signed off.
 signoff: all
 	@mkdir -p build
+	@$(MAKE) --no-print-directory -s -j $(shell nproc) path-runs
 	signoff run signoff/uvix.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "make: signoff did not pass"; exit 1; }
 

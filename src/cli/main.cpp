@@ -29,6 +29,7 @@
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
 #include "validate/kit_timing.h"
+#include "validate/paths.h"
 #include "validate/unseen.h"
 
 namespace fs = std::filesystem;
@@ -416,8 +417,109 @@ std::string unit_name(const std::string& unit) {
   return k == std::string::npos ? unit : unit.substr(k);
 }
 
+// ---- Timed paths (Proof, section Timed paths)
+
+validate::PathNetlist read_path(const std::string& path) {
+  return validate::parse_path_verilog(spice::read_text(readable(path)), path);
+}
+
+int cmd_path_runs(const Args& a) {
+  writable(a.need("o"));
+  liberty::HeaderFacts h = read_header_json(a.need("header"));
+  const std::string verilog = a.need("netlist"), sdc = a.need("sdc");
+  validate::PathNetlist net = read_path(verilog);
+  auto loads = validate::parse_path_loads(spice::read_text(readable(sdc)), sdc, net);
+  for (auto& [port, c] : loads) c *= h.cap_scale;
+  validate::PathDeck deck;
+  deck.deck_path = a.need("deck");
+  deck.tmpl = spice::read_text(readable(deck.deck_path));
+  try {
+    deck.model_lines = spice::corner_section(readable(a.need("models")), h.process);
+  } catch (const std::runtime_error& e) {
+    throw UsageError(e.what());
+  }
+  for (const auto& inst : net.instances)
+    deck.netlists[inst.cell] = fs::absolute(readable(a.need("netlist-dir") + "/" + inst.cell + ".spice")).string();
+  deck.options = characterize::Options().options_line();
+  std::vector<double> slews = decimals(a, "slews", h.time_scale);
+  std::string circuit = validate::path_circuit(net, loads, h, deck);
+  validate::PathRunOptions o;
+  o.run_dir = a.need("run-dir");
+  o.cache_dir = a.need("cache");
+  o.models_identity = spice::models_identity(deck.model_lines);
+  std::string version;
+  bool cached = false;
+  auto runs = validate::run_path(circuit, net, h, slews, o, &version, &cached);
+  json rec = {{"path", net.module}, {"netlist", verilog}, {"sdc", sdc}, {"corner", h.corner},
+              {"ngspice", version}, {"step", o.step}, {"from_cache", cached}, {"runs", json::array()}};
+  for (const auto& r : runs)
+    rec["runs"].push_back({{"slew", r.slew}, {"input", r.input_rise ? "rise" : "fall"}, {"arrival", r.arrival}});
+  write_json(a.need("o"), rec);
+  return 0;
+}
+
+int cmd_bench_paths(const Args& a) {
+  if (a.pos.size() < 2) throw UsageError("bench paths wants the path runs' records");
+  if (a.has("csv")) writable(a.need("csv"));
+  const std::string lib = a.need("lib"), tcl = readable(a.need("tcl"));
+  liberty::Document doc = read_liberty(lib);
+  liberty::HeaderFacts units = header_at(doc, a.need("corner"));
+  const double bar = 10;
+  std::vector<validate::PathEdge> edges;
+  std::ostringstream csv;
+  csv << "path,input,slew,net,ngspice_ps,opensta_ps,error_pct\n";
+  for (size_t k = 1; k < a.pos.size(); ++k) {
+    json rec = read_json(a.pos[k]);
+    const std::string verilog = rec.at("netlist"), sdc = rec.at("sdc"), name = rec.at("path");
+    validate::PathNetlist net = read_path(verilog);
+    if (net.module != name) throw UsageError(a.pos[k] + ": its path is " + name + ", but " + verilog + " holds " + net.module);
+    readable(sdc);
+    std::vector<double> slews;
+    for (const auto& r : rec.at("runs")) {
+      double s = r.at("slew").get<double>() / units.time_scale;
+      if (std::find_if(slews.begin(), slews.end(), [&](double x) { return std::fabs(x - s) <= 1e-9 * s; }) == slews.end())
+        slews.push_back(s);
+    }
+    auto reports = validate::parse_sta_paths(validate::run_sta(tcl, lib, verilog, net.module, sdc, slews));
+    if (reports.size() != rec.at("runs").size())
+      throw validate::BenchError(name + ": OpenSTA reported " + std::to_string(reports.size()) + " paths for " +
+                                 std::to_string(rec.at("runs").size()) + " runs");
+    for (const auto& r : rec.at("runs")) {
+      const double slew = r.at("slew").get<double>() / units.time_scale;
+      const bool rise = r.at("input").get<std::string>() == "rise";
+      auto sta = std::find_if(reports.begin(), reports.end(), [&](const validate::StaPath& p) {
+        return p.input_rise == rise && std::fabs(p.slew - slew) <= 1e-6 * slew;
+      });
+      if (sta == reports.end()) throw validate::BenchError(name + ": OpenSTA has no report of this run");
+      const auto& arrival = r.at("arrival");
+      validate::PathEdge e{name, slew, rise, arrival.at("out").get<double>(), sta->pins.back().arrival};
+      edges.push_back(e);
+      std::set<std::string> seen;
+      for (const auto& pin : sta->pins) {
+        std::string n = pin.net.empty() ? pin.pin : pin.net;
+        if (!seen.insert(n).second) continue;
+        if (!arrival.contains(n)) throw validate::BenchError(name + ": ngspice has no arrival at " + n);
+        double sp = arrival.at(n).get<double>();
+        csv << name << "," << (rise ? "rise" : "fall") << "," << slew << "," << n << "," << sp * 1e12 << ","
+            << pin.arrival * 1e12 << "," << (sp > 0 ? 100 * (pin.arrival - sp) / sp : 0.0) << "\n";
+      }
+      char line[200];
+      std::snprintf(line, sizeof line, "# %s: ngspice %.1f ps, OpenSTA %.1f ps, %+.1f%%\n", validate::edge_name(e).c_str(),
+                    e.spice * 1e12, e.sta * 1e12, e.error_pct());
+      std::cout << line;
+    }
+  }
+  validate::PathFigures f = validate::judge_paths(edges, bar);
+  std::cout << "# worst: " << f.worst << "\n";
+  std::cout << "edges = " << f.edges << "\nmisses = " << f.misses << "\nworst_pct = " << std::fabs(f.worst_pct)
+            << "\nbar_pct = " << bar << "\n";
+  if (a.has("csv")) write_text(a.need("csv"), csv.str());
+  return 0;
+}
+
 int cmd_bench(const Args& a) {
-  if (a.pos.size() != 1 || a.pos[0] != "unseen") throw UsageError("bench takes one bench: unseen");
+  if (!a.pos.empty() && a.pos[0] == "paths") return cmd_bench_paths(a);
+  if (a.pos.size() != 1 || a.pos[0] != "unseen") throw UsageError("bench takes one bench: unseen or paths");
   for (const char* out : {"csv", "ratio-csv", "status-rows", "runs-csv"})
     if (a.has(out)) writable(a.need(out));
   std::uint64_t seed = whole(a, "seed", 0, ULLONG_MAX);
@@ -850,8 +952,19 @@ const Command kCommands[] = {
      "      the model's crowbar from the attributes at the same points, and the crowbar and Miller ratio\n"
      "      gates at fixed points around each event's peak in its measurement record (--measure-dir).\n"
      "      CORNER must be the library's own. Misses are figures for the gate step and signoff to judge:\n"
-     "      the bench exits 1 only when a direct run fails\n",
+     "      the bench exits 1 only when a direct run fails\n"
+     "  uvix bench paths --lib LIB.lib --corner CORNER --tcl sta/paths.tcl [--csv OUT.csv] RUNS.json ...\n"
+     "      OpenSTA's arrival at out (sta/paths.tcl on the library) against each path's ngspice runs\n"
+     "      (uvix path-runs), each input edge and ramp; prints edges, misses (over 10%), worst_pct and\n"
+     "      bar_pct as name = number, and exits 0 with misses\n",
      false, true},
+    {"path-runs", cmd_path_runs,
+     "  uvix path-runs --header HEADER.json --netlist PATH.v --sdc PATH.sdc --netlist-dir DIR --deck decks/path.sp\n"
+     "                --models LIB --slews S1,S2 --run-dir DIR --cache DIR -o RUNS.json\n"
+     "      the extracted cells wired as the path's structural Verilog, its set_load on the outputs, one\n"
+     "      ngspice run an input edge and ramp (slews in the library's time unit, 20-80%) at a 1 ps step\n"
+     "      and again at 0.5 ps; the arrival of every net at its delay threshold after in's\n",
+     false, false},
     {"fit", cmd_fit,
      "  uvix fit --measure M1.json,M2.json --nominal N1.json,N2.json [--ds output_edge] -o xc_model.json\n"
      "      the reference's Ceff form fitted on the inverters' records, with what it saw and never saw\n",

@@ -1,0 +1,1 @@
+set_load 1.0 [get_ports out]

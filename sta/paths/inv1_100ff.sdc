@@ -1,0 +1,1 @@
+set_load 0.1 [get_ports out]

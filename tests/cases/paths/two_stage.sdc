@@ -1,0 +1,3 @@
+# Test case: loads in pF.
+set_load 0.010 [get_ports out]
+set_load 0.001 [get_ports {side}]
