@@ -48,6 +48,11 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
     cs.q_drive += q;
     if (in == e.input) q_pin = q;
   }
+  // The charge the pin's source gives while the pin crosses its slew window (no static part: a gate's
+  // current at rest is under 1e-22 C a window).
+  measure::Window win = measure::input_window(tr, th_, vdd, e.in_rise, Fixture::pin_source(e.input) + "#branch");
+  p["q_pin_window"] = -win.charge;
+  p["pin_window_volts"] = win.volts;
   for (const auto& o : f_.outputs) {
     const std::string& v = f_.node_vec.at(o);
     double c = o == e.output ? load : 0.0;

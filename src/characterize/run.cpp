@@ -25,6 +25,19 @@ std::string Options::options_line() const {
   return b;
 }
 
+double timing_capacitance(const std::vector<std::pair<double, double>>& by_slew, double slew_most) {
+  double sum = 0;
+  int n = 0;
+  for (const auto& [slew, c] : by_slew)
+    if (slew <= slew_most) {
+      if (!(c > 0) || !std::isfinite(c)) throw std::runtime_error("a window capacitance is not a positive number");
+      sum += c;
+      ++n;
+    }
+  if (!n) throw std::runtime_error("no window capacitance at an index slew up to " + std::to_string(slew_most * 1e9) + " ns");
+  return sum / n;
+}
+
 Options converged(Options opt) {
   opt.reltol /= 10;
   opt.edge_steps *= 4;
@@ -192,25 +205,45 @@ json characterize(const Cell& cell, const liberty::HeaderFacts& h, const spice::
   }
   out["events"] = evs;
 
-  // Pin capacitance: the charge over the swing that the pin's own source gives, rise and fall apart.
-  // A state function of the two DC states, so one point of each event holds it.
+  // Pin capacitance (Measurement method, section Pin capacitance). For timing, each edge apart: the
+  // charge that the pin's source gives between the pin's slew thresholds over the voltage between
+  // them, into the lightest load, averaged over the index slews up to pin_cap_slew_most and the
+  // events of that edge. For power: the charge over the whole swing, a state function of the two DC
+  // states, from the first point of each event.
   json caps = json::object();
   for (const auto& in : cell.inputs()) {
-    double sum[2] = {0, 0};
-    int n[2] = {0, 0};
+    std::vector<std::pair<double, double>> window[2];
+    double swing = 0;
+    int n_swing = 0;
+    bool missing = false;
     for (size_t k = 0; k < events.size(); ++k) {
       if (events[k].input != in) continue;
-      const json& p = evs[k]["points"][0][0];
-      if (p.is_null()) continue;
       int r = events[k].in_rise ? 0 : 1;
-      sum[r] += std::fabs(p.at("q_pin").get<double>()) / w.fixture().vdd;
-      ++n[r];
+      for (size_t i = 0; i < opt.slews.size(); ++i) {
+        const json& p = evs[k]["points"][i][0];
+        if (opt.slews[i] > opt.pin_cap_slew_most) continue;
+        if (p.is_null()) {
+          missing = true;
+          continue;
+        }
+        window[r].push_back({opt.slews[i], std::fabs(p.at("q_pin_window").get<double>()) / p.at("pin_window_volts").get<double>()});
+        if (i == 0) {
+          swing += std::fabs(p.at("q_pin").get<double>()) / w.fixture().vdd;
+          ++n_swing;
+        }
+      }
     }
-    if (!n[0] || !n[1]) {
-      fail("capacitance " + in, "no event of both edges measured");
+    if (missing) {
+      fail("capacitance " + in, "a point of its window failed");
       continue;
     }
-    caps[in] = {{"rise", sum[0] / n[0]}, {"fall", sum[1] / n[1]}};
+    try {
+      caps[in] = {{"rise", timing_capacitance(window[0], opt.pin_cap_slew_most)},
+                  {"fall", timing_capacitance(window[1], opt.pin_cap_slew_most)},
+                  {"swing", swing / n_swing}};
+    } catch (const std::runtime_error& e) {
+      fail("capacitance " + in, e.what());
+    }
   }
   out["pin_capacitance"] = caps;
 

@@ -36,6 +36,9 @@ struct Options {
   double edge_steps = 100;
   double step_slack = 1.25;  // a guessed edge this much longer than the measured one runs again
   int max_failures = 20;      // failed points printed before the worker stops
+  // Pin capacitance for timing: the window capacitance's mean over the index slews up to this
+  // (Measurement method, section Pin capacitance).
+  double pin_cap_slew_most = 0.4e-9;
 
   std::string options_line() const;
 };
@@ -72,6 +75,10 @@ struct PointRequest {
 std::vector<nlohmann::json> measure_points(const Cell& cell, const liberty::HeaderFacts& header,
                                            const spice::Netlist& net, const Options& opt,
                                            const std::vector<PointRequest>& points, Progress* progress = nullptr);
+
+// The mean of the window capacitances (slew, farad) whose slew is at most slew_most; std::runtime_error
+// when none is.
+double timing_capacitance(const std::vector<std::pair<double, double>>& by_slew, double slew_most);
 
 // The circuit text that characterize() sends, for the batch second simulation.
 std::string circuit_text(const Cell& cell, const liberty::HeaderFacts& header, const spice::Netlist& net,

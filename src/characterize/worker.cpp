@@ -37,6 +37,7 @@ json trace_json(const measure::Trace& t) {
   j["least"] = t.least;
   j["greatest"] = t.greatest;
   j["at_check"] = t.at_check;
+  j["integral_at_cross"] = t.integral_at_cross;
   return j;
 }
 
@@ -53,6 +54,7 @@ measure::Trace trace_from(const json& j) {
   t.least = j.at("least").get<std::map<std::string, double>>();
   t.greatest = j.at("greatest").get<std::map<std::string, double>>();
   t.at_check = j.at("at_check").get<std::map<std::string, double>>();
+  t.integral_at_cross = j.at("integral_at_cross").get<std::vector<std::map<std::string, double>>>();
   return t;
 }
 
@@ -285,6 +287,8 @@ measure::Trace Worker::simulate(const std::vector<std::string>& ch, const Event&
   spec.levels = measure::arc_levels(th_, f_.vdd, f_.node_vec.at(e.input), e.in_rise,
                                     f_.node_vec.at(e.output), e.out_rise);
   for (const auto& l : stage_levels(stage_timings(dc(e.before(), false), dc(e.after(), false))))
+    spec.levels.push_back(l);
+  for (const auto& l : measure::input_window_levels(th_, f_.vdd, f_.node_vec.at(e.input), e.in_rise))
     spec.levels.push_back(l);
   for (const auto& s : f_.source_vecs()) spec.integrate.push_back(s);
   for (const auto& d : f_.devices) spec.channels.push_back(f_.channel(d));

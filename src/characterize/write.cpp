@@ -176,7 +176,7 @@ Node cell_library(const Cell& cell, const liberty::HeaderFacts& h, const json& m
     if (pin.direction == "input") {
       const auto& cap = m.at("pin_capacitance").at(pin.name);
       double r = cap.at("rise").get<double>() / h.cap_scale, f = cap.at("fall").get<double>() / h.cap_scale;
-      p.add(Node::simple("capacitance", v6((r + f) / 2)));
+      p.add(Node::simple("capacitance", v6(cap.at("swing").get<double>() / h.cap_scale)));
       p.add(Node::simple("rise_capacitance", v6(r)));
       p.add(Node::simple("fall_capacitance", v6(f)));
       p.add(Node::simple("max_transition", v6(m.at("slews").back().get<double>() / h.time_scale)));

@@ -25,6 +25,25 @@ std::vector<Level> arc_levels(const Thresholds& th, double vdd, const std::strin
           {out_vec, vdd * hi / 100.0, out_rise}};
 }
 
+std::vector<Level> input_window_levels(const Thresholds& th, double vdd, const std::string& in_vec, bool in_rise) {
+  double lo = in_rise ? th.lower_rise : th.lower_fall;
+  double hi = in_rise ? th.upper_rise : th.upper_fall;
+  return {{in_vec, vdd * lo / 100.0, in_rise}, {in_vec, vdd * hi / 100.0, in_rise}};
+}
+
+Window input_window(const Trace& tr, const Thresholds& th, double vdd, bool in_rise, const std::string& vec) {
+  size_t n = tr.cross.size();
+  if (n < kWindowLevels || tr.integral_at_cross.size() != n) throw std::runtime_error("the trace has no window levels");
+  const auto& lo = tr.integral_at_cross[n - 2];
+  const auto& hi = tr.integral_at_cross[n - 1];
+  if (std::isnan(tr.cross[n - 2]) || std::isnan(tr.cross[n - 1]))
+    throw std::runtime_error("never crossed: input slew threshold");
+  auto a = lo.find(vec), b = hi.find(vec);
+  if (a == lo.end() || b == hi.end()) throw std::runtime_error("no integral of " + vec + " at the input's window");
+  double span = in_rise ? th.upper_rise - th.lower_rise : th.upper_fall - th.lower_fall;
+  return {b->second - a->second, vdd * span / 100.0};
+}
+
 EdgeTiming edge_timing(const Trace& tr, const Thresholds& th, bool out_rise, size_t k) {
   if (tr.cross.size() < k + kArcLevels) throw std::runtime_error("the trace has no arc crossings");
   const char* names[kArcLevels] = {"input delay threshold", "output delay threshold", "output lower slew threshold",

@@ -21,6 +21,18 @@ constexpr size_t kArcLevels = 4;
 std::vector<Level> arc_levels(const Thresholds& th, double vdd, const std::string& in_vec, bool in_rise,
                               const std::string& out_vec, bool out_rise);
 
+// The input at its lower and at its upper slew threshold: the window of the pin's capacitance for
+// timing (Measurement method, section Pin capacitance). A probe puts them after all its other levels.
+constexpr size_t kWindowLevels = 2;
+std::vector<Level> input_window_levels(const Thresholds& th, double vdd, const std::string& in_vec, bool in_rise);
+
+// The integral of `vec` between the input's two window crossings, the trace's last two levels, and
+// the voltage between them. Throws std::runtime_error when a crossing or the vector is missing.
+struct Window {
+  double charge = 0, volts = 0;
+};
+Window input_window(const Trace& tr, const Thresholds& th, double vdd, bool in_rise, const std::string& vec);
+
 struct EdgeTiming {
   double delay = 0;  // output threshold crossing less input threshold crossing
   double slew = 0;   // lower-to-upper threshold time of the output, divided by the derate

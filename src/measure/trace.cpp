@@ -23,6 +23,7 @@ double interpolate_crossing(double t1, double v1, double t2, double v2, double l
 Probe::Probe(ProbeSpec spec) : spec_(std::move(spec)) {
   tr_.cross.assign(spec_.levels.size(), std::numeric_limits<double>::quiet_NaN());
   tr_.cross_count.assign(spec_.levels.size(), 0);
+  tr_.integral_at_cross.assign(spec_.levels.size(), {});
   sums_.assign(spec_.integrate.size(), 0.0);
   ch_sums_.assign(spec_.channels.size(), 0.0);
   if (!spec_.filing.drain.empty()) {
@@ -104,8 +105,18 @@ void Probe::point(const std::vector<double>& v) {
       double l = spec_.levels[k].level, y1 = prev_[i], y2 = v[i];
       bool up = y1 < l && y2 >= l, down = y1 > l && y2 <= l;
       if (up || down) ++tr_.cross_count[k];
-      if ((spec_.levels[k].rise && up) || (!spec_.levels[k].rise && down))
-        tr_.cross[k] = interpolate_crossing(tp, y1, t, y2, l);
+      if ((spec_.levels[k].rise && up) || (!spec_.levels[k].rise && down)) {
+        double tc = interpolate_crossing(tp, y1, t, y2, l);
+        tr_.cross[k] = tc;
+        // The running integrals stand at t; the part from the crossing to t comes off.
+        auto& snap = tr_.integral_at_cross[k];
+        for (size_t m = 0; m < int_index_.size(); ++m) {
+          int i = int_index_[m];
+          double f = (t > tp) ? (tc - tp) / (t - tp) : 1.0;
+          double yc = prev_[i] + f * (v[i] - prev_[i]);
+          snap[spec_.integrate[m]] = tc < spec_.t0 ? 0.0 : sums_[m] - 0.5 * (yc + v[i]) * (t - std::max(tc, a));
+        }
+      }
     }
   }
   bool first = tr_.points == 0;

@@ -51,6 +51,9 @@ struct Trace {
   std::map<std::string, double> integral;
   std::map<std::string, double> start, end, least, greatest;
   std::map<std::string, double> at_check;  // watched values at t_check, empty when it was not reached
+  // One per Level: each integrated vector's integral from t0 to the level's last crossing, empty
+  // when it has none.
+  std::vector<std::map<std::string, double>> integral_at_cross;
 };
 
 // The running sums of one analysis. Throws std::runtime_error from finish() when a vector of the

@@ -6,6 +6,7 @@
 #include "measure/edges.h"
 
 using namespace uvix::measure;
+using uvix::liberty::Thresholds;
 
 TEST(Ramp, TwentyToEightyTakesTheSlew) {
   Thresholds th;  // 20/80, derate 1
@@ -66,4 +67,26 @@ TEST(Edge, LevelsFollowTheHeader) {
   EXPECT_FALSE(l[1].rise);
   EXPECT_DOUBLE_EQ(l[2].level, 0.2);
   EXPECT_DOUBLE_EQ(l[3].level, 1.8);
+}
+
+TEST(InputWindow, ChargeBetweenTheSlewThresholds) {
+  // A falling input of 1.8 V with thresholds 20/80: the window holds 1.08 V, and the charge is the
+  // integral at the later crossing less the one at the earlier, whichever lies first.
+  Thresholds th;
+  auto levels = input_window_levels(th, 1.8, "a", false);
+  ASSERT_EQ(levels.size(), kWindowLevels);
+  EXPECT_DOUBLE_EQ(levels[0].level, 0.36);
+  EXPECT_DOUBLE_EQ(levels[1].level, 1.44);
+  EXPECT_FALSE(levels[0].rise);
+  Trace tr;
+  tr.cross = {1e-9, 2e-9, 1.5e-9};
+  tr.integral_at_cross = {{}, {{"i", -3e-15}}, {{"i", -1e-15}}};
+  Window w = input_window(tr, th, 1.8, false, "i");
+  EXPECT_DOUBLE_EQ(w.charge, 2e-15);
+  EXPECT_DOUBLE_EQ(w.volts, 1.08);
+  EXPECT_THROW(input_window(tr, th, 1.8, false, "nokit"), std::runtime_error);
+  tr.cross[2] = std::nan("");
+  EXPECT_THROW(input_window(tr, th, 1.8, false, "i"), std::runtime_error);
+  tr.integral_at_cross.pop_back();
+  EXPECT_THROW(input_window(tr, th, 1.8, false, "i"), std::runtime_error);
 }

@@ -51,6 +51,27 @@ TEST(Probe, TrapezoidIntegralFromAWindowStartInsideASegment) {
   EXPECT_DOUBLE_EQ(t.end.at("a"), 0.0);
 }
 
+TEST(Probe, IntegralAtEachCrossing) {
+  // b ramps 0 -> 1 V on [1, 3] s; a = t A: from t0 = 0.5 the integral of a to b's 20% crossing
+  // (1.4 s) is (1.4^2 - 0.5^2) / 2 = 0.855 and to its 80% crossing (2.6 s) 3.255. The samples lie
+  // a second apart, so the crossings fall inside segments and the part past each comes off by
+  // trapezoid, which is exact for a straight a.
+  ProbeSpec s;
+  s.t0 = 0.5;
+  s.integrate = {"a"};
+  s.levels = {{"b", 0.2, true}, {"b", 0.8, true}, {"b", 0.5, false}};
+  Trace t = run(s, {{0, 0, 0}, {1, 1, 0}, {2, 2, 0.5}, {3, 3, 1}, {4, 4, 1}});
+  ASSERT_EQ(t.integral_at_cross.size(), 3u);
+  EXPECT_NEAR(t.integral_at_cross[0].at("a"), 0.855, 1e-12);
+  EXPECT_NEAR(t.integral_at_cross[1].at("a"), 3.255, 1e-12);
+  EXPECT_TRUE(t.integral_at_cross[2].empty());  // never falls
+  // A crossing before t0 in the segment that t0 cuts integrates nothing.
+  s.t0 = 1.5;
+  Trace late = run(s, {{0, 0, 0}, {1, 1, 0}, {2, 2, 0.5}, {3, 3, 1}, {4, 4, 1}});
+  EXPECT_DOUBLE_EQ(late.integral_at_cross[0].at("a"), 0.0);
+  EXPECT_NEAR(late.integral_at_cross[1].at("a"), (2.6 * 2.6 - 1.5 * 1.5) / 2, 1e-12);
+}
+
 TEST(Probe, LeastAndGreatestInBothOrders) {
   ProbeSpec s;
   s.watch = {"a"};

@@ -1,6 +1,9 @@
 // The writer picks the slowest side state for a timing group without `when`: in both orders.
 #include <gtest/gtest.h>
 
+#include <cmath>
+
+#include "characterize/run.h"
 #include "characterize/write.h"
 
 using namespace uvix;
@@ -36,7 +39,7 @@ characterize::Cell cell() {
 
 double cell_rise(const json& events) {
   json m = {{"slews", {1e-10}}, {"loads", {1e-15}}, {"events", events}, {"leakage", {{{"when", "A"}, {"power", 1e-12}}}},
-            {"pin_capacitance", {{"A", {{"rise", 1e-15}, {"fall", 1e-15}}}}},
+            {"pin_capacitance", {{"A", {{"rise", 1e-15}, {"fall", 1e-15}, {"swing", 1e-15}}}}},
             {"max_capacitance", {{"Y", 1e-15}}}, {"max_transition", {{"Y", 1e-10}}}};
   liberty::Node lib = characterize::cell_library(cell(), facts(), m, 1.0);
   const liberty::Node* t = lib.find_group("cell", "nokit_xnor")->find_group("pin", "Y")->find("timing");
@@ -55,4 +58,16 @@ TEST(Writer, AMissingPointFails) {
   json e = event("B", true, 0.1e-9);
   e["points"][0][0] = nullptr;
   EXPECT_THROW(cell_rise({e, event("B", false, 0.2e-9)}), std::runtime_error);
+}
+
+TEST(PinCapacitance, TimingMeanOverTheSlewsUpToTheBound) {
+  using uvix::characterize::timing_capacitance;
+  // Slews just either side of 0.4 ns: only the one at or under it counts, in either order.
+  EXPECT_DOUBLE_EQ(timing_capacitance({{0.39e-9, 20e-15}, {0.41e-9, 30e-15}}, 0.4e-9), 20e-15);
+  EXPECT_DOUBLE_EQ(timing_capacitance({{0.41e-9, 30e-15}, {0.39e-9, 20e-15}}, 0.4e-9), 20e-15);
+  EXPECT_DOUBLE_EQ(timing_capacitance({{0.4e-9, 30e-15}, {0.01e-9, 20e-15}}, 0.4e-9), 25e-15);
+  EXPECT_THROW(timing_capacitance({{0.41e-9, 30e-15}}, 0.4e-9), std::runtime_error);
+  EXPECT_THROW(timing_capacitance({}, 0.4e-9), std::runtime_error);
+  EXPECT_THROW(timing_capacitance({{0.1e-9, -1e-15}}, 0.4e-9), std::runtime_error);
+  EXPECT_THROW(timing_capacitance({{0.1e-9, std::nan("")}}, 0.4e-9), std::runtime_error);
 }
