@@ -200,10 +200,17 @@ build/kit/$(CORNER)/%.csv: build/extracted/%.spice build/arcs/%.json build/heade
 	  --arcs build/arcs/$*.json --netlist build/extracted/$*.spice --deck decks/cell.sp --models $(MODELS) \
 	  --run-dir build/run/$(CORNER)/kit/$* --cache build/cache -o $@
 
-# Crowbar share over the grid, the unseen points of the gate step and the timing against the kit's
-# tables (from signoff's own comparison, so `make signoff` runs first): committed reports, CSVs and
-# pictures in build/reports.
-report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv) $(MODEL)
+# Timed paths, crowbar share over the grid, the unseen points of the gate step and the timing against
+# the kit's tables (from signoff's own comparison, so `make signoff` runs first): committed reports,
+# CSVs and pictures in build/reports.
+.PHONY: report-paths
+report-paths: $(PATH_RUNS) $(MERGED)
+	@mkdir -p build/reports
+	$(UVIX) bench paths --lib $(MERGED) --corner $(CORNER) --tcl sta/paths.tcl --csv build/reports/paths-$(CORNER).csv \
+	  --md reports/timed-paths.md --command "make report-paths" --commit $(COMMIT) --sta "OpenSTA $$(sta -version)" \
+	  $(PATH_RUNS) >/dev/null
+
+report: $(CELLS:%=build/measure/$(CORNER)/%.json) $(STATUS) $(CELLS:%=build/kit/$(CORNER)/%.csv) $(MODEL) report-paths
 	@mkdir -p build/reports
 	$(UVIX) report-xc --csv build/reports/xc-inverters.csv --md reports/xc-inverters.md \
 	  --command "make report" --commit $(COMMIT) $(CELLS:%=build/measure/$(CORNER)/%.json)

@@ -461,6 +461,7 @@ int cmd_path_runs(const Args& a) {
 int cmd_bench_paths(const Args& a) {
   if (a.pos.size() < 2) throw UsageError("bench paths wants the path runs' records");
   if (a.has("csv")) writable(a.need("csv"));
+  if (a.has("md")) writable(a.need("md"));
   const std::string lib = a.need("lib"), tcl = readable(a.need("tcl"));
   liberty::Document doc = read_liberty(lib);
   liberty::HeaderFacts units = header_at(doc, a.need("corner"));
@@ -514,6 +515,9 @@ int cmd_bench_paths(const Args& a) {
   std::cout << "edges = " << f.edges << "\nmisses = " << f.misses << "\nworst_pct = " << std::fabs(f.worst_pct)
             << "\nbar_pct = " << bar << "\n";
   if (a.has("csv")) write_text(a.need("csv"), csv.str());
+  if (a.has("md"))
+    write_text(a.need("md"), validate::paths_report(edges, f, bar, a.get("command", "uvix bench paths"),
+                                                     a.get("commit", "unknown"), a.get("sta", "OpenSTA")));
   return 0;
 }
 
@@ -953,7 +957,8 @@ const Command kCommands[] = {
      "      gates at fixed points around each event's peak in its measurement record (--measure-dir).\n"
      "      CORNER must be the library's own. Misses are figures for the gate step and signoff to judge:\n"
      "      the bench exits 1 only when a direct run fails\n"
-     "  uvix bench paths --lib LIB.lib --corner CORNER --tcl sta/paths.tcl [--csv OUT.csv] RUNS.json ...\n"
+     "  uvix bench paths --lib LIB.lib --corner CORNER --tcl sta/paths.tcl [--csv OUT.csv]\n"
+     "                   [--md OUT.md --command TEXT --commit HASH --sta VERSION] RUNS.json ...\n"
      "      OpenSTA's arrival at out (sta/paths.tcl on the library) against each path's ngspice runs\n"
      "      (uvix path-runs), each input edge and ramp; prints edges, misses (over 10%), worst_pct and\n"
      "      bar_pct as name = number, and exits 0 with misses\n",

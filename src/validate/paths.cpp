@@ -534,4 +534,40 @@ PathFigures judge_paths(const std::vector<PathEdge>& edges, double bar_pct) {
   return f;
 }
 
+int error_bin(double pct) {
+  if (pct < -10) return 0;
+  if (pct > 10) return 9;
+  int b = 1 + static_cast<int>(std::floor((pct + 10) / 2.5));
+  return std::min(b, 8);
+}
+
+std::string paths_report(const std::vector<PathEdge>& edges, const PathFigures& f, double bar_pct,
+                         const std::string& command, const std::string& commit, const std::string& sta) {
+  std::ostringstream o;
+  char b[256];
+  o << "# Timed paths\n\n"
+    << "OpenSTA's arrival at out on the merged library against one ngspice run of the extracted cells\n"
+    << "wired as each path of sta/paths (Proof, section Timed paths). Written by `" << command << "` at commit "
+    << commit << " with " << sta << "; do not edit.\n\n"
+    << "| path | input edge | ramp (ns) | ngspice (ps) | OpenSTA (ps) | error |\n|---|---|---:|---:|---:|---:|\n";
+  for (const auto& e : edges) {
+    std::snprintf(b, sizeof b, "| %s | %s | %g | %.1f | %.1f | %+.1f%% |\n", e.path.c_str(), e.input_rise ? "rise" : "fall",
+                  e.slew, e.spice * 1e12, e.sta * 1e12, e.error_pct());
+    o << b;
+  }
+  int bins[10] = {0};
+  for (const auto& e : edges) ++bins[error_bin(e.error_pct())];
+  const char* names[10] = {"below -10%", "-10 to -7.5%", "-7.5 to -5%", "-5 to -2.5%", "-2.5 to 0%",
+                           "0 to +2.5%", "+2.5 to +5%", "+5 to +7.5%", "+7.5 to +10%", "above +10%"};
+  o << "\n| error | edges |\n|---|---:|\n";
+  for (int i = 0; i < 10; ++i) {
+    std::snprintf(b, sizeof b, "| %s | %d %s |\n", names[i], bins[i], std::string(bins[i], '#').c_str());
+    o << b;
+  }
+  std::snprintf(b, sizeof b, "\n%d edges, %d over the bar of %g%%; worst %+.1f%% (%s).\n", f.edges, f.misses, bar_pct,
+                f.worst_pct, f.worst.c_str());
+  o << b;
+  return o.str();
+}
+
 }  // namespace uvix::validate

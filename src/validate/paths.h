@@ -120,4 +120,12 @@ PathFigures judge_paths(const std::vector<PathEdge>& edges, double bar_pct);
 
 std::string edge_name(const PathEdge& e);  // P1 rise 0.02
 
+// The report: every edge, its error and their histogram in 2.5% bins from -10% to +10% with one bin
+// each side beyond, and the figures, with the command and commit that made it.
+std::string paths_report(const std::vector<PathEdge>& edges, const PathFigures& f, double bar_pct,
+                         const std::string& command, const std::string& commit, const std::string& sta);
+
+// The histogram's bin of an error in percent: 0 below -10, 1 to 8 the 2.5% steps, 9 above +10.
+int error_bin(double pct);
+
 }  // namespace uvix::validate

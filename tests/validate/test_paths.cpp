@@ -187,3 +187,20 @@ TEST(StaRun, MissingStaFails) {
   EXPECT_THROW(run_sta(std::string(UVIX_ROOT) + "/sta/paths.tcl", "x.lib", "x.v", "x", "x.sdc", slews), BenchError);
   setenv("PATH", saved.c_str(), 1);
 }
+
+TEST(PathReport, BinsEachErrorOnce) {
+  EXPECT_EQ(error_bin(-10.01), 0);
+  EXPECT_EQ(error_bin(-10), 1);
+  EXPECT_EQ(error_bin(-0.01), 4);
+  EXPECT_EQ(error_bin(0), 5);
+  EXPECT_EQ(error_bin(9.99), 8);
+  EXPECT_EQ(error_bin(10), 8);
+  EXPECT_EQ(error_bin(10.01), 9);
+  std::vector<PathEdge> v{edge("a", 100e-12, 107.9e-12), edge("b", 100e-12, 97e-12)};
+  std::string md = paths_report(v, judge_paths(v, 10), 10, "make report", "abc1234", "OpenSTA 3.1.0");
+  EXPECT_NE(md.find("| a | rise | 0.02 | 100.0 | 107.9 | +7.9% |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| +7.5 to +10% | 1 # |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| -5 to -2.5% | 1 # |"), std::string::npos) << md;
+  EXPECT_NE(md.find("at commit abc1234"), std::string::npos);
+  EXPECT_NE(md.find("2 edges, 0 over the bar of 10%; worst +7.9% (a rise 0.02)."), std::string::npos) << md;
+}
