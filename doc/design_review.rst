@@ -4,7 +4,7 @@ Design review
 Every finding of the design review of UVIX architecture has a row in the table below, and so has
 every fault found in the design since and each case of the second review of the architecture. The
 review's rounds give O1 to B5, S1 to R5, P1 to P5, T1 to T5 and U1 to U4 of the fourth, and V1 to
-V5 and W1 to W3 of the fifth. The faults are F1 to F15, and cases 1 and 2 follow the table with
+V5 and W1 to W3 of the fifth. The faults are F1 to F16, and cases 1 and 2 follow the table with
 their figures. A row gives the finding's severity and status, the fix
 or the reason there is none yet, and the test or run that shows it. A part that is not built yet
 stands as a row of signoff/pending, and it is built to the rule given here.
@@ -540,6 +540,13 @@ low for cost or wording with no wrong result.
        clone's own compile (0 of 82) and compiled for minutes each. The launcher now sets ccache's
        sloppiness locale (80 of 82 hit). Proof, section Cost, has the 2-core run.
      - ``Build.CcacheKeepsLocaleOutOfTheHash`` (tests/ccache_locale.sh).
+   * - F16 an inv_1 driving two clkinv_8 pins timed 14% slow
+     - high
+     - handled
+     - The whole-swing pin capacitance counts Miller charge that a falling pin takes after its
+       driver's 50% point. Each edge is now the charge within the slew window (Measurement method,
+       section Pin capacitance).
+     - The timed-path bench (Proof, section Timed paths), ``SecondSimulation.PinCapacitance``.
    * - Case 1 the 2 fJ floor lets a meaningless crowbar model pass on drive-1 cells
      - high
      - handled

@@ -163,32 +163,81 @@ as much in both netlists. The report Kit leakage, made at commit 52494ea, gives 
 Pin capacitance
 ---------------
 
-Pin capacitance is the charge that the pin's own source gives over the swing, divided by VDD, for
-the rising and the falling input apart. It is taken from the first point of each event (the
-smallest slew into the lightest load) and averaged over the events of that edge; ``capacitance`` is
-the mean of the two. The charge moves the pin between the same two DC states whatever the slew and
-the load, and the two edges move it in opposite directions, so rise and fall agree: clkinv_8's
-differ by under 0.005%. A swap of the two is therefore harmless, and no check can see it.
+Each input pin has two kinds of figure, one for timing and one for power.
 
-The test ``SecondSimulation.PinCapacitance`` runs decks/pin_cap_check.sp, a plain batch transient
-of the extracted clkinv_8 at ngspice's own tolerances. A rises and, 1 ns later, falls, each ramp at
-the first table point's slew (0.01 ns, a 16.7 ps ramp) into the lightest load (0.5 fF), and the
-deck integrates A's source current over each swing. The test holds the committed file's three
-figures within 2% of it, a factor of 2 on either edge failing. It also asserts that the output
-has settled within 0.1% of VDD before each integral ends and that the batch's two edges agree
-within 0.1%. ``ctest -R SecondSimulation.PinCapacitance -V`` at commit d6a862e printed:
+==================  =====================================================================
+attribute           what it is
+==================  =====================================================================
+rise_capacitance    timing, each edge apart: the charge that the pin's own source gives while
+fall_capacitance    the pin moves between the header's slew thresholds (20% and 80%), over the
+                    voltage between them, with the output at the lightest table load (0.5 fF);
+                    the mean over the index slews up to 0.4 ns and over the events of that edge
+capacitance         power: the charge over the whole swing, over VDD, from the first point of
+                    each event (the smallest slew into the lightest load)
+==================  =====================================================================
 
-================  ============  ============  ======
-figure            written (pF)  batch (pF)    off
-================  ============  ============  ======
-rise_capacitance  0.0221477     0.0221489     -0.01%
-fall_capacitance  0.0221467     0.0221464     +0.00%
-capacitance       0.0221472     0.0221477     -0.00%
-================  ============  ============  ======
+A driving cell's table gives its delay at the 50% point and its slew between the two slew
+thresholds, so the load that it sees for timing is the charge that the pin takes within that
+window. A falling clkinv_8 A takes much of its Miller charge only once Y moves, after the pin has
+passed its own 50% point; that charge stretches the driver's tail, which the next stage sees, but
+little of it lies below the 50% point or outside the window.
 
-``SecondSimulation.BatchChecksAtTheirLimits`` runs both checks on a stand-in for ngspice that
-prints given figures: each limit holds at 0.99 of itself and fails at 1.01, and garbled output, a
-missing ngspice, netlist, library or model file and a garbled library each fail.
+The window's figure grows with the input slew, since a slower ramp lets more of the output's
+Miller charge fall inside the window, and it stops growing at about 0.4 ns. The written figure is
+the mean over the index slews of that rising part. For clkinv_8 A, into 0.5 fF, in fF (the
+measurement record of ``make`` at commit 1cccd7a):
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+slew (ns)   0.01   0.016  0.025  0.039  0.062  0.098  0.154  0.243  0.383  1.5
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+rise        18.37  19.42  20.35  21.25  22.62  24.41  24.83  24.77  24.72  24.65
+fall        17.20  17.73  18.30  19.03  20.06  21.44  23.14  24.26  24.50  24.59
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The slews 0.603 and 0.951 ns lie within 0.1 fF of 1.5 ns.
+
+=========  ================  ================  ===========
+cell       rise_capacitance  fall_capacitance  capacitance
+=========  ================  ================  ===========
+inv_1      2.458 fF          2.215 fF          2.423 fF
+clkinv_8   22.30 fF          20.63 fF          22.15 fF
+=========  ================  ================  ===========
+
+The timed-path bench (Proof, section Timed paths) holds these figures to whole paths.
+
+The whole-swing charge moves the pin between the same two DC states whatever the slew and the
+load, so its two edges agree (clkinv_8's within 0.005%). OpenSTA reads rise_capacitance and
+fall_capacitance for power as well, the greater of the two, both for a net's switching power and
+as the load of the driver's internal power. The greater one lies 0.7% (clkinv_8) and 1.4% (inv_1)
+above ``capacitance``, and the second simulation below holds it within 2%.
+
+The tests ``SecondSimulation.PinCapacitance`` (clkinv_8) and ``SecondSimulation.PinCapacitanceInv1``
+run decks/pin_cap_check.sp, a plain batch transient of the extracted cell at ngspice's own
+tolerances, one edge of A and one index slew up to 0.4 ns a run, into the lightest load. The deck
+times A at its two slew thresholds with ``meas ... when``, integrates A's source current between
+them and over the whole swing, and prints Y at the end. The test holds the written
+rise_capacitance and fall_capacitance within 2% of the batch's window figures averaged over the
+same slews, ``capacitance`` within 2% of the whole-swing charge at the first slew, and the greater
+edge within 2% of ``capacitance``. It asserts that the output has settled within 0.1% of VDD of its
+rail and that the two edges' whole-swing charges agree within 0.1%, and it fails on copies of the
+file with either edge doubled or the two edges swapped (7.5% to 10.9% apart). ``ctest -R
+SecondSimulation.PinCapacitance -V`` on the files of commit 1cccd7a printed (pF):
+
+=========  ================  ==========  ==========  ======
+cell       figure            written     batch       off
+=========  ================  ==========  ==========  ======
+clkinv_8   rise_capacitance  0.0223035   0.0223061   -0.01%
+clkinv_8   fall_capacitance  0.0206279   0.0206298   -0.01%
+clkinv_8   capacitance       0.0221472   0.0221477   -0.00%
+inv_1      rise_capacitance  0.00245764  0.00245790  -0.01%
+inv_1      fall_capacitance  0.0022153   0.00221566  -0.02%
+inv_1      capacitance       0.00242304  0.00242297  +0.00%
+=========  ================  ==========  ==========  ======
+
+``SecondSimulation.BatchChecksAtTheirLimits`` runs both batch checks on a stand-in for ngspice that
+prints given figures: each limit holds at 0.99 of itself and fails at 1.01, an index slew of
+0.40001 ns is left out, and garbled output, a missing ngspice, netlist, library or model file and a
+garbled library each fail.
 
 Energy of each edge
 -------------------

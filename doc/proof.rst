@@ -189,6 +189,8 @@ energy_scale_1000      the writer's energy scale is 1000 times too small,    spe
 load_term_sign         every load term of the model's shapes is taken with   spec:crowbar_ratio_fails
                        its sign flipped in the prediction
 miller_zero            the model's prediction sets Miller return to zero     spec:miller_ratio_fails
+pin_cap_whole_swing    the writer gives rise_capacitance and                 spec:path_misses
+                       fall_capacitance the charge over the whole swing
 =====================  ====================================================  ==========================
 
 The swap passes every check that adds the two edges: signoff's rise-plus-fall energy, a comparison
@@ -253,6 +255,65 @@ Every other table of the two inverters lies within 10% (inv_1's falling tables w
 pooled median is 8.30%. The kit's own netlist is as slow as the extracted one where the load
 dominates, so the rise tables' distance lies between the kit's tables and the models on this
 machine, not in the extraction or the method. The bar stays signoff's.
+
+Timed paths
+-----------
+
+A pin's capacitance enters timing only through the cell that drives it, so no bench of one cell
+into a capacitor can hold it. The timed-path bench wires extracted cells into paths, runs ngspice
+on each path once, and compares OpenSTA's arrival on the merged library with it. The
+specification's bar for whole timed paths is 10%.
+
+======================  ====================================================================
+path (sta/paths)        what it holds
+======================  ====================================================================
+inv1_clkinv8_fanout2    inv_1, clkinv_8, inv_1, clkinv_8 into 10 fF; each inv_1 output also
+                        drives a second clkinv_8, whose Y carries 1 fF
+inv1_clkinv8            the same with one clkinv_8 input a net
+inv1_fo4                four inv_1 stages, each output driving the next stage and three more
+                        inv_1 (out drives four), every side output carrying 1 fF
+clkinv8_fo4             the same chain of clkinv_8
+clkinv8_1pf             clkinv_8 into 1 pF
+inv1_100ff              inv_1 into 100 fF
+======================  ====================================================================
+
+Each path is structural Verilog with its ``set_load`` in an SDC file beside it; both tools read
+the same two files. ``uvix path-runs`` wires each instance's extracted subcircuit in its port
+order, with ideal supplies, a straight ramp on ``in`` and a capacitor on each loaded output
+(decks/path.sp). It runs each input edge at 20 ps and 300 ps (20% to 80%) at a 1 ps step and again
+at 0.5 ps; every net must cross its delay threshold exactly once, and every arrival must agree
+between the two steps within 0.1% or 0.1 ps, or the run fails. sta/paths.tcl reads the library,
+the Verilog and the SDC, sets the same input transition and prints ``report_checks -format json``
+from ``in`` to ``out`` for each input edge; ``uvix bench paths`` refuses any line of OpenSTA's
+output it cannot read, any warning, and a path that does not end at ``out``. The bench runs in
+``signoff run`` as ``[[bench]] paths``, whose rows are in signoff/paths.gates.toml: no path edge
+over 10%, the worst within 10%, the bar itself, and 24 edges judged.
+
+OpenSTA's arrival is the one figure here that no simulation gives, so the test
+``TimedPaths.OpenStaArrivalIsTheWrittenTableByHand`` works it by hand at one point: inv_1 into
+100 fF from a 20 ps ramp is one stage, and OpenSTA's arrival for each input edge must equal the
+bilinear interpolation of the written cell_fall or cell_rise at (0.02 ns, 0.1 pF), off both
+indexes' points, within 0.1%, while the other edge's table lies over 10% away.
+
+By ``make report-paths`` at commit PATHS_COMMIT (reports/timed-paths.md, with every edge and the histogram), the worst
+edge of each path:
+
+======================  ============  ================  ======  ========
+path                    worst edge    ngspice / STA     error   misses
+======================  ============  ================  ======  ========
+inv1_clkinv8_fanout2    rise, 20 ps   412.8 / 445.5 ps  +7.9%   0 of 4
+inv1_clkinv8            rise, 20 ps   248.6 / 267.2 ps  +7.5%   0 of 4
+clkinv8_fo4             rise, 20 ps   403.3 / 380.6 ps  -5.6%   0 of 4
+inv1_fo4                rise, 20 ps   359.2 / 350.1 ps  -2.5%   0 of 4
+clkinv8_1pf             all           664.4 / 664.4 ps  0.0%    0 of 4
+inv1_100ff              all           337.7 / 337.7 ps  0.0%    0 of 4
+======================  ============  ================  ======  ========
+
+A single stage into a capacitor agrees to the table's own accuracy; the paths' error comes from
+the pins. The inv_1-driven paths lean slow and the clkinv_8 chain fast, since a falling clkinv_8
+pin would want a larger figure behind a clkinv_8 driver than behind an inv_1 (Measurement method,
+section Pin capacitance). The path runs take about 3 minutes on 6 cores, most of it the clkinv_8
+chain's 20 extracted cells.
 
 Cost
 ----

@@ -134,15 +134,25 @@ lib_voltage() {
     }' "$1"
 }
 
-# lib_first_index LIB CELL N: the first entry of the first index_N inside the cell's group.
-lib_first_index() {
+# lib_index LIB CELL N: every entry of the first index_N inside the cell's group, one a line.
+lib_index() {
   awk -v cell="$2" -v n="$3" -v number="$number" '
     /^[ \t]*cell *\(/ { here = index($0, "\"" cell "\"") > 0 }
-    here && found == "" && match($0, "^[ \t]*index_" n " *\\( *\"") {
-      v = substr($0, RLENGTH + 1); sub(/[ ,"].*$/, "", v); found = v
+    here && !seen && $0 ~ "^[ \t]*index_" n " *\\(" {
+      seen = 1; line = $0
+      if (!match(line, /\( *"[^"]*" *\) *; *$/)) { bad = "no quoted list"; next }
+      list = substr(line, RSTART, RLENGTH); sub(/^\( *"/, "", list); sub(/" *\) *; *$/, "", list)
+      count = split(list, entry, ",")
+      for (i = 1; i <= count; i++) {
+        gsub(/[ \t]/, "", entry[i])
+        if (entry[i] !~ number) { bad = "entry " i " is \"" entry[i] "\""; next }
+      }
     }
     END {
-      if (found !~ number) { printf "lib_first_index: %s: no index_%s in %s\n", FILENAME, n, cell > "/dev/stderr"; exit 1 }
-      print found
+      if (!seen || bad != "" || count < 1) {
+        printf "lib_index: %s: no index_%s of numbers in %s%s\n", FILENAME, n, cell, bad == "" ? "" : " (" bad ")" > "/dev/stderr"
+        exit 1
+      }
+      for (i = 1; i <= count; i++) print entry[i]
     }' "$1"
 }

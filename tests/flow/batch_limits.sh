@@ -55,8 +55,26 @@ misses liberty "$work/twice.lib" "cell($cell)/leakage_power()" value '!A'
 misses liberty "$lib" "cell($cell)/pin(Y)" rise_capacitance
 misses liberty "$work/none.lib" "cell($cell)" cell_leakage_power
 
-# A stand-in ngspice that prints $STAND_IN_OUT
-printf '#!/bin/sh\ncat "$STAND_IN_OUT"\n' >"$work/ngspice"
+# lib_index: the whole first list of the cell, or nothing
+[ "$(lib_index "$lib" "$cell" 1 | tr '\n' ' ')" = "0.01 0.01577 0.02487 0.03922 0.06185 0.09753 0.1538 0.2425 0.3825 0.6032 0.9512 1.5 " ] \
+  || { echo "lib_index: not the index slews of $lib"; fail=1; }
+for garble in 's/index_1("0.01, /index_1("0.01x, /' 's/index_1("0.01, /index_1("0.01,, /' 's/index_1("0.01, \(.*\)");/index_1("0.01, \1")/'; do
+  sed "0,/index_1(\"0.01, /{$garble}" "$lib" >"$work/garbled_index.lib"
+  cmp -s "$lib" "$work/garbled_index.lib" && { echo "lib_index: $garble changed nothing"; fail=1; }
+  misses lib_index "$work/garbled_index.lib" "$cell" 1
+done
+misses lib_index "$lib" sky130_fd_sc_hd__nand2_1 1
+misses lib_index "$work/none.lib" "$cell" 1
+
+# A stand-in ngspice that prints $STAND_IN_OUT, or $STAND_IN_OUT.rise or .fall for a pin
+# capacitance deck of that edge
+cat >"$work/ngspice" <<'END'
+#!/bin/sh
+for edge in rise fall; do
+  if grep -q " $edge=1\$" "$2" && [ -e "$STAND_IN_OUT.$edge" ]; then exec cat "$STAND_IN_OUT.$edge"; fi
+done
+cat "$STAND_IN_OUT"
+END
 chmod +x "$work/ngspice"
 export NGSPICE="$work/ngspice" STAND_IN_OUT="$work/out.txt"
 leakage=(bash "$root/tests/flow/leakage_check.sh" "$root" "$cell")
@@ -76,23 +94,77 @@ printf 'leakage_a_low = 4.6e-13\n' >"$work/out.txt"; expect 1 "printed no leakag
 printf 'Error: no such device\nleakage_a_low = 4.6e-13\nleakage_a_high = 3.2e-11\n' >"$work/out.txt"
 expect 1 "the batch run failed" "${leakage[@]}"
 
-# Pin capacitance: both edges at 0.99 and 1.01 of 2% from the written fall figure, the edges 0.99
-# and 1.01 of 0.1% apart, the output 0.99 and 1.01 of its settling bound away from the rail
-w_fall="$(liberty "$lib" "cell($cell)/pin(A)" fall_capacitance)"
-pin_out() { awk -v c="$w_fall" -v k="$1" -v e="$2" -v y="$3" 'BEGIN {
-  q = c * 1e-12 * 1.8 / (1 + k * 0.02)
-  printf "q_rise = %.9e\nq_fall = %.9e\ny_after_rise = %.9e\ny_after_fall = %.9e\n", -q * (1 + e * 1e-3), q, y * 1.8e-3, 1.8 - y * 1.8e-3 }'; }
-pin_out 0 0 0 >"$work/out.txt"; expect 0 "capacitance: written" "${pin_cap[@]}"
-pin_out 0.99 0 0 >"$work/out.txt"; expect 0 "capacitance: written" "${pin_cap[@]}"
-pin_out -0.99 0 0 >"$work/out.txt"; expect 0 "capacitance: written" "${pin_cap[@]}"
-pin_out 1.01 0 0 >"$work/out.txt"; expect 1 "more than 2% apart" "${pin_cap[@]}"
-pin_out -1.01 0 0 >"$work/out.txt"; expect 1 "more than 2% apart" "${pin_cap[@]}"
-pin_out 0 0.99 0 >"$work/out.txt"; expect 0 "capacitance: written" "${pin_cap[@]}"
-pin_out 0 1.01 0 >"$work/out.txt"; expect 1 "the batch's edges differ by more than 0.1%" "${pin_cap[@]}"
-pin_out 0 0 0.99 >"$work/out.txt"; expect 0 "capacitance: written" "${pin_cap[@]}"
-pin_out 0 0 1.01 >"$work/out.txt"; expect 1 "the output did not settle" "${pin_cap[@]}"
-pin_out 0 0 0 | sed 's/^q_rise = -/q_rise = /' >"$work/out.txt"; expect 1 "took charge as A rose" "${pin_cap[@]}"
-pin_out 0 0 0 | sed 's/^q_fall = .*/q_fall = failed/' >"$work/out.txt"; expect 1 "printed no charge" "${pin_cap[@]}"
+# Pin capacitance: the window figure of each edge and the swing figure at 0.99 and 1.01 of 2% from
+# the written ones, the swing edges 0.99 and 1.01 of 0.1% apart, the output 0.99 and 1.01 of its
+# settling bound away from the rail. Every slew prints the same, so each figure is also the mean.
+vdd="$(lib_voltage "$lib" VPWR)" || exit 1
+span() { awk -v l="$(liberty "$lib" "" slew_lower_threshold_pct_$1)" -v u="$(liberty "$lib" "" slew_upper_threshold_pct_$1)" \
+  'BEGIN { printf "%.9g", (u - l) / 100 }'; }
+span_rise="$(span rise)" && span_fall="$(span fall)" || exit 1
+pin_out() { # LIB RISE FALL SWING EDGES Y_RISE Y_FALL
+  local c r f
+  c="$(liberty "$1" "cell($cell)/pin(A)" capacitance)" && r="$(liberty "$1" "cell($cell)/pin(A)" rise_capacitance)" \
+    && f="$(liberty "$1" "cell($cell)/pin(A)" fall_capacitance)" || return 1
+  awk -v c="$c" -v r="$r" -v f="$f" -v kr="$2" -v kf="$3" -v ks="$4" -v e="$5" -v yr="$6" -v yf="$7" -v v="$vdd" \
+      -v sr="$span_rise" -v sf="$span_fall" -v rise="$STAND_IN_OUT.rise" -v fall="$STAND_IN_OUT.fall" 'BEGIN {
+    swing = c * v * 1e-12 / (1 + ks * 0.02)
+    printf "t_lower = 1.3e-11\nt_upper = 2.3e-11\nq_window = %.9e\nq_swing = %.9e\ny_end = %.9e\n",
+      -r * sr * v * 1e-12 / (1 + kr * 0.02), -swing * (1 + e * 1e-3), yr * v * 1e-3 >rise
+    printf "t_lower = 2.3e-11\nt_upper = 1.3e-11\nq_window = %.9e\nq_swing = %.9e\ny_end = %.9e\n",
+      f * sf * v * 1e-12 / (1 + kf * 0.02), swing, v - yf * v * 1e-3 >fall }'
+}
+for k in 0.99 -0.99; do
+  for at in "$k 0 0" "0 $k 0" "0 0 $k"; do pin_out "$lib" $at 0 0 0; expect 0 "capacitance: written" "${pin_cap[@]}"; done
+done
+for k in 1.01 -1.01; do
+  for at in "$k 0 0" "0 $k 0" "0 0 $k"; do pin_out "$lib" $at 0 0 0; expect 1 "more than 2% apart" "${pin_cap[@]}"; done
+done
+pin_out "$lib" 0 0 0 0.99 0 0; expect 0 "capacitance: written" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 -0.99 0 0; expect 0 "capacitance: written" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 1.01 0 0; expect 1 "the batch's edges differ by more than 0.1% over the swing" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 -1.01 0 0; expect 1 "the batch's edges differ by more than 0.1% over the swing" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 0 0.99 0.99; expect 0 "capacitance: written" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 0 1.01 0; expect 1 "at the end of A's rise" "${pin_cap[@]}"
+pin_out "$lib" 0 0 0 0 0 1.01; expect 1 "at the end of A's fall" "${pin_cap[@]}"
+
+# Wrong direction, garbled or missing figures, an error line
+for edge in rise fall; do
+  for name in q_window q_swing; do
+    pin_out "$lib" 0 0 0 0 0 0
+    sed -i "s/^$name = -/$name = /; t; s/^$name = /$name = -/" "$STAND_IN_OUT.$edge"
+    expect 1 "took charge as A rose or gave it as A fell: $edge" "${pin_cap[@]}"
+  done
+  for garble in 's/^q_window = .*/q_window = failed/' 's/^q_swing = \(.*\)/q_swing = \1x/' '/^y_end = /d'; do
+    pin_out "$lib" 0 0 0 0 0 0; sed -i "$garble" "$STAND_IN_OUT.$edge"
+    expect 1 "printed no charge ($edge" "${pin_cap[@]}"
+  done
+done
+pin_out "$lib" 0 0 0 0 0 0; sed -i '1i Error: no such device' "$STAND_IN_OUT.fall"
+expect 1 "the batch run failed (fall" "${pin_cap[@]}"
+
+# The greater edge at 0.99 and 1.01 of 2% from capacitance, in a copy of the library whose
+# rise_capacitance is the greater and the stand-in's figures that copy's own
+w_cap="$(liberty "$lib" "cell($cell)/pin(A)" capacitance)" || exit 1
+for k in 0.99 -0.99 1.01 -1.01; do
+  value="$(awk -v c="$w_cap" -v k="$k" 'BEGIN { printf "%.9g", c * (1 + k * 0.02) }')"
+  sed "s/rise_capacitance : [0-9.eE+-]*;/rise_capacitance : $value;/" "$lib" >"$work/greater.lib"
+  pin_out "$work/greater.lib" 0 0 0 0 0 0
+  case "$k" in
+    *0.99) expect 0 "A greater edge: written $value pF" env LIB="$work/greater.lib" "${pin_cap[@]}"
+           said="$(env LIB="$work/greater.lib" "${pin_cap[@]}" 2>&1)"
+           grep -q "the greater edge is more than 2% off capacitance" <<<"$said" && { echo "greater edge at $k: $said"; fail=1; } ;;
+    *) expect 1 "the greater edge is more than 2% off capacitance" env LIB="$work/greater.lib" "${pin_cap[@]}" ;;
+  esac
+done
+
+# Index slews up to 0.4 ns and not past it; none at all
+sed '0,/index_1("0.01, [^"]*")/s//index_1("0.4, 0.40001, 1.5")/' "$lib" >"$work/slews.lib"
+pin_out "$lib" 0 0 0 0 0 0
+said="$(env LIB="$work/slews.lib" "${pin_cap[@]}" 2>&1)"
+[ "$(grep -c ' at 0.4 ns: window' <<<"$said")" = 2 ] && ! grep -q ' at 0.40001 ns' <<<"$said" \
+  || { echo "pin_cap_check: not the index slews up to 0.4 ns: $said"; fail=1; }
+sed '0,/index_1("0.01, [^"]*")/s//index_1("0.40001, 1.5")/' "$lib" >"$work/slews.lib"
+expect 1 "no index slew of $cell up to 0.4 ns" env LIB="$work/slews.lib" "${pin_cap[@]}"
 
 # Missing ngspice, netlist, library or models, and a garbled library
 for check in leakage pin_cap; do
@@ -107,6 +179,8 @@ sed 's/rise_capacitance : \([0-9.e-]*\);/rise_capacitance : \1x;/' "$lib" >"$wor
 cmp -s "$lib" "$work/garbled_pin.lib" && { echo "liberty: no rise_capacitance was garbled"; fail=1; }
 leakage_out 0 0 >"$work/out.txt"
 expect 1 "liberty: $work/garbled.lib" env LIB="$work/garbled.lib" "${leakage[@]}"
-pin_out 0 0 0 >"$work/out.txt"
+pin_out "$lib" 0 0 0 0 0 0
 expect 1 "liberty: $work/garbled_pin.lib" env LIB="$work/garbled_pin.lib" "${pin_cap[@]}"
+sed '0,/index_1("0.01, /s//index_1("0.01x, /' "$lib" >"$work/garbled_index.lib"
+expect 1 "lib_index: $work/garbled_index.lib" env LIB="$work/garbled_index.lib" "${pin_cap[@]}"
 exit $fail

@@ -60,7 +60,12 @@ other file there, writes lib/status.tsv (each cell written or left out, with its
 renews from it the cells of signoff/uvix.toml and the left-out rows of signoff/pending. `signoff
 run` compares the committed files with the ones it finds built, so a stale committed file fails
 sign-off, and runs the unseen-point bench again as its `[[bench]]` unseen, whose rows are in
-signoff/uvix.gates.toml and, for the model of record and its ratio gates, signoff/model.gates.toml. `make report` writes reports/xc-inverters.md, reports/unseen-points.md,
+signoff/uvix.gates.toml and, for the model of record and its ratio gates, signoff/model.gates.toml.
+Its second bench, `[[bench]] paths` (`make paths`), wires the extracted cells into the timed paths
+of sta/paths (structural Verilog with its `set_load`), runs each in ngspice (`uvix path-runs`,
+decks/path.sp) and holds OpenSTA's arrival on the merged library (sta/paths.tcl) within 10% of it
+for 20 ps and 300 ps ramps and both edges; its rows are in signoff/paths.gates.toml. `make report`
+writes reports/timed-paths.md, reports/xc-inverters.md, reports/unseen-points.md,
 reports/kit-timing.md and reports/xc-model.md (with their CSVs and pictures in build/reports).
 reports/kit-timing.md reads signoff's own comparison with the kit's timing tables, so `make signoff`
 runs before it, and it runs the kit's netlist of each cell beside the extracted one at a few of the
@@ -113,7 +118,9 @@ nothing. Each output goes through NAME.tmp beside it and is renamed into place, 
 for it, so each make rule makes its target's folder first. A failed point prints the cell, the point
 and the reason, and the cell is not written. `uvix bench unseen` prints its misses as figures for the
 gate step and signoff to judge, and exits 1 only when a direct run fails, which is what signoff takes
-a non-zero status from a bench to mean.
+a non-zero status from a bench to mean. `uvix bench paths` likewise prints its misses over 10% as
+figures and exits 0 with them; a path run that fails exits 1, and OpenSTA output it cannot read
+exits 2.
 
 `characterize`, `bench unseen` and `kit-runs` print their progress on stderr, at most once each
 tenth of a cell's points: the points done of their total, the ngspice runs and the points taken from
@@ -130,13 +137,13 @@ misses at its end.
 | src/measure | crossings, delay and slew, window integrals, cross-current separation and its balance |
 | src/characterize | arcs and side states from `function`; the fixture, the worker with its step control and settling check, the event's evaluation, the run of every point; the convergence bar; the Liberty writer |
 | src/model | the reference's form (the baseline) and the model of record: shapes, calibration from the nominal runs, the choice, and the Liberty attributes |
-| src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures, the ratio gates |
+| src/validate | the unseen-point bench: tables read back and interpolated as OpenSTA does, points off every grid, the bar and its figures, the ratio gates; the timed-path bench: path netlists and loads read, their ngspice runs, OpenSTA's report read and judged |
 | src/cli | the `uvix` tool: its commands, its command line, numbers and files read one way (tool.cpp), and its reports |
-| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage) |
+| decks | SPICE deck templates: cell.sp (one circuit a cell and corner), path.sp (one timed path), xc_check.sp and xc_stage_check.sp (the batch second simulations: an inverter's overlap, and every channel's current for the test's own flow by stage), leakage_check.sp and pin_cap_check.sp |
 | extract | Magic Tcl for extraction |
 | lib | the written library as committed by `make lib`: one file a written cell and corner, the header, and status.tsv |
-| signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the unseen points' rows), model.gates.toml (the model's and ratio gates' rows), pending and its check, from-status |
-| sta | Tcl for OpenSTA |
+| signoff | uvix.toml, the locked uvix.limits.toml, uvix.gates.toml (the unseen points' rows), model.gates.toml (the model's and ratio gates' rows), paths.gates.toml (the timed paths' rows), pending and its check, from-status |
+| sta | Tcl for OpenSTA: paths.tcl and the timed paths (paths/NAME.v with NAME.sdc) |
 | tests | GoogleTest cases and test scripts; cases/ holds the inputs the project wrote, fixtures/ those taken from elsewhere; faults/*.patch (deliberate test bugs); fuzz/ the libFuzzer target; paths.cpp, the only object that names the tree's folder |
 | reports | short reports, each naming the command and commit that made it |
-| doc | method.rst, the measurement method with a worked point; model.rst, the cross-current model of record; proof.rst, the unseen-point bench, the gate step and what CI costs on 2 cores; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
+| doc | method.rst, the measurement method with a worked point; model.rst, the cross-current model of record; proof.rst, the unseen-point bench, the gate step, the timed paths and what CI costs on 2 cores; design_review.rst, the review table: each finding of the design review and each fault found since, with its severity and the test or run that shows it handled |
