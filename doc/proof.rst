@@ -295,8 +295,8 @@ OpenSTA's arrival is the one figure here that no simulation gives, so the test
 bilinear interpolation of the written cell_fall or cell_rise at (0.02 ns, 0.1 pF), off both
 indexes' points, within 0.1%, while the other edge's table lies over 10% away.
 
-By ``make report-paths`` at commit PATHS_COMMIT (reports/timed-paths.md, with every edge and the histogram), the worst
-edge of each path:
+By ``make report-paths`` at commit 0a9aefb (reports/timed-paths.md, with every edge and the
+histogram), the worst edge of each path:
 
 ======================  ============  ================  ======  ========
 path                    worst edge    ngspice / STA     error   misses
