@@ -147,6 +147,11 @@ uvix_E_m_shift              float          ln lambda_m
 uvix_E_m_bound              string         bound or free
 ==========================  =============  ==============================================
 
+uvix_E_xc_coefficients and uvix_E_m_coefficients list the coefficients of u^i w^j, i from 0 to the
+slew degree (outer) and j from 0 to the load degree (inner), leaving out i = j = 0 and every term
+with i + j above the total degree. The form's fourth number is c0 in the library's capacitance
+unit, so w = ln((L / (DS * lambda) + c0) / 1 fF) with L and c0 in one unit.
+
 What it has not seen
 --------------------
 
