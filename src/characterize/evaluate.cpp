@@ -50,7 +50,12 @@ json Worker::evaluate(const Event& e, const json& rec, double slew, double load)
   }
   // The charge the pin's source gives while the pin crosses its slew window (no static part: a gate's
   // current at rest is under 1e-22 C a window).
-  measure::Window win = measure::input_window(tr, th_, vdd, e.in_rise, Fixture::pin_source(e.input) + "#branch");
+  measure::Window win;
+  try {
+    win = measure::input_window(tr, th_, vdd, e.in_rise, Fixture::pin_source(e.input) + "#branch");
+  } catch (const std::runtime_error& err) {
+    throw PointError(err.what());
+  }
   p["q_pin_window"] = -win.charge;
   p["pin_window_volts"] = win.volts;
   for (const auto& o : f_.outputs) {

@@ -24,6 +24,7 @@
 #include "liberty/ops.h"
 #include "model/reference.h"
 #include "model/record.h"
+#include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/models.h"
 #include "spice/netlist.h"
@@ -443,7 +444,10 @@ int cmd_path_runs(const Args& a) {
   deck.options = characterize::Options().options_line();
   std::vector<double> slews = decimals(a, "slews", h.time_scale);
   std::string circuit = validate::path_circuit(net, loads, h, deck);
+  validate::PathDeck keyed = deck;
+  for (const auto& [cell, path] : deck.netlists) keyed.include_as[cell] = "sha256:" + spice::sha256_file(path);
   validate::PathRunOptions o;
+  o.keyed_circuit = validate::path_circuit(net, loads, h, keyed);
   o.run_dir = a.need("run-dir");
   o.cache_dir = a.need("cache");
   o.models_identity = spice::models_identity(deck.model_lines);

@@ -22,6 +22,8 @@
 
 namespace uvix::validate {
 
+using spice::lower;
+
 namespace {
 
 std::string at(const std::string& file, int line) { return file + ":" + std::to_string(line) + ": "; }
@@ -113,11 +115,6 @@ class Reader {
   std::string file_;
   size_t i_ = 0;
 };
-
-std::string lower(std::string s) {
-  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 
 bool is_supply(const std::string& port, std::string* node) {
   if (port == "VPWR" || port == "VPB") {
@@ -275,7 +272,10 @@ std::string path_circuit(const PathNetlist& net, const std::map<std::string, dou
       throw BenchError(e.what());
     }
     if (sub.subckt != inst.cell) throw BenchError(it->second + " holds " + sub.subckt + ", not " + inst.cell);
-    if (included.insert(inst.cell).second) includes << ".include \"" << it->second << "\"\n";
+    if (included.insert(inst.cell).second) {
+      auto as = deck.include_as.find(inst.cell);
+      includes << ".include \"" << (as == deck.include_as.end() ? it->second : as->second) << "\"\n";
+    }
     instances << "x" << lower(inst.name);
     std::set<std::string> taken;
     for (const auto& port : sub.ports) {
@@ -335,7 +335,8 @@ std::vector<PathRun> run_path(const std::string& circuit, const PathNetlist& net
   spice::Session s(std::filesystem::absolute(opt.run_dir).string());
   if (version) *version = s.version();
   if (cached) *cached = false;
-  std::string keyed = circuit + "\nslews";
+  if (!opt.cache_dir.empty() && opt.keyed_circuit.empty()) throw BenchError(net.module + ": a cached run wants its keyed circuit");
+  std::string keyed = opt.keyed_circuit + "\nslews";
   for (double x : slews) keyed += " " + num(x);
   keyed += "\nstep " + num(opt.step) + " tstop " + num(opt.tstop) + " t0 " + num(opt.t0) + "\nmodels " +
            opt.models_identity + "\nngspice " + s.version() + "\ncode " + UVIX_PATHS_VERSION;

@@ -46,6 +46,7 @@ struct PathDeck {
   std::string tmpl, deck_path;  // decks/path.sp and its name in messages
   std::vector<std::string> model_lines;  // the corner's section of the combined model library
   std::map<std::string, std::string> netlists;  // cell -> extracted netlist path
+  std::map<std::string, std::string> include_as;  // cell -> the .include's text, where not the path
   std::string options;          // the characteriser's .options line
 };
 
@@ -63,10 +64,11 @@ struct PathRun {
 
 // Every net must cross its threshold exactly once; the run at the step and at half of it must agree
 // on every arrival within 0.1% or 0.1 ps. Throws RunFailed (unseen.h) on a failed or unsettled run.
-// A record in the cache (spice/cache.h) under the circuit, the runs' settings, the models' identity,
-// ngspice's version and the code's is taken as it stands.
+// A record in the cache (spice/cache.h) under the keyed circuit (the circuit with each netlist named
+// by its text's SHA-256, never its path, so that a copy of the tree finds it), the runs' settings,
+// the models' identity, ngspice's version and the code's is taken as it stands.
 struct PathRunOptions {
-  std::string run_dir, cache_dir, models_identity;
+  std::string run_dir, cache_dir, models_identity, keyed_circuit;
   double step = 1e-12, tstop = 3e-9, t0 = 20e-12;
 };
 std::vector<PathRun> run_path(const std::string& circuit, const PathNetlist& net, const liberty::HeaderFacts& h,

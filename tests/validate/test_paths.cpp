@@ -107,6 +107,12 @@ TEST(PathCircuit, WiresEachPortInTheSubcktsOrder) {
   EXPECT_EQ(c.find("cload_side"), std::string::npos) << "a load of 0 has no capacitor";
   EXPECT_NE(c.find(".save v(in) v(n1) v(out) v(side)"), std::string::npos) << c;
   EXPECT_EQ(c.find(".include"), c.rfind(".include")) << "one include a cell";
+  // The cache's key names the netlist by its text, so that a copy of the tree finds the record.
+  PathDeck keyed = d;
+  keyed.include_as["nokit_inv"] = "sha256:0123";
+  std::string k = path_circuit(p, {{"out", 10e-15}}, h, keyed);
+  EXPECT_NE(k.find(".include \"sha256:0123\"\n"), std::string::npos) << k;
+  EXPECT_EQ(k.find("nokit_inv.spice"), std::string::npos) << k;
 
   PathNetlist open = parse_path_verilog(verilog("  nokit_inv u1 (.A(in), .Y(out));\n  nokit_inv u2 (.A(n1));\n"), "p.v");
   EXPECT_THROW(path_circuit(open, {}, h, d), BenchError);
