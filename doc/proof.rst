@@ -606,3 +606,27 @@ sources that include the generated version header, and step_follows_window's pat
 which 23 of the 82 compiles include. Made again from today's 1,604 s with the rest of the forecast
 unchanged, CI with the four other cells would take about 3,395 s or 57 minutes with the flow's
 workers one at a time and about 2,600 s or 43 minutes two at a time.
+
+The timed-path bench and the pin capacitance check of both inverters were timed the same way at
+commit 42d6eb4 on a clean clone at /srv/review2 (``env -u LANG -u LC_ALL -u LC_CTYPE taskset -c
+0,1 bash .ci/run``, empty HOME, each line of the log stamped as it came):
+
+=======================================  ===========
+part, 2 cores                            42d6eb4 (s)
+=======================================  ===========
+compile, with the package step           380
+flow of the two cells                    86
+unit tests (ctest)                       295
+round trip and fuzz run                  147
+path runs (``make signoff``)             165
+signoff's checks but faults, summed      9
+signoff's faults (13)                    1,062
+whole ``.ci/run``                        2,151
+=======================================  ===========
+
+The unit tests grew by the two pin capacitance checks, each 18 batch transients that spend most of
+their time reading the kit's models, and supply_side_sign took 508 s, since its command runs every
+``SecondSimulation`` test, these included. pin_cap_whole_swing took 31 s, its path runs from the
+cache. With the four other cells the forecast grows by the same 547 s, to about 3,940 s or 66
+minutes with the flow's workers one at a time, over the budget, and about 3,150 s or 53 minutes two
+at a time.
