@@ -12,6 +12,7 @@
 #include <set>
 #include <sstream>
 
+#include "characterize/fixture.h"
 #include "measure/edges.h"
 #include "measure/trace.h"
 #include "spice/cache.h"
@@ -22,17 +23,12 @@
 
 namespace uvix::validate {
 
+using characterize::num;  // as SPICE reads it back exactly
 using spice::lower;
 
 namespace {
 
 std::string at(const std::string& file, int line) { return file + ":" + std::to_string(line) + ": "; }
-
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.9g", v);
-  return b;
-}
 
 // ---- Verilog tokens: names, the punctuation ( ) , ; . and nothing else
 struct Token {
